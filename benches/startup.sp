@@ -1,0 +1,49 @@
+Clock source start-up
+.include fixture.spice
+
+* enable at 1 ns, codes 0 and 15, vtune at VDD/2
+ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+vband0 band0_src 0 0
+vband1 band1_src 0 0
+vband2 band2_src 0 0
+vband3 band3_src 0 0
+vvtune vtune_src 0 {vdd/2}
+
+.include kick.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* start code 0 from enable
+save v(en) v(tank_p) v(tank_n) v(clk2x)
+tran 1p 56n 0 2p
+wrdata startup_code0.txt v(en) v(tank_p) v(tank_n) v(clk2x)
+
+* start code 15 from enable
+alter vband0 dc = $vdd_level
+alter vband1 dc = $vdd_level
+alter vband2 dc = $vdd_level
+alter vband3 dc = $vdd_level
+save v(en) v(tank_p) v(tank_n) v(clk2x)
+tran 1p 56n 0 2p
+wrdata startup_code15.txt v(en) v(tank_p) v(tank_n) v(clk2x)
+
+* reference runs with the tail filter settled
+* With en high from the start the operating point holds the settled tail
+* bias, so the amplitude these runs reach is the final one for each code.
+alter @ven[pulse] = [ $vdd_level $vdd_level 0 50e-12 50e-12 1 2 ]
+alter @ikick[pulse] = [ 0 1.2e-4 0.2e-9 5e-12 5e-12 1e-11 1 ]
+save v(tank_p) v(tank_n)
+tran 1p 36n 0 2p
+wrdata reference_code15.txt v(tank_p) v(tank_n)
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = 0
+alter vband3 dc = 0
+save v(tank_p) v(tank_n)
+tran 1p 36n 0 2p
+wrdata reference_code0.txt v(tank_p) v(tank_n)
+.endc
+.end

@@ -1,0 +1,15 @@
+* Coil models
+* Lumped models of the two coils, which lie outside the drawn core. Each is
+* an inductance with the series resistance that gives the coil its Q.
+
+* tank coil, 3.0 nH differential, Q 10 at 2.2 GHz: R = 2 pi 2.2G 3.0n / 10
+.subckt tank_coil a b
+ltank a mid 3.0n
+rtank mid b 4.147
+.ends tank_coil
+
+* load coil, 2.0 nH from vdd to dbl, Q 8 at 4.4 GHz: R = 2 pi 4.4G 2.0n / 8
+.subckt load_coil a b
+lload a mid 2.0n
+rload mid b 6.912
+.ends load_coil
