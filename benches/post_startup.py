@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Start-up time figures."""
+import pathlib
+import sys
+
+# Put the project root on the path because signoff runs this file by its path.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
+from clockmeas.waveform import (MeasurementError, envelope, first_crossing, first_valid_cycle,
+                                require_settled, settled, t90, worst)
+
+BENCH = "post_startup"
+CODES = (0, 15)
+FINAL_WINDOW = 5.0 * NANOSECOND
+CLOCK_SWING_V = 1.0
+DRIFT_LIMIT = 0.01
+
+# The reference run starts from a 1 mV kick, so a dead circuit still shows a
+# small envelope. Below this amplitude the run counts as not oscillating.
+MINIMUM_AMPLITUDE_V = 0.1
+
+
+def final_amplitude(report, folder, code):
+    source = f"reference_code{code}.txt"
+    data = load(report, folder, source, ["tank_p", "tank_n"])
+    time = data["time"]
+    try:
+        centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
+        final = require_settled(centres, amplitudes, time[-1] - FINAL_WINDOW, time[-1])
+    except MeasurementError as error:
+        raise MeasurementError(f"{source}: {error}") from error
+    report.progress(f"{source}: final amplitude {final:.4f} V")
+    return final
+
+
+def startup_times(report, folder, code, final, vdd):
+    source = f"startup_code{code}.txt"
+    data = load(report, folder, source, ["en", "tank_p", "tank_n", "clk2x"])
+    time = data["time"]
+    enable = first_crossing(time, data["en"], vdd / 2)
+    report.progress(f"{source}: enable at {enable / NANOSECOND:.3f} ns")
+
+    # find the first of an unbroken run of full-swing cycles
+    cycle = first_valid_cycle(time, data["clk2x"], vdd / 2, CLOCK_SWING_V, enable,
+                              sustained=True)
+    clock_valid = None if cycle is None else cycle - enable
+    if clock_valid is None:
+        report.error(f"clock_valid_code{code}_ns: {source}: no unbroken run of clk2x cycles "
+                     f"of {CLOCK_SWING_V:g} V to the end")
+
+    # measure the time to 90% of the final amplitude
+    rise = None
+    try:
+        if final is None:
+            raise MeasurementError("no final amplitude")
+        if final < MINIMUM_AMPLITUDE_V:
+            raise MeasurementError(f"final amplitude {final:.4f} V, no oscillation")
+        centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
+        own, drift = settled(centres, amplitudes, time[-1] - FINAL_WINDOW, time[-1])
+        if own < 0.9 * final:
+            raise MeasurementError(f"last 5 ns at {own:.4f} V, below 90% of {final:.4f} V")
+        if abs(drift) > DRIFT_LIMIT:
+            raise MeasurementError(f"last 5 ns drift {drift * 100:+.2f}%")
+        rise = t90(centres, amplitudes, final, enable)
+    except MeasurementError as error:
+        report.error(f"t90_code{code}_ns: {source}: {error}")
+    return rise, clock_valid
+
+
+def main():
+    folder = run_folder(BENCH)
+    vdd = supply_voltage(BENCH)
+    report = Report(BENCH)
+
+    rises, clocks = [], []
+    for code in CODES:
+        # take the final amplitude from the reference run
+        final = None
+        try:
+            final = final_amplitude(report, folder, code)
+        except MeasurementError as error:
+            report.error(f"final_amplitude_code{code}_v: {error}")
+        report.figure(f"final_amplitude_code{code}_v", 0.0 if final is None else final)
+
+        # measure start-up from enable
+        try:
+            rise, clock_valid = startup_times(report, folder, code, final, vdd)
+        except MeasurementError as error:
+            report.error(f"startup_code{code}.txt: {error}")
+            rise, clock_valid = None, None
+        rise = 999.0 if rise is None else rise / NANOSECOND
+        clock_valid = 999.0 if clock_valid is None else clock_valid / NANOSECOND
+        report.figure(f"t90_code{code}_ns", rise)
+        report.figure(f"clock_valid_code{code}_ns", clock_valid)
+        rises.append(rise)
+        clocks.append(clock_valid)
+
+    report.figure("t90_ns", worst(rises, "max"))
+    report.figure("clock_valid_ns", worst(clocks, "max"))
+    return report.finish()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

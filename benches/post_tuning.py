@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Tuning range and device stress figures."""
+import pathlib
+import sys
+
+# Put the project root on the path because signoff runs this file by its path.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import numpy
+
+from clockmeas.report import (NANOSECOND, STRESS_LIMIT_V, Report, load, read_table, run_folder,
+                              supply_voltage)
+from clockmeas.waveform import (MeasurementError, device_stress, envelope, first_crossing,
+                                frequency, node_voltage, require_settled, steady_segments,
+                                time_average)
+
+BENCH = "post_tuning"
+SOURCES = {"top": "tuning_top.txt", "bottom": "tuning_bottom.txt"}
+COLUMNS = ["en", "vtune", "tank_p", "tank_n", "clk2x"]
+STRESS_PAIRS = "stress_pairs.txt"
+TAIL_NODES = "tail_nodes.txt"
+SEGMENT_TOLERANCE_V = 0.02
+SEGMENT_MINIMUM = 4.0 * NANOSECOND
+WINDOW = 2.5 * NANOSECOND
+TARGET_TOLERANCE_V = 0.1
+GATE_PREFIXES = ("bank", "var")
+
+
+class Run:
+    def __init__(self, label):
+        self.label = label
+        self.source = SOURCES[label]
+        self.data = None
+        self.windows = {}
+        self.f2x = {}
+        self.settled = {}
+
+
+def find_windows(run, vdd):
+    time = run.data["time"]
+    vtune = run.data["vtune"]
+    enable = first_crossing(time, run.data["en"], vdd / 2)
+    targets = {"vt0": 0.0, "vtmid": vdd / 2, "vtvdd": vdd}
+
+    # classify each steady stretch after enable, keeping the last one per target
+    for _, end in steady_segments(time, vtune, SEGMENT_TOLERANCE_V, SEGMENT_MINIMUM):
+        start = end - WINDOW
+        if start < enable:
+            continue
+        level = float(numpy.median(vtune[(time >= start) & (time <= end)]))
+        for target, value in targets.items():
+            if abs(level - value) <= TARGET_TOLERANCE_V:
+                run.windows[target] = (start, end)
+
+
+def measure_run(report, folder, run, vdd):
+    try:
+        run.data = load(report, folder, run.source, COLUMNS)
+        find_windows(run, vdd)
+        centres, amplitudes = envelope(run.data["time"],
+                                       run.data["tank_p"] - run.data["tank_n"])
+    except MeasurementError as error:
+        report.error(f"{run.source}: {error}")
+        run.data = None
+        return
+    time = run.data["time"]
+
+    # measure frequency and drift per segment
+    for target in ("vt0", "vtmid", "vtvdd"):
+        name = f"{run.label}_f2x_{target}_ghz"
+        if target not in run.windows:
+            report.fail(name, 0.0, f"{run.source}: no steady vtune segment at {target}")
+            continue
+        start, stop = run.windows[target]
+        try:
+            run.f2x[target] = frequency(time, run.data["clk2x"], vdd / 2, start, stop)
+        except MeasurementError as error:
+            report.fail(name, 0.0, f"{run.source}: {error}")
+            continue
+        report.figure(name, run.f2x[target] / 1e9)
+        try:
+            amplitude = require_settled(centres, amplitudes, start, stop)
+            run.settled[target] = True
+            report.progress(f"{run.source} {target}: amplitude {amplitude:.3f} V, settled")
+        except MeasurementError as error:
+            run.settled[target] = False
+            report.progress(f"{run.source} {target}: {error}")
+
+
+def print_failed_run(report, run):
+    for target in ("vt0", "vtmid", "vtvdd"):
+        report.figure(f"{run.label}_f2x_{target}_ghz", 0.0)
+
+
+def measure_stress(folder, runs):
+    devices = read_table(folder / STRESS_PAIRS, 5)
+    for run in runs:
+        if run.data is None:
+            raise MeasurementError(f"{run.source} could not be read")
+
+    # Measure from the first segment window on, so start-up is excluded.
+    worst = (0.0, "", "")
+    gate_worst = None
+    for name, drain, gate, source, _ in devices:
+        gated = name.split(".")[-1].startswith(GATE_PREFIXES)
+        found = False
+        for run in runs:
+            time = run.data["time"]
+            start = min((window[0] for window in run.windows.values()), default=time[0])
+            stress = device_stress(run.data, drain, gate, source, start)
+            if stress is None:
+                continue
+            found = True
+            for kind, value in stress.items():
+                if value > worst[0]:
+                    worst = (value, name, f"{kind} in {run.source}")
+                if gated and kind != "vds":
+                    gate_worst = value if gate_worst is None else max(gate_worst, value)
+        if not found:
+            raise MeasurementError(f"{STRESS_PAIRS}: nodes of {name} are in no tuning file")
+    return worst, gate_worst
+
+
+def measure_tail(folder, runs):
+    pairs = read_table(folder / TAIL_NODES, 2)
+    values = []
+    for run in runs:
+        if run.data is None:
+            raise MeasurementError(f"{run.source} could not be read")
+        if not run.windows:
+            raise MeasurementError(f"{run.source} has no steady segment")
+        for source_node, drain_node in pairs:
+            source = node_voltage(run.data, source_node)
+            drain = node_voltage(run.data, drain_node)
+            if source is None or drain is None:
+                raise MeasurementError(
+                    f"{run.source}: no column for {source_node} or {drain_node}")
+            for start, stop in run.windows.values():
+                values.append(time_average(run.data["time"], source - drain, start, stop))
+    return min(values)
+
+
+def main():
+    folder = run_folder(BENCH)
+    vdd = supply_voltage(BENCH)
+    report = Report(BENCH)
+
+    # measure each tuning file
+    runs = [Run("top"), Run("bottom")]
+    for run in runs:
+        measure_run(report, folder, run, vdd)
+        if run.data is None:
+            print_failed_run(report, run)
+
+    # check device stress
+    stress_ok = False
+    try:
+        (stress, device, where), gate_stress = measure_stress(folder, runs)
+        report.figure("stress_max_v", stress)
+        print(f"# stress_device = {device} ({where})", file=sys.stderr, flush=True)
+        stress_ok = stress <= STRESS_LIMIT_V
+        if not stress_ok:
+            report.error(f"stress_max_v: {stress:.3f} V on {device} exceeds {STRESS_LIMIT_V} V")
+        if gate_stress is None:
+            report.fail("gate_stress_max_v", 999.0,
+                        f"{STRESS_PAIRS} lists no bank switch or varactor")
+        else:
+            report.figure("gate_stress_max_v", gate_stress)
+    except MeasurementError as error:
+        report.error(f"stress_max_v: {error}")
+        report.figure("stress_max_v", 999.0)
+        report.figure("gate_stress_max_v", 999.0)
+
+    # measure tail headroom
+    try:
+        report.figure("tail_vds_min_v", measure_tail(folder, runs))
+    except MeasurementError as error:
+        report.fail("tail_vds_min_v", 0.0, str(error))
+
+    # report the locked figures
+    for name, run, target, failing in (("f2x_top_ghz", runs[0], "vtvdd", 0.0),
+                                       ("f2x_bottom_ghz", runs[1], "vt0", 999.0)):
+        if target not in run.f2x:
+            report.fail(name, failing, f"{run.source}: no frequency at {target}")
+        elif not run.settled[target]:
+            report.fail(name, failing, f"{run.source}: amplitude not settled at {target}")
+        elif not stress_ok:
+            report.fail(name, failing, "device stress not within limits")
+        else:
+            report.figure(name, run.f2x[target] / 1e9)
+    return report.finish()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,547 @@
+"""Bench post script tests on synthetic waveforms."""
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+NS = 1e-9
+VDD = 1.8
+SCRIPTS = ["post_bands.py", "post_tuning.py", "post_swing.py", "post_suppression.py",
+           "post_startup.py", "post_current.py"]
+
+
+def uneven_time(stop, step=4e-12, seed=3):
+    # jitter each step between half and one and a half nominal steps
+    generator = numpy.random.default_rng(seed)
+    steps = step * generator.uniform(0.5, 1.5, int(1.2 * stop / step))
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    return numpy.append(time[time < stop - 0.1 * step], stop)
+
+
+def write_wrdata(path, time, columns):
+    # same layout as ngspice wrdata with wr_singlescale and wr_vecnames
+    header = " " + "".join(f"{name:<16}" for name in ["time", *columns])
+    table = numpy.column_stack([time, *columns.values()])
+    numpy.savetxt(path, table, fmt="% .8e", delimiter=" ", header=header, comments="")
+
+
+def run_post(script, folder, vdd=VDD, environment=None):
+    if environment is None:
+        environment = dict(os.environ, SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER="tt")
+        environment.pop("SIGNOFF_DIR", None)
+    command = [sys.executable, str(BENCHES / script)]
+    if folder is not None:
+        command.append(str(folder))
+    result = subprocess.run(command, capture_output=True, text=True, env=environment,
+                            cwd=ROOT, timeout=120)
+    sys.stderr.write(result.stderr)
+
+    # every stdout line must be a figure
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"{script} printed {line!r}"
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def phase_of(time, frequency):
+    increments = 0.5 * (frequency[1:] + frequency[:-1]) * numpy.diff(time)
+    return 2 * math.pi * numpy.concatenate(([0.0], numpy.cumsum(increments)))
+
+
+def square(phase, swing, vdd=VDD):
+    return vdd / 2 + swing / 2 * numpy.tanh(6 * numpy.sin(phase)) / math.tanh(6)
+
+
+def enable_ramp(time, at=1 * NS, vdd=VDD):
+    return numpy.interp(time, [0, at, at + 50e-12, time[-1]], [0, 0, vdd, vdd])
+
+
+def settling(time, final, start=1 * NS, constant=0.4 * NS):
+    return final * (1 - numpy.exp(-numpy.clip(time - start, 0, None) / constant))
+
+
+# sweep the bands
+
+SWEEP_START = 9 * NS
+CODE_STEP = 4 * NS
+
+
+def tank_frequency(code):
+    return (2.45 - 0.04 * code) * 1e9
+
+
+def write_bands(folder, broken=(), weak=(), high_common=(), small_clk1x=(), drift=False):
+    time = uneven_time(SWEEP_START + 15 * CODE_STEP)
+    code = numpy.where(time < SWEEP_START, 0,
+                       numpy.minimum(15, (time - SWEEP_START) // CODE_STEP + 1)).astype(int)
+    phase = phase_of(time, tank_frequency(code))
+
+    # settle the tank, with an optional slow growth before the sweep
+    amplitude = settling(time, 0.8)
+    if drift:
+        amplitude *= 1 + 0.03 * numpy.clip((time - 5 * NS) / (4 * NS), 0, 1)
+    columns = {"v(en)": enable_ramp(time)}
+
+    # drive the band inputs just ahead of each code change
+    changes = [SWEEP_START + step * CODE_STEP for step in range(15)]
+    for bit in range(4):
+        points, levels = [0.0], [0.0]
+        for value, change in enumerate(changes, start=1):
+            level = VDD * ((value >> bit) & 1)
+            points += [change - 51e-12, change - 1e-12]
+            levels += [levels[-1], level]
+        columns[f"v(band{bit})"] = numpy.interp(time, points, levels)
+
+    # build the tank, doubled output and fundamental buffer
+    columns["v(tank_p)"] = 0.9 + amplitude / 2 * numpy.sin(phase)
+    columns["v(tank_n)"] = 0.9 - amplitude / 2 * numpy.sin(phase)
+    multiple = numpy.where(numpy.isin(code, broken), 1, 2)
+    swing = numpy.where(numpy.isin(code, weak), 0.9, VDD)
+    columns["v(clk2x)"] = square(multiple * phase, numpy.minimum(swing, 4 * amplitude))
+    common = numpy.where(numpy.isin(code, high_common), 1.85, 1.2)
+    half = numpy.where(numpy.isin(code, small_clk1x), 0.075, 0.15)
+    wave = numpy.tanh(4 * numpy.sin(phase)) / math.tanh(4)
+    columns["v(clk1x_p)"] = common + half * wave
+    columns["v(clk1x_n)"] = common - half * wave
+    write_wrdata(folder / "bands.txt", time, columns)
+
+
+def test_bands_all_pass(tmp_path):
+    write_bands(tmp_path)
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == 16
+    assert figures["measure_errors"] == 0
+    for band in range(16):
+        assert figures[f"band_{band}_ftank_ghz"] == pytest.approx(tank_frequency(band) / 1e9,
+                                                                  rel=1e-3)
+        assert figures[f"band_{band}_f2x_ghz"] == pytest.approx(2 * tank_frequency(band) / 1e9,
+                                                                rel=1e-3)
+    assert figures["clk1x_swing_min_v"] == pytest.approx(0.6, rel=0.01)
+    assert figures["clk1x_cm_min_v"] == pytest.approx(1.2, rel=0.01)
+    assert figures["clk1x_cm_max_v"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_bands_failing_codes(tmp_path):
+    write_bands(tmp_path, broken=[7], weak=[3], high_common=[11], small_clk1x=[12])
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == 12
+    assert figures["band_7_f2x_ghz"] == pytest.approx(tank_frequency(7) / 1e9, rel=1e-3)
+    assert figures["band_3_f2x_ghz"] == pytest.approx(2 * tank_frequency(3) / 1e9, rel=1e-3)
+    assert figures["clk1x_cm_max_v"] == pytest.approx(1.85, rel=0.01)
+    assert figures["clk1x_cm_min_v"] == pytest.approx(1.2, rel=0.01)
+    assert figures["clk1x_swing_min_v"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_bands_unsettled_tank_fails_every_band(tmp_path):
+    write_bands(tmp_path, drift=True)
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == 0
+    assert figures["measure_errors"] >= 1
+    assert figures["band_0_f2x_ghz"] == pytest.approx(4.9, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, "", " time v(en)\n 0 0\n 1e-9 oops\n"])
+def test_bands_missing_or_garbled(tmp_path, text):
+    if text is not None:
+        (tmp_path / "bands.txt").write_text(text)
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == 0
+    assert figures["band_0_f2x_ghz"] == 0
+    assert figures["band_15_ftank_ghz"] == 0
+    assert figures["clk1x_swing_min_v"] == 0
+    assert figures["measure_errors"] >= 1
+
+
+# tune and stress
+
+STRESS_PAIRS = """# name drain gate source body
+core_n1 tank_p tank_n 0 0
+core_n2 tank_n tank_p 0 0
+bank3 xdut.sw_d xdut.sw_g 0 0
+"""
+
+
+def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False):
+    time = uneven_time(24 * NS)
+    vtune = numpy.interp(time, [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]],
+                         [VDD / 2, VDD / 2, 0, 0, VDD, VDD])
+    vtune += 0.003 * numpy.sin(2 * math.pi * 0.7e9 * time)
+    phase = phase_of(time, centre + 0.1e9 * (vtune - VDD / 2))
+
+    # settle the tank, with an optional slow growth at vtune = VDD
+    amplitude = settling(time, 0.8)
+    if drift:
+        amplitude *= 1 + 0.03 * numpy.clip((time - 18.1 * NS) / (5.9 * NS), 0, 1)
+    columns = {
+        "v(en)": enable_ramp(time),
+        "v(vtune)": vtune,
+        "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
+        "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
+        "v(clk2x)": square(2 * phase, VDD),
+        "v(vdd)": numpy.full_like(time, VDD),
+        "v(xdut.tail)": VDD - tail_vds + 0.02 * numpy.sin(2 * phase),
+        "v(xdut.sw_g)": numpy.full_like(time, gate_v),
+        "v(xdut.sw_d)": numpy.full_like(time, 0.05),
+    }
+    write_wrdata(folder / name, time, columns)
+
+
+def write_tuning_case(folder, top=(0.35, 1.5), bottom=(0.30, 1.6), top_drift=False):
+    write_tuning(folder, "tuning_top.txt", 2.45e9, *top, drift=top_drift)
+    write_tuning(folder, "tuning_bottom.txt", 1.95e9, *bottom)
+    (folder / "stress_pairs.txt").write_text(STRESS_PAIRS)
+    (folder / "tail_nodes.txt").write_text("vdd xdut.tail\n")
+
+
+def test_tuning_segments_and_locked_figures(tmp_path):
+    write_tuning_case(tmp_path)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    expected = {"top_f2x_vt0_ghz": 4.72, "top_f2x_vtmid_ghz": 4.90, "top_f2x_vtvdd_ghz": 5.08,
+                "bottom_f2x_vt0_ghz": 3.72, "bottom_f2x_vtmid_ghz": 3.90,
+                "bottom_f2x_vtvdd_ghz": 4.08, "f2x_top_ghz": 5.08, "f2x_bottom_ghz": 3.72}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), name
+    assert figures["stress_max_v"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["gate_stress_max_v"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["tail_vds_min_v"] == pytest.approx(0.30, abs=0.002)
+    assert figures["measure_errors"] == 0
+
+
+def test_tuning_worst_from_the_other_file(tmp_path):
+    write_tuning_case(tmp_path, top=(0.25, 1.7), bottom=(0.40, 1.4))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["stress_max_v"] == pytest.approx(1.7, rel=1e-3)
+    assert figures["gate_stress_max_v"] == pytest.approx(1.7, rel=1e-3)
+    assert figures["tail_vds_min_v"] == pytest.approx(0.25, abs=0.002)
+    assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=1e-3)
+
+
+def test_tuning_core_stress_counts(tmp_path):
+    write_tuning_case(tmp_path, top=(0.35, 0.5), bottom=(0.30, 0.6))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["stress_max_v"] == pytest.approx(1.3, rel=2e-3)
+    assert figures["gate_stress_max_v"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_tuning_overstress_fails_locked_figures(tmp_path):
+    write_tuning_case(tmp_path, top=(0.35, 2.1))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    assert figures["stress_max_v"] == pytest.approx(2.1, rel=1e-3)
+    assert figures["top_f2x_vtvdd_ghz"] == pytest.approx(5.08, rel=1e-3)
+    assert figures["f2x_top_ghz"] == 0
+    assert figures["f2x_bottom_ghz"] == 999
+
+
+def test_tuning_drift_fails_top_only(tmp_path):
+    write_tuning_case(tmp_path, top_drift=True)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["f2x_top_ghz"] == 0
+    assert figures["f2x_bottom_ghz"] == pytest.approx(3.72, rel=1e-3)
+    assert figures["measure_errors"] >= 1
+
+
+@pytest.mark.parametrize("remove, garble", [
+    ("stress_pairs.txt", None), (None, "stress_pairs.txt"), ("tuning_bottom.txt", None)])
+def test_tuning_missing_inputs(tmp_path, remove, garble):
+    write_tuning_case(tmp_path)
+    if remove:
+        (tmp_path / remove).unlink()
+    if garble:
+        (tmp_path / garble).write_text(STRESS_PAIRS + "bank4 xdut.sw_d xdut.sw_g\n")
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    assert figures["stress_max_v"] == 999
+    assert figures["gate_stress_max_v"] == 999
+    assert figures["f2x_top_ghz"] == 0
+    assert figures["f2x_bottom_ghz"] == 999
+    assert figures["measure_errors"] >= 1
+
+
+def test_tuning_missing_tail_nodes(tmp_path):
+    write_tuning_case(tmp_path)
+    (tmp_path / "tail_nodes.txt").unlink()
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["tail_vds_min_v"] == 0
+    assert figures["measure_errors"] >= 1
+
+
+# measure the doubled output swing
+
+def write_swing(folder, common=0.9, drift=False, low_swing=1.3):
+    time = uneven_time(12 * NS, step=3e-12)
+    phase = phase_of(time, numpy.full_like(time, 2.35e9))
+    amplitude = settling(time, 0.8, start=0.0, constant=0.3 * NS)
+    if drift:
+        amplitude *= 1 + 0.03 * numpy.clip((time - 8 * NS) / (4 * NS), 0, 1)
+
+    # reduce one cycle among the last ten
+    cycle = numpy.floor(2 * phase / (2 * math.pi)).astype(int)
+    swing = numpy.where(cycle == cycle[-1] - 5, low_swing, VDD)
+    columns = {
+        "v(clk2x)": square(2 * phase, swing),
+        "v(tank_p)": common + amplitude / 2 * numpy.sin(phase),
+        "v(tank_n)": common - amplitude / 2 * numpy.sin(phase),
+    }
+    write_wrdata(folder / "swing.txt", time, columns)
+    (folder / "stress_pairs.txt").write_text("core_n1 tank_p tank_n 0 0\n")
+
+
+def test_swing_smallest_cycle(tmp_path):
+    write_swing(tmp_path)
+    code, figures = run_post("post_swing.py", tmp_path)
+    assert code == 0
+    assert figures["swing_v"] == pytest.approx(1.3, rel=0.01)
+    assert figures["swing_f2x_ghz"] == pytest.approx(4.7, rel=1e-3)
+    assert figures["swing_stress_max_v"] == pytest.approx(1.3, rel=2e-3)
+    assert figures["measure_errors"] == 0
+
+
+@pytest.mark.parametrize("options, stress", [
+    ({"common": 1.6}, 2.0), ({"drift": True}, None)])
+def test_swing_failures(tmp_path, options, stress):
+    write_swing(tmp_path, **options)
+    code, figures = run_post("post_swing.py", tmp_path)
+    assert code == 0
+    assert figures["swing_v"] == 0
+    if stress is not None:
+        assert figures["swing_stress_max_v"] == pytest.approx(stress, rel=2e-3)
+
+
+def test_swing_missing_inputs(tmp_path):
+    write_swing(tmp_path)
+    (tmp_path / "stress_pairs.txt").unlink()
+    code, figures = run_post("post_swing.py", tmp_path)
+    assert figures["swing_v"] == 0
+    assert figures["swing_stress_max_v"] == 999
+    (tmp_path / "swing.txt").unlink()
+    code, figures = run_post("post_swing.py", tmp_path)
+    assert code == 0
+    assert figures["swing_v"] == 0
+    assert figures["swing_f2x_ghz"] == 0
+
+
+# reject the fundamental
+
+def write_suppression(folder, clk2x=(0.008, 0.8), doubler=(0.02, 0.2), drift=False):
+    time = uneven_time(12 * NS, step=3e-12)
+    phase = phase_of(time, numpy.full_like(time, 2.2e9))
+    amplitude = settling(time, 0.8, start=0.0, constant=0.3 * NS)
+    if drift:
+        amplitude *= 1 + 0.03 * numpy.clip((time - 3 * NS) / (9 * NS), 0, 1)
+    columns = {
+        "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
+        "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
+        "v(clk2x)": 0.9 + clk2x[0] * numpy.sin(phase + 0.3) + clk2x[1] * numpy.sin(2 * phase + 0.4),
+        "v(xdut.dbl)": 0.6 + doubler[0] * numpy.sin(phase + 1.0)
+        + doubler[1] * numpy.sin(2 * phase),
+    }
+    write_wrdata(folder / "suppression.txt", time, columns)
+
+
+def test_suppression_known_ratios(tmp_path):
+    write_suppression(tmp_path)
+    code, figures = run_post("post_suppression.py", tmp_path)
+    assert code == 0
+    assert figures["rejection_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["rejection_dbl_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["f2x_ghz"] == pytest.approx(4.4, rel=1e-3)
+    assert figures["measure_errors"] == 0
+
+
+def test_suppression_fundamental_above_second(tmp_path):
+    write_suppression(tmp_path, clk2x=(0.5, 0.2))
+    code, figures = run_post("post_suppression.py", tmp_path)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(0.2 / 0.5), abs=0.1)
+
+
+def test_suppression_failures(tmp_path):
+    write_suppression(tmp_path, clk2x=(1e-6, 1e-6))
+    code, figures = run_post("post_suppression.py", tmp_path)
+    assert figures["rejection_db"] == -999
+    assert figures["rejection_dbl_db"] == pytest.approx(20.0, abs=0.1)
+
+    write_suppression(tmp_path, drift=True)
+    code, figures = run_post("post_suppression.py", tmp_path)
+    assert figures["rejection_db"] == -999
+
+    (tmp_path / "suppression.txt").unlink()
+    code, figures = run_post("post_suppression.py", tmp_path)
+    assert code == 0
+    assert figures["rejection_db"] == -999
+    assert figures["f2x_ghz"] == 0
+
+
+# start up
+
+ENABLE_CROSSING = 1.025 * NS
+
+
+def write_reference(folder, code, final, dead=False):
+    time = uneven_time(20 * NS)
+    phase = phase_of(time, numpy.full_like(time, 2.2e9))
+    if dead:
+        amplitude = 1e-3 * numpy.exp(-time / (2 * NS))
+    else:
+        amplitude = numpy.minimum(1e-3 * numpy.exp(time / (0.3 * NS)), final)
+    columns = {"v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
+               "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase)}
+    write_wrdata(folder / f"reference_code{code}.txt", time, columns)
+
+
+def write_startup(folder, code, final, tau, dead=False):
+    time = uneven_time(32 * NS)
+    phase = phase_of(time, numpy.full_like(time, 2.2e9))
+    since = numpy.clip(time - ENABLE_CROSSING, 0, None)
+    if dead:
+        amplitude = numpy.where(time < ENABLE_CROSSING, 0.0, 1e-3 * numpy.exp(-since / (2 * NS)))
+        clock = numpy.zeros_like(time)
+    else:
+        amplitude = numpy.where(time < ENABLE_CROSSING, 0.0,
+                                numpy.minimum(1e-3 * numpy.exp(since / tau), final))
+        clock = square(2 * phase, numpy.minimum(VDD, 4 * amplitude))
+    columns = {"v(en)": enable_ramp(time),
+               "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
+               "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
+               "v(clk2x)": clock}
+    write_wrdata(folder / f"startup_code{code}.txt", time, columns)
+
+
+def write_startup_case(folder, tau0, tau15, dead=False):
+    for code, final, tau in ((0, 0.5, tau0), (15, 0.6, tau15)):
+        write_reference(folder, code, final, dead)
+        write_startup(folder, code, final, tau, dead)
+
+
+@pytest.mark.parametrize("tau0, tau15", [(2 * NS, 3 * NS), (3 * NS, 2 * NS)])
+def test_startup_times_and_worst(tmp_path, tau0, tau15):
+    write_startup_case(tmp_path, tau0, tau15)
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert code == 0
+    t90_code0 = tau0 * math.log(0.9 * 0.5 / 1e-3) / NS
+    t90_code15 = tau15 * math.log(0.9 * 0.6 / 1e-3) / NS
+    assert figures["t90_code0_ns"] == pytest.approx(t90_code0, rel=0.02)
+    assert figures["t90_code15_ns"] == pytest.approx(t90_code15, rel=0.02)
+    assert figures["t90_ns"] == pytest.approx(max(t90_code0, t90_code15), rel=0.02)
+
+    # expect a valid clock once the tank amplitude reaches 0.25 V
+    valid_code0 = tau0 * math.log(250) / NS
+    valid_code15 = tau15 * math.log(250) / NS
+    assert figures["clock_valid_code0_ns"] == pytest.approx(valid_code0, abs=0.3)
+    assert figures["clock_valid_code15_ns"] == pytest.approx(valid_code15, abs=0.3)
+    assert figures["clock_valid_ns"] == pytest.approx(max(valid_code0, valid_code15), abs=0.3)
+    assert figures["final_amplitude_code0_v"] == pytest.approx(0.5, rel=0.01)
+    assert figures["final_amplitude_code15_v"] == pytest.approx(0.6, rel=0.01)
+    assert figures["measure_errors"] == 0
+
+
+def test_startup_dead_circuit(tmp_path):
+    write_startup_case(tmp_path, 2 * NS, 3 * NS, dead=True)
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert code == 0
+    assert figures["t90_ns"] == 999
+    assert figures["clock_valid_ns"] == 999
+    assert figures["measure_errors"] >= 2
+
+
+def test_startup_missing_and_garbled(tmp_path):
+    write_startup_case(tmp_path, 2 * NS, 3 * NS)
+    (tmp_path / "reference_code15.txt").unlink()
+    path = tmp_path / "startup_code0.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = " ".join(lines[100].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert code == 0
+    assert figures["t90_code0_ns"] == 999
+    assert figures["clock_valid_code0_ns"] == 999
+    assert figures["t90_code15_ns"] == 999
+    assert figures["clock_valid_code15_ns"] == pytest.approx(3 * math.log(250), abs=0.3)
+    assert figures["t90_ns"] == 999
+    assert figures["clock_valid_ns"] == 999
+
+
+def test_startup_short_of_final(tmp_path):
+    write_startup_case(tmp_path, 2 * NS, 3 * NS)
+    write_startup(tmp_path, 15, 0.4, 3 * NS)
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert figures["t90_code15_ns"] == 999
+    assert figures["t90_ns"] == 999
+    assert figures["t90_code0_ns"] == pytest.approx(2 * math.log(450), rel=0.02)
+
+
+# draw supply current
+
+def write_current(folder, sign=1.0, stop=12 * NS):
+    time = uneven_time(stop)
+    running = -8e-3 * (1 + 0.2 * numpy.sin(2 * math.pi * 4.4e9 * time))
+    current = numpy.where(time < 3.1 * NS, -2e-6, running)
+    columns = {"v(en)": enable_ramp(time, at=3 * NS), "i(vdd)": sign * current}
+    write_wrdata(folder / "current.txt", time, columns)
+
+
+def test_current_running_and_disabled(tmp_path):
+    write_current(tmp_path)
+    code, figures = run_post("post_current.py", tmp_path)
+    assert code == 0
+    assert figures["idd_ma"] == pytest.approx(8.0, rel=2e-3)
+    assert figures["idd_disabled_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["measure_errors"] == 0
+
+
+@pytest.mark.parametrize("options", [{"sign": -1.0}, {"stop": 7 * NS}])
+def test_current_reversed_or_short(tmp_path, options):
+    write_current(tmp_path, **options)
+    code, figures = run_post("post_current.py", tmp_path)
+    assert code == 0
+    assert figures["idd_ma"] == 999
+
+
+def test_current_missing_file_and_default_folder(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    code, figures = run_post("post_current.py", None, environment=environment)
+    assert code == 0
+    assert figures["idd_ma"] == 999
+    assert figures["measure_errors"] >= 1
+
+    write_current(tmp_path)
+    code, figures = run_post("post_current.py", None, environment=environment)
+    assert figures["idd_ma"] == pytest.approx(8.0, rel=2e-3)
+
+
+def test_supply_deck_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    shutil.copy(CASES / "supply_1k.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run([ngspice, "-b", "supply_1k.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    code, figures = run_post("post_current.py", tmp_path)
+    assert code == 0
+    assert figures["idd_ma"] == pytest.approx(1.8, rel=0.01)
+    assert figures["idd_disabled_ua"] == pytest.approx(1800, rel=0.01)
+
+
+# check the run folder
+
+@pytest.mark.parametrize("script", SCRIPTS)
+def test_missing_folder_exits_2(tmp_path, script):
+    code, figures = run_post(script, tmp_path / "absent")
+    assert code == 2
+    assert not figures
