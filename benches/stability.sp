@@ -1,4 +1,5 @@
 Clock buffer first-stage loop stability
+.include ../cells/clock_buffer.spice
 
 * supply and enable
 vsup vdd 0 {vdd}

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan of the clock source was reviewed before any design work, and again
+later by reading the plan and the specification. Each finding below names the
+case that fails, the fix that was taken into the design, and the bench or
+test that covers it. Findings R1 to R15 come from the first review and S1 to
+S3 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the varactor gates on the tank (common mode 0.5 to 0.7 V) and
+       source and drain on vtune, the channel inverts only below about
+       0.5 V, so at vtune = VDD/2 the PLL sees no gain.
+     - serious
+     - The varactor gates are coupled from the tank through MIM and biased
+       from a res_high_po divider, so the C-V midpoint lies near VDD/2.
+     - tuning bench: frequency at vtune 0, VDD/2 and VDD for codes 0 and 15,
+       at every corner
+   * - R2
+     - A balanced circuit never starts in a noiseless transient, and a bench
+       that measures before the tail has settled reads a growing amplitude.
+     - serious
+     - Every transient bench enables the circuit, kicks the tank by 1 mV
+       when the tail current first reaches half its final value, measures
+       only after settling, and prints a failing value when the envelope
+       drifts more than 1 % across its window.
+     - envelope drift check in every post script; tests/test_posts.py
+   * - R3
+     - A kick at enable decays before the core has gain, a failed meas keeps
+       an old value, and 90 % of a near-zero final amplitude is reached at
+       once, so a dead oscillator can pass the start-up rows.
+     - serious
+     - The kick is timed from the tail current, t90 is the last upward
+       crossing of 0.9 of the final envelope, and a final amplitude under
+       0.1 V prints 999. Every meas in the decks is checked.
+     - tests/test_startup_dead.py (startup bench with iref removed prints 999
+       for both figures)
+   * - R4
+     - Start-up was budgeted on tail settling alone, while growth at ss_cold
+       runs with a time constant of 0.9 to 3.3 ns from the stack-limited DC
+       current.
+     - serious
+     - The tail filter is precharged for a few ns after enable.
+     - startup bench at ss_cold, codes 0 and 15
+   * - R5
+     - A typical range of 3.90 to 4.95 GHz leaves code 15 near 4.14 GHz at
+       ff_cold once MIM, gate and junction capacitance move with the corner.
+     - serious
+     - The typical range is 3.80 to 5.02 GHz (tank 1.34 to 2.34 pF
+       differential, LSB about 61 fF).
+     - tuning bench at every corner
+   * - R6
+     - With cap-high MIM the load resonates near 4.19 GHz, the top band is 9
+       dB down on it, and the inverters at ss_hot are too slow for a 103 ps
+       half period. The swing was also taken above 4.7 GHz.
+     - serious
+     - The swing is taken at 4.70 GHz found by a search in its bench, the
+       clock_buffer tapers by 2 or less with balanced devices, and the load
+       resonates near 4.5 GHz.
+     - swing bench and bands bench at ss_hot
+   * - R7
+     - At ss_cold and 1.62 V the DC stack carries only 1.1 to 1.3 mA, so a
+       headroom budget taken at DC is wrong.
+     - serious
+     - Headroom is judged at the oscillating point and the tail stays
+       saturated while running. Start-up is shown from the DC point.
+     - tuning bench prints the tail drain-source voltage; startup bench at
+       ss_cold
+   * - R8
+     - Off bank switch nodes pulled to vdd ride the tank swing to about
+       2.6 V at ff_cold with the gate at 0 V.
+     - serious
+     - Off switch nodes are biased to about 1.1 V from a res_high_po
+       divider, on switch nodes to vss.
+     - tuning bench prints the largest gate voltage across any bank switch
+       or varactor, at every corner
+   * - R9
+     - band_cal can sample a count that is still changing and misses a
+       stopped VCO.
+     - serious
+     - The count is captured in the divided domain and handed back by a
+       toggle through two reference flops. A timeout and a minimum count
+       raise an error flag.
+     - not built yet (calbench)
+   * - R10
+     - Keep-if-above with count quantization can miss by 1.19 band steps.
+     - serious
+     - Codes c and c+1 are counted again after the search and the nearer
+       one is kept.
+     - not built yet (calbench)
+   * - R11
+     - The pair's fundamental over second harmonic is about 2 dVt/A, and at
+       the ss_cold drive a small pair leaves only 2.5 dB of margin.
+     - moderate
+     - The doubler pair is sized for the smallest drive.
+     - suppression row, 10 mismatch samples at every corner
+   * - R12
+     - About 100 BSIM4 instances cost 1.2 to 3 s of CPU per simulated ns,
+       and the suppression row dominates the sign-off time.
+     - moderate
+     - The cost is measured and recorded, the suppression bench stays under
+       45 ns, decap and unit switches use m, and no planted fault aims at
+       the suppression row.
+     - run times in the README
+   * - R13
+     - ngspice prints a delivering source's current as negative.
+     - moderate
+     - The current bench prints minus the average of I(vdd), in mA.
+     - tests/test_posts.py (1 kohm across the supply reads 1.8 mA)
+   * - R14
+     - The doubler and CML stage had no enable, so their dividers drew
+       current while disabled.
+     - moderate
+     - Both take en, and the disabled current is measured.
+     - current bench prints idd_disabled_ua
+   * - R15
+     - .ac and .noise at the DC point describe a 1.1 to 1.3 mA core, not the
+       running one.
+     - moderate
+     - The model biases .ac and .noise at average node voltages from a
+       transient and averages the varactor capacitance over the swing.
+     - not built yet (model bench)
+   * - S1
+     - Nothing looks at the divider output, so a clk1x that stalls at
+       ss_cold passes every row.
+     - serious
+     - The port table gives the clk1x swing and common mode, and the bands
+       bench counts a code only when clk1x meets both.
+     - bands bench, every corner
+   * - S2
+     - With a slow tail filter a start-up run can take a still-rising
+       amplitude as final and report a short t90.
+     - serious
+     - vco_core takes en for its precharge, and t90 is judged against the
+       final amplitude of a reference run at the same code and corner whose
+       tail filter starts settled.
+     - startup bench reference runs
+   * - S3
+     - dbl swings around vdd, so at ff_cold the doubler pair can see more
+       than 1.98 V from drain to source.
+     - serious
+     - The 1.98 V limit is applied to every transistor terminal pair, and
+       the doubler is designed to meet it.
+     - tuning and swing benches print the largest terminal voltage of every
+       transistor and a failing figure when it exceeds 1.98 V
