@@ -42,9 +42,13 @@ def main():
             report.figure(name, value)
         return report.finish()
     report.figure("f2x_ghz", 2 * fundamental / 1e9)
+
+    # check that the tank settles over the DFT window
+    periods = math.floor(DFT_WINDOW * fundamental)
+    dft_start = time[-1] - periods / fundamental
     try:
         centres, amplitudes = envelope(time, tank)
-        amplitude = require_settled(centres, amplitudes, start, time[-1])
+        amplitude = require_settled(centres, amplitudes, dft_start, time[-1])
         report.progress(f"tank at {fundamental / 1e9:.4f} GHz, {amplitude:.3f} V, settled")
     except MeasurementError as error:
         report.error(f"tank not settled: {error}")
@@ -53,8 +57,6 @@ def main():
         return report.finish()
 
     # take the DFT over whole fundamental periods at the end
-    periods = math.floor(DFT_WINDOW * fundamental)
-    dft_start = time[-1] - periods / fundamental
     report.progress(f"DFT over {periods} periods from {dft_start / NANOSECOND:.3f} ns")
     for name, column, minimum in (("rejection_db", "clk2x", CLK2X_MINIMUM_V),
                                   ("rejection_dbl_db", DOUBLER, DOUBLER_MINIMUM_V)):

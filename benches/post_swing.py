@@ -6,8 +6,8 @@ import sys
 # Put the project root on the path because signoff runs this file by its path.
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from clockmeas.report import (NANOSECOND, STRESS_LIMIT_V, Report, load, read_table, run_folder,
-                              supply_voltage)
+from clockmeas.report import (NANOSECOND, STRESS_LIMIT_V, Report, bench_file, load, read_table,
+                              run_folder, supply_voltage)
 from clockmeas.waveform import (MeasurementError, cycle_swings, device_stress, envelope,
                                 require_settled)
 
@@ -19,9 +19,10 @@ CYCLES = 10
 SETTLE_WINDOW = 4.0 * NANOSECOND
 
 
-def measure_stress(folder, data, start):
+def measure_stress(report, folder, data, start):
     worst = (0.0, "", "")
-    for name, drain, gate, source, _ in read_table(folder / STRESS_PAIRS, 5):
+    pairs = bench_file(report, folder, STRESS_PAIRS)
+    for name, drain, gate, source, _ in read_table(pairs, 5):
         stress = device_stress(data, drain, gate, source, start)
         if stress is None:
             raise MeasurementError(f"{STRESS_PAIRS}: nodes of {name} are not in {SOURCE}")
@@ -69,7 +70,7 @@ def main():
 
     # check device stress over the settled window
     try:
-        stress, device, kind = measure_stress(folder, data, settle_start)
+        stress, device, kind = measure_stress(report, folder, data, settle_start)
         report.figure("swing_stress_max_v", stress)
         print(f"# stress_device = {device} ({kind})", file=sys.stderr, flush=True)
         if stress > STRESS_LIMIT_V:

@@ -8,11 +8,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy
 
-from clockmeas.report import (NANOSECOND, STRESS_LIMIT_V, Report, load, read_table, run_folder,
-                              supply_voltage)
-from clockmeas.waveform import (MeasurementError, device_stress, envelope, first_crossing,
-                                frequency, node_voltage, require_settled, steady_segments,
-                                time_average)
+from clockmeas.report import (NANOSECOND, STRESS_LIMIT_V, Report, bench_file, load, read_table,
+                              run_folder, supply_voltage)
+from clockmeas.waveform import (MeasurementError, cycle_means, device_stress, envelope,
+                                first_crossing, frequency, node_voltage, require_settled,
+                                steady_segments, time_average)
 
 BENCH = "post_tuning"
 SOURCES = {"top": "tuning_top.txt", "bottom": "tuning_bottom.txt"}
@@ -22,7 +22,6 @@ TAIL_NODES = "tail_nodes.txt"
 SEGMENT_TOLERANCE_V = 0.02
 SEGMENT_MINIMUM = 4.0 * NANOSECOND
 WINDOW = 2.5 * NANOSECOND
-TARGET_TOLERANCE_V = 0.1
 GATE_PREFIXES = ("bank", "var")
 
 
@@ -32,25 +31,29 @@ class Run:
         self.source = SOURCES[label]
         self.data = None
         self.windows = {}
+        self.levels = {}
         self.f2x = {}
         self.settled = {}
 
 
 def find_windows(run, vdd):
     time = run.data["time"]
-    vtune = run.data["vtune"]
     enable = first_crossing(time, run.data["en"], vdd / 2)
     targets = {"vt0": 0.0, "vtmid": vdd / 2, "vtvdd": vdd}
 
+    # Average vtune over each tank period first. The varactors couple tank
+    # ripple onto the pin, and that ripple is no change of the tuning voltage.
+    ends, vtune = cycle_means(time, run.data["vtune"], run.data["tank_p"] - run.data["tank_n"])
+
     # classify each steady stretch after enable, keeping the last one per target
-    for _, end in steady_segments(time, vtune, SEGMENT_TOLERANCE_V, SEGMENT_MINIMUM):
+    for _, end in steady_segments(ends, vtune, SEGMENT_TOLERANCE_V, SEGMENT_MINIMUM):
         start = end - WINDOW
         if start < enable:
             continue
-        level = float(numpy.median(vtune[(time >= start) & (time <= end)]))
-        for target, value in targets.items():
-            if abs(level - value) <= TARGET_TOLERANCE_V:
-                run.windows[target] = (start, end)
+        level = float(numpy.median(vtune[(ends >= start) & (ends <= end)]))
+        target = min(targets, key=lambda name: abs(targets[name] - level))
+        run.windows[target] = (start, end)
+        run.levels[target] = level
 
 
 def measure_run(report, folder, run, vdd):
@@ -81,7 +84,8 @@ def measure_run(report, folder, run, vdd):
         try:
             amplitude = require_settled(centres, amplitudes, start, stop)
             run.settled[target] = True
-            report.progress(f"{run.source} {target}: amplitude {amplitude:.3f} V, settled")
+            report.progress(f"{run.source} {target}: vtune {run.levels[target]:.3f} V, "
+                            f"amplitude {amplitude:.3f} V, settled")
         except MeasurementError as error:
             run.settled[target] = False
             report.progress(f"{run.source} {target}: {error}")
@@ -92,8 +96,12 @@ def print_failed_run(report, run):
         report.figure(f"{run.label}_f2x_{target}_ghz", 0.0)
 
 
-def measure_stress(folder, runs):
-    devices = read_table(folder / STRESS_PAIRS, 5)
+def is_gate_device(name):
+    return any(part.removeprefix("x").startswith(GATE_PREFIXES) for part in name.split("."))
+
+
+def measure_stress(report, folder, runs):
+    devices = read_table(bench_file(report, folder, STRESS_PAIRS), 5)
     for run in runs:
         if run.data is None:
             raise MeasurementError(f"{run.source} could not be read")
@@ -102,7 +110,7 @@ def measure_stress(folder, runs):
     worst = (0.0, "", "")
     gate_worst = None
     for name, drain, gate, source, _ in devices:
-        gated = name.split(".")[-1].startswith(GATE_PREFIXES)
+        gated = is_gate_device(name)
         found = False
         for run in runs:
             time = run.data["time"]
@@ -121,8 +129,8 @@ def measure_stress(folder, runs):
     return worst, gate_worst
 
 
-def measure_tail(folder, runs):
-    pairs = read_table(folder / TAIL_NODES, 2)
+def measure_tail(report, folder, runs):
+    pairs = read_table(bench_file(report, folder, TAIL_NODES), 2)
     values = []
     for run in runs:
         if run.data is None:
@@ -155,7 +163,7 @@ def main():
     # check device stress
     stress_ok = False
     try:
-        (stress, device, where), gate_stress = measure_stress(folder, runs)
+        (stress, device, where), gate_stress = measure_stress(report, folder, runs)
         report.figure("stress_max_v", stress)
         print(f"# stress_device = {device} ({where})", file=sys.stderr, flush=True)
         stress_ok = stress <= STRESS_LIMIT_V
@@ -173,7 +181,7 @@ def main():
 
     # measure tail headroom
     try:
-        report.figure("tail_vds_min_v", measure_tail(folder, runs))
+        report.figure("tail_vds_min_v", measure_tail(report, folder, runs))
     except MeasurementError as error:
         report.fail("tail_vds_min_v", 0.0, str(error))
 

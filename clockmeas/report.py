@@ -7,6 +7,7 @@ import sys
 
 from clockmeas.waveform import MeasurementError, read_wrdata
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 NANOSECOND = 1e-9
 STRESS_LIMIT_V = 1.98
 
@@ -75,6 +76,15 @@ def load(report, folder, name, columns):
     data = read_wrdata(folder / name, required=columns)
     report.progress(f"{name}: {len(data['time'])} rows to {data['time'][-1] / NANOSECOND:.4g} ns")
     return data
+
+
+def bench_file(report, folder, name):
+    # Take the run folder's copy first, then the list kept with the benches.
+    for candidate in (folder / name, ROOT / "benches" / name):
+        if candidate.is_file():
+            report.progress(f"reading {candidate}")
+            return candidate
+    return folder / name
 
 
 def read_table(path, width):

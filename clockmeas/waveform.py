@@ -1,6 +1,7 @@
 """Waveform measurements."""
 import math
 import pathlib
+import warnings
 
 import numpy
 
@@ -31,57 +32,91 @@ def _column_name(label):
     return label
 
 
+def _data_lines(path, header_index):
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if number > header_index + 1 and line.strip():
+                yield number, line.split()
+
+
+def _find_bad_line(path, header_index, width):
+    for number, fields in _data_lines(path, header_index):
+        if len(fields) != width:
+            return f"line {number}: {len(fields)} fields, header has {width}"
+        for field in fields:
+            try:
+                value = float(field)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                return f"line {number}: bad number {field!r}"
+    return "unreadable numbers"
+
+
+def _line_of_row(path, header_index, row):
+    for index, (number, _) in enumerate(_data_lines(path, header_index)):
+        if index == row:
+            return number
+    return None
+
+
 def read_wrdata(path, required=()):
     path = pathlib.Path(path)
+
+    # find the header line
+    header_index, labels = None, []
     try:
-        text = path.read_text()
+        with open(path) as handle:
+            for index, line in enumerate(handle):
+                if line.strip():
+                    header_index, labels = index, line.split()
+                    break
     except OSError as error:
         raise MeasurementError(f"{path.name}: cannot read ({error.strerror})") from error
     except UnicodeDecodeError as error:
         raise MeasurementError(f"{path.name}: not a text file") from error
-
-    # split into header and rows
-    lines = [(number, line.split())
-             for number, line in enumerate(text.splitlines(), start=1)
-             if line.strip()]
-    if not lines:
+    if header_index is None:
         raise MeasurementError(f"{path.name}: empty file")
-    names = [_column_name(label) for label in lines[0][1]]
+    names = [_column_name(label) for label in labels]
     if names[0] != "time":
         raise MeasurementError(f"{path.name}: header does not begin with time")
-    if len(set(names)) != len(names):
-        raise MeasurementError(f"{path.name}: repeated column name in the header")
-    rows = lines[1:]
-    if len(rows) < 2:
+
+    # parse the rows, then rescan the file to name a bad line
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = numpy.loadtxt(path, skiprows=header_index + 1, comments=None, ndmin=2)
+    except (ValueError, UnicodeDecodeError):
+        data = None
+    if data is None or data.shape[1] != len(names) or not numpy.all(numpy.isfinite(data)):
+        if data is not None and len(data) == 0:
+            raise MeasurementError(f"{path.name}: no rows of data")
+        raise MeasurementError(f"{path.name} {_find_bad_line(path, header_index, len(names))}")
+    if len(data) < 2:
         raise MeasurementError(f"{path.name}: fewer than two rows of data")
 
-    # convert, reporting the first bad line
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise MeasurementError(
-                f"{path.name} line {number}: {len(fields)} fields, header has {len(names)}")
-    try:
-        data = numpy.array([fields for _, fields in rows], dtype=float)
-    except ValueError:
-        data = None
-    if data is None or not numpy.all(numpy.isfinite(data)):
-        for number, fields in rows:
-            for field in fields:
-                try:
-                    value = float(field)
-                except ValueError:
-                    value = math.nan
-                if not math.isfinite(value):
-                    raise MeasurementError(f"{path.name} line {number}: bad number {field!r}")
-        raise MeasurementError(f"{path.name}: unreadable numbers")
-
     # check the time axis
-    backward = numpy.nonzero(numpy.diff(data[:, 0]) <= 0)[0]
+    steps = numpy.diff(data[:, 0])
+    backward = numpy.nonzero(steps < 0)[0]
     if len(backward):
-        number = rows[backward[0] + 1][0]
-        raise MeasurementError(f"{path.name} line {number}: time does not increase")
+        number = _line_of_row(path, header_index, backward[0] + 1)
+        raise MeasurementError(f"{path.name} line {number}: time goes backward")
 
-    waveforms = {name: data[:, column].copy() for column, name in enumerate(names)}
+    # Keep only the last row of a repeated time. ngspice repeats rows at
+    # breakpoints, and numdgt=8 rounds close time points to the same value.
+    data = data[numpy.append(steps > 0, True)]
+    if len(data) < 2:
+        raise MeasurementError(f"{path.name}: fewer than two distinct times")
+
+    # Drop repeated columns when they match, because wrdata repeats a vector
+    # that is both named and covered by "all".
+    waveforms = {}
+    for column, name in enumerate(names):
+        if name in waveforms:
+            if not numpy.array_equal(waveforms[name], data[:, column]):
+                raise MeasurementError(f"{path.name}: two different columns named {name}")
+            continue
+        waveforms[name] = data[:, column].copy()
     missing = [name for name in required if name not in waveforms]
     if missing:
         raise MeasurementError(f"{path.name}: no column for {', '.join(missing)}")
@@ -331,6 +366,21 @@ def clk1x_levels(time, positive, negative, start, stop):
             f"{len(swings)} whole clk1x cycles {_window_text(start, stop)}, need 3")
     common = time_average(time, 0.5 * (positive + negative), start, stop)
     return swings.min(), common
+
+
+def cycle_means(time, signal, reference):
+    time, signal = _pair(time, signal)
+    time, reference = _pair(time, reference)
+    offset = reference - time_average(time, reference, time[0], time[-1])
+    edges = _interpolate(time, offset, _rising_indices(offset))
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two reference cycles")
+
+    # difference the running integral at the cycle edges
+    integral = numpy.concatenate(
+        ([0.0], numpy.cumsum(0.5 * (signal[1:] + signal[:-1]) * numpy.diff(time))))
+    at_edges = numpy.interp(edges, time, integral)
+    return edges[1:], numpy.diff(at_edges) / numpy.diff(edges)
 
 
 def steady_segments(time, signal, tolerance, minimum):

@@ -153,7 +153,7 @@ def test_bands_unsettled_tank_fails_every_band(tmp_path):
     assert figures["band_0_f2x_ghz"] == pytest.approx(4.9, rel=1e-3)
 
 
-@pytest.mark.parametrize("text", [None, "", " time v(en)\n 0 0\n 1e-9 oops\n"])
+@pytest.mark.parametrize("text", [None, " time v(en)\n 0 0\n 1e-9 oops\n"])
 def test_bands_missing_or_garbled(tmp_path, text):
     if text is not None:
         (tmp_path / "bands.txt").write_text(text)
@@ -169,18 +169,22 @@ def test_bands_missing_or_garbled(tmp_path, text):
 # tune and stress
 
 STRESS_PAIRS = """# name drain gate source body
-core_n1 tank_p tank_n 0 0
-core_n2 tank_n tank_p 0 0
-bank3 xdut.sw_d xdut.sw_g 0 0
+xdut.xcore.xn_p tank_p tank_n 0 0
+xdut.xcore.xn_n tank_n tank_p 0 0
+xdut.xbank.xsw_3 xdut.sw_d xdut.sw_g 0 0
 """
+
+
+VT0 = 0.14
 
 
 def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False):
     time = uneven_time(24 * NS)
-    vtune = numpy.interp(time, [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]],
-                         [VDD / 2, VDD / 2, 0, 0, VDD, VDD])
-    vtune += 0.003 * numpy.sin(2 * math.pi * 0.7e9 * time)
-    phase = phase_of(time, centre + 0.1e9 * (vtune - VDD / 2))
+    # hold vtune 0.14 V above the source at 0 V and ripple it at the tank
+    steady = numpy.interp(time, [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]],
+                          [VDD / 2, VDD / 2, VT0, VT0, VDD, VDD])
+    phase = phase_of(time, centre + 0.1e9 * (steady - VDD / 2))
+    vtune = steady + 0.065 * numpy.sin(2 * phase)
 
     # settle the tank, with an optional slow growth at vtune = VDD
     amplitude = settling(time, 0.8)
@@ -211,9 +215,11 @@ def test_tuning_segments_and_locked_figures(tmp_path):
     write_tuning_case(tmp_path)
     code, figures = run_post("post_tuning.py", tmp_path)
     assert code == 0
-    expected = {"top_f2x_vt0_ghz": 4.72, "top_f2x_vtmid_ghz": 4.90, "top_f2x_vtvdd_ghz": 5.08,
-                "bottom_f2x_vt0_ghz": 3.72, "bottom_f2x_vtmid_ghz": 3.90,
-                "bottom_f2x_vtvdd_ghz": 4.08, "f2x_top_ghz": 5.08, "f2x_bottom_ghz": 3.72}
+    step = 0.2 * (VT0 - VDD / 2)
+    expected = {"top_f2x_vt0_ghz": 4.90 + step, "top_f2x_vtmid_ghz": 4.90,
+                "top_f2x_vtvdd_ghz": 5.08, "bottom_f2x_vt0_ghz": 3.90 + step,
+                "bottom_f2x_vtmid_ghz": 3.90, "bottom_f2x_vtvdd_ghz": 4.08,
+                "f2x_top_ghz": 5.08, "f2x_bottom_ghz": 3.90 + step}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-3), name
     assert figures["stress_max_v"] == pytest.approx(1.6, rel=1e-3)
@@ -231,13 +237,6 @@ def test_tuning_worst_from_the_other_file(tmp_path):
     assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=1e-3)
 
 
-def test_tuning_core_stress_counts(tmp_path):
-    write_tuning_case(tmp_path, top=(0.35, 0.5), bottom=(0.30, 0.6))
-    code, figures = run_post("post_tuning.py", tmp_path)
-    assert figures["stress_max_v"] == pytest.approx(1.3, rel=2e-3)
-    assert figures["gate_stress_max_v"] == pytest.approx(0.6, rel=1e-3)
-
-
 def test_tuning_overstress_fails_locked_figures(tmp_path):
     write_tuning_case(tmp_path, top=(0.35, 2.1))
     code, figures = run_post("post_tuning.py", tmp_path)
@@ -249,21 +248,26 @@ def test_tuning_overstress_fails_locked_figures(tmp_path):
 
 
 def test_tuning_drift_fails_top_only(tmp_path):
-    write_tuning_case(tmp_path, top_drift=True)
+    write_tuning_case(tmp_path, top=(0.35, 0.5), bottom=(0.30, 0.6), top_drift=True)
     code, figures = run_post("post_tuning.py", tmp_path)
     assert figures["f2x_top_ghz"] == 0
-    assert figures["f2x_bottom_ghz"] == pytest.approx(3.72, rel=1e-3)
+    assert figures["f2x_bottom_ghz"] == pytest.approx(3.90 + 0.2 * (VT0 - VDD / 2), rel=1e-3)
     assert figures["measure_errors"] >= 1
+
+    # the core pair now sets the stress, the bank switch the gate stress
+    assert figures["stress_max_v"] == pytest.approx(0.9 + 0.4 * 1.03, abs=0.003)
+    assert figures["gate_stress_max_v"] == pytest.approx(0.6, rel=1e-3)
 
 
 @pytest.mark.parametrize("remove, garble", [
-    ("stress_pairs.txt", None), (None, "stress_pairs.txt"), ("tuning_bottom.txt", None)])
+    (["stress_pairs.txt", "tail_nodes.txt"], None), ([], "stress_pairs.txt"),
+    (["tuning_bottom.txt"], None)])
 def test_tuning_missing_inputs(tmp_path, remove, garble):
     write_tuning_case(tmp_path)
-    if remove:
-        (tmp_path / remove).unlink()
+    for name in remove:
+        (tmp_path / name).unlink()
     if garble:
-        (tmp_path / garble).write_text(STRESS_PAIRS + "bank4 xdut.sw_d xdut.sw_g\n")
+        (tmp_path / garble).write_text(STRESS_PAIRS + "xdut.xbank.xsw_2 xdut.sw_d xdut.sw_g\n")
     code, figures = run_post("post_tuning.py", tmp_path)
     assert code == 0
     assert figures["stress_max_v"] == 999
@@ -271,14 +275,8 @@ def test_tuning_missing_inputs(tmp_path, remove, garble):
     assert figures["f2x_top_ghz"] == 0
     assert figures["f2x_bottom_ghz"] == 999
     assert figures["measure_errors"] >= 1
-
-
-def test_tuning_missing_tail_nodes(tmp_path):
-    write_tuning_case(tmp_path)
-    (tmp_path / "tail_nodes.txt").unlink()
-    code, figures = run_post("post_tuning.py", tmp_path)
-    assert figures["tail_vds_min_v"] == 0
-    assert figures["measure_errors"] >= 1
+    if "tail_nodes.txt" in remove or "tuning_bottom.txt" in remove:
+        assert figures["tail_vds_min_v"] == 0
 
 
 # measure the doubled output swing

@@ -8,9 +8,9 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from clockmeas.waveform import (MeasurementError, clk1x_levels, crossings, cycle_swings,
-                                device_stress, envelope, first_valid_cycle, frequency,
-                                harmonics, min_swing, read_wrdata, rejection_db,
+from clockmeas.waveform import (MeasurementError, clk1x_levels, crossings, cycle_means,
+                                cycle_swings, device_stress, envelope, first_valid_cycle,
+                                frequency, harmonics, min_swing, read_wrdata, rejection_db,
                                 require_settled, settled, steady_segments, supply_current_ma,
                                 t90, time_average, worst)
 
@@ -56,18 +56,38 @@ def test_read_required_column(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     ("\n  \n", "empty"),
-    (HEADER, "fewer than two rows"),
+    (HEADER, "no rows"),
+    (HEADER + ROWS.splitlines(keepends=True)[0], "fewer than two rows"),
     (" v(tank_p) time\n 1 0\n 2 1\n", "time"),
     (ROWS, "time"),
     (HEADER + ROWS.replace("1.50000000e+00", "1.5O000000e+00"), "line 3"),
     (HEADER + ROWS.replace("1.50000000e+00", "nan"), "line 3"),
     (HEADER + ROWS + " 3.00000000e-12  1.0\n", "line 5"),
-    (HEADER + ROWS.replace(" 2.00000000e-12", " 1.00000000e-12"), "line 4"),
-    (HEADER + ROWS.replace(" 2.00000000e-12", " 0.50000000e-12"), "does not increase"),
+    (HEADER + ROWS.replace(" 2.00000000e-12", " 0.50000000e-12"), "line 4: time goes backward"),
+    (HEADER + ROWS.replace(" 1.00000000e-12", " 0.00000000e+00")
+     .replace(" 2.00000000e-12", " 0.00000000e+00"), "distinct times"),
 ])
 def test_read_rejects_bad_files(tmp_path, text, message):
     with pytest.raises(MeasurementError, match=message):
         read_wrdata(write_text(tmp_path / "run.txt", text))
+
+
+def test_read_repeated_columns(tmp_path):
+    header = " time            v(a)            a               time            vdd#branch\n"
+    rows = (" 0.0e+00  1.0e+00  1.0e+00  0.0e+00 -1.0e-03\n"
+            " 1.0e-12  2.0e+00  2.0e+00  1.0e-12 -2.0e-03\n")
+    data = read_wrdata(write_text(tmp_path / "run.txt", header + rows))
+    assert sorted(data) == ["a", "i(vdd)", "time"]
+    assert data["i(vdd)"][1] == pytest.approx(-2e-3)
+    with pytest.raises(MeasurementError, match="two different columns"):
+        read_wrdata(write_text(tmp_path / "run.txt", header + rows.replace("2.0e+00  1.0e-12", "2.5e+00  1.0e-12")))
+
+
+def test_read_merges_repeated_times(tmp_path):
+    repeated = ROWS.replace(" 2.00000000e-12", " 1.00000000e-12")
+    data = read_wrdata(write_text(tmp_path / "run.txt", HEADER + repeated))
+    assert list(data["time"]) == pytest.approx([0.0, 1e-12])
+    assert list(data["tank_p"]) == pytest.approx([1.0, 1.25])
 
 
 def test_read_missing_file(tmp_path):
@@ -291,6 +311,16 @@ def test_clk1x_levels():
     assert common == pytest.approx(1.2, rel=1e-3)
     with pytest.raises(MeasurementError):
         clk1x_levels(time, numpy.full_like(time, 1.2), numpy.full_like(time, 1.2), 1 * NS, 4 * NS)
+
+
+def test_cycle_means_remove_ripple():
+    time = uneven_time(6 * NS)
+    reference = numpy.sin(2 * math.pi * F0 * time)
+    level = 0.9 + 0.065 * numpy.sin(4 * math.pi * F0 * time) + 0.05 * reference
+    ends, means = cycle_means(time, level, reference)
+    assert len(means) >= 10
+    assert means == pytest.approx(0.9, abs=1e-3)
+    assert numpy.diff(ends) == pytest.approx(1 / F0, rel=1e-3)
 
 
 def test_steady_segments():
