@@ -119,7 +119,7 @@ if chosen >= 0
   let f_ghz = f2x / 1e9
   echo "suppression_code = $&chosen"
   echo "suppression_f2x_ghz = $&f_ghz"
-  let now = now + 9.5e-9
+  let now = now + 12e-9
   delete all
   stop when time > $&now
   resume
