@@ -1,6 +1,29 @@
 * Clock buffer
 
-* self-biased first inverter with enable
+* self-biased preamplifier with enable
+* A resistor-loaded nfet keeps its gain at 5 GHz in the ss corners, where an
+* inverter at its trip point has both devices near threshold.
+.subckt clock_buffer_preamp in out en vdd vss
+* about 1.4 kohm, which drops vdd to the gate's 0.8 V at 0.6 mA
+xrload vdd out vss sky130_fd_pr__res_high_po w=1.06 l=4.4
+* 45 uA/um gives gm/ID 7.4 at tt and 7.7 at ss_cold (nfet tables, L 0.15)
+xn out in foot vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=1.74 as=2.32 pd=8.58 ps=12.58
+* enable footer, three times the nfet width
+xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=49.32
+.ends clock_buffer_preamp
+
+* second gain stage
+* A 4/3 copy of the preamplifier at the same current density, so its output
+* sits near the preamplifier's DC level without a feedback resistor.
+.subckt clock_buffer_gain in out en vdd vss
+xrload vdd out vss sky130_fd_pr__res_high_po w=1.41 l=4.4
+* 45 uA/um, as in the preamplifier (nfet_tt table, gm/ID 7.4)
+xn out in foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* enable footer, three times the nfet width
+xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=60.9
+.ends clock_buffer_gain
+
+* self-biased inverter with enable
 .subckt clock_buffer_front in out en vdd vss
 * P/N 2.5 balances tphl and tplh at fanout 2 (inverter_tt table, 34.4 and 33.8 ps)
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -12,7 +35,6 @@ xhold out en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 .ends clock_buffer_front
 
 * trip-point feedback, 40 kohm
-* The loop crosses unity near 0.36 GHz at tt, well below the 3.8 GHz input.
 .subckt clock_buffer_feedback a b vss
 xr a b vss sky130_fd_pr__res_high_po w=0.69 l=85
 .ends clock_buffer_feedback
@@ -20,32 +42,46 @@ xr a b vss sky130_fd_pr__res_high_po w=0.69 l=85
 * tapered inverters to the clock tree
 * The first two stages copy the front's footer with the gate on vdd, so their
 * trip points track the front's. Without it a few tens of mV of offset at the
-* front's output hold the chain at a rail when dbl swings little.
+* front's output hold the chain at a rail when the front swings little.
 .subckt clock_buffer_driver in out vdd vss
-* taper 1, 2, 2 from the front, P/N 2.5 (inverter_tt table, fanout 2)
+* P/N 2.5 copy of the front (inverter_tt table, fanout 2)
 xp1 s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xn1 s1 in f1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xf1 f1 vdd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xn2 s2 s1 f2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xf2 f2 vdd vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45
-xp3 out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xn3 out s2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* fanout 1.6 (inverter_ss_cold table, tplh 49.0 ps at fanout 2)
+xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xn2 s2 s1 f2 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=7.38 ps=14.76
+xf2 f2 vdd vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=0.15 nf=8 ad=3.712 as=4.64 pd=26.88 ps=33.6
+* about 40 fF of gate against the 50 fF tree, fanout near 1.3
+xp3 out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+xn3 out s2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 cwire_s1 s1 vss 2f
 cwire_s2 s2 vss 3f
 .ends clock_buffer_driver
 
 .subckt clock_buffer in out en vdd vss
 
-* coupling from dbl, 72 fF against about 30 fF at the gate
-xcin in gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* coupling from dbl, 100 fF against about 45 fF at the gate with its Miller part
+xcin in gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-xfront gate first en vdd vss clock_buffer_front
-xfeedback first gate vss clock_buffer_feedback
+* two resistor-loaded gain stages
+xpreamp gate pre en vdd vss clock_buffer_preamp
+xpreampfb pre gate vss clock_buffer_feedback
+xgain pre amp en vdd vss clock_buffer_gain
+
+* coupling to the front, 60 fF against about 20 fF
+xcamp amp front_in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* squaring and drive
+xfront front_in first en vdd vss clock_buffer_front
+xfeedback first front_in vss clock_buffer_feedback
 xdriver first out vdd vss clock_buffer_driver
 
 * wire loads (estimates)
 cwire_gate gate vss 2f
+cwire_pre pre vss 2f
+cwire_amp amp vss 2f
+cwire_front_in front_in vss 2f
 cwire_first first vss 2f
 cwire_out out vss 5f
 .ends clock_buffer
