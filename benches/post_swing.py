@@ -74,11 +74,10 @@ def main():
         report.figure("swing_stress_max_v", stress)
         print(f"# stress_device = {device} ({kind})", file=sys.stderr, flush=True)
         if stress > STRESS_LIMIT_V:
-            report.error(f"swing_v: {stress:.3f} V on {device} exceeds {STRESS_LIMIT_V} V")
-            swing = None
+            report.error(f"swing_stress_max_v: {stress:.3f} V on {device} exceeds "
+                         f"{STRESS_LIMIT_V} V")
     except MeasurementError as error:
         report.fail("swing_stress_max_v", 999.0, str(error))
-        swing = None
 
     report.figure("swing_v", 0.0 if swing is None else swing)
     return report.finish()

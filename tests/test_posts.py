@@ -237,14 +237,13 @@ def test_tuning_worst_from_the_other_file(tmp_path):
     assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=1e-3)
 
 
-def test_tuning_overstress_fails_locked_figures(tmp_path):
+def test_tuning_overstress_is_its_own_figure(tmp_path):
     write_tuning_case(tmp_path, top=(0.35, 2.1))
     code, figures = run_post("post_tuning.py", tmp_path)
     assert code == 0
     assert figures["stress_max_v"] == pytest.approx(2.1, rel=1e-3)
-    assert figures["top_f2x_vtvdd_ghz"] == pytest.approx(5.08, rel=1e-3)
-    assert figures["f2x_top_ghz"] == 0
-    assert figures["f2x_bottom_ghz"] == 999
+    assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=1e-3)
+    assert figures["measure_errors"] == 1
 
 
 def test_tuning_drift_fails_top_only(tmp_path):
@@ -272,9 +271,12 @@ def test_tuning_missing_inputs(tmp_path, remove, garble):
     assert code == 0
     assert figures["stress_max_v"] == 999
     assert figures["gate_stress_max_v"] == 999
-    assert figures["f2x_top_ghz"] == 0
-    assert figures["f2x_bottom_ghz"] == 999
     assert figures["measure_errors"] >= 1
+    if "tuning_bottom.txt" in remove:
+        assert figures["f2x_bottom_ghz"] == 999
+    else:
+        # a missing stress list fails the stress figures alone
+        assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=1e-3)
     if "tail_nodes.txt" in remove or "tuning_bottom.txt" in remove:
         assert figures["tail_vds_min_v"] == 0
 
@@ -310,22 +312,27 @@ def test_swing_smallest_cycle(tmp_path):
     assert figures["measure_errors"] == 0
 
 
-@pytest.mark.parametrize("options, stress", [
-    ({"common": 1.6}, 2.0), ({"drift": True}, None)])
-def test_swing_failures(tmp_path, options, stress):
-    write_swing(tmp_path, **options)
+def test_swing_overstress_is_its_own_figure(tmp_path):
+    write_swing(tmp_path, common=1.6)
+    code, figures = run_post("post_swing.py", tmp_path)
+    assert code == 0
+    assert figures["swing_stress_max_v"] == pytest.approx(2.0, rel=2e-3)
+    assert figures["swing_v"] > 1.0
+    assert figures["measure_errors"] == 1
+
+
+def test_swing_drift_fails(tmp_path):
+    write_swing(tmp_path, drift=True)
     code, figures = run_post("post_swing.py", tmp_path)
     assert code == 0
     assert figures["swing_v"] == 0
-    if stress is not None:
-        assert figures["swing_stress_max_v"] == pytest.approx(stress, rel=2e-3)
 
 
 def test_swing_missing_inputs(tmp_path):
     write_swing(tmp_path)
     (tmp_path / "stress_pairs.txt").unlink()
     code, figures = run_post("post_swing.py", tmp_path)
-    assert figures["swing_v"] == 0
+    assert figures["swing_v"] == pytest.approx(1.3, rel=2e-3)
     assert figures["swing_stress_max_v"] == 999
     (tmp_path / "swing.txt").unlink()
     code, figures = run_post("post_swing.py", tmp_path)
