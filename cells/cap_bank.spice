@@ -5,13 +5,14 @@
 * MIM 8.7 x 8.7 um is 157 fF at 2 fF/um2 with the kit's edge growth. The off
 * cell keeps part of it through the switch junctions, so one cell steps the
 * tank by about 65 fF, which 15 bands and the varactor span need.
-* A 16 um switch at L 0.15 keeps the on resistance near 30 ohm, a cell Q above
-* 30 at 2.2 GHz.
+* A 16 um switch at L 0.15 has 47 ohm on resistance at tt, which gives a cell
+* Q near 20 at 2.2 GHz, twice that of the tank coil.
 
-* The inner nodes of an off cell sit at VDD/2 from a divider on the inverted
-* bit, so they swing inside the rails and the switch stays off. An on cell
+* The inner nodes of an off cell sit at 0.45 VDD from a divider on the
+* inverted bit, so they swing inside the rails and the switch stays off.
+* The point is below VDD/2 because the tank common mode rises at enable. An on cell
 * has its inner nodes at vss. The divider and the inner node resistors scale
-* with the cell count, so every bit settles in about 10 ns after the tank
+* with the cell count, so every bit settles in about 20 ns after the tank
 * common mode steps at enable.
 
 * bit 0, 1 cell
@@ -19,8 +20,8 @@ xinv1p_0 bit_b0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 xinv1n_0 bit_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinv2p_0 bit0 bit_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv2n_0 bit0 bit_b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrtop_0 bit_b0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrbot_0 mid0 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrtop_0 bit_b0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrbot_0 mid0 vss vss sky130_fd_pr__res_high_po w=0.35 l=72
 xra_0 inner_p0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb_0 inner_n0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xca_0 tank_p inner_p0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
@@ -32,8 +33,8 @@ xinv1p_1 bit_b1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 xinv1n_1 bit_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinv2p_1 bit1 bit_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv2n_1 bit1 bit_b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrtop_1 bit_b1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot_1 mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrtop_1 bit_b1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=44
+xrbot_1 mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=36
 xra_1 inner_p1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrb_1 inner_n1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xca_1 tank_p inner_p1 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=2
@@ -45,8 +46,8 @@ xinv1p_2 bit_b2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 xinv1n_2 bit_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinv2p_2 bit2 bit_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv2n_2 bit2 bit_b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtop_2 bit_b2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xrbot_2 mid2 vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrtop_2 bit_b2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot_2 mid2 vss vss sky130_fd_pr__res_high_po w=0.35 l=18
 xra_2 inner_p2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=5
 xrb_2 inner_n2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=5
 xca_2 tank_p inner_p2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=4
@@ -58,8 +59,8 @@ xinv1p_3 bit_b3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 xinv1n_3 bit_b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinv2p_3 bit3 bit_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv2n_3 bit3 bit_b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtop_3 bit_b3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=5
-xrbot_3 mid3 vss vss sky130_fd_pr__res_high_po w=0.35 l=5
+xrtop_3 bit_b3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=11
+xrbot_3 mid3 vss vss sky130_fd_pr__res_high_po w=0.35 l=9
 xra_3 inner_p3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 xrb_3 inner_n3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 xca_3 tank_p inner_p3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=8

@@ -57,13 +57,27 @@ xbypassn gate precharge pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.
 * The divider is kept near 2.4 kohm because the tank common mode steps at
 * enable and reaches the gates through the coupling MIM, and vbias must
 * recover within the start-up time.
-xrbias_top vdd vbias vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrbias_top divider_top vbias vss sky130_fd_pr__res_high_po w=0.35 l=2
 xrbias_bot vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=11
+
+* open the divider while disabled
+xenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdividersw divider_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* charge vbias through a divider four times stronger during the pulse
+* Without it vbias rises from 0 V with a 20 ns time constant and the
+* frequency is still moving when the benches measure it.
+xfastsw_top fast_top precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrfast_top fast_top vbias vss sky130_fd_pr__res_high_po w=1.41 l=1.83
+xrfast_bot vbias fast_bot vss sky130_fd_pr__res_high_po w=1.41 l=10.93
+xfastsw_bot fast_bot precharge vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * varactors, gates coupled through MIM
 * 1 pF of coupling against 2.3 pF of gate keeps the gate swing near 0.3 of
 * the tank swing, so the gate stays within 1.98 V of vtune = 0 at ff_cold.
-* The 1 kohm gate resistors load the tank by only about 10 times their value.
+* The 1 kohm gate resistors appear at the tank as about 10 kohm a side,
+* because the gates swing at 0.3 of the tank.
 xcc_p tank_p vgate_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcc_n tank_n vgate_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xrg_p vgate_p vbias vss sky130_fd_pr__res_high_po w=0.35 l=1
