@@ -10,10 +10,10 @@
 
 * The inner nodes of an off cell sit at 0.45 VDD from a divider on the
 * inverted bit, so they swing inside the rails and the switch stays off.
-* The point is below VDD/2 because the tank common mode rises at enable. An on cell
-* has its inner nodes at vss. The divider and the inner node resistors scale
-* with the cell count, so every bit settles in about 20 ns after the tank
-* common mode steps at enable.
+* The point is below VDD/2 because the tank common mode rises at enable.
+* An on cell has its inner nodes at vss. The divider and the inner node
+* resistors scale with the cell count, so every bit settles in about 20 ns
+* after the tank common mode steps at enable.
 
 * bit 0, 1 cell
 xinv1p_0 bit_b0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
