@@ -8,8 +8,11 @@ ltank a mid 3.0n
 rtank mid b 4.147
 .ends tank_coil
 
-* load coil, 2.0 nH from vdd to dbl, Q 8 at 4.4 GHz: R = 2 pi 4.4G 2.0n / 8
+* load coil, 3.0 nH from vdd to dbl, Q 8 at 4.4 GHz: R = 2 pi 4.4G 3.0n / 8
+* The coil is 3.0 nH rather than 2.0 nH because the load impedance at a
+* fixed Q and resonance scales with L. At 5.3 GHz, the top band at ss_cold,
+* 2.0 nH left dbl at 0.4 V peak-to-peak, too little for the clock buffer.
 .subckt load_coil a b
-lload a mid 2.0n
-rload mid b 6.912
+lload a mid 3.0n
+rload mid b 10.367
 .ends load_coil

@@ -41,8 +41,10 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38
 * resistance near 1 ohm at 4.4 GHz.
 xbypass tail vdd tail vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 m=3 ad=29 as=34.8 pd=202.9 ps=243.5
 
-* load capacitance, tunes dbl with the 2.0 nH coil near 4.5 GHz
-xcload dbl vss sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+* load capacitance, tunes dbl with the 3.0 nH coil near 4.65 GHz at tt
+* The resonance sits above the 4.4 GHz centre because cap-high MIM pulls it
+* to 4.4 GHz in the ss corners, where the top band runs at 5.3 GHz.
+xcload dbl vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * wire loads (estimates)
 cwire_dbl dbl vss 10f
