@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(en) i(vdd)
-tran 1p 30n 0 2p
+tran 1p 40n 0 2p
 wrdata current.txt v(en) i(vdd)
 .endc
 .end

@@ -16,7 +16,7 @@ from clockmeas.waveform import (MeasurementError, cycle_means, device_stress, en
 
 BENCH = "post_tuning"
 SOURCES = {"top": "tuning_top.txt", "bottom": "tuning_bottom.txt"}
-COLUMNS = ["en", "vtune", "tank_p", "tank_n", "clk2x"]
+COLUMNS = ["en", "vtune_src", "vtune", "tank_p", "tank_n", "clk2x"]
 STRESS_PAIRS = "stress_pairs.txt"
 TAIL_NODES = "tail_nodes.txt"
 SEGMENT_TOLERANCE_V = 0.02
@@ -41,19 +41,20 @@ def find_windows(run, vdd):
     enable = first_crossing(time, run.data["en"], vdd / 2)
     targets = {"vt0": 0.0, "vtmid": vdd / 2, "vtvdd": vdd}
 
-    # Average vtune over each tank period first. The varactors couple tank
-    # ripple onto the pin, and that ripple is no change of the tuning voltage.
-    ends, vtune = cycle_means(time, run.data["vtune"], run.data["tank_p"] - run.data["tank_n"])
-
-    # classify each steady stretch after enable, keeping the last one per target
-    for _, end in steady_segments(ends, vtune, SEGMENT_TOLERANCE_V, SEGMENT_MINIMUM):
+    # Take the segments from the tuning source, not the pin. The pin lags the
+    # source through 1 kohm and the varactors' 4 pF and carries tank ripple, so
+    # each window sits at the end of its segment and the pin level is printed.
+    source = run.data["vtune_src"]
+    for _, end in steady_segments(time, source, SEGMENT_TOLERANCE_V, SEGMENT_MINIMUM):
         start = end - WINDOW
         if start < enable:
             continue
-        level = float(numpy.median(vtune[(ends >= start) & (ends <= end)]))
+        level = float(numpy.median(source[(time >= start) & (time <= end)]))
         target = min(targets, key=lambda name: abs(targets[name] - level))
+        if abs(targets[target] - level) > SEGMENT_TOLERANCE_V:
+            continue
         run.windows[target] = (start, end)
-        run.levels[target] = level
+        run.levels[target] = time_average(time, run.data["vtune"], start, end)
 
 
 def measure_run(report, folder, run, vdd):
@@ -81,6 +82,7 @@ def measure_run(report, folder, run, vdd):
             report.fail(name, 0.0, f"{run.source}: {error}")
             continue
         report.figure(name, run.f2x[target] / 1e9)
+        report.figure(f"{run.label}_vtune_pin_{target}_v", run.levels[target])
         try:
             amplitude = require_settled(centres, amplitudes, start, stop)
             run.settled[target] = True

@@ -18,15 +18,15 @@ option numdgt=8
 let vdd_v = $vdd_level
 let target = 4.40e9
 let code = 0
-let now = 18e-9
+let now = 32e-9
 let f_top = 0
 let f_bottom = 0
 let f_code = 0
 let chosen = -1
 
 save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl)
-stop when time > 18n
-tran 1p 60n 0 2p
+stop when time > 32n
+tran 1p 80n 0 2p
 
 * measure codes 0 and 15, then the code between them nearest 4.4 GHz
 * Three settings in all: the two ends, and the interpolated code, which is
@@ -115,11 +115,13 @@ while step < 4
 end
 
 * hold the chosen code for the DFT window
+* The bank's switch nodes settle through high-value bias resistors in about
+* 20 ns, so the DFT window starts 13.5 ns after the last code change.
 if chosen >= 0
   let f_ghz = f2x / 1e9
   echo "suppression_code = $&chosen"
   echo "suppression_f2x_ghz = $&f_ghz"
-  let now = now + 12e-9
+  let now = now + 22e-9
   delete all
   stop when time > $&now
   resume

@@ -24,12 +24,12 @@ let vt_last = -1
 let f_last = 0
 let found = 0
 let tries = 0
-let now = 20e-9
+let now = 32e-9
 
 * settle at the first guess
 save v(tank_p) v(tank_n) v(clk2x) all
-stop when time > 20n
-tran 1p 60n 0 2p
+stop when time > 32n
+tran 1p 80n 0 2p
 
 * tune band and vtune until the doubled output is at 4.70 GHz
 * Each step measures the tank over the last 2.5 ns, moves vtune by a secant

@@ -181,8 +181,9 @@ VT0 = 0.14
 def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False):
     time = uneven_time(24 * NS)
     # hold vtune 0.14 V above the source at 0 V and ripple it at the tank
-    steady = numpy.interp(time, [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]],
-                          [VDD / 2, VDD / 2, VT0, VT0, VDD, VDD])
+    knots = [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]]
+    source = numpy.interp(time, knots, [VDD / 2, VDD / 2, 0, 0, VDD, VDD])
+    steady = numpy.interp(time, knots, [VDD / 2, VDD / 2, VT0, VT0, VDD, VDD])
     phase = phase_of(time, centre + 0.1e9 * (steady - VDD / 2))
     vtune = steady + 0.065 * numpy.sin(2 * phase)
 
@@ -192,6 +193,7 @@ def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False):
         amplitude *= 1 + 0.03 * numpy.clip((time - 18.1 * NS) / (5.9 * NS), 0, 1)
     columns = {
         "v(en)": enable_ramp(time),
+        "v(vtune_src)": source,
         "v(vtune)": vtune,
         "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
         "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
@@ -251,6 +253,9 @@ def test_tuning_drift_fails_top_only(tmp_path):
     code, figures = run_post("post_tuning.py", tmp_path)
     assert figures["f2x_top_ghz"] == 0
     assert figures["f2x_bottom_ghz"] == pytest.approx(3.90 + 0.2 * (VT0 - VDD / 2), rel=1e-3)
+    # segments follow the source, the printed level is the pin's
+    assert figures["bottom_vtune_pin_vt0_v"] == pytest.approx(VT0, abs=0.01)
+    assert figures["top_vtune_pin_vtvdd_v"] == pytest.approx(VDD, abs=0.01)
     assert figures["measure_errors"] >= 1
 
     # the core pair now sets the stress, the bank switch the gate stress
