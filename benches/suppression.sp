@@ -35,7 +35,7 @@ tran 1p 80n 0 2p
 let step = 0
 while step < 4
   let vdiff = v(tank_p) - v(tank_n)
-  let from_time = now - 2.5e-9
+  let from_time = now - 3e-9
   let first_rise = -1
   let last_rise = -1
   meas tran first_rise when vdiff=0 rise=1 from=$&from_time

@@ -29,15 +29,15 @@ let now = 32e-9
 * settle at the first guess
 save v(tank_p) v(tank_n) v(clk2x) all
 stop when time > 32n
-tran 1p 80n 0 2p
+tran 1p 120n 0 2p
 
 * tune band and vtune until the doubled output is at 4.70 GHz
-* Each step measures the tank over the last 2.5 ns, moves vtune by a secant
+* Each step measures the tank over the last 3 ns, moves vtune by a secant
 * step within the band, and moves one band when vtune would leave 0 to VDD.
-while tries < 10
+while tries < 12
   let tries = tries + 1
   let vdiff = v(tank_p) - v(tank_n)
-  let from_time = now - 2.5e-9
+  let from_time = now - 3e-9
   let first_rise = -1
   let last_rise = -1
   meas tran first_rise when vdiff=0 rise=1 from=$&from_time
@@ -106,7 +106,7 @@ while tries < 10
     let code = code_next
   end
   alter vvtune dc = $&vt
-  let now = now + 4e-9
+  let now = now + 6e-9
   delete all
   stop when time > $&now
   resume
@@ -118,7 +118,7 @@ if found = 1
   echo "f2x_reached_ghz = $&f2x_ghz"
   echo "swing_code = $&code"
   echo "swing_vtune_v = $&vt"
-  let now = now + 6e-9
+  let now = now + 10e-9
   delete all
   stop when time > $&now
   resume
