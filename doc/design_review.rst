@@ -133,7 +133,8 @@ S3 from the second.
      - Nothing looks at the divider output, so a clk1x that stalls at
        ss_cold passes every row.
      - serious
-     - The port table gives the clk1x swing and common mode, and the bands
+     - The port table gives the clk1x swing (at least 0.4 V peak-to-peak
+       differential) and common mode (0.8 V to VDD - 0.1 V), and the bands
        bench counts a code only when clk1x meets both.
      - bands bench, every corner
    * - S2
@@ -148,7 +149,10 @@ S3 from the second.
      - dbl swings around vdd, so at ff_cold the doubler pair can see more
        than 1.98 V from drain to source.
      - serious
-     - The 1.98 V limit is applied to every transistor terminal pair, and
-       the doubler is designed to meet it.
-     - tuning and swing benches print the largest terminal voltage of every
-       transistor and a failing figure when it exceeds 1.98 V
+     - An nfet cascode with its gate on vdd takes the dbl swing off the
+       pair. The 1.98 V limit is applied to every terminal pair of every
+       transistor as two rows of the project's own configuration. The last
+       clock_buffer inverters still overshoot the rails at ff_cold, so those
+       rows stay open.
+     - rows device_stress_tuning and device_stress_swing, on the tuning and
+       swing benches at every corner

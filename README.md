@@ -1,0 +1,124 @@
+# Clock source, 4.4 GHz, SKY130
+
+This IP makes the 4.4 GHz fabric clock of an inference accelerator on SKY130.
+A 2.2 GHz complementary LC VCO drives an NMOS push-push frequency doubler,
+whose common drain node carries the second harmonic. A self-biased inverter
+chain squares the doubled signal for the clock tree, and a CML stage returns
+the fundamental to the PLL divider. A 4-bit capacitor bank selects the band
+and MOS varactors tune within it. The design ports a published SiGe
+push-push VCO (Liu, Ulusoy, Trasser and Schumacher, "64 to 86 GHz VCO
+Utilizing Push-Push Frequency Doubling in a 80 GHz f_T SiGe HBT Technology")
+to a CMOS process that has no fast bipolar device.
+
+The doubler's output node is a parallel LC load tuned near the doubled
+frequency, which shorts the fundamental. Both tank nodes see identical loads,
+and a tail mirror fixes the doubler's mean current, so the fundamental that
+reaches the clock tree comes from device mismatch alone.
+
+```
+        iref   en                        vtune    band[3:0]
+          |     |                          |          |
+     +----v-----v--+  pbias   +------------v--+  +----v-----+
+     |    bias     |--------->|   vco_core    |  | cap_bank |
+     +-------------+          | varactor pair |  +----+-----+
+          | nbias             +-------+-------+       |
+          |          tank_p ==========+===============+=== tank_n
+          |                    tank coil 3.0 nH, Q 10
+          |        +------------------+     +------------------+
+          +------->| doubler          |     | cml_buffer       |---> clk1x_p/n
+          |        | push-push pair   |     +------------------+
+          |        +--------+---------+              ^
+          |                 | dbl (load coil 3.0 nH, Q 8, to vdd)
+          |        +--------v---------+              |
+          |        | clock_buffer     |---> clk2x    |
+          |        +------------------+              |
+          +------------------------------------------+
+     decap: 200 pF of supply decoupling
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| en | input | enable, 1.8 V CMOS; low stops every current but the reference's and the bank's bias dividers, and holds clk2x low |
+| iref | input | 100 uA reference current, sunk from this pin |
+| vtune | input | fine tuning voltage, 0 V to VDD, from the PLL loop filter; VDD is the high-frequency end |
+| band0 to band3 | input | band code, 1.8 V CMOS, band0 the LSB; code 0 is the highest band |
+| clk2x | output | doubled clock to the clock tree, rail to rail into 50 fF |
+| clk1x_p, clk1x_n | output | fundamental to the PLL divider, into 20 fF each; at least 0.4 V peak-to-peak differential, common mode 0.8 V to VDD - 0.1 V |
+| tank_p, tank_n | test | tank nodes, for probing and the start-up kick only |
+
+## Results
+
+The figures below come from the schematic (transistors with estimated wire
+loads; no layout is drawn yet), from the sign-off run of the whole circuit
+(`signoff run signoff/clock_source.toml`). Where a row fails, the open item
+in `signoff/pending` gives the reason.
+
+RESULTS_TABLE
+
+## Tools
+
+You need these on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off; only a last line of SIGNOFF PASS means signed off |
+| ngspice 45 | every bench, the sizing tables and the tests |
+| sky130A under `$PDK_ROOT` | the kit's continuous models |
+| Python 3.11 with numpy, scipy, pygmid, pytest and matplotlib | measurements, tables and tests (`requirements.txt`) |
+
+pygmid 1.2.12, the version served, sweeps only with Spectre. `scripts/tables.py`
+therefore runs the gm/ID sweeps in ngspice itself and writes them in pygmid's
+format, and pygmid's `Lookup` reads them.
+
+## Running
+
+Run the whole circuit at typical, which prints the frequency of every band,
+the tuning range and the supply current:
+
+    make main
+
+Run what CI runs, the tests and then the sign-off of every configuration:
+
+    bash .ci/run
+
+`make tables` writes the gm/ID and inverter delay tables to `build/tables`,
+and `python3 scripts/lookup.py nfet tt GM_ID ID_W=20e-6 L=0.15 VDS=0.9`
+reads one value from them. `make stress` rewrites the transistor list that
+the stress figures use, which you must do after any change to a cell.
+
+SIMULATION_COST
+
+## Verification
+
+Each bench in `benches/` is a plain ngspice deck that includes
+`benches/fixture.spice`. The fixture feeds vdd through 0.5 nH and 0.2 ohm,
+drives en and the band pins through 200 ohm with 50 ps edges and vtune through
+1 kohm, sinks 100 uA from iref, and loads clk2x with 50 fF and each clk1x pin
+with 20 fF. A balanced oscillator never starts in a noiseless transient, so
+every deck first runs the circuit without a kick, finds when the VCO tail
+current reaches half its final value, and puts a 1 mV differential kick on the
+tank at that time. Python post scripts in `benches/` read the waveforms that
+the decks write and print the figures. They print a failing value (999 for a
+time, 0 for a frequency or swing) when the circuit does not oscillate, a
+window is missing, or the tank envelope drifts more than 1% over its window.
+
+| Bench | What it runs |
+|---|---|
+| bands | codes 0 to 15 in one transient, 4 ns each, vtune at VDD/2 |
+| tuning | codes 0 and 15, vtune at VDD/2, 0 and VDD |
+| swing | a search in the deck for the band and vtune that give 4.70 GHz within 20 MHz, then ten cycles of clk2x |
+| suppression | codes 0 and 15, the code nearest 4.4 GHz, then a DFT over whole fundamental periods of clk2x and dbl |
+| startup | codes 0 and 15 from enable, against reference runs whose tail filter starts settled |
+| current | disabled, then running at code 7 with vtune at VDD/2 |
+| stability | loop gain of the clock buffer's self-biased stages, broken at their feedback resistors |
+
+The project adds two rows of its own to the specification's: every
+transistor keeps each terminal pair within 1.98 V in the tuning and swing
+runs. `tests/faults/` holds a planted circuit fault that the sign-off applies
+to a copy of the project, and which must fail the supply current row.
+
+The design review and its coverage are in `doc/design_review.rst`, and the
+failures met during the design in `doc/design_notes.rst`.
