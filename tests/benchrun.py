@@ -16,11 +16,15 @@ def leaf_cells():
         return tomllib.load(handle)["library"]["cells"]
 
 
-def run_bench(bench, folder, corner_name="tt", edit=None):
-    """Run benches/BENCH.sp and its post script in FOLDER; return the figures."""
+def run_bench(bench, folder, corner_name="tt", edit=None, top=None):
+    """Run benches/BENCH.sp and its post script in FOLDER; return the figures.
+
+    TOP, a file in tests/cases, stands in for the whole clock source."""
     folder = pathlib.Path(folder)
     shutil.copytree(ROOT / "benches", folder / "benches")
     shutil.copytree(ROOT / "cells", folder / "cells")
+    if top:
+        shutil.copy(ROOT / "tests" / "cases" / top, folder / "cells" / "clock_source.spice")
     if edit:
         edit(folder)
 
@@ -28,7 +32,8 @@ def run_bench(bench, folder, corner_name="tt", edit=None):
     run = folder / "benches"
     deck = (run / f"{bench}.sp").read_text().splitlines()
     lines = [deck[0], ".include header.spice"]
-    lines += [f".include ../cells/{cell}.spice" for cell in leaf_cells()]
+    if not top:
+        lines += [f".include ../cells/{cell}.spice" for cell in leaf_cells()]
     lines += deck[1:]
     (run / "run.sp").write_text("\n".join(lines) + "\n")
     (run / "header.spice").write_text(corner.header(corner_name))

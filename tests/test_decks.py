@@ -1,0 +1,47 @@
+"""Bench decks around an ideal clock source with known answers."""
+import pytest
+
+from benchrun import run_bench
+
+TOP = "ideal_clock_source.spice"
+
+
+def doubled(code, vtune):
+    return 2 * 2.5 * (1 - 0.017 * code) * (1 + 0.03 * (vtune - 0.9) / 0.9)
+
+
+def test_kick_and_swing_search(tmp_path):
+    figures, log, post = run_bench("swing", tmp_path, top=TOP)
+    print(post.stdout, post.stderr)
+
+    # the tail current reaches half its final value at 6 ns
+    assert figures["kick_time_ns"] == pytest.approx(6.0, abs=0.1)
+
+    # code 3 at VDD/2 is 45 MHz high, one vtune step of 0.3 V lands within 20 MHz
+    assert figures["swing_code"] == 3
+    assert figures["swing_vtune_v"] == pytest.approx(0.6, abs=0.01)
+    assert figures["f2x_reached_ghz"] == pytest.approx(doubled(3, 0.6), abs=0.005)
+    assert abs(figures["f2x_reached_ghz"] - 4.70) < 0.02
+    assert figures["swing_f2x_ghz"] == pytest.approx(doubled(3, 0.6), rel=0.002)
+    assert figures["swing_v"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_suppression_picks_the_nearest_code(tmp_path):
+    figures, log, post = run_bench("suppression", tmp_path, top=TOP)
+    print(post.stdout, post.stderr)
+
+    # code 7 lies 5 MHz from 4.4 GHz, codes 6 and 8 over 80 MHz away
+    assert figures["suppression_code"] == 7
+    assert figures["f2x_ghz"] == pytest.approx(doubled(7, 0.9), rel=0.002)
+
+    # dbl carries 3 mV of fundamental under 0.3 V of second harmonic
+    assert figures["rejection_dbl_db"] == pytest.approx(40.0, abs=0.3)
+    assert figures["rejection_db"] > 60
+
+
+def test_bands_counts_every_code(tmp_path):
+    figures, log, post = run_bench("bands", tmp_path, top=TOP)
+    print(post.stdout, post.stderr)
+    assert figures["bands_ok"] == 16
+    for code in (0, 7, 15):
+        assert figures[f"band_{code}_f2x_ghz"] == pytest.approx(doubled(code, 0.9), rel=0.003)
