@@ -56,3 +56,51 @@ The last inverters of the clock buffer overshoot both rails by about 0.1 V
 through their gate-drain capacitance, so an nfet of the last stage sees
 2.10 V from drain to source at ff_cold. A pfet header that drops the rail by
 0.18 V cured it but cost too much speed at ss_cold, so it was taken out.
+
+Amplitude step at the end of the tail precharge
+-----------------------------------------------
+
+The precharge pulse must last about 30 ns, because the 100 uA reference
+diode is all that slews the 1.6 pF tail gate from vdd to pbias. A pulse cut to
+8 ns left the tail too weak at the kick, and the tank never started. When the
+pulse ends, the tank amplitude steps by about 3 %, so the first benches read a
+drift of 3.2 % where they began to measure at 21 ns. The benches now measure
+from 32 to 34 ns on.
+
+Slow band changes
+-----------------
+
+An off bank cell has its inner nodes at 0.45 VDD through high-value
+resistors. When the cell turned on, the nodes discharged through the same
+resistors in about 20 ns, with the switch at only 0.5 V of gate drive
+meanwhile, so the tank frequency crept after every code change. The band
+search in the swing bench then chased a moving frequency and failed at
+ss_cold, and the suppression bench measured a drifting amplitude. A 1 um nfet
+on each inner node, driven by the bit, now pulls an on cell to vss within a
+nanosecond. The same change scaled the last bit inverter with the cell count.
+
+Code search window too short at the bottom band
+-----------------------------------------------
+
+The searches time four tank periods from the first rising crossing in a
+2.5 ns window. At 1.9 GHz four periods take 2.1 ns, so a first crossing late
+in the window left the fifth outside it and the measure failed. The window is
+now 3 ns.
+
+Clock path at the top of the range at ss_cold
+---------------------------------------------
+
+At ss_cold the top band reaches 5.1 to 5.3 GHz doubled, where the 2.0 nH load
+gave only 0.4 V peak-to-peak at dbl. The load coil is now 3.0 nH with the same
+Q of 8, which raises the load impedance at 5.2 GHz from 131 to 232 ohm at
+ss_cold, and the load MIM was reduced so that the load resonates at 4.64 GHz
+at tt, 4.40 GHz at ss_cold and 4.91 GHz at ff_cold. The decap went from 50 to
+200 pF with 2 um channels, which cut the ripple on vdd at ff_cold from about
+11 mV to about 4 mV and stopped it from moving the inverters' trip points.
+
+On bank switches at ff_cold
+---------------------------
+
+An on bank switch has its gate at vdd while its inner nodes carry some tank
+ripple around vss, so at ff_cold its gate-source voltage peaks at 2.03 V.
+The off switches, which the plan's headroom rule addressed, stay at 1.83 V.
