@@ -10,7 +10,7 @@ ven en 0 {vdd}
 * at once and each is read from its own nodes.
 
 * preamplifier loop, driven from dbl at vdd through the coupling capacitor
-xcin vdd gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcin vdd gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cwire_gate gate vss 2f
 xpreamp gate pre en vdd vss clock_buffer_preamp
 xgain pre amp en vdd vss clock_buffer_gain
@@ -20,11 +20,11 @@ xcamp amp amp_load sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 camp_load amp_load vss 20f
 
 * break the preamplifier loop at its feedback resistor
-* Series voltage injection keeps the DC bias. The 1.4 kohm drain is far
-* lower in impedance than the 40 kohm resistor it feeds, so the voltage
+* Series voltage injection keeps the DC bias. The 1.4 kohm drain is well
+* below the 10 kohm resistor it feeds, so the voltage
 * ratio alone gives the loop gain.
 vinject_pre pre pre_return dc 0 ac 1
-xpreampfb pre_return gate vss clock_buffer_feedback
+xpreampfb pre_return gate vss clock_buffer_prefeedback
 
 * front loop, with its input capacitor on the quiet amp_quiet node
 camp_quiet amp_quiet vss 1p

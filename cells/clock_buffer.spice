@@ -34,9 +34,18 @@ xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 p
 xhold out en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clock_buffer_front
 
-* trip-point feedback, 40 kohm
+* preamplifier feedback, 10 kohm
+* A band step moves the tank amplitude, and with it the rectified DC level at
+* the drain. The loop must restore it within a nanosecond, so it is kept fast.
+.subckt clock_buffer_prefeedback a b vss
+xr a b vss sky130_fd_pr__res_high_po w=0.69 l=21
+.ends clock_buffer_prefeedback
+
+* trip-point feedback, 10 kohm
+* A slower loop leaves the front off its trip point for about 2 ns after a
+* band step, and at 5 GHz in the ss corners the driver then drops pulses.
 .subckt clock_buffer_feedback a b vss
-xr a b vss sky130_fd_pr__res_high_po w=0.69 l=85
+xr a b vss sky130_fd_pr__res_high_po w=0.69 l=21
 .ends clock_buffer_feedback
 
 * tapered inverters to the clock tree
@@ -61,12 +70,14 @@ cwire_s2 s2 vss 3f
 
 .subckt clock_buffer in out en vdd vss
 
-* coupling from dbl, 100 fF against about 45 fF at the gate with its Miller part
-xcin in gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* coupling from dbl, about 55 fF against 45 fF at the gate with its Miller part
+* dbl swings 0.8 to 2 V peak-to-peak across the bands, so half of it is
+* plenty, and a smaller capacitor speeds up the bias loop.
+xcin in gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * two resistor-loaded gain stages
 xpreamp gate pre en vdd vss clock_buffer_preamp
-xpreampfb pre gate vss clock_buffer_feedback
+xpreampfb pre gate vss clock_buffer_prefeedback
 xgain pre amp en vdd vss clock_buffer_gain
 
 * coupling to the front, 60 fF against about 20 fF
