@@ -10,7 +10,7 @@ ven en 0 {vdd}
 * at once and each is read from its own nodes.
 
 * preamplifier loop, driven from dbl at vdd through the coupling capacitor
-xcin vdd gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcin vdd gate sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 cwire_gate gate vss 2f
 xpreamp gate pre en vdd vss clock_buffer_preamp
 xgain pre amp en vdd vss clock_buffer_gain

@@ -70,10 +70,11 @@ cwire_s2 s2 vss 3f
 
 .subckt clock_buffer in out en vdd vss
 
-* coupling from dbl, about 55 fF against 45 fF at the gate with its Miller part
-* dbl swings 0.8 to 2 V peak-to-peak across the bands, so half of it is
-* plenty, and a smaller capacitor speeds up the bias loop.
-xcin in gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* coupling from dbl, about 30 fF against 45 fF at the gate with its Miller part
+* dbl swings 0.8 to 2 V peak-to-peak across the bands. A larger share drives
+* the preamplifier deep into rectification, and its DC level then jumps with
+* the tank amplitude at every band step.
+xcin in gate sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * two resistor-loaded gain stages
 xpreamp gate pre en vdd vss clock_buffer_preamp
