@@ -18,6 +18,8 @@ cwire_pre pre vss 2f
 cwire_amp amp vss 3f
 xcamp amp amp_load sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 camp_load amp_load vss 20f
+* give the capacitor-only nodes a DC path, so the operating point converges
+rleak_load amp_load vss 1g
 
 * break the preamplifier loop at its feedback resistor
 * Series voltage injection keeps the DC bias. The 1.4 kohm drain is well
@@ -28,6 +30,7 @@ xpreampfb pre_return gate vss clock_buffer_prefeedback
 
 * front loop, with its input capacitor on the quiet amp_quiet node
 camp_quiet amp_quiet vss 1p
+rleak_quiet amp_quiet vss 1g
 xcamp2 amp_quiet front_in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 cwire_front_in front_in vss 2f
 xfront front_in first en vdd vss clock_buffer_front
