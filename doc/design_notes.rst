@@ -104,3 +104,30 @@ On bank switches at ff_cold
 An on bank switch has its gate at vdd while its inner nodes carry some tank
 ripple around vss, so at ff_cold its gate-source voltage peaks at 2.03 V.
 The off switches, which the plan's headroom rule addressed, stay at 1.83 V.
+
+Risk probe at ss_cold
+---------------------
+
+The tuning and startup benches were run once at ss_cold (ss, 1.62 V, -20 C,
+cap and res high) with ``signoff sim``, on the schematic. The tank spans
+3.65 GHz (code 15, vtune 0) to 5.22 GHz (code 0, vtune VDD) doubled, and the
+varactor moves code 0 from 4.87 to 5.22 GHz over vtune 0 to VDD. The VCO tail
+keeps 0.33 V from source to drain, averaged while running, against the
+0.45 V that the plan expected. The pfet table gives the tail a gm/ID of 8.6
+there against 9.0 at 0.6 V, so it is still saturated, but with little margin.
+Start-up takes 12.5 ns at code 0 and 22.2 ns at code 15 from enable to 90 % of
+the final amplitude, and clk2x is valid 21.5 ns after enable at code 15, all
+against the 50 ns limit. Code 15 starts more slowly because its larger
+capacitance lowers the tank's parallel resistance and so the loop gain at the
+DC point.
+
+Pulses dropped after band steps at ss_cold
+------------------------------------------
+
+After a band step that turns on a higher bit, the tank amplitude dips for
+about 1.3 ns. With 40 kohm self-bias loops and 100 fF of input coupling, the
+clock buffer's front stayed 0.1 to 0.2 V off its trip point for about 2 ns,
+and the driver dropped pulses in the measured window (12 of 16 bands at
+ss_cold). The loops now use 10 kohm and the input coupling is about 30 fF,
+which also keeps the preamplifier from rectifying the dbl swing. The worst
+band at ss_cold is 0.99 % off twice the tank frequency, against the 1 % rule.
