@@ -56,7 +56,34 @@ loads; no layout is drawn yet), from the sign-off run of the whole circuit
 (`signoff run signoff/clock_source.toml`). Where a row fails, the open item
 in `signoff/pending` gives the reason.
 
-RESULTS_TABLE
+All values come from one run of `signoff run signoff/clock_source.toml`
+on the schematic, each at the corner of its column. The rejection columns
+give the smallest of the ten mismatch samples.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| bands with a valid clk2x and clk1x (bands_ok) | at least 16 | 16 | 16 | 16 | 16 |
+| doubled output, code 0, vtune VDD (GHz) | at least 4.7 | 5.085 | 5.222 | 5.011 | 5.122 |
+| doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.760 | 3.654 | 3.634 | 3.874 |
+| doubled output, code 0, vtune 0 / VDD/2 (GHz) | | 4.778 / 4.956 | 4.867 / 5.124 | 4.703 / 4.880 | 4.827 / 4.987 |
+| doubled output, code 15, vtune VDD/2 / VDD (GHz) | | 3.850 / 3.902 | 3.764 / 3.797 | 3.722 / 3.772 | 3.957 / 4.016 |
+| fundamental rejection at clk2x (dB) | at least 30 (stretch 40) | 63.8 | 61.2 | 59.1 | 60.5 |
+| clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.97 | 1.80 | 1.74 | 2.15 |
+| start-up to 90 % amplitude, worse code (ns) | at most 50 | 12.6 | 22.2 | 13.9 | 11.8 |
+| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 11.1 | 21.5 | 12.9 | 10.1 |
+| clock buffer phase margin, worse loop (deg) | at least 45 | 73.0 | 83.6 | 71.5 | 78.6 |
+| supply current, code 7 (mA) | at most 12 | 8.96 | | | |
+| supply current, disabled, iref applied (uA) | | 169 | | | |
+| largest transistor terminal voltage, tuning runs (V) | at most 1.98 | 1.92 | 1.75 | 1.72 | 2.10 |
+| largest bank switch or varactor gate voltage (V) | | 1.85 | 1.68 | 1.67 | 2.03 |
+| VCO tail drain-source voltage, running (V) | | 0.55 | 0.33 | 0.42 | 0.71 |
+| clk1x differential swing, smallest band (V peak-to-peak) | at least 0.4 | 1.12 | 1.12 | 1.14 | 1.00 |
+| clk1x common mode (V) | 0.8 to VDD - 0.1 | 1.54 | 1.36 | 1.35 | 1.74 |
+
+The transistor terminal voltage at ff_cold is the one figure that misses: the
+last clock buffer inverters overshoot the rails by about 0.1 V through their
+gate-drain capacitance. The rows that the specification judges on the
+extracted core are met on the schematic only, because no layout is drawn yet.
 
 ## Tools
 
@@ -89,7 +116,14 @@ and `python3 scripts/lookup.py nfet tt GM_ID ID_W=20e-6 L=0.15 VDS=0.9`
 reads one value from them. `make stress` rewrites the transistor list that
 the stress figures use, which you must do after any change to a cell.
 
-SIMULATION_COST
+## Simulation cost
+
+On this machine (8 cores) the whole circuit costs about 0.45 s of CPU per
+simulated ns at a 2 ps maximum step: the bands bench at tt, 94 ns of
+oscillation after a balanced 16 ns run that finds the kick time, took 42 s of
+CPU with `signoff sim`. One whole `signoff run signoff/clock_source.toml`,
+with its 40 suppression runs and the planted fault, took 6 minutes of wall
+time and 41 minutes of CPU. On a 2-core machine expect about 25 minutes.
 
 ## Verification
 
