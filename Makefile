@@ -36,7 +36,7 @@ pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # what CI runs
-ci: test signoff pending
+ci: tables test signoff pending
 
 clean:
 	rm -rf build
