@@ -8,13 +8,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
 from clockmeas.waveform import (MeasurementError, envelope, first_crossing, first_valid_cycle,
-                                require_settled, settled, t90, worst)
+                                frequency, require_settled, settled, t90, worst)
 
 BENCH = "post_startup"
 CODES = (0, 15)
 FINAL_WINDOW = 5.0 * NANOSECOND
 CLOCK_SWING_V = 1.0
 DRIFT_LIMIT = 0.01
+PERIOD_TOLERANCE = 0.05
 
 # The reference run starts from a 1 mV kick, so a dead circuit still shows a
 # small envelope. Below this amplitude the run counts as not oscillating.
@@ -41,13 +42,26 @@ def startup_times(report, folder, code, final, vdd):
     enable = first_crossing(time, data["en"], vdd / 2)
     report.progress(f"{source}: enable at {enable / NANOSECOND:.3f} ns")
 
-    # find the first of an unbroken run of full-swing cycles
-    cycle = first_valid_cycle(time, data["clk2x"], vdd / 2, CLOCK_SWING_V, enable,
-                              sustained=True)
-    clock_valid = None if cycle is None else cycle - enable
-    if clock_valid is None:
-        report.error(f"clock_valid_code{code}_ns: {source}: no unbroken run of clk2x cycles "
-                     f"of {CLOCK_SWING_V:g} V to the end")
+    # find the first of an unbroken run of full-swing cycles at twice the tank frequency
+    # The clock buffer can toggle on its own while the tank is still, so a
+    # cycle counts only at the doubled tank frequency of the settled run.
+    clock_valid = None
+    try:
+        centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
+        own, _ = settled(centres, amplitudes, time[-1] - FINAL_WINDOW, time[-1])
+        if own < MINIMUM_AMPLITUDE_V:
+            raise MeasurementError(f"the tank does not oscillate ({own:.4f} V at the end)")
+        tank = frequency(time, data["tank_p"] - data["tank_n"], 0.0,
+                         time[-1] - FINAL_WINDOW, time[-1])
+        cycle = first_valid_cycle(time, data["clk2x"], vdd / 2, CLOCK_SWING_V, enable,
+                                  sustained=True, period=1 / (2 * tank),
+                                  tolerance=PERIOD_TOLERANCE)
+        if cycle is None:
+            raise MeasurementError(f"no unbroken run of clk2x cycles of {CLOCK_SWING_V:g} V "
+                                   f"at {2 * tank / 1e9:.4g} GHz to the end")
+        clock_valid = cycle - enable
+    except MeasurementError as error:
+        report.error(f"clock_valid_code{code}_ns: {source}: {error}")
 
     # measure the time to 90% of the final amplitude
     rise = None

@@ -283,11 +283,17 @@ def min_swing(time, signal, level, start=None, stop=None, cycles=None):
     return swings.min()
 
 
-def first_valid_cycle(time, signal, level, swing=1.0, start=None, sustained=False):
+def first_valid_cycle(time, signal, level, swing=1.0, start=None, sustained=False,
+                      period=None, tolerance=0.05):
     begins, ends, swings = cycle_swings(time, signal, level, start)
     if not len(swings):
         return None
     valid = swings >= swing
+
+    # A cycle far from the expected period is no cycle of the clock, however
+    # large its swing.
+    if period is not None:
+        valid &= numpy.abs((ends - begins) / period - 1) <= tolerance
     if not sustained:
         good = numpy.nonzero(valid)[0]
         return begins[good[0]] if len(good) else None

@@ -131,3 +131,15 @@ and the driver dropped pulses in the measured window (12 of 16 bands at
 ss_cold). The loops now use 10 kohm and the input coupling is about 30 fF,
 which also keeps the preamplifier from rectifying the dbl swing. The worst
 band at ss_cold is 0.99 % off twice the tank frequency, against the 1 % rule.
+
+Clock buffer toggles with a still tank
+--------------------------------------
+
+With the reference current removed, the VCO stays still, yet clk2x toggled
+rail to rail at about 480 MHz (200 pF of decap) or 690 MHz (50 pF). The
+AC-coupled, self-biased stages of the clock buffer and the supply network
+(0.5 nH lead, on-chip decap) form a loop that oscillates when dbl is quiet.
+The first clock_valid measure counted those cycles, and the start-up bench
+with iref removed printed 0.14 ns instead of 999. A clk2x cycle now counts
+only when the tank oscillates and the cycle lies within 5 % of half the tank
+period. The oscillation itself is not cured yet and is listed as open.

@@ -419,8 +419,9 @@ def write_startup(folder, code, final, tau, dead=False):
     phase = phase_of(time, numpy.full_like(time, 2.2e9))
     since = numpy.clip(time - ENABLE_CROSSING, 0, None)
     if dead:
+        # a still tank, with the clock buffer toggling at 480 MHz on its own
         amplitude = numpy.where(time < ENABLE_CROSSING, 0.0, 1e-3 * numpy.exp(-since / (2 * NS)))
-        clock = numpy.zeros_like(time)
+        clock = square(phase_of(time, numpy.full_like(time, 0.48e9)), VDD)
     else:
         amplitude = numpy.where(time < ENABLE_CROSSING, 0.0,
                                 numpy.minimum(1e-3 * numpy.exp(since / tau), final))
@@ -458,6 +459,21 @@ def test_startup_times_and_worst(tmp_path, tau0, tau15):
     assert figures["final_amplitude_code0_v"] == pytest.approx(0.5, rel=0.01)
     assert figures["final_amplitude_code15_v"] == pytest.approx(0.6, rel=0.01)
     assert figures["measure_errors"] == 0
+
+
+def test_startup_clock_at_the_fundamental_is_not_valid(tmp_path):
+    write_startup_case(tmp_path, 2 * NS, 3 * NS)
+    data = (tmp_path / "startup_code15.txt").read_text().splitlines()
+    header = data[0].split()
+    time = numpy.array([float(line.split()[0]) for line in data[1:]])
+    phase = phase_of(time, numpy.full_like(time, 2.2e9))
+    columns = {name: numpy.array([float(line.split()[index]) for line in data[1:]])
+               for index, name in enumerate(header) if index}
+    columns["v(clk2x)"] = square(phase, VDD)
+    write_wrdata(tmp_path / "startup_code15.txt", time, columns)
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert figures["clock_valid_code15_ns"] == 999
+    assert figures["clock_valid_code0_ns"] < 999
 
 
 def test_startup_dead_circuit(tmp_path):

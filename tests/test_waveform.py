@@ -231,6 +231,19 @@ def test_first_valid_cycle():
     assert first_valid_cycle(time, clock, 0.9, 1.7) is None
 
 
+def test_first_valid_cycle_needs_the_expected_period():
+    frequency_hz = 4.4e9
+    time = uneven_time(40 / frequency_hz, step=1e-12)
+    clock = stepped_clock(time, frequency_hz, [1.6] * 40)
+    period = 1 / frequency_hz
+    assert first_valid_cycle(time, clock, 0.9, 1.0, sustained=True, period=period) <= \
+        1.01 * period
+
+    # half or twice the period is not the clock
+    assert first_valid_cycle(time, clock, 0.9, 1.0, sustained=True, period=2 * period) is None
+    assert first_valid_cycle(time, clock, 0.9, 1.0, sustained=True, period=period / 2) is None
+
+
 def test_first_valid_cycle_rejects_stopped_clock():
     frequency_hz = 4.4e9
     time = uneven_time(40 / frequency_hz, step=1e-12)
