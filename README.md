@@ -2,8 +2,9 @@
 
 This IP makes the 4.4 GHz fabric clock of an inference accelerator on SKY130.
 A 2.2 GHz complementary LC VCO drives an NMOS push-push frequency doubler,
-whose common drain node carries the second harmonic. A self-biased inverter
-chain squares the doubled signal for the clock tree, and a CML stage returns
+whose common drain node carries the second harmonic. A clock buffer of two
+resistor-loaded gain stages and a self-biased inverter chain squares the
+doubled signal for the clock tree, and a CML stage returns
 the fundamental to the PLL divider. A 4-bit capacitor bank selects the band
 and MOS varactors tune within it. The design ports a published SiGe
 push-push VCO (Liu, Ulusoy, Trasser and Schumacher, "64 to 86 GHz VCO
@@ -13,7 +14,7 @@ to a CMOS process that has no fast bipolar device.
 The doubler's output node is a parallel LC load tuned near the doubled
 frequency, which shorts the fundamental. Both tank nodes see identical loads,
 and a tail mirror fixes the doubler's mean current, so the fundamental that
-reaches the clock tree comes from device mismatch alone.
+reaches the clock tree comes mainly from device mismatch.
 
 ```
         iref   en                        vtune    band[3:0]
@@ -56,8 +57,9 @@ loads; no layout is drawn yet), from the sign-off run of the whole circuit
 (`signoff run signoff/clock_source.toml`). Where a row fails, the open item
 in `signoff/pending` gives the reason.
 
-All values come from one run of `signoff run signoff/clock_source.toml`
-on the schematic, each at the corner of its column. The rejection columns
+All values come from the run of `signoff run signoff/clock_source.toml` in
+a clean clone under `.ci/run`, on the schematic, each at the corner of its
+column. The rejection columns
 give the smallest of the ten mismatch samples.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
@@ -70,7 +72,7 @@ give the smallest of the ten mismatch samples.
 | fundamental rejection at clk2x (dB) | at least 30 (stretch 40) | 63.8 | 61.2 | 59.1 | 60.5 |
 | clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.97 | 1.80 | 1.74 | 2.15 |
 | start-up to 90 % amplitude, worse code (ns) | at most 50 | 12.6 | 22.2 | 13.9 | 11.8 |
-| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 11.1 | 21.5 | 12.9 | 10.1 |
+| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 11.8 | 21.7 | 13.6 | 11.0 |
 | clock buffer phase margin, worse loop (deg) | at least 45 | 73.0 | 83.6 | 71.5 | 78.6 |
 | supply current, code 7 (mA) | at most 12 | 8.96 | | | |
 | supply current, disabled, iref applied (uA) | | 169 | | | |
@@ -79,6 +81,13 @@ give the smallest of the ten mismatch samples.
 | VCO tail drain-source voltage, running (V) | | 0.55 | 0.33 | 0.42 | 0.71 |
 | clk1x differential swing, smallest band (V peak-to-peak) | at least 0.4 | 1.12 | 1.12 | 1.14 | 1.00 |
 | clk1x common mode (V) | 0.8 to VDD - 0.1 | 1.54 | 1.36 | 1.35 | 1.74 |
+
+![Doubled output per band at the four corners](doc/bands.png)
+
+The plot is made by `scripts/plot_bands.py` from the same run. The step
+from code 7 to code 8 is about 30 MHz against about 80 MHz elsewhere, because
+the bank's weighting is not exactly binary once the off cells' junction
+capacitance is counted.
 
 The transistor terminal voltage at ff_cold is the one figure that misses: the
 last clock buffer inverters overshoot the rails by about 0.1 V through their
@@ -121,9 +130,10 @@ the stress figures use, which you must do after any change to a cell.
 On this machine (8 cores) the whole circuit costs about 0.45 s of CPU per
 simulated ns at a 2 ps maximum step: the bands bench at tt, 94 ns of
 oscillation after a balanced 16 ns run that finds the kick time, took 42 s of
-CPU with `signoff sim`. One whole `signoff run signoff/clock_source.toml`,
-with its 40 suppression runs and the planted fault, took 6 minutes of wall
-time and 41 minutes of CPU. On a 2-core machine expect about 25 minutes.
+CPU with `signoff sim`. One whole `.ci/run` in a clean clone (tables, tests,
+and the sign-off with its 40 suppression runs and the planted fault) took
+7 minutes 19 s of wall time and 42 minutes of CPU. On a 2-core machine expect
+about 25 minutes.
 
 ## Verification
 
