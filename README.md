@@ -86,9 +86,10 @@ give the smallest of the ten mismatch samples.
 
 The plot is made by `scripts/plot_bands.py` from the same run. The step
 from code 7 to code 8 is about 30 MHz against about 80 MHz elsewhere, so the
-bank's MSB is a little light against the seven cells below it. The varactor
-spans 2.2 to 3.7 band steps at tt, so adjacent bands still overlap there, but
-the band_overlap row waits for the model bench.
+bank's MSB is a little light against the seven cells below it. In the tuning
+bench of the same run the varactor spans 1.9 band steps at code 15 and 4.2 at
+code 0 (tt, average step 74 MHz), so adjacent bands overlap there, but the
+band_overlap row waits for the model bench.
 
 The transistor terminal voltage at ff_cold is the one figure that misses: the
 last clock buffer inverters overshoot the rails by about 0.1 V through their
