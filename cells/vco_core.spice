@@ -54,7 +54,7 @@ xbypassn gate precharge pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.
 
 * varactor gate bias divider
 * 0.8 VDD on the gates puts the midpoint of the running C-V near vtune = VDD/2.
-* The divider is kept near 2.4 kohm because the tank common mode steps at
+* The divider is kept near 2 kohm of source resistance because the tank common mode steps at
 * enable and reaches the gates through the coupling MIM, and vbias must
 * recover within the start-up time.
 xrbias_top divider_top vbias vss sky130_fd_pr__res_high_po w=0.35 l=2

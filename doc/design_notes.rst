@@ -2,8 +2,12 @@ Design notes
 ============
 
 Each entry records a failure met while the clock source was designed, with
-its cause and the fix that was taken. Figures come from the schematic with
-estimated wire loads unless an entry says otherwise.
+its cause and the fix that was taken. Every figure comes from the schematic
+with estimated wire loads. Unless an entry says otherwise, it comes from a
+``signoff sim`` run of the named bench on the whole circuit. Figures marked
+as from a block test come from a scratch testbench of that block alone, with
+an ideal sine standing in for the tank, and that testbench is not kept in the
+project.
 
 Stability bench found no clock buffer stages
 --------------------------------------------
@@ -47,7 +51,9 @@ Doubler pair above its rating
 dbl swings around vdd, so at ff_cold the push-push pair would see more than
 2 V from drain to source. An nfet cascode with its gate on vdd sits between
 the joined drains and dbl, and keeps the pair's drain-source voltage near
-0.5 V and the cascode's at 1.53 V with 0.7 V of tank drive at 2.5 GHz.
+0.5 V and the cascode's at 1.53 V with 0.7 V of tank drive at 2.5 GHz (block
+test, 2.0 nH load). With the 3.0 nH load the tuning bench at ff_cold reads
+1.983 V on the cascode, so this entry is not closed.
 
 Clock buffer overshoot at ff_cold
 ---------------------------------
@@ -91,9 +97,9 @@ Clock path at the top of the range at ss_cold
 ---------------------------------------------
 
 At ss_cold the top band reaches 5.1 to 5.3 GHz doubled, where the 2.0 nH load
-gave only 0.4 V peak-to-peak at dbl. The load coil is now 3.0 nH with the same
-Q of 8, which raises the load impedance at 5.2 GHz from 131 to 232 ohm at
-ss_cold, and the load MIM was reduced so that the load resonates at 4.64 GHz
+gave only 0.4 V peak-to-peak at dbl (block test). The load coil is now 3.0 nH
+with the same Q of 8, which raises the load impedance at 5.2 GHz from 131 to
+232 ohm at ss_cold (an .ac block test of dbl), and the load MIM was reduced so that the load resonates at 4.64 GHz
 at tt, 4.40 GHz at ss_cold and 4.91 GHz at ff_cold. The decap went from 50 to
 200 pF with 2 um channels, which cut the ripple on vdd at ff_cold from about
 11 mV to about 4 mV and stopped it from moving the inverters' trip points.
