@@ -14,8 +14,8 @@ def test_kick_and_swing_search(tmp_path):
     figures, log, post = run_bench("swing", tmp_path, top=TOP)
     print(post.stdout, post.stderr)
 
-    # the tail current reaches half its final value at 6 ns
-    assert figures["kick_time_ns"] == pytest.approx(6.0, abs=0.1)
+    # the tail node reaches 90% of its final voltage at 10 ns
+    assert figures["kick_time_ns"] == pytest.approx(10.0, abs=0.1)
 
     # code 3 at VDD/2 is 45 MHz high, one vtune step of 0.3 V lands within 20 MHz
     assert figures["swing_code"] == 3

@@ -1,13 +1,11 @@
 * Ideal clock source for bench deck tests
 * The tank runs at 2.5 GHz x (1 - 0.017 code) x (1 + 0.03 (vtune - 0.9) / 0.9)
-* from en high on, so a deck's searches have known answers. The tail pfet
-* carries vdd x ramp / 100 kohm with the ramp rising from 1 ns to 11 ns, so
-* its current first reaches half its final value at 6 ns.
+* from en high on, so a deck's searches have known answers. The tail node
+* rises linearly from 0 V at 1 ns to vdd at 11 ns, so it first reaches 90% of
+* its final voltage at 10 ns.
 
 .subckt ideal_tail vdd vss
-xtail drain vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-rload drain far 100k
-bfar far vss v = v(vdd) * (1 - min(max((time - 1e-9) / 10e-9, 0), 1))
+btail tail vss v = v(vdd) * min(max((time - 1e-9) / 10e-9, 0), 1)
 .ends ideal_tail
 
 .subckt clock_source vdd vss en iref vtune band0 band1 band2 band3 clk2x clk1x_p clk1x_n tank_p tank_n
