@@ -19,21 +19,24 @@ let vdd_v = $vdd_level
 let target = 4.40e9
 let code = 0
 let now = 32e-9
-let f_top = 0
-let f_bottom = 0
-let f_code = 0
 let chosen = -1
+let previous = -1
+let f2x = 0
+let measured = vector(16) * 0 - 1
 
 save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl)
 stop when time > 32n
-tran 1p 80n 0 2p
+tran 1p 110n 0 2p
 
-* measure codes 0 and 15, then the code between them nearest 4.4 GHz
-* Three settings in all: the two ends, and the interpolated code, which is
-* kept when it lies within 0.6 of a band step of 4.4 GHz and otherwise moved
-* one band towards it, once.
+* search for the code nearest 4.4 GHz
+* Codes 0 and 15 come first. Equal capacitance steps make 1/f^2 linear in the
+* code, so the next code is interpolated in 1/f^2. From there the search
+* steps towards 4.4 GHz until the error changes sign and keeps the nearer of
+* the last two codes. The chosen code's missing neighbour is measured last,
+* so that both neighbours' distances are printed. Ten settings at most.
 let step = 0
-while step < 4
+let phase = 0
+while step < 10
   let vdiff = v(tank_p) - v(tank_n)
   let from_time = now - 3e-9
   let first_rise = -1
@@ -41,46 +44,85 @@ while step < 4
   meas tran first_rise when vdiff=0 rise=1 from=$&from_time
   meas tran last_rise when vdiff=0 rise=5 from=$&from_time
   if last_rise <= first_rise
-    echo "suppression: no oscillation at setting $&step"
+    echo "suppression: no oscillation at code $&code"
+    let chosen = -1
     break
   end
   let f2x = 2 * 4 / (last_rise - first_rise)
+  let measured[code] = f2x
   let code_next = -1
-  if step = 0
-    let f_top = f2x
+
+  * end codes, then the interpolated code
+  if phase = 0
     let code_next = 15
-  end
-  if step = 1
-    let f_bottom = f2x
-    let code_next = floor(15 * (f_top - target) / (f_top - f_bottom) + 0.5)
-    if code_next < 0
-      let code_next = 0
-    end
-    if code_next > 15
-      let code_next = 15
-    end
-  end
-  if step >= 2
-    let band_step = (f_top - f_bottom) / 15
-    if abs(f2x - target) <= 0.6 * band_step
-      let chosen = code
-      break
-    end
-    if step = 3
-      let chosen = code
-      break
-    end
-    if f2x > target
-      let code_next = code + 1
+    let phase = 1
+  else
+    if phase = 1
+      let x_top = 1 / measured[0] ^ 2
+      let x_bottom = 1 / measured[15] ^ 2
+      let code_next = floor(15 * (1 / target ^ 2 - x_top) / (x_bottom - x_top) + 0.5)
+      if code_next < 0
+        let code_next = 0
+      end
+      if code_next > 15
+        let code_next = 15
+      end
+      let phase = 2
     else
-      let code_next = code - 1
+      if phase = 2
+        * step towards the target until the error changes sign
+        let bracketed = 0
+        if previous >= 0
+          if abs(previous - code) = 1
+            if (measured[previous] - target) * (f2x - target) <= 0
+              let bracketed = 1
+            end
+          end
+        end
+        if bracketed = 1
+          let chosen = code
+          if abs(measured[previous] - target) < abs(f2x - target)
+            let chosen = previous
+          end
+        else
+          let previous = code
+          if f2x > target
+            let code_next = code + 1
+          else
+            let code_next = code - 1
+          end
+          if code_next < 0
+            let chosen = code
+          end
+          if code_next > 15
+            let chosen = code
+          end
+        end
+        if chosen >= 0
+          let phase = 3
+        end
+      end
+      if phase = 3
+        * measure a missing neighbour, then return to the chosen code
+        let code_next = chosen
+        if chosen > 0
+          if measured[chosen - 1] < 0
+            let code_next = chosen - 1
+          end
+        end
+        if chosen < 15
+          if measured[chosen + 1] < 0
+            let code_next = chosen + 1
+          end
+        end
+        if code_next = chosen
+          let phase = 4
+        end
+      end
     end
-    if code_next < 0
-      let chosen = code
-      break
-    end
-    if code_next > 15
-      let chosen = code
+  end
+  if code_next = code
+    if phase = 4
       break
     end
   end
@@ -112,15 +154,31 @@ while step < 4
   delete all
   stop when time > $&now
   resume
+  if phase = 4
+    break
+  end
+end
+if phase < 4
+  let chosen = -1
 end
 
 * hold the chosen code for the DFT window
 * The bank's switch nodes settle through high-value bias resistors in about
 * 20 ns, so the DFT window starts 13.5 ns after the last code change.
 if chosen >= 0
-  let f_ghz = f2x / 1e9
+  let f_ghz = measured[chosen] / 1e9
   echo "suppression_code = $&chosen"
   echo "suppression_f2x_ghz = $&f_ghz"
+  let error_mhz = (measured[chosen] - target) / 1e6
+  echo "suppression_error_mhz = $&error_mhz"
+  if chosen > 0
+    let error_mhz = (measured[chosen - 1] - target) / 1e6
+    echo "code_below_error_mhz = $&error_mhz"
+  end
+  if chosen < 15
+    let error_mhz = (measured[chosen + 1] - target) / 1e6
+    echo "code_above_error_mhz = $&error_mhz"
+  end
   let now = now + 22e-9
   delete all
   stop when time > $&now
