@@ -19,6 +19,8 @@ SOURCES = {"top": "tuning_top.txt", "bottom": "tuning_bottom.txt"}
 COLUMNS = ["en", "vtune_src", "vtune", "tank_p", "tank_n", "clk2x"]
 STRESS_PAIRS = "stress_pairs.txt"
 TAIL_NODES = "tail_nodes.txt"
+DOUBLER_TAIL = "xdut.doubler_tail"
+LOAD_COIL = "i(l.xdut.xload.lload)"
 SEGMENT_TOLERANCE_V = 0.02
 SEGMENT_MINIMUM = 4.0 * NANOSECOND
 WINDOW = 2.5 * NANOSECOND
@@ -150,6 +152,25 @@ def measure_tail(report, folder, runs):
     return min(values)
 
 
+def measure_doubler(runs):
+    # The load coil carries the doubler's whole DC current, because the load
+    # MIM passes none, so its mean over a window is the tail's current.
+    voltages, currents = [], []
+    for run in runs:
+        if run.data is None:
+            raise MeasurementError(f"{run.source} could not be read")
+        if not run.windows:
+            raise MeasurementError(f"{run.source} has no steady segment")
+        for column in (DOUBLER_TAIL, LOAD_COIL):
+            if column not in run.data:
+                raise MeasurementError(f"{run.source}: no column for {column}")
+        for start, stop in run.windows.values():
+            time = run.data["time"]
+            voltages.append(time_average(time, run.data[DOUBLER_TAIL], start, stop))
+            currents.append(time_average(time, run.data[LOAD_COIL], start, stop))
+    return min(voltages), min(currents), max(currents)
+
+
 def main():
     folder = run_folder(BENCH)
     vdd = supply_voltage(BENCH)
@@ -184,6 +205,17 @@ def main():
         report.figure("tail_vds_min_v", measure_tail(report, folder, runs))
     except MeasurementError as error:
         report.fail("tail_vds_min_v", 0.0, str(error))
+
+    # measure the doubler tail
+    try:
+        vds, low, high = measure_doubler(runs)
+        report.figure("doubler_tail_vds_min_v", vds)
+        report.figure("doubler_current_min_ma", low * 1e3)
+        report.figure("doubler_current_max_ma", high * 1e3)
+    except MeasurementError as error:
+        report.fail("doubler_tail_vds_min_v", 0.0, str(error))
+        report.fail("doubler_current_min_ma", 0.0, str(error))
+        report.fail("doubler_current_max_ma", 0.0, str(error))
 
     # report the locked figures
     for name, run, target, failing in (("f2x_top_ghz", runs[0], "vtvdd", 0.0),

@@ -18,17 +18,17 @@ set wr_vecnames
 option numdgt=8
 
 * run code 0, the top of the range
-save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) $stress_nodes
+save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch $stress_nodes
 tran 1p 54n 0 2p
-wrdata tuning_top.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) $stress_nodes
+wrdata tuning_top.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch $stress_nodes
 
 * run code 15, the bottom of the range
 alter vband0 dc = $vdd_level
 alter vband1 dc = $vdd_level
 alter vband2 dc = $vdd_level
 alter vband3 dc = $vdd_level
-save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) $stress_nodes
+save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch $stress_nodes
 tran 1p 54n 0 2p
-wrdata tuning_bottom.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) $stress_nodes
+wrdata tuning_bottom.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch $stress_nodes
 .endc
 .end

@@ -17,7 +17,8 @@ xpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 
 * copy iref into the nbias diode
 xcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12.5 uA/um, so the tails that copy it keep a low saturation voltage
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * hold nbias at vss while disabled
 xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

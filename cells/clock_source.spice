@@ -8,7 +8,8 @@ xbank tank_p tank_n band0 band1 band2 band3 vdd vss cap_bank
 xtank tank_p tank_n tank_coil
 
 * doubled output
-xdoubler tank_p tank_n dbl nbias en vdd vss doubler
+xdoubler tank_p tank_n dbl doubler_vbias doubler_tail vdd vss doubler_core
+xdoubler_bias dbl doubler_vbias doubler_tail nbias en vdd vss doubler_bias
 xload vdd dbl load_coil
 xbuffer dbl clk2x en vdd vss clock_buffer
 

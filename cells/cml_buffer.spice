@@ -27,8 +27,8 @@ xpairn outp gn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48
 xrloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.1
 xrloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=4.1
 
-* tail mirror, 10 units of nbias for 1.0 mA
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+* tail mirror, 10 units of nbias for 1.0 mA at 12.5 uA/um
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * wire loads (estimates)
 cwire_outp outp vss 5f

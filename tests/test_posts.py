@@ -28,7 +28,7 @@ def uneven_time(stop, step=4e-12, seed=3):
 
 def write_wrdata(path, time, columns):
     # same layout as ngspice wrdata with wr_singlescale and wr_vecnames
-    header = " " + "".join(f"{name:<16}" for name in ["time", *columns])
+    header = " " + "".join(f"{name:<15} " for name in ["time", *columns])
     table = numpy.column_stack([time, *columns.values()])
     numpy.savetxt(path, table, fmt="% .8e", delimiter=" ", header=header, comments="")
 
@@ -178,7 +178,7 @@ xdut.xbank.xsw_3 xdut.sw_d xdut.sw_g 0 0
 VT0 = 0.14
 
 
-def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False):
+def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False, doubler=(0.5, 1.9e-3)):
     time = uneven_time(24 * NS)
     # hold vtune 0.14 V above the source at 0 V and ripple it at the tank
     knots = [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]]
@@ -202,13 +202,16 @@ def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False):
         "v(xdut.tail)": VDD - tail_vds + 0.02 * numpy.sin(2 * phase),
         "v(xdut.sw_g)": numpy.full_like(time, gate_v),
         "v(xdut.sw_d)": numpy.full_like(time, 0.05),
+        "v(xdut.doubler_tail)": doubler[0] + 0.05 * numpy.sin(2 * phase),
+        "l.xdut.xload.lload#branch": doubler[1] * (1 + 0.1 * numpy.sin(2 * phase)),
     }
     write_wrdata(folder / name, time, columns)
 
 
-def write_tuning_case(folder, top=(0.35, 1.5), bottom=(0.30, 1.6), top_drift=False):
-    write_tuning(folder, "tuning_top.txt", 2.45e9, *top, drift=top_drift)
-    write_tuning(folder, "tuning_bottom.txt", 1.95e9, *bottom)
+def write_tuning_case(folder, top=(0.35, 1.5), bottom=(0.30, 1.6), top_drift=False,
+                      doubler_top=(0.5, 1.9e-3), doubler_bottom=(0.5, 1.9e-3)):
+    write_tuning(folder, "tuning_top.txt", 2.45e9, *top, drift=top_drift, doubler=doubler_top)
+    write_tuning(folder, "tuning_bottom.txt", 1.95e9, *bottom, doubler=doubler_bottom)
     (folder / "stress_pairs.txt").write_text(STRESS_PAIRS)
     (folder / "tail_nodes.txt").write_text("vdd xdut.tail\n")
 
@@ -261,6 +264,28 @@ def test_tuning_drift_fails_top_only(tmp_path):
     # the core pair now sets the stress, the bank switch the gate stress
     assert figures["stress_max_v"] == pytest.approx(0.9 + 0.4 * 1.03, abs=0.003)
     assert figures["gate_stress_max_v"] == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("top, bottom", [((0.55, 1.9e-3), (0.3, 1.7e-3)),
+                                         ((0.3, 1.7e-3), (0.55, 1.9e-3))])
+def test_tuning_doubler_tail_both_orders(tmp_path, top, bottom):
+    write_tuning_case(tmp_path, doubler_top=top, doubler_bottom=bottom)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    assert figures["doubler_tail_vds_min_v"] == pytest.approx(0.30, abs=0.003)
+    assert figures["doubler_current_min_ma"] == pytest.approx(1.70, abs=0.01)
+    assert figures["doubler_current_max_ma"] == pytest.approx(1.90, abs=0.01)
+    assert figures["measure_errors"] == 0
+
+
+def test_tuning_doubler_columns_missing(tmp_path):
+    write_tuning_case(tmp_path)
+    path = tmp_path / "tuning_bottom.txt"
+    path.write_text(path.read_text().replace("l.xdut.xload.lload#branch", "v(xdut.other)"))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["doubler_tail_vds_min_v"] == 0
+    assert figures["doubler_current_min_ma"] == 0
+    assert figures["measure_errors"] >= 1
 
 
 @pytest.mark.parametrize("remove, garble", [
