@@ -3,7 +3,8 @@
 
 * bias and oscillator
 xbias iref en pbias nbias vdd vss bias
-xcore tank_p tank_n vtune pbias en vdd vss vco_core
+xcontrol pbias en tail_gate vbias vdd vss vco_control
+xcore tank_p tank_n vtune tail_gate vbias vdd vss vco_core
 xbank tank_p tank_n band0 band1 band2 band3 vdd vss cap_bank
 xtank tank_p tank_n tank_coil
 
