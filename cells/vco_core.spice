@@ -32,8 +32,4 @@ xrg_n vgate_n vbias vss sky130_fd_pr__res_high_po w=0.35 l=1
 xvar_p vtune vgate_p vtune vss sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
 xvar_n vtune vgate_n vtune vss sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
 
-* estimated wire loads
-cwire_tank_p tank_p vss 10f
-cwire_tank_n tank_n vss 10f
-cwire_tail tail vss 20f
 .ends vco_core
