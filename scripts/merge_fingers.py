@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Merge the parallel fingers of an extracted cell into one device each."""
+import argparse
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SCALES = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[kmunpf])?", text.lower())
+    if not match:
+        raise ValueError(f"merge_fingers: cannot read the number {text!r}")
+    scale = 1e6 if match.group(2) == "meg" else SCALES.get(match.group(2), 1.0)
+    return float(match.group(1)) * scale
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def merge(text):
+    """Return the merged netlist and the counts of fingers before and after."""
+    lines = logical_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise ValueError("merge_fingers: the extraction holds no subcircuit")
+    merged, order, kept, fingers = {}, [], [], 0
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and TRANSISTOR.match(words[5]):
+            fingers += 1
+            drain, gate, source, body, model = words[1:6]
+            values = {}
+            for word in words[6:]:
+                key, _, value = word.partition("=")
+                if not value:
+                    raise ValueError(f"merge_fingers: cannot read {word!r} in {words[0]}")
+                values[key.lower()] = number(value)
+            if "l" not in values or "w" not in values:
+                raise ValueError(f"merge_fingers: {words[0]} has no w or l")
+
+            # join fingers whose terminals agree, either way round
+            ends = tuple(sorted((drain, source)))
+            key = (model, gate, body, *ends, round(values["l"], 6))
+            if key not in merged:
+                merged[key] = {"name": words[0], "nets": (drain, gate, source, body), "model": model,
+                               "l": values["l"], "nf": 0, **{name: 0.0 for name in SUMMED}}
+                order.append(key)
+                kept.append(key)
+            device = merged[key]
+            device["nf"] += int(values.get("nf", 1))
+            for name in SUMMED:
+                device[name] += values.get(name, 0.0)
+        else:
+            kept.append(line)
+
+    # write each merged device where its first finger stood
+    out = []
+    for item in kept:
+        if isinstance(item, tuple):
+            device = merged[item]
+            sizes = " ".join(f"{name}={device[name]:.6g}" for name in ("ad", "pd", "as", "ps"))
+            out.append(f"{device['name']} {' '.join(device['nets'])} {device['model']} {sizes} "
+                       f"w={device['w']:.6g} l={device['l']:.6g} nf={device['nf']}")
+        else:
+            out.append(item)
+    return "\n".join(out) + "\n", fingers, len(order)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted", help="Magic's netlist of the cell")
+    parser.add_argument("merged", help="netlist to write")
+    args = parser.parse_args()
+    source = pathlib.Path(args.extracted)
+    if not source.exists():
+        raise SystemExit(f"merge_fingers: {source} does not exist; run signoff extract first")
+    try:
+        text, fingers, devices = merge(source.read_text())
+    except ValueError as error:
+        raise SystemExit(str(error))
+    if devices == 0:
+        raise SystemExit(f"merge_fingers: {source} holds no transistor")
+    target = pathlib.Path(args.merged)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"merge_fingers: {fingers} fingers into {devices} transistors, wrote {target}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
