@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all tables stress main test signoff ci pending clean
+.PHONY: all tables stress layout main test signoff ci pending clean
 
 all: test
 
@@ -15,6 +15,12 @@ tables:
 # transistor terminal lists for the stress measurement
 stress:
 	$(PYTHON) scripts/stress_list.py
+
+# drawn cells, their extraction, and the core's netlist with merged fingers
+layout:
+	$(PYTHON) scripts/layout.py
+	signoff extract signoff/vco_core.toml vco_core -D merged=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/merged/vco_core.spice
 
 # whole circuit at typical: every band and the main figures
 main:

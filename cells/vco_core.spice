@@ -15,10 +15,12 @@ xp_p tank_p tank_n tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=87 a
 xp_n tank_n tank_p tail tail sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4
 
 * tail mirror, 32 copies of the bias diode
+* Its gate is filtered, so it is drawn as 32 fingers of 15 um, where gate
+* resistance does not matter.
 * 3 mA at gm/ID 8 and L 0.25 is 6.6 uA/um (pfet_tt), so about 450 um keeps
 * the saturation voltage near 0.25 V. Two copies above the nominal 30 make
 * up for the tail running at 0.55 V against the diode's 1.1 V.
-xtail tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
+xtail tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=32 ad=69.6 as=73.95 pd=489.28 ps=519.86
 
 * varactors, gates coupled through MIM
 * 1 pF of coupling against 2.3 pF of gate keeps the gate swing near 0.3 of

@@ -33,7 +33,7 @@ LICON = 0.17
 LICON_PITCH = 0.34
 MCON_PITCH = 0.36
 POLY_ENDCAP = 0.13
-PAD_BOTTOM = 0.11
+PAD_BOTTOM = 0.16
 PAD_HEIGHT = 0.33
 COLUMN_METAL = 0.26
 STUB = 0.34
@@ -164,23 +164,23 @@ def mos_row(draw, x0, y0, device, width, length, columns, gates, tracks, gate_tr
             draw.rect("poly", left, pad_low, right_edge, pad_high)
             contacts = centres[first_gate + 1:last_gate + 1]
         for x in contacts:
-            draw.rect("licon", x - LICON / 2, top + 0.19, x + LICON / 2, top + 0.36)
-            draw.rect("mcon", x - LICON / 2, top + 0.19, x + LICON / 2, top + 0.36)
-        draw.rect("li", contacts[0] - 0.185, top + 0.19, contacts[-1] + 0.185, top + 0.36)
-        draw.rect("met1", contacts[0] - 0.145, top + 0.16, contacts[-1] + 0.145, top + 0.39)
+            draw.rect("licon", x - LICON / 2, top + 0.24, x + LICON / 2, top + 0.41)
+            draw.rect("mcon", x - LICON / 2, top + 0.24, x + LICON / 2, top + 0.41)
+        draw.rect("li", contacts[0] - 0.185, top + 0.24, contacts[-1] + 0.185, top + 0.41)
+        draw.rect("met1", contacts[0] - 0.145, top + 0.21, contacts[-1] + 0.145, top + 0.44)
         hub = contacts[len(contacts) // 2]
         if net in gate_tracks:
             low, high = gate_tracks[net]
-            draw.rect("met1", hub - STUB / 2, top + 0.16, hub + STUB / 2, top + high)
+            draw.rect("met1", hub - STUB / 2, top + 0.21, hub + STUB / 2, top + high)
             cuts(draw, "via1", 0.15, 0.17, hub - STUB / 2, top + low, hub + STUB / 2, top + high, 0.085, 0.085)
         elif first_gate == 0 and columns[0] == net:
             column = centres[0]
-            draw.rect("met1", column - COLUMN_METAL / 2, y0, column + COLUMN_METAL / 2, top + 0.39)
-            draw.rect("met1", column - COLUMN_METAL / 2, top + 0.16, contacts[0] + 0.145, top + 0.39)
+            draw.rect("met1", column - COLUMN_METAL / 2, y0, column + COLUMN_METAL / 2, top + 0.44)
+            draw.rect("met1", column - COLUMN_METAL / 2, top + 0.21, contacts[0] + 0.145, top + 0.44)
         elif last_gate == len(gates) - 1 and columns[-1] == net:
             column = centres[-1]
-            draw.rect("met1", column - COLUMN_METAL / 2, y0, column + COLUMN_METAL / 2, top + 0.39)
-            draw.rect("met1", contacts[-1] - 0.145, top + 0.16, column + COLUMN_METAL / 2, top + 0.39)
+            draw.rect("met1", column - COLUMN_METAL / 2, y0, column + COLUMN_METAL / 2, top + 0.44)
+            draw.rect("met1", contacts[-1] - 0.145, top + 0.21, column + COLUMN_METAL / 2, top + 0.44)
         else:
             raise ValueError(f"layout: gate net {net} has no track and is no dummy at a row end")
 
@@ -292,6 +292,9 @@ def vco_core():
 
     # coupling MIMs and gate resistors
     ring = TAP_WIDTH
+
+    def substrate_strip(y):
+        tap_strip(centre, -edge, y, edge, y + ring, "p", (-edge + ring + 0.1, y, edge - ring - 0.1, y + ring))
     vbias_line = (1.9, 2.5)
     resistor_x = 3.0
     heads = poly_resistor(half, -resistor_x, 1.6, 1.0)
@@ -304,8 +307,8 @@ def vco_core():
 
     # varactor gate crossings above the MIMs
     mim_top = capacitor["bottom"][3]
-    bridge_p = (mim_top + 0.8, mim_top + 1.4)
-    bridge_n = (mim_top + 2.0, mim_top + 2.6)
+    bridge_p = (mim_top + 1.5, mim_top + 2.1)
+    bridge_n = (mim_top + 2.7, mim_top + 3.3)
     centre.rect("met4", -vgate_inner - 0.3, bridge_p[0], vgate_outer + 0.3, bridge_p[1])
     centre.rect("met4", -vgate_outer - 0.3, bridge_n[0], vgate_inner + 0.3, bridge_n[1])
     for x in (-vgate_inner, vgate_outer):
@@ -314,9 +317,11 @@ def vco_core():
         cuts(centre, "via3", 0.2, 0.2, x - 0.3, bridge_n[0], x + 0.3, bridge_n[1], 0.09, 0.09)
 
     # varactor rows
-    y = bridge_n[1] + 1.0
+    y = bridge_n[1] + 0.6
     varactor_rows = []
     for _ in range(3):
+        substrate_strip(y)
+        y += ring + 0.8
         columns, gates = interleaved("ABBA" * 4, {"A": "vtune", "B": "vtune"}, {"A": "vgate_p", "B": "vgate_n"}, "vtune")
         length = len(columns) * CONTACTED + len(gates) * 0.5
         row = mos_row(half, -gap - length, y + POLY_ENDCAP, "nfet", 5.0, 0.5, columns, gates,
@@ -341,7 +346,10 @@ def vco_core():
 
     # cross-coupled nfet pair
     nfet_rows = []
-    for _ in range(2):
+    for index in range(2):
+        if index:
+            substrate_strip(y)
+            y += ring + 0.8
         row = pair_row(y + POLY_ENDCAP, "nfet", "ABBA" * 4, "vss")
         track = row["tracks"]["vss"]
         half.rect("met2", -edge, track[1], 0, track[3])

@@ -58,6 +58,11 @@ def merge(text):
                 order.append(key)
                 kept.append(key)
             device = merged[key]
+
+            # take a turned finger's drain junction as the kept device's source
+            if drain != device["nets"][0]:
+                values["ad"], values["as"] = values.get("as", 0.0), values.get("ad", 0.0)
+                values["pd"], values["ps"] = values.get("ps", 0.0), values.get("pd", 0.0)
             device["nf"] += int(values.get("nf", 1))
             for name in SUMMED:
                 device[name] += values.get(name, 0.0)
