@@ -274,11 +274,15 @@ def vco_core():
     half = Drawing("vco_core_half")
     centre = Drawing("vco_core_centre")
     gap = 1.0
+
+    # Keep the tank and varactor gate tracks narrow and apart. Most of the
+    # wiring capacitance is the fringe between gates and contacts, which the
+    # tracks only add to.
     vgate_inner, vgate_outer = 1.6, 2.6
     tank_inner, tank_outer = 4.0, 5.5
     edge = 31.6
-    pair_tracks_sd = {"s": (0.05, 1.45), "a": (1.8, 3.2), "b": (3.55, 4.95)}
-    pair_tracks_gate = {"a": (0.8, 1.3), "b": (1.6, 2.1)}
+    pair_tracks_sd = {"s": (0.05, 1.45), "a": (2.2, 2.8), "b": (4.0, 4.6)}
+    pair_tracks_gate = {"a": (0.8, 1.2), "b": (2.0, 2.4)}
 
     def pair_row(y, device, units, source):
         # the left half holds unit A as the p side, whose drain is tank_p
@@ -325,7 +329,7 @@ def vco_core():
         columns, gates = interleaved("ABBA" * 4, {"A": "vtune", "B": "vtune"}, {"A": "vgate_p", "B": "vgate_n"}, "vtune")
         length = len(columns) * CONTACTED + len(gates) * 0.5
         row = mos_row(half, -gap - length, y + POLY_ENDCAP, "nfet", 5.0, 0.5, columns, gates,
-                      {"vtune": (0.05, 4.95)}, {"vgate_p": (0.8, 1.3), "vgate_n": (1.6, 2.1)})
+                      {"vtune": (1.8, 3.2)}, {"vgate_p": (0.8, 1.2), "vgate_n": (2.0, 2.4)})
         half.rect("met2", row["right"], row["tracks"]["vtune"][1], 0, row["tracks"]["vtune"][3])
         varactor_rows.append(row)
         y = row["top"] + 0.6
