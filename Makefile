@@ -42,7 +42,7 @@ pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # what CI runs
-ci: tables test signoff pending
+ci: tables layout test signoff pending
 
 clean:
 	rm -rf build
