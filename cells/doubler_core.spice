@@ -16,17 +16,13 @@ xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * pair, 33 uA/um at 1 mA each gives gm/ID 9.4 at ss_cold (nfet_ss_cold table, L 0.15)
 * Larger pairs load the tank beyond 40 fF a side. A smaller gate with a large
 * coupling capacitor gives more second harmonic for the same tank load.
-xpairp mid gp tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xpairn mid gn tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* Eight fingers of 3.75 um interleave as A B B A in each half of the drawn cell.
+xpairp mid gp tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
+xpairn mid gn tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
 
 * cascode with its gate on vdd
 * dbl swings about 0.8 V above vdd at ff_cold, which would put 2.3 V across
 * the pair from drain to gate. The cascode keeps the pair's drain near 1.1 V.
 * 25 uA/um at 2 mA gives gm/ID 10.4 at ss_cold (nfet_ss_cold table, L 0.15)
 xcasc dbl vdd mid vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-
-* wire loads (estimates)
-cwire_gp gp vss 3f
-cwire_gn gn vss 3f
-cwire_mid mid vss 5f
 .ends doubler_core
