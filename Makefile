@@ -16,11 +16,13 @@ tables:
 stress:
 	$(PYTHON) scripts/stress_list.py
 
-# drawn cells, their extraction, and the core's netlist with merged fingers
+# drawn cells, their extraction, and their netlists with merged fingers
 layout:
 	$(PYTHON) scripts/layout.py
 	signoff extract signoff/vco_core.toml vco_core -D merged=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/merged/vco_core.spice
+	signoff extract signoff/doubler_core.toml doubler_core -D merged=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/doubler_core.spice build/merged/doubler_core.spice
 
 # whole circuit at typical: every band and the main figures
 main:

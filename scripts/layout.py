@@ -475,6 +475,8 @@ def doubler_core():
     low_head, high_head = heads
     cuts(half, "via1", 0.15, 0.17, low_head[0], vbias_line[0], low_head[2], vbias_line[1], 0.1, 0.085)
     centre.rect("met2", -gate_inner - 0.3, vbias_line[0], gate_inner + 0.3, vbias_line[1])
+    # Keep the stack's edges summing to whole hundredths of a um, so that its
+    # centred via2 cuts land on the grid at their full size.
     via_stack(half, -gate_inner - 0.25, high_head[1] + 0.3, -gate_inner + 0.25, high_head[3] - 0.105, "met1", "met3")
 
     # coupling MIM, bottom plate to the resistor's upper head

@@ -28,6 +28,13 @@ STYLE = [
 ]
 
 
+def figure_size(width, height):
+    """Width and height in inches: 4 inches wide, the height following the cell, room for the legend."""
+    if not (width > 0 and height > 0):
+        raise ValueError(f"plot_layout: the cell measures {width} by {height} um")
+    return 4.0, min(9.0, max(3.0, 1.4 + 2.35 * height / width))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="drawn cell, as scripts/layout.py writes it")
@@ -42,13 +49,13 @@ def main():
     cell = tops[0]
     print(f"plot_layout: {cell.name}, {len(cell.polygons)} shapes", file=sys.stderr)
 
-    # draw each layer as one collection
-    figure, axes = plt.subplots(figsize=(4.0, 6.4), dpi=150)
+    # draw each layer as one collection, the figure shaped like the cell
+    (left, bottom), (right, top) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=figure_size(right - left, top - bottom), dpi=150)
     for key, colour, alpha, name in STYLE:
         shapes = [polygon.points for polygon in cell.get_polygons(layer=key[0], datatype=key[1])]
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
-    (left, bottom), (right, top) = cell.bounding_box()
     axes.set_xlim(left - 1, right + 1)
     axes.set_ylim(bottom - 1, top + 1)
     axes.set_aspect("equal")

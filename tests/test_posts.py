@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 NS = 1e-9
 VDD = 1.8
 SCRIPTS = ["post_bands.py", "post_tuning.py", "post_swing.py", "post_suppression.py",
-           "post_startup.py", "post_current.py"]
+           "post_startup.py", "post_current.py", "post_doubler_core.py"]
 
 
 def uneven_time(stop, step=4e-12, seed=3):
@@ -420,6 +420,72 @@ def test_suppression_failures(tmp_path):
     assert code == 0
     assert figures["rejection_db"] == -999
     assert figures["f2x_ghz"] == 0
+
+
+# doubler core alone
+
+def write_doubler(folder, first=0.008, second=0.8, drift=0.0, tail=0.56):
+    time = uneven_time(30 * NS, step=3e-12)
+    phase = phase_of(time, numpy.full_like(time, 2.2e9))
+    growth = 1 + drift * numpy.clip((time - 14 * NS) / (16 * NS), 0, 1)
+    columns = {
+        "v(inp)": 0.55 + 0.6 * numpy.sin(phase),
+        "v(inn)": 0.55 - 0.6 * numpy.sin(phase),
+        "v(dbl)": 1.78 + first * numpy.sin(phase + 1.0) + second * growth * numpy.sin(2 * phase + 0.3),
+        "v(doubler_tail)": numpy.full_like(time, tail),
+    }
+    write_wrdata(folder / "doubler_core_alone.txt", time, columns)
+
+
+def test_doubler_known_harmonics(tmp_path):
+    write_doubler(tmp_path)
+    code, figures = run_post("post_doubler_core.py", tmp_path)
+    assert code == 0
+    assert figures["dbl_h2_v"] == pytest.approx(0.8, rel=2e-3)
+    assert figures["dbl_h1_v"] == pytest.approx(0.008, rel=2e-2)
+    assert figures["dbl_rejection_db"] == pytest.approx(40.0, abs=0.2)
+    assert figures["doubler_tail_v"] == pytest.approx(0.56, rel=1e-6)
+    assert figures["measure_errors"] == 0
+
+
+def test_doubler_fundamental_above_second(tmp_path):
+    write_doubler(tmp_path, first=0.4, second=0.1)
+    code, figures = run_post("post_doubler_core.py", tmp_path)
+    assert figures["dbl_h2_v"] == pytest.approx(0.1, rel=2e-3)
+    assert figures["dbl_h1_v"] == pytest.approx(0.4, rel=2e-3)
+    assert figures["dbl_rejection_db"] == pytest.approx(20 * math.log10(0.1 / 0.4), abs=0.1)
+
+
+def test_doubler_moving_or_dead_output_fails(tmp_path):
+    write_doubler(tmp_path, drift=0.03)
+    code, figures = run_post("post_doubler_core.py", tmp_path)
+    assert code == 0
+    assert figures["dbl_h2_v"] == 0
+    assert figures["dbl_rejection_db"] == -999
+    assert figures["measure_errors"] == 1
+
+    write_doubler(tmp_path, first=1e-6, second=1e-5)
+    code, figures = run_post("post_doubler_core.py", tmp_path)
+    assert figures["dbl_h2_v"] == 0
+    assert figures["dbl_rejection_db"] == -999
+
+
+def test_doubler_missing_or_garbled(tmp_path):
+    write_doubler(tmp_path)
+    path = tmp_path / "doubler_core_alone.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post("post_doubler_core.py", tmp_path)
+    assert code == 0
+    assert figures["dbl_h2_v"] == 0
+    assert figures["measure_errors"] == 1
+
+    path.unlink()
+    code, figures = run_post("post_doubler_core.py", tmp_path)
+    assert code == 0
+    assert figures["dbl_h2_v"] == 0
+    assert figures["dbl_rejection_db"] == -999
 
 
 # start up
