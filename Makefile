@@ -23,10 +23,8 @@ layout:
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/merged/vco_core.spice
 
 # whole circuit at typical: every band and the main figures
-main:
-	signoff sim signoff/clock_source.toml bands --corner tt
-	signoff sim signoff/clock_source.toml tuning --corner tt
-	signoff sim signoff/clock_source.toml current --corner tt
+main: layout
+	$(PYTHON) scripts/main_table.py --corner tt
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -68,3 +68,30 @@ def test_flatten_refuses_a_wrong_port_count(tmp_path):
     cells.write_text(".subckt inner a b\nr1 a b 1k\n.ends\n")
     with pytest.raises(SystemExit):
         stress_list.flatten(stress_list.read_subcircuits([cells]), "inner", "x", ["a"], [])
+
+
+def test_main_table_reads_figures_and_lists_missing(tmp_path):
+    import main_table
+
+    log = tmp_path / "run.log"
+    log.write_text("kick_time_ns = 10.4\nDoing analysis at TEMP = 27\nband_0_f2x_ghz = 5.08\n")
+    post = tmp_path / "post.log"
+    post.write_text("post_bands: code 0 passes\nband_1_f2x_ghz = 4.99\nbands_ok = 16\nidd_ma = x\n")
+    figures = main_table.read_figures(log, post)
+    assert figures == {"kick_time_ns": 10.4, "band_0_f2x_ghz": 5.08, "band_1_f2x_ghz": 4.99,
+                       "bands_ok": 16.0}
+
+    text, missing = main_table.table({"bands": figures, "current": {"idd_ma": 8.96}})
+    assert "| 0 | 5.080 |" in text
+    assert "| 1 | 4.990 |" in text
+    assert "| supply current, code 7 (mA) | 8.96 |" in text
+    assert "bands.band_2_f2x_ghz" in missing
+    assert "swing.swing_v" in missing
+    assert "current.idd_ma" not in missing
+
+
+def test_main_table_missing_log_fails(tmp_path):
+    import main_table
+
+    with pytest.raises(SystemExit):
+        main_table.read_figures(tmp_path / "run.log")
