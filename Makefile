@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all tables stress layout main test signoff ci pending clean
+.PHONY: all tables stress layout main crossings test signoff ci pending clean
 
 all: test
 
@@ -27,6 +27,10 @@ layout:
 # whole circuit at typical: every band and the main figures
 main: layout
 	$(PYTHON) scripts/main_table.py --corner tt
+
+# the short benches at the crossings, once, outside CI
+crossings: layout
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 test:
 	$(PYTHON) -m pytest -v tests
