@@ -20,21 +20,36 @@ let target = 4.70e9
 let tolerance = 20e6
 let code = 3
 let vt = vdd_v / 2
-let vt_last = -1
-let f_last = 0
+let vt_low = -1
+let vt_high = -1
+let f_low = 0
+let f_high = 0
 let found = 0
 let tries = 0
 let now = 32e-9
+let phase = 0
+let previous = -1
+let f_previous = 0
+let hold = 6e-9
 
 * settle at the first guess
 save v(tank_p) v(tank_n) v(clk2x) all
 stop when time > 32n
-tran 1p 120n 0 2p
+tran 1p 200n 0 2p
 
 * tune band and vtune until the doubled output is at 4.70 GHz
-* Each step measures the tank over the last 3 ns, moves vtune by a secant
-* step within the band, and moves one band when vtune would leave 0 to VDD.
-while tries < 12
+* Each step measures the tank over the last 3 ns. The band comes first, with
+* vtune at VDD/2, stepping until the error changes sign and keeping the
+* nearer code. vtune then moves within that band. A vtune step couples
+* through the varactors to their gates, which recover through the bias
+* resistors with a time constant near 13 ns, so a vtune step is held 20 ns
+* where a band step is held 6 ns. Within a band the search keeps settings
+* below and above the target and interpolates between them, never closer
+* than a fifth of the bracket to either end, because the varactor's C-V is
+* steep near its midpoint. Until both sides are known, vtune moves by 0.3 V,
+* then to the rail, and a band moves when the target lies beyond the rail.
+* Fourteen steps at most.
+while tries < 14
   let tries = tries + 1
   let vdiff = v(tank_p) - v(tank_n)
   let from_time = now - 3e-9
@@ -52,21 +67,68 @@ while tries < 12
     let found = 1
     break
   end
-
-  * next vtune by secant, or a fixed first step
-  if vt_last < 0
-    let vt_next = vt - 0.3 * error / abs(error)
-  else
-    let vt_next = vt - error * (vt - vt_last) / (f2x - f_last)
-  end
-  let vt_last = vt
-  let f_last = f2x
   let code_next = code
-  if vt_next < 0
-    let code_next = code + 1
-  end
-  if vt_next > vdd_v
-    let code_next = code - 1
+  let vt_next = vt
+
+  * find the nearest band at VDD/2
+  if phase = 0
+    let bracketed = 0
+    if previous >= 0
+      if (f_previous - target) * error <= 0
+        let bracketed = 1
+      end
+    end
+    if bracketed = 1
+      let phase = 1
+      if abs(f_previous - target) < abs(error)
+        let code_next = previous
+      end
+    else
+      let previous = code
+      let f_previous = f2x
+      if error > 0
+        let code_next = code + 1
+      else
+        let code_next = code - 1
+      end
+    end
+    if phase = 1
+      if code_next = code
+        let vt_next = vt - 0.3 * error / abs(error)
+      end
+    end
+  else
+    * keep the bracket, high vtune gives high frequency
+    if error > 0
+      let vt_high = vt
+      let f_high = f2x
+    else
+      let vt_low = vt
+      let f_low = f2x
+    end
+
+    * next vtune within the bracket, or towards the target
+    if vt_low >= 0 & vt_high >= 0
+      let width = vt_high - vt_low
+      let vt_next = vt_low + (target - f_low) * width / (f_high - f_low)
+      let edge_low = min(vt_low, vt_high) + 0.2 * abs(width)
+      let edge_high = max(vt_low, vt_high) - 0.2 * abs(width)
+      let vt_next = max(edge_low, min(edge_high, vt_next))
+    else
+      let vt_next = vt - 0.3 * error / abs(error)
+      if vt_next < 0
+        let vt_next = 0
+        if vt = 0
+          let code_next = code + 1
+        end
+      end
+      if vt_next > vdd_v
+        let vt_next = vdd_v
+        if vt = vdd_v
+          let code_next = code - 1
+        end
+      end
+    end
   end
   if code_next < 0
     echo "swing: 4.70 GHz lies above code 0"
@@ -80,9 +142,12 @@ while tries < 12
   * step the band pins with 50 ps edges, or vtune alone
   if code_next = code
     let vt = vt_next
+    let hold = 20e-9
   else
     let vt = vdd_v / 2
-    let vt_last = -1
+    let vt_low = -1
+    let vt_high = -1
+    let hold = 6e-9
     let bit = 0
     while bit < 4
       let weight = 2 ^ bit
@@ -106,7 +171,7 @@ while tries < 12
     let code = code_next
   end
   alter vvtune dc = $&vt
-  let now = now + 6e-9
+  let now = now + hold
   delete all
   stop when time > $&now
   resume

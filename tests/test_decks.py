@@ -17,12 +17,13 @@ def test_kick_and_swing_search(tmp_path):
     # the tail node reaches 90% of its final voltage at 10 ns
     assert figures["kick_time_ns"] == pytest.approx(10.0, abs=0.1)
 
-    # code 3 at VDD/2 is 45 MHz high, one vtune step of 0.3 V lands within 20 MHz
-    assert figures["swing_code"] == 3
-    assert figures["swing_vtune_v"] == pytest.approx(0.6, abs=0.01)
-    assert figures["f2x_reached_ghz"] == pytest.approx(doubled(3, 0.6), abs=0.005)
+    # code 3 at VDD/2 is 45 MHz high and code 4 40 MHz low, so the search
+    # keeps code 4, and one vtune step of 0.3 V lands within 20 MHz
+    assert figures["swing_code"] == 4
+    assert figures["swing_vtune_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["f2x_reached_ghz"] == pytest.approx(doubled(4, 1.2), abs=0.005)
     assert abs(figures["f2x_reached_ghz"] - 4.70) < 0.02
-    assert figures["swing_f2x_ghz"] == pytest.approx(doubled(3, 0.6), rel=0.002)
+    assert figures["swing_f2x_ghz"] == pytest.approx(doubled(4, 1.2), rel=0.002)
     assert figures["swing_v"] == pytest.approx(1.8, abs=0.01)
 
 
