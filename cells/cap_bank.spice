@@ -1,89 +1,118 @@
 * Switched capacitor bank
-.subckt cap_bank tank_p tank_n band0 band1 band2 band3 vdd vss
 
-* unit cell sizes
+* unit cell
 * MIM 8.7 x 8.7 um is 157 fF at 2 fF/um2 with the kit's edge growth. The off
 * cell keeps part of it through the switch junctions, so one cell steps the
 * tank by about 65 fF, which 15 bands and the varactor span need.
 * A 16 um switch at L 0.15 has 47 ohm on resistance at tt, which gives a cell
 * Q near 20 at 2.2 GHz, twice that of the tank coil.
+* The inner nodes of an off cell sit at 0.45 VDD from the cell's own divider,
+* so they swing inside the rails and the switch stays off. The point is below
+* VDD/2 because the tank common mode rises at enable. An on cell has its
+* inner nodes at vss, and its divider supply is low. Every cell has the same
+* resistors, so every cell sees the same bias and the same settling.
+.subckt cap_bank_cell tank_p tank_n bit supply vss
+xca tank_p inner_p sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
+xcb tank_n inner_n sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
+xsw inner_p bit inner_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* The inner nodes of an off cell sit at 0.45 VDD from a divider on the
-* inverted bit, so they swing inside the rails and the switch stays off.
-* The point is below VDD/2 because the tank common mode rises at enable.
-* An on cell has its inner nodes at vss. The divider and the inner node
-* resistors scale with the cell count, so every bit settles in about 20 ns
-* after the tank common mode steps at enable. Turning a cell on through
-* those resistors took as long, with the switch at only 0.5 V of gate drive
-* meanwhile, so a 1 um nfet a node (about 2 kohm) pulls an on cell's inner
-* nodes to vss within a nanosecond. Off, it adds about 1 fF a node.
+* pull the inner nodes of an on cell to vss at once
+* Through the bias resistors alone an on cell took about 20 ns to discharge,
+* with its switch at 0.5 V of gate drive meanwhile. A 1 um nfet (about
+* 2 kohm) does it within a nanosecond and adds about 1 fF a node when off.
+xpullp inner_p bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulln inner_n bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The last bit inverter scales with the cell count (2 um of nfet a cell), so
-* tank ripple coupled through the switch gates moves the bit line little.
+* bias the inner nodes of an off cell
+* 12 uA from the supply line. The inner node resistors load the tank by
+* about 1 % of its parallel conductance a cell.
+xrtop supply mid vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=72
+xra inner_p mid vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrb inner_n mid vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* clamp the inner nodes of a cell turning off
+* A cell turns off with its inner nodes at vss, so the tank drives them
+* 0.6 V below vss and the cell conducts and loads the tank until the bias
+* resistors have charged them, with a time constant of about 15 ns. The
+* clamps, with their gates at 0.25 VDD from a divider of their own, charge the
+* nodes from the tank swing within a few cycles. They conduct only below about
+* -0.1 V, which the inner nodes of a biased off cell never reach.
+xrctop supply tap vss sky130_fd_pr__res_high_po w=0.35 l=132
+xrcbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=44
+xclampp supply tap inner_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampn supply tap inner_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cap_bank_cell
+
+.subckt cap_bank tank_p tank_n band0 band1 band2 band3 en vdd vss
+
+* Every bit driver below scales with its bit's cell count, so each cell sees the
+* same edges and the same supply line level whatever its bit.
+
+* invert enable
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 0, 1 cell
-xinv1p_0 bit_b0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1n_0 bit_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv2p_0 bit0 bit_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinv2n_0 bit0 bit_b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtop_0 bit_b0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=88
-xrbot_0 mid0 vss vss sky130_fd_pr__res_high_po w=0.35 l=72
-xra_0 inner_p0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrb_0 inner_n0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xca_0 tank_p inner_p0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
-xcb_0 tank_n inner_n0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
-xsw_0 inner_p0 bit0 inner_n0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-* pull the inner nodes of an on cell to vss at once
-xpullp_0 inner_p0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xpulln_0 inner_n0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xinv1p_0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1n_0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv2p_0 bit0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv2n_0 bit0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* supply the dividers while enabled and the bit is off
+xnorpa_0 norm0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnorpb_0 supply0 band0 norm0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnorna_0 supply0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnornb_0 supply0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 cells
-xinv1p_1 bit_b1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1n_1 bit_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv2p_1 bit1 bit_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinv2n_1 bit1 bit_b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtop_1 bit_b1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=44
-xrbot_1 mid1 vss vss sky130_fd_pr__res_high_po w=0.35 l=36
-xra_1 inner_p1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xrb_1 inner_n1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xca_1 tank_p inner_p1 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=2
-xcb_1 tank_n inner_n1 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=2
-xsw_1 inner_p1 bit1 inner_n1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-* pull the inner nodes of an on cell to vss at once
-xpullp_1 inner_p1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xpulln_1 inner_n1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xinv1p_1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1n_1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2p_1 bit1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv2n_1 bit1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* supply the dividers while enabled and the bit is off
+xnorpa_1 norm1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnorpb_1 supply1 band1 norm1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnorna_1 supply1 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnornb_1 supply1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2, 4 cells
-xinv1p_2 bit_b2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1n_2 bit_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv2p_2 bit2 bit_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinv2n_2 bit2 bit_b2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrtop_2 bit_b2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=22
-xrbot_2 mid2 vss vss sky130_fd_pr__res_high_po w=0.35 l=18
-xra_2 inner_p2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=5
-xrb_2 inner_n2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=5
-xca_2 tank_p inner_p2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=4
-xcb_2 tank_n inner_n2 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=4
-xsw_2 inner_p2 bit2 inner_n2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-* pull the inner nodes of an on cell to vss at once
-xpullp_2 inner_p2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xpulln_2 inner_n2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xinv1p_2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv1n_2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv2p_2 bit2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinv2n_2 bit2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* supply the dividers while enabled and the bit is off
+xnorpa_2 norm2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnorpb_2 supply2 band2 norm2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnorna_2 supply2 enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnornb_2 supply2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 3, 8 cells
-xinv1p_3 bit_b3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1n_3 bit_b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv2p_3 bit3 bit_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xinv2n_3 bit3 bit_b3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrtop_3 bit_b3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=11
-xrbot_3 mid3 vss vss sky130_fd_pr__res_high_po w=0.35 l=9
-xra_3 inner_p3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=2.5
-xrb_3 inner_n3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=2.5
-xca_3 tank_p inner_p3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=8
-xcb_3 tank_n inner_n3 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=8
-xsw_3 inner_p3 bit3 inner_n3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
-* pull the inner nodes of an on cell to vss at once
-xpullp_3 inner_p3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xpulln_3 inner_n3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xinv1p_3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv1n_3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv2p_3 bit3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xinv2n_3 bit3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* supply the dividers while enabled and the bit is off
+xnorpa_3 norm3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnorpb_3 supply3 band3 norm3 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnorna_3 supply3 enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnornb_3 supply3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* unit cells in the drawn row order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3
+xcell1_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
+xcell2_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
+xcell3_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
+xcell4_bit1 tank_p tank_n bit1 supply1 vss cap_bank_cell
+xcell5_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
+xcell6_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
+xcell7_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
+xcell8_bit0 tank_p tank_n bit0 supply0 vss cap_bank_cell
+xcell9_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
+xcell10_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
+xcell11_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
+xcell12_bit1 tank_p tank_n bit1 supply1 vss cap_bank_cell
+xcell13_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
+xcell14_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
+xcell15_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
 
 * estimated wire loads
 cwire_tank_p tank_p vss 10f

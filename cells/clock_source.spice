@@ -4,7 +4,7 @@
 * bias and oscillator
 xbias iref en pbias nbias vdd vss bias
 xcore tank_p tank_n vtune pbias en vdd vss vco_core
-xbank tank_p tank_n band0 band1 band2 band3 vdd vss cap_bank
+xbank tank_p tank_n band0 band1 band2 band3 en vdd vss cap_bank
 xtank tank_p tank_n tank_coil
 
 * doubled output
