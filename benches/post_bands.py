@@ -9,8 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy
 
 from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
-from clockmeas.waveform import (MeasurementError, clk1x_levels, envelope, first_crossing,
-                                frequency, min_swing, require_settled)
+from clockmeas.waveform import (MeasurementError, capacitance_dnl, clk1x_levels, envelope,
+                                first_crossing, frequency, min_swing, require_settled)
 
 BENCH = "post_bands"
 SOURCE = "bands.txt"
@@ -93,6 +93,7 @@ def print_failed(report):
     report.figure("clk1x_swing_min_v", 0.0)
     report.figure("clk1x_cm_min_v", 0.0)
     report.figure("clk1x_cm_max_v", 999.0)
+    report.figure("dnl_max_lsb", 999.0)
     report.figure("bands_ok", 0)
 
 
@@ -130,6 +131,7 @@ def main():
 
     # measure every code
     good = 0
+    tank_frequencies = []
     clk1x_swings, clk1x_commons = [], []
     for code in range(CODES):
         if code not in segments:
@@ -141,6 +143,7 @@ def main():
             result = measure_code(report, data, vdd, code, start, stop)
         report.figure(f"band_{code}_f2x_ghz", (result["f2x"] or 0.0) / 1e9)
         report.figure(f"band_{code}_ftank_ghz", (result["ftank"] or 0.0) / 1e9)
+        tank_frequencies.append(result["ftank"])
         if result["clk1x"] is None:
             clk1x_swings.append(0.0)
             clk1x_commons.extend([0.0, 999.0])
@@ -157,6 +160,16 @@ def main():
             report.progress(f"code {code} passes at {result['f2x'] / 1e9:.4f} GHz")
         else:
             report.progress(f"code {code} fails: {problem}")
+
+    # judge the bank steps in tank capacitance
+    try:
+        dnl = capacitance_dnl([tank or 0.0 for tank in tank_frequencies])
+        worst_step = int(numpy.argmax(numpy.abs(dnl)))
+        report.progress(f"largest DNL {dnl[worst_step]:+.3f} LSB, code {worst_step} to "
+                        f"{worst_step + 1}")
+        report.figure("dnl_max_lsb", float(numpy.abs(dnl).max()))
+    except MeasurementError as error:
+        report.fail("dnl_max_lsb", 999.0, f"bank steps: {error}")
 
     report.figure("clk1x_swing_min_v", min(clk1x_swings))
     report.figure("clk1x_cm_min_v", min(clk1x_commons))

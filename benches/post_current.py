@@ -14,6 +14,7 @@ SOURCE = "current.txt"
 RUNNING_WINDOW = 5.0 * NANOSECOND
 DISABLED_START = 1.0 * NANOSECOND
 DISABLED_STOP = 2.8 * NANOSECOND
+IREF_UA = 100.0
 
 
 def main():
@@ -29,6 +30,7 @@ def main():
         report.error(f"{SOURCE}: {error}")
         report.figure("idd_ma", 999.0)
         report.figure("idd_disabled_ua", 999.0)
+        report.figure("idle_ua", 999.0)
         return report.finish()
     report.progress(f"enable at {enable / NANOSECOND:.3f} ns")
 
@@ -54,8 +56,12 @@ def main():
                                    "the disabled window")
         draw = supply_current_ma(time, data["i(vdd)"], DISABLED_START, DISABLED_STOP)
         report.figure("idd_disabled_ua", draw * 1e3)
+
+        # take off the reference current, which the bench sinks through the bias diode
+        report.figure("idle_ua", draw * 1e3 - IREF_UA)
     except MeasurementError as error:
         report.fail("idd_disabled_ua", 999.0, str(error))
+        report.figure("idle_ua", 999.0)
     return report.finish()
 
 

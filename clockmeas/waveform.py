@@ -350,6 +350,21 @@ def supply_current_ma(time, current, start, stop):
     return -1e3 * time_average(time, current, start, stop)
 
 
+def capacitance_dnl(frequencies):
+    # C is proportional to 1/f^2 at a fixed coil, so the steps are taken in 1/f^2
+    values = numpy.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or len(values) < 3:
+        raise MeasurementError("need the frequencies of at least three codes")
+    bad = [code for code, value in enumerate(values) if not (math.isfinite(value) and value > 0)]
+    if bad:
+        raise MeasurementError(f"no frequency for code {bad[0]}")
+    steps = numpy.diff(1.0 / values ** 2)
+    mean = steps.mean()
+    if not mean > 0:
+        raise MeasurementError("the tank capacitance does not grow with the code")
+    return steps / mean - 1.0
+
+
 def worst(values, sense):
     values = [float(value) for value in values]
     if not values:

@@ -80,11 +80,23 @@ def tank_frequency(code):
     return (2.45 - 0.04 * code) * 1e9
 
 
-def write_bands(folder, broken=(), weak=(), high_common=(), small_clk1x=(), drift=False):
+def bank_table(light=None, heavy=None):
+    # tank frequencies whose capacitance steps are 1 LSB but for the (code, step) pairs given
+    steps = numpy.ones(15)
+    for change in (light, heavy):
+        if change is not None:
+            steps[change[0]] = change[1]
+    steps *= 15 / steps.sum()
+    capacitance = numpy.concatenate(([1.0], 1.0 + 0.04 * numpy.cumsum(steps)))
+    return 2.45e9 / numpy.sqrt(capacitance), steps - 1
+
+
+def write_bands(folder, broken=(), weak=(), high_common=(), small_clk1x=(), drift=False,
+                table=None):
     time = uneven_time(SWEEP_START + 15 * CODE_STEP)
     code = numpy.where(time < SWEEP_START, 0,
                        numpy.minimum(15, (time - SWEEP_START) // CODE_STEP + 1)).astype(int)
-    phase = phase_of(time, tank_frequency(code))
+    phase = phase_of(time, tank_frequency(code) if table is None else table[code])
 
     # settle the tank, with an optional slow growth before the sweep
     amplitude = settling(time, 0.8)
@@ -132,6 +144,49 @@ def test_bands_all_pass(tmp_path):
     assert figures["clk1x_cm_max_v"] == pytest.approx(1.2, rel=0.01)
 
 
+def test_bands_dnl_of_equal_frequency_steps(tmp_path):
+    # The last of the 40 MHz steps from 2.45 to 1.85 GHz is 1/1.85^2 - 1/1.89^2 =
+    # 0.012237 against a mean of (1/1.85^2 - 1/2.45^2) / 15 = 0.0083722.
+    write_bands(tmp_path)
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert figures["dnl_max_lsb"] == pytest.approx(0.4617, abs=0.01)
+
+
+@pytest.mark.parametrize("light, heavy, expected", [
+    ((7, 0.55), (12, 1.3), 0.45),
+    ((7, 0.7), (12, 1.45), 0.45),
+    ((3, 0.8), (8, 1.1), 0.2)])
+def test_bands_dnl_takes_the_larger_error_either_sign(tmp_path, light, heavy, expected):
+    table, errors = bank_table(light, heavy)
+    write_bands(tmp_path, table=table)
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert abs(errors).max() == pytest.approx(expected, abs=0.02)
+    assert figures["dnl_max_lsb"] == pytest.approx(abs(errors).max(), abs=0.01)
+    assert figures["bands_ok"] == 16
+    assert figures["measure_errors"] == 0
+
+
+def test_bands_dnl_fails_without_every_band(tmp_path):
+    # a code whose tank cannot be timed leaves the bank steps unjudged
+    write_bands(tmp_path, table=bank_table()[0])
+    path = tmp_path / "bands.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    tank_p, tank_n = names.index("v(tank_p)"), names.index("v(tank_n)")
+    for number in range(1, len(lines)):
+        fields = lines[number].split()
+        if SWEEP_START + 4 * CODE_STEP < float(fields[0]) < SWEEP_START + 5 * CODE_STEP:
+            fields[tank_p] = fields[tank_n] = "9.0e-01"
+            lines[number] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["band_5_ftank_ghz"] == 0
+    assert figures["dnl_max_lsb"] == 999
+    assert figures["measure_errors"] >= 2
+
+
 def test_bands_failing_codes(tmp_path):
     write_bands(tmp_path, broken=[7], weak=[3], high_common=[11], small_clk1x=[12])
     code, figures = run_post("post_bands.py", tmp_path)
@@ -163,6 +218,7 @@ def test_bands_missing_or_garbled(tmp_path, text):
     assert figures["band_0_f2x_ghz"] == 0
     assert figures["band_15_ftank_ghz"] == 0
     assert figures["clk1x_swing_min_v"] == 0
+    assert figures["dnl_max_lsb"] == 999
     assert figures["measure_errors"] >= 1
 
 
@@ -527,7 +583,34 @@ def test_current_running_and_disabled(tmp_path):
     assert code == 0
     assert figures["idd_ma"] == pytest.approx(8.0, rel=2e-3)
     assert figures["idd_disabled_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["idle_ua"] == pytest.approx(-98.0, rel=1e-3)
     assert figures["measure_errors"] == 0
+
+
+def test_current_idle_is_the_draw_less_the_reference(tmp_path):
+    # 104 uA while disabled is the 100 uA reference and 4 uA of leakage
+    time = uneven_time(12 * NS)
+    running = -8e-3 * numpy.ones_like(time)
+    current = numpy.where(time < 3.1 * NS, -104e-6, running)
+    columns = {"v(en)": enable_ramp(time, at=3 * NS), "i(vdd)": current}
+    write_wrdata(tmp_path / "current.txt", time, columns)
+    code, figures = run_post("post_current.py", tmp_path)
+    assert code == 0
+    assert figures["idd_disabled_ua"] == pytest.approx(104.0, rel=1e-4)
+    assert figures["idle_ua"] == pytest.approx(4.0, abs=0.01)
+    assert figures["measure_errors"] == 0
+
+
+def test_current_early_enable_fails_idle(tmp_path):
+    time = uneven_time(12 * NS)
+    current = numpy.where(time < 2.1 * NS, -104e-6, -8e-3)
+    columns = {"v(en)": enable_ramp(time, at=2 * NS), "i(vdd)": current}
+    write_wrdata(tmp_path / "current.txt", time, columns)
+    code, figures = run_post("post_current.py", tmp_path)
+    assert code == 0
+    assert figures["idle_ua"] == 999
+    assert figures["idd_disabled_ua"] == 999
+    assert figures["measure_errors"] >= 1
 
 
 @pytest.mark.parametrize("options", [{"sign": -1.0}, {"stop": 7 * NS}])
@@ -543,6 +626,7 @@ def test_current_missing_file_and_default_folder(tmp_path):
     code, figures = run_post("post_current.py", None, environment=environment)
     assert code == 0
     assert figures["idd_ma"] == 999
+    assert figures["idle_ua"] == 999
     assert figures["measure_errors"] >= 1
 
     write_current(tmp_path)

@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from clockmeas.waveform import (MeasurementError, clk1x_levels, crossings, cycle_means,
+from clockmeas.waveform import (MeasurementError, capacitance_dnl, clk1x_levels, crossings,
+                                cycle_means,
                                 cycle_swings, device_stress, envelope, first_valid_cycle,
                                 frequency, harmonics, min_swing, read_wrdata, rejection_db,
                                 require_settled, settled, steady_segments, supply_current_ma,
@@ -312,6 +313,51 @@ def test_worst_in_both_orders():
         worst([], "max")
     with pytest.raises(MeasurementError):
         worst([1.0], "largest")
+
+
+# judge bank steps in tank capacitance
+
+def bank_frequencies(steps, top=2.45e9):
+    # capacitance grows by the given steps, in units of 4 % of the code 0 value
+    capacitance = numpy.concatenate(([1.0], 1.0 + 0.04 * numpy.cumsum(steps)))
+    return top / numpy.sqrt(capacitance)
+
+
+def test_dnl_of_a_known_table():
+    steps = numpy.ones(15)
+    steps[7], steps[8] = 0.55, 1.45
+    dnl = capacitance_dnl(bank_frequencies(steps))
+    expected = numpy.zeros(15)
+    expected[7], expected[8] = -0.45, 0.45
+    assert dnl == pytest.approx(expected, abs=1e-9)
+
+
+def test_dnl_of_equal_frequency_steps():
+    # equal frequency steps give capacitance steps that grow as 1/f^3
+    frequencies = numpy.linspace(2.45e9, 1.95e9, 16)
+    dnl = capacitance_dnl(frequencies)
+    assert (1 + dnl[-1]) / (1 + dnl[0]) == pytest.approx((2.4333 / 1.9667) ** 3, rel=0.01)
+    assert numpy.all(numpy.diff(dnl) > 0)
+
+
+def test_dnl_sign_follows_the_step():
+    steps = numpy.ones(15)
+    steps[3], steps[11] = 0.7, 1.3
+    dnl = capacitance_dnl(bank_frequencies(steps))
+    assert dnl[3] == pytest.approx(-0.3, abs=1e-9)
+    assert dnl[11] == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    ([2.4e9, 2.3e9, 0.0, 2.1e9], "code 2"),
+    ([2.4e9, None, 2.2e9, 2.1e9], "code 1"),
+    ([2.4e9, 2.3e9, math.nan, 2.1e9], "code 2"),
+    ([2.4e9, 2.3e9], "three codes"),
+    ([2.1e9, 2.2e9, 2.3e9, 2.4e9], "does not grow")])
+def test_dnl_refuses_missing_or_wrong_tables(frequencies, message):
+    frequencies = [math.nan if value is None else value for value in frequencies]
+    with pytest.raises(MeasurementError, match=message):
+        capacitance_dnl(frequencies)
 
 
 def test_clk1x_levels():
