@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
 from clockmeas.waveform import (MeasurementError, envelope, first_crossing, first_valid_cycle,
-                                frequency, require_settled, settled, t90, worst)
+                                frequency, require_settled, runt_pulses, settled, t90, worst)
 
 BENCH = "post_startup"
 CODES = (0, 15)
@@ -16,6 +16,7 @@ FINAL_WINDOW = 5.0 * NANOSECOND
 CLOCK_SWING_V = 1.0
 DRIFT_LIMIT = 0.01
 PERIOD_TOLERANCE = 0.05
+RUNT_FRACTION = 0.4
 
 # The reference run starts from a 1 mV kick, so a dead circuit still shows a
 # small envelope. Below this amplitude the run counts as not oscillating.
@@ -43,9 +44,10 @@ def startup_times(report, folder, code, final, vdd):
     report.progress(f"{source}: enable at {enable / NANOSECOND:.3f} ns")
 
     # find the first of an unbroken run of full-swing cycles at twice the tank frequency
-    # The clock buffer can toggle on its own while the tank is still, so a
-    # cycle counts only at the doubled tank frequency of the settled run.
+    # A cycle counts only at the doubled tank frequency of the settled run, so
+    # a clock buffer that toggles on its own while the tank is still never counts.
     clock_valid = None
+    runts = None
     try:
         centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
         own, _ = settled(centres, amplitudes, time[-1] - FINAL_WINDOW, time[-1])
@@ -53,6 +55,11 @@ def startup_times(report, folder, code, final, vdd):
             raise MeasurementError(f"the tank does not oscillate ({own:.4f} V at the end)")
         tank = frequency(time, data["tank_p"] - data["tank_n"], 0.0,
                          time[-1] - FINAL_WINDOW, time[-1])
+
+        # count clk2x pulses shorter than 40% of the doubled period since enable
+        runts = runt_pulses(time, data["clk2x"], vdd / 2, 1 / (2 * tank), start=enable,
+                            fraction=RUNT_FRACTION)
+        report.progress(f"{source}: {runts} runt clk2x pulses")
         cycle = first_valid_cycle(time, data["clk2x"], vdd / 2, CLOCK_SWING_V, enable,
                                   sustained=True, period=1 / (2 * tank),
                                   tolerance=PERIOD_TOLERANCE)
@@ -62,6 +69,8 @@ def startup_times(report, folder, code, final, vdd):
         clock_valid = cycle - enable
     except MeasurementError as error:
         report.error(f"clock_valid_code{code}_ns: {source}: {error}")
+        if runts is None:
+            report.error(f"runt_pulses_code{code}: {source}: {error}")
 
     # measure the time to 90% of the final amplitude
     rise = None
@@ -79,7 +88,7 @@ def startup_times(report, folder, code, final, vdd):
         rise = t90(centres, amplitudes, final, enable)
     except MeasurementError as error:
         report.error(f"t90_code{code}_ns: {source}: {error}")
-    return rise, clock_valid
+    return rise, clock_valid, runts
 
 
 def main():
@@ -87,7 +96,7 @@ def main():
     vdd = supply_voltage(BENCH)
     report = Report(BENCH)
 
-    rises, clocks = [], []
+    rises, clocks, runt_counts = [], [], []
     for code in CODES:
         # take the final amplitude from the reference run
         final = None
@@ -99,19 +108,23 @@ def main():
 
         # measure start-up from enable
         try:
-            rise, clock_valid = startup_times(report, folder, code, final, vdd)
+            rise, clock_valid, runts = startup_times(report, folder, code, final, vdd)
         except MeasurementError as error:
             report.error(f"startup_code{code}.txt: {error}")
-            rise, clock_valid = None, None
+            rise, clock_valid, runts = None, None, None
         rise = 999.0 if rise is None else rise / NANOSECOND
         clock_valid = 999.0 if clock_valid is None else clock_valid / NANOSECOND
         report.figure(f"t90_code{code}_ns", rise)
         report.figure(f"clock_valid_code{code}_ns", clock_valid)
+        runts = 999 if runts is None else runts
+        report.figure(f"runt_pulses_code{code}", runts)
         rises.append(rise)
         clocks.append(clock_valid)
+        runt_counts.append(runts)
 
     report.figure("t90_ns", worst(rises, "max"))
     report.figure("clock_valid_ns", worst(clocks, "max"))
+    report.figure("runt_pulses", int(worst(runt_counts, "max")))
     return report.finish()
 
 

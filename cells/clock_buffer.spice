@@ -49,18 +49,20 @@ xr a b vss sky130_fd_pr__res_high_po w=0.69 l=21
 .ends clock_buffer_feedback
 
 * tapered inverters to the clock tree
-* The first two stages copy the front's footer with the gate on vdd, so their
-* trip points track the front's. Without it a few tens of mV of offset at the
-* front's output hold the chain at a rail when the front swings little.
-.subckt clock_buffer_driver in out vdd vss
-* P/N 2.5 copy of the front (inverter_tt table, fanout 2)
+* The first stage copies the front's footer with the gate on vdd, so its trip
+* point tracks the front's. go gates the second stage: low, it holds s2 high
+* and out low whatever the front does.
+.subckt clock_buffer_driver in out go vdd vss
+* copy of the front, with its footer on vdd, so its trip point tracks the front's
 xp1 s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xn1 s1 in f1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xf1 f1 vdd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * fanout 1.6 (inverter_ss_cold table, tplh 49.0 ps at fanout 2)
 xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xn2 s2 s1 f2 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=7.38 ps=14.76
-xf2 f2 vdd vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=0.15 nf=8 ad=3.712 as=4.64 pd=26.88 ps=33.6
+xf2 f2 go vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=0.15 nf=8 ad=3.712 as=4.64 pd=26.88 ps=33.6
+* hold s2 high until go, minimum size as it only holds a node
+xhold2 s2 go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 40 fF of gate against the 50 fF tree, fanout near 1.3
 xp3 out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xn3 out s2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
@@ -84,10 +86,58 @@ xgain pre amp en vdd vss clock_buffer_gain
 * coupling to the front, 60 fF against about 20 fF
 xcamp amp front_in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
+* amplitude-qualified output
+* While the tank is still, the front idles at its own trip point, where a few
+* mV of noise would toggle the chain (about 3e4 of gain from the gate). A
+* rectifier on the gain stage's output holds clk2x low until dbl swings.
+* The buffer_noise bench (.noise, 1 MHz to 50 GHz) puts 2.2 mV rms on its
+* gate at tt against a 107 mV gate shift to trip it, sigma 7.3 mV over 30
+* mismatch samples. That is three times the 35 mV that six times the noise
+* plus three sigma asks for (95 mV against 1.8 mV rms at ff_cold). A latch
+* with a hysteresis of that size could not switch at 5.1 GHz at ss_cold.
+* reference, 29 uA through 42 kohm, gated by en
+xrref vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=42
+* ten times the rectifier's width, so the rectifier idles near 3 uA
+xnref ref ref ref_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* footer wide enough to drop only a few mV
+xnreffoot ref_foot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 50 kohm bias and about 14 fF of coupling, over half of amp's swing at the gate
+xrbias ref sense vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcsense amp sense sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* rectifier, small so it loads amp with a few fF
+xnsense det sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 105 kohm pull-up, so 9 uA pulls det to half the supply
+xrdet vdd det vss sky130_fd_pr__res_high_po w=0.35 l=105
+* about 35 fF, so det falls within a few ns of the first full swings
+xcdet det vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* delayed enable
+* Disabled, the front's input sits at vdd, so at enable the front's output
+* swings to vss for about half a nanosecond before its self-bias loop pulls it
+* back to the trip point. The rectifier would read that as a swing, so det is
+* held high until about 4 ns after enable, on this 40 kohm and 140 fF.
+xrdelay en en_slow vss sky130_fd_pr__res_high_po w=0.69 l=84
+xcdelay en_slow vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* minimum inverters square the ramp
+xpgo1 go_b en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xngo1 go_b en_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpgo2 en_late go_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xngo2 en_late go_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reset, twice the rectifier's drive
+xpreset det en_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* go when enabled and swinging
+* series pfets four times the nfets, so go rises within a few hundred ps
+* into the second stage's 25.6 um footer
+xpgo3 go_mid go_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpgo4 go det go_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xngo3 go go_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xngo4 go det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * squaring and drive
 xfront front_in first en vdd vss clock_buffer_front
 xfeedback first front_in vss clock_buffer_feedback
-xdriver first out vdd vss clock_buffer_driver
+xdriver first out go vdd vss clock_buffer_driver
 
 * wire loads (estimates)
 cwire_gate gate vss 2f

@@ -429,3 +429,28 @@ def device_stress(data, drain, gate, source, start=None, stop=None):
         "vgd": float(numpy.abs(gate_v - drain_v).max()),
         "vds": float(numpy.abs(drain_v - source_v).max()),
     }
+
+
+def transitions(time, signal, level, start=None, stop=None):
+    edges = numpy.concatenate((crossings(time, signal, level, "rise"),
+                               crossings(time, signal, level, "fall")))
+    return int(numpy.count_nonzero(_within(edges, start, stop)))
+
+
+def pulse_widths(time, signal, level, start=None):
+    time, signal = _pair(time, signal)
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    edges = numpy.sort(numpy.concatenate((rises, falls)))
+    edges = edges[_within(edges, start, None)]
+
+    # A pulse lies between two successive crossings. The stretch before the
+    # first crossing and after the last is the held level, not a pulse.
+    return numpy.diff(edges)
+
+
+def runt_pulses(time, signal, level, period, start=None, fraction=0.4):
+    if not period > 0:
+        raise MeasurementError(f"period {period!r} is not positive")
+    widths = pulse_widths(time, signal, level, start)
+    return int(numpy.count_nonzero(widths < fraction * period))

@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 NS = 1e-9
 VDD = 1.8
 SCRIPTS = ["post_bands.py", "post_tuning.py", "post_swing.py", "post_suppression.py",
-           "post_startup.py", "post_current.py"]
+           "post_startup.py", "post_current.py", "post_idle.py"]
 
 
 def uneven_time(stop, step=4e-12, seed=3):
@@ -414,7 +414,7 @@ def write_reference(folder, code, final, dead=False):
     write_wrdata(folder / f"reference_code{code}.txt", time, columns)
 
 
-def write_startup(folder, code, final, tau, dead=False):
+def write_startup(folder, code, final, tau, dead=False, runts=0):
     time = uneven_time(32 * NS)
     phase = phase_of(time, numpy.full_like(time, 2.2e9))
     since = numpy.clip(time - ENABLE_CROSSING, 0, None)
@@ -426,6 +426,13 @@ def write_startup(folder, code, final, tau, dead=False):
         amplitude = numpy.where(time < ENABLE_CROSSING, 0.0,
                                 numpy.minimum(1e-3 * numpy.exp(since / tau), final))
         clock = square(2 * phase, numpy.minimum(VDD, 4 * amplitude))
+
+        # cut one high pulse to 30% of the doubled period in each chosen cycle
+        rises = time[1:][(clock[:-1] < VDD / 2) & (clock[1:] >= VDD / 2)]
+        for index in range(runts):
+            begin, end = rises[rises > 25 * NS + index * NS][:2]
+            clock[(time >= begin) & (time < begin + 0.3 / 4.4e9)] = VDD
+            clock[(time >= begin + 0.3 / 4.4e9) & (time < end)] = 0.0
     columns = {"v(en)": enable_ramp(time),
                "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
                "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
@@ -433,10 +440,10 @@ def write_startup(folder, code, final, tau, dead=False):
     write_wrdata(folder / f"startup_code{code}.txt", time, columns)
 
 
-def write_startup_case(folder, tau0, tau15, dead=False):
-    for code, final, tau in ((0, 0.5, tau0), (15, 0.6, tau15)):
+def write_startup_case(folder, tau0, tau15, dead=False, runts=(0, 0)):
+    for (code, final, tau), count in zip(((0, 0.5, tau0), (15, 0.6, tau15)), runts):
         write_reference(folder, code, final, dead)
-        write_startup(folder, code, final, tau, dead)
+        write_startup(folder, code, final, tau, dead, count)
 
 
 @pytest.mark.parametrize("tau0, tau15", [(2 * NS, 3 * NS), (3 * NS, 2 * NS)])
@@ -461,6 +468,23 @@ def test_startup_times_and_worst(tmp_path, tau0, tau15):
     assert figures["measure_errors"] == 0
 
 
+@pytest.mark.parametrize("runts", [(2, 0), (0, 3)])
+def test_startup_runt_pulses_and_worst(tmp_path, runts):
+    write_startup_case(tmp_path, 2 * NS, 3 * NS, runts=runts)
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert code == 0
+    assert figures["runt_pulses_code0"] == runts[0]
+    assert figures["runt_pulses_code15"] == runts[1]
+    assert figures["runt_pulses"] == max(runts)
+
+
+def test_startup_clean_clock_has_no_runts(tmp_path):
+    write_startup_case(tmp_path, 2 * NS, 3 * NS)
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert figures["runt_pulses"] == 0
+    assert figures["measure_errors"] == 0
+
+
 def test_startup_clock_at_the_fundamental_is_not_valid(tmp_path):
     write_startup_case(tmp_path, 2 * NS, 3 * NS)
     data = (tmp_path / "startup_code15.txt").read_text().splitlines()
@@ -482,6 +506,7 @@ def test_startup_dead_circuit(tmp_path):
     assert code == 0
     assert figures["t90_ns"] == 999
     assert figures["clock_valid_ns"] == 999
+    assert figures["runt_pulses"] == 999
     assert figures["measure_errors"] >= 2
 
 
@@ -500,6 +525,9 @@ def test_startup_missing_and_garbled(tmp_path):
     assert figures["clock_valid_code15_ns"] == pytest.approx(3 * math.log(250), abs=0.3)
     assert figures["t90_ns"] == 999
     assert figures["clock_valid_ns"] == 999
+    assert figures["runt_pulses_code0"] == 999
+    assert figures["runt_pulses_code15"] == 0
+    assert figures["runt_pulses"] == 999
 
 
 def test_startup_short_of_final(tmp_path):
@@ -562,6 +590,59 @@ def test_supply_deck_in_ngspice(tmp_path):
     assert code == 0
     assert figures["idd_ma"] == pytest.approx(1.8, rel=0.01)
     assert figures["idd_disabled_ua"] == pytest.approx(1800, rel=0.01)
+
+
+# hold clk2x while idle
+
+def write_idle(folder, glitches=(), noise_mv=2.0, stuck_high=False):
+    time = uneven_time(40 * NS)
+    clock = numpy.full_like(time, VDD if stuck_high else 1e-3)
+    for begin in glitches:
+        clock[(time >= begin) & (time < begin + 0.5 * NS)] = VDD
+    first = 0.87 + 1e-3 * noise_mv * math.sqrt(2) * numpy.sin(2 * math.pi * 1.3e9 * time)
+    columns = {"v(en)": enable_ramp(time), "v(clk2x)": clock, "v(xdut.xbuffer.first)": first}
+    write_wrdata(folder / "idle.txt", time, columns)
+
+
+def test_idle_quiet_clock(tmp_path):
+    write_idle(tmp_path)
+    code, figures = run_post("post_idle.py", tmp_path)
+    assert code == 0
+    assert figures["idle_transitions"] == 0
+    assert figures["idle_clk2x_peak_v"] == pytest.approx(1e-3)
+    assert figures["first_noise_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["measure_errors"] == 0
+
+
+def test_idle_counts_glitches_and_peak(tmp_path):
+    write_idle(tmp_path, glitches=[5 * NS, 20 * NS, 31 * NS], noise_mv=4.0)
+    code, figures = run_post("post_idle.py", tmp_path)
+    assert figures["idle_transitions"] == 6
+    assert figures["idle_clk2x_peak_v"] == pytest.approx(VDD)
+    assert figures["first_noise_mv"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_idle_stuck_high_fails_the_peak(tmp_path):
+    write_idle(tmp_path, stuck_high=True)
+    code, figures = run_post("post_idle.py", tmp_path)
+    assert figures["idle_transitions"] == 0
+    assert figures["idle_clk2x_peak_v"] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("garble", [False, True])
+def test_idle_missing_or_garbled(tmp_path, garble):
+    if garble:
+        write_idle(tmp_path)
+        path = tmp_path / "idle.txt"
+        lines = path.read_text().splitlines()
+        lines[50] = lines[50].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post("post_idle.py", tmp_path)
+    assert code == 0
+    assert figures["idle_transitions"] == 999
+    assert figures["idle_clk2x_peak_v"] == 999
+    assert figures["first_noise_mv"] == 0
+    assert figures["measure_errors"] >= 1
 
 
 # check the run folder

@@ -11,8 +11,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from clockmeas.waveform import (MeasurementError, clk1x_levels, crossings, cycle_means,
                                 cycle_swings, device_stress, envelope, first_valid_cycle,
                                 frequency, harmonics, min_swing, read_wrdata, rejection_db,
-                                require_settled, settled, steady_segments, supply_current_ma,
-                                t90, time_average, worst)
+                                pulse_widths, require_settled, runt_pulses, settled,
+                                steady_segments, supply_current_ma, t90, time_average,
+                                transitions, worst)
 
 NS = 1e-9
 F0 = 2.2e9
@@ -354,3 +355,63 @@ def test_device_stress():
     stress = device_stress(data, "d", "g", "0")
     assert stress == pytest.approx({"vgs": 1.9, "vgd": 1.5, "vds": 1.5})
     assert device_stress(data, "d", "g", "absent") is None
+
+
+# count transitions and runt pulses
+
+PERIOD = 1 / 4.4e9
+VDD_CLOCK = 1.8
+
+
+def clock_with_pulses(time, highs, lows, start=1 * NS, level=VDD_CLOCK):
+    # alternate high and low pulses of the given widths from start, low before
+    edges = [start]
+    for high, low in zip(highs, lows):
+        edges += [edges[-1] + high, edges[-1] + high + low]
+    clock = numpy.zeros_like(time)
+    for index in range(0, len(edges) - 1, 2):
+        clock[(time >= edges[index]) & (time < edges[index + 1])] = level
+    return clock
+
+
+def test_transitions_counts_both_edges():
+    time = uneven_time(6 * NS, step=1e-12)
+    clock = clock_with_pulses(time, [0.5 * PERIOD] * 10, [0.5 * PERIOD] * 10)
+    assert transitions(time, clock, 0.9) == 20
+    assert transitions(time, clock, 0.9, start=1 * NS + 2.1 * PERIOD) == 15
+    assert transitions(time, numpy.zeros_like(time), 0.9) == 0
+
+
+def test_pulse_widths_known_answer():
+    time = uneven_time(4 * NS, step=1e-12)
+    clock = clock_with_pulses(time, [60e-12, 110e-12], [90e-12, 120e-12])
+    widths = pulse_widths(time, clock, 0.9)
+    assert widths == pytest.approx([60e-12, 90e-12, 110e-12], abs=2e-12)
+
+
+@pytest.mark.parametrize("highs, lows", [
+    ([0.5 * PERIOD, 0.3 * PERIOD, 0.5 * PERIOD, 0.5 * PERIOD],
+     [0.5 * PERIOD, 0.5 * PERIOD, 0.5 * PERIOD, 0.5 * PERIOD]),
+    ([0.5 * PERIOD, 0.5 * PERIOD, 0.5 * PERIOD, 0.5 * PERIOD],
+     [0.5 * PERIOD, 0.3 * PERIOD, 0.5 * PERIOD, 0.5 * PERIOD]),
+])
+def test_runt_in_either_phase(highs, lows):
+    time = uneven_time(5 * NS, step=1e-12)
+    clock = clock_with_pulses(time, highs, lows)
+    assert runt_pulses(time, clock, 0.9, PERIOD) == 1
+
+
+def test_runt_threshold_and_period():
+    time = uneven_time(5 * NS, step=1e-12)
+    highs = [0.45 * PERIOD, 0.35 * PERIOD, 0.2 * PERIOD, 0.5 * PERIOD]
+    lows = [0.5 * PERIOD] * 4
+    clock = clock_with_pulses(time, highs, lows)
+    assert runt_pulses(time, clock, 0.9, PERIOD) == 2
+
+    # a period read twice too long makes every pulse short
+    assert runt_pulses(time, clock, 0.9, 2 * PERIOD) == 7
+
+    # pulses before the start do not count
+    assert runt_pulses(time, clock, 0.9, PERIOD, start=1 * NS + 1.2 * PERIOD) == 1
+    with pytest.raises(MeasurementError):
+        runt_pulses(time, clock, 0.9, 0.0)
