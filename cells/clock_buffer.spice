@@ -95,12 +95,15 @@ xcamp amp front_in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * mismatch samples. That is three times the 35 mV that six times the noise
 * plus three sigma asks for (95 mV against 1.8 mV rms at ff_cold). A latch
 * with a hysteresis of that size could not switch at 5.1 GHz at ss_cold.
-* reference, 29 uA through 42 kohm, gated by en
-xrref vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=42
+* reference, 29 uA through 42 kohm
+* Disabled and for the first 4 ns, the header is off and ref sits at vss, so
+* the rectifier draws nothing and its gate rises from below when released.
+xpref ref_top go_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrref ref_top ref vss sky130_fd_pr__res_high_po w=0.35 l=42
 * ten times the rectifier's width, so the rectifier idles near 3 uA
-xnref ref ref ref_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* footer wide enough to drop only a few mV
-xnreffoot ref_foot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xnref ref ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* pull-down, minimum size as it only holds a node
+xnrefoff ref go_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 50 kohm bias and about 14 fF of coupling, over half of amp's swing at the gate
 xrbias ref sense vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcsense amp sense sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
