@@ -11,7 +11,7 @@
 * VDD/2 because the tank common mode rises at enable. An on cell has its
 * inner nodes at vss, and its divider supply is low. Every cell has the same
 * resistors, so every cell sees the same bias and the same settling.
-.subckt cap_bank_cell tank_p tank_n bit supply vss
+.subckt cap_bank_cell tank_p tank_n bit supply vss inner_p inner_n tap
 xca tank_p inner_p sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
 xcb tank_n inner_n sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
 xsw inner_p bit inner_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -25,7 +25,9 @@ xpulln inner_n bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 
 * bias the inner nodes of an off cell
 * 12 uA from the supply line. The inner node resistors load the tank by
-* about 1 % of its parallel conductance a cell.
+* about 1 % of its parallel conductance a cell. The long resistors are drawn
+* as straight bars of 18 or 22 um in series, whose extra heads add about 2 %
+* to each and leave the divider ratios within 0.5 %.
 xrtop supply mid vss sky130_fd_pr__res_high_po w=0.35 l=88
 xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=72
 xra inner_p mid vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -98,23 +100,23 @@ xnorna_3 supply3 enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=
 xnornb_3 supply3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * unit cells in the drawn row order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3
-xcell1_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-xcell2_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
-xcell3_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-xcell4_bit1 tank_p tank_n bit1 supply1 vss cap_bank_cell
-xcell5_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-xcell6_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
-xcell7_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-xcell8_bit0 tank_p tank_n bit0 supply0 vss cap_bank_cell
-xcell9_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-xcell10_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
-xcell11_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-xcell12_bit1 tank_p tank_n bit1 supply1 vss cap_bank_cell
-xcell13_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-xcell14_bit2 tank_p tank_n bit2 supply2 vss cap_bank_cell
-xcell15_bit3 tank_p tank_n bit3 supply3 vss cap_bank_cell
-
-* estimated wire loads
-cwire_tank_p tank_p vss 10f
-cwire_tank_n tank_n vss 10f
+* Each cell's inner nodes and clamp bias are nets of this level, named as the
+* layout labels them, so that a probe reads the same node in the schematic and
+* in the extraction. The drawing adds a dummy cell at each end, MIMs alone with
+* both plates on vss, which LVS drops.
+xcell1_bit3 tank_p tank_n bit3 supply3 vss xcell1_bit3_inner_p xcell1_bit3_inner_n xcell1_bit3_tap cap_bank_cell
+xcell2_bit2 tank_p tank_n bit2 supply2 vss xcell2_bit2_inner_p xcell2_bit2_inner_n xcell2_bit2_tap cap_bank_cell
+xcell3_bit3 tank_p tank_n bit3 supply3 vss xcell3_bit3_inner_p xcell3_bit3_inner_n xcell3_bit3_tap cap_bank_cell
+xcell4_bit1 tank_p tank_n bit1 supply1 vss xcell4_bit1_inner_p xcell4_bit1_inner_n xcell4_bit1_tap cap_bank_cell
+xcell5_bit3 tank_p tank_n bit3 supply3 vss xcell5_bit3_inner_p xcell5_bit3_inner_n xcell5_bit3_tap cap_bank_cell
+xcell6_bit2 tank_p tank_n bit2 supply2 vss xcell6_bit2_inner_p xcell6_bit2_inner_n xcell6_bit2_tap cap_bank_cell
+xcell7_bit3 tank_p tank_n bit3 supply3 vss xcell7_bit3_inner_p xcell7_bit3_inner_n xcell7_bit3_tap cap_bank_cell
+xcell8_bit0 tank_p tank_n bit0 supply0 vss xcell8_bit0_inner_p xcell8_bit0_inner_n xcell8_bit0_tap cap_bank_cell
+xcell9_bit3 tank_p tank_n bit3 supply3 vss xcell9_bit3_inner_p xcell9_bit3_inner_n xcell9_bit3_tap cap_bank_cell
+xcell10_bit2 tank_p tank_n bit2 supply2 vss xcell10_bit2_inner_p xcell10_bit2_inner_n xcell10_bit2_tap cap_bank_cell
+xcell11_bit3 tank_p tank_n bit3 supply3 vss xcell11_bit3_inner_p xcell11_bit3_inner_n xcell11_bit3_tap cap_bank_cell
+xcell12_bit1 tank_p tank_n bit1 supply1 vss xcell12_bit1_inner_p xcell12_bit1_inner_n xcell12_bit1_tap cap_bank_cell
+xcell13_bit3 tank_p tank_n bit3 supply3 vss xcell13_bit3_inner_p xcell13_bit3_inner_n xcell13_bit3_tap cap_bank_cell
+xcell14_bit2 tank_p tank_n bit2 supply2 vss xcell14_bit2_inner_p xcell14_bit2_inner_n xcell14_bit2_tap cap_bank_cell
+xcell15_bit3 tank_p tank_n bit3 supply3 vss xcell15_bit3_inner_p xcell15_bit3_inner_n xcell15_bit3_tap cap_bank_cell
 .ends cap_bank
