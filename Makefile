@@ -23,6 +23,8 @@ layout:
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/merged/vco_core.spice
 	signoff extract signoff/doubler_core.toml doubler_core -D merged=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/doubler_core.spice build/merged/doubler_core.spice
+	signoff extract signoff/cap_bank.toml cap_bank -D merged=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/cap_bank.spice build/merged/cap_bank.spice
 
 # whole circuit at typical: every band and the main figures
 main: layout

@@ -179,7 +179,7 @@ def test_doubler_fingers_match_the_schematic():
     assert cascode_gates == cascode_count
 
 
-@pytest.mark.parametrize("name", ["vco_core", "doubler_core"])
+@pytest.mark.parametrize("name", ["vco_core", "doubler_core", "cap_bank"])
 def test_cuts_keep_their_size(name):
     cell = layout.CELLS[name]()
     for layer, size in CUT_SIZES.items():
@@ -202,6 +202,95 @@ def test_interleaved_pair_has_a_common_centroid_once_reflected():
     print(f"gate order {whole}")
     assert centroids["gp"] == pytest.approx(centroids["gn"])
     assert whole.count("gp") == whole.count("gn") == 8
+
+
+# draw the cap bank
+@pytest.fixture(scope="module")
+def bank():
+    return layout.cap_bank()
+
+
+def schematic_cells():
+    cells = []
+    for line in (ROOT / "cells" / "cap_bank.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("xcell") and words[-1] == "cap_bank_cell":
+            cells.append((words[0], int(words[3].removeprefix("bit"))))
+    return cells
+
+
+def test_bank_row_order_puts_every_centroid_on_the_centre():
+    order = [bit for _, bit in schematic_cells()]
+    print(f"row order {order}")
+    assert order == layout.BANK_ORDER == [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
+    centre = (len(order) - 1) / 2
+    for bit in range(4):
+        places = [index for index, cell in enumerate(order) if cell == bit]
+        assert len(places) == 2 ** bit
+        assert sum(places) / len(places) == pytest.approx(centre)
+
+
+def test_bank_cells_sit_in_schematic_order(bank):
+    # each cell's inner node label lies over its own slot, a dummy slot at each end
+    labels = {label.text: label.origin for label in bank.labels}
+    for slot, (name, _) in enumerate(schematic_cells(), start=1):
+        x, y = labels[f"{name}_inner_p"]
+        assert slot * layout.BANK_PITCH < x < (slot + 1) * layout.BANK_PITCH
+        assert labels[f"{name}_inner_n"] == pytest.approx((x, -y))
+        assert y > 0
+
+
+def test_bank_mims_count_and_dummies(bank):
+    mims = boxes(bank, "capm")
+    print(f"{len(mims)} MIMs")
+    assert len(mims) == 2 * (len(layout.BANK_ORDER) + 2)
+    xs = sorted({box[0] for box in mims})
+    assert xs[0] == pytest.approx(layout.MIM_X)
+    assert xs[-1] == pytest.approx(layout.MIM_X + layout.BANK_PITCH * (len(layout.BANK_ORDER) + 1))
+
+
+def test_bank_tank_buses_are_mirror_images(bank):
+    metal = set(boxes(bank, "met4"))
+    buses = [box for box in metal if box[2] - box[0] > 100]
+    print(f"buses {buses}")
+    assert len(buses) == 2
+    upper = max(buses, key=lambda box: box[1])
+    assert (upper[0], -upper[3], upper[2], -upper[1]) in buses
+    missing = [box for box in metal if (box[0], -box[3], box[2], -box[1]) not in metal]
+    assert not missing, missing[:3]
+    labels = {label.text: label.origin for label in bank.labels}
+    assert labels["tank_p"][1] > 0
+    assert labels["tank_p"] == pytest.approx((labels["tank_n"][0], -labels["tank_n"][1]))
+
+
+def test_bank_cells_are_mirror_images_about_the_row_axis(bank):
+    for layer in ("capm", "met3", "diff"):
+        shapes = set(boxes(bank, layer))
+        cells = [box for box in shapes if box[0] >= 0]
+        missing = [box for box in cells if (box[0], -box[3], box[2], -box[1]) not in shapes]
+        print(f"{layer}: {len(cells)} shapes in the row")
+        assert not missing, f"{layer}: {missing[:3]}"
+
+
+def test_bank_labels_ports_and_probed_nets(bank):
+    labels = {label.text for label in bank.labels}
+    ports = {"tank_p", "tank_n", "band0", "band1", "band2", "band3", "en", "vdd", "vss"}
+    inner = {f"{net}{bit}" for net in ("bit", "supply", "bandb", "norm") for bit in range(4)} | {"enb"}
+    assert ports | inner <= labels
+    probed = (ROOT / "benches" / "stress.spice").read_text().split()
+    for word in probed:
+        if word.startswith("v(xdut.xbank."):
+            assert word[len("v(xdut.xbank."):-1] in labels, word
+
+
+def test_bank_bars_sum_to_the_schematic_lengths():
+    drawing = layout.Drawing("field")
+    layout.bar_field(drawing, [22.0] * 4 + [18.0] * 4, "supply0", 3, layout.MID_LINE)
+    bodies = sorted(round(box[3] - box[1], 3) for box in boxes(drawing.cell, "polyres"))
+    print(f"bar bodies {bodies}")
+    assert bodies == [18.0] * 4 + [22.0] * 4
+    assert sum(bodies[4:]) == pytest.approx(88.0)
+    assert sum(bodies[:4]) == pytest.approx(72.0)
 
 
 # plot a drawn cell
