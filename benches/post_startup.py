@@ -18,30 +18,45 @@ DRIFT_LIMIT = 0.01
 PERIOD_TOLERANCE = 0.05
 RUNT_FRACTION = 0.4
 
-# The reference run starts from a 1 mV kick, so a dead circuit still shows a
-# small envelope. Below this amplitude the run counts as not oscillating.
+# The final amplitude comes from the last 5 ns of the same run, and the window
+# from 35 to 30 ns before the end must not lie more than 1% below it, so a run
+# still rising slowly gives no final amplitude. A run still falling slowly
+# is kept, because a final amplitude taken too high only delays t90.
+EARLY_WINDOW = (35.0 * NANOSECOND, 30.0 * NANOSECOND)
+
+# The run starts from a 1 mV kick, so a dead circuit still shows a small
+# envelope. Below this amplitude the run counts as not oscillating.
 MINIMUM_AMPLITUDE_V = 0.1
 
 
-def final_amplitude(report, folder, code):
-    source = f"reference_code{code}.txt"
-    data = load(report, folder, source, ["tank_p", "tank_n"])
-    time = data["time"]
-    try:
-        centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
-        final = require_settled(centres, amplitudes, time[-1] - FINAL_WINDOW, time[-1])
-    except MeasurementError as error:
-        raise MeasurementError(f"{source}: {error}") from error
+def final_amplitude(report, source, time, centres, amplitudes):
+    final = require_settled(centres, amplitudes, time[-1] - FINAL_WINDOW, time[-1])
+    early, _ = settled(centres, amplitudes, time[-1] - EARLY_WINDOW[0],
+                       time[-1] - EARLY_WINDOW[1])
+    if early < (1 - DRIFT_LIMIT) * final:
+        raise MeasurementError(f"amplitude {early:.4f} V 30 ns before the end against "
+                               f"{final:.4f} V at the end, still rising")
+    if early > (1 + DRIFT_LIMIT) * final:
+        report.progress(f"{source}: amplitude {early:.4f} V 30 ns before the end, still falling")
     report.progress(f"{source}: final amplitude {final:.4f} V")
     return final
 
 
-def startup_times(report, folder, code, final, vdd):
+def startup_times(report, folder, code, vdd):
     source = f"startup_code{code}.txt"
     data = load(report, folder, source, ["en", "tank_p", "tank_n", "clk2x"])
     time = data["time"]
     enable = first_crossing(time, data["en"], vdd / 2)
     report.progress(f"{source}: enable at {enable / NANOSECOND:.3f} ns")
+
+    # take the final amplitude from the end of the run
+    final = None
+    try:
+        centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
+        final = final_amplitude(report, source, time, centres, amplitudes)
+    except MeasurementError as error:
+        report.error(f"final_amplitude_code{code}_v: {source}: {error}")
+    report.figure(f"final_amplitude_code{code}_v", 0.0 if final is None else final)
 
     # find the first of an unbroken run of full-swing cycles at twice the tank frequency
     # A cycle counts only at the doubled tank frequency of the settled run, so
@@ -79,12 +94,6 @@ def startup_times(report, folder, code, final, vdd):
             raise MeasurementError("no final amplitude")
         if final < MINIMUM_AMPLITUDE_V:
             raise MeasurementError(f"final amplitude {final:.4f} V, no oscillation")
-        centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
-        own, drift = settled(centres, amplitudes, time[-1] - FINAL_WINDOW, time[-1])
-        if own < 0.9 * final:
-            raise MeasurementError(f"last 5 ns at {own:.4f} V, below 90% of {final:.4f} V")
-        if abs(drift) > DRIFT_LIMIT:
-            raise MeasurementError(f"last 5 ns drift {drift * 100:+.2f}%")
         rise = t90(centres, amplitudes, final, enable)
     except MeasurementError as error:
         report.error(f"t90_code{code}_ns: {source}: {error}")
@@ -98,19 +107,12 @@ def main():
 
     rises, clocks, runt_counts = [], [], []
     for code in CODES:
-        # take the final amplitude from the reference run
-        final = None
-        try:
-            final = final_amplitude(report, folder, code)
-        except MeasurementError as error:
-            report.error(f"final_amplitude_code{code}_v: {error}")
-        report.figure(f"final_amplitude_code{code}_v", 0.0 if final is None else final)
-
         # measure start-up from enable
         try:
-            rise, clock_valid, runts = startup_times(report, folder, code, final, vdd)
+            rise, clock_valid, runts = startup_times(report, folder, code, vdd)
         except MeasurementError as error:
             report.error(f"startup_code{code}.txt: {error}")
+            report.figure(f"final_amplitude_code{code}_v", 0.0)
             rise, clock_valid, runts = None, None, None
         rise = 999.0 if rise is None else rise / NANOSECOND
         clock_valid = 999.0 if clock_valid is None else clock_valid / NANOSECOND

@@ -18,7 +18,7 @@ option numdgt=8
 
 * start code 0 from enable
 save v(en) v(tank_p) v(tank_n) v(clk2x)
-tran 1p 56n 0 2p
+tran 1p 90n 0 2p
 wrdata startup_code0.txt v(en) v(tank_p) v(tank_n) v(clk2x)
 
 * start code 15 from enable
@@ -27,23 +27,7 @@ alter vband1 dc = $vdd_level
 alter vband2 dc = $vdd_level
 alter vband3 dc = $vdd_level
 save v(en) v(tank_p) v(tank_n) v(clk2x)
-tran 1p 56n 0 2p
+tran 1p 90n 0 2p
 wrdata startup_code15.txt v(en) v(tank_p) v(tank_n) v(clk2x)
-
-* reference runs with the tail filter settled
-* With en high from the start the operating point holds the settled tail
-* bias, so the amplitude these runs reach is the final one for each code.
-alter @ven[pulse] = [ $vdd_level $vdd_level 0 50e-12 50e-12 1 2 ]
-alter @ikick[pulse] = [ 0 1.2e-4 0.2e-9 5e-12 5e-12 1e-11 1 ]
-save v(tank_p) v(tank_n)
-tran 1p 36n 0 2p
-wrdata reference_code15.txt v(tank_p) v(tank_n)
-alter vband0 dc = 0
-alter vband1 dc = 0
-alter vband2 dc = 0
-alter vband3 dc = 0
-save v(tank_p) v(tank_n)
-tran 1p 36n 0 2p
-wrdata reference_code0.txt v(tank_p) v(tank_n)
 .endc
 .end

@@ -149,3 +149,164 @@ The first clock_valid measure counted those cycles, and the start-up bench
 with iref removed printed 0.14 ns instead of 999. A clk2x cycle now counts
 only when the tank oscillates and the cycle lies within 5 % of half the tank
 period. The oscillation itself is not cured yet and is listed as open.
+
+Doubler tail in triode at ss
+----------------------------
+
+The tuning bench at ss_hot read 0.15 to 0.17 V across the doubler's tail and
+1.06 to 1.65 mA through the load coil, against the mirror's 2.0 mA. The tail
+was not short of headroom at its operating point. The pair's gates charge
+their 390 fF coupling MIMs through the isolation resistors, and with 40 kohm
+and a 36 uA divider the gate bias was still rising 50 ns after enable, so
+every measured window saw a low tail node. The isolation resistors are now
+10 kohm (under 2% of the tank's loss), the gate divider draws 145 uA at 75%
+of vdd, and the tail mirror runs at 12.5 uA/um. The same bench (tt, ss_cold,
+ss_hot, ff_cold, schematic) then read at least 0.35 V across the tail and
+1.70 to 1.96 mA.
+
+Top band near its limit on the drawn core
+-----------------------------------------
+
+With vco_core drawn, Magic finds about 75 fF between the tank nodes and 90 fF
+from each to the tail, most of it between gate fingers and contacts, so it
+grows with the total width rather than the finger count. The tuning bench
+then read 4.809 GHz at tt and 4.749 GHz at ss_hot for code 0 at vtune VDD,
+1% above the 4.7 GHz limit (3.0 nH tank coil). The tank coil is now 2.7 nH
+with the same Q of 10, which moves every band up by 5.4%. The tuning bench on
+the drawn core then read 5.023 GHz at ss_hot for the top and 3.955 GHz at
+ff_cold for the bottom.
+
+Swing search cycling on the drawn core
+--------------------------------------
+
+The swing bench at tt and ss_cold stopped without a setting within 20 MHz of
+4.70 GHz after twelve steps. A vtune step couples through the varactors to
+their gates, which recover through the 1 kohm gate resistors and the bias
+divider with a time constant near 13 ns, so a frequency read 6 ns after a
+step is far from its final value, and the secant steps cycled around the
+target. The search now picks the nearest band at VDD/2 first and then moves
+vtune within a bracket, holding each vtune step for 20 ns. The same bench
+then found 4.70 GHz at all four corners, on the drawn core.
+
+Clock buffer toggling with a still tank
+---------------------------------------
+
+With the VCO still and en high, clk2x toggled at about 480 MHz through the
+0.5 nH supply lead and the 200 pF decap, and the chain's gain of about 3e4
+would also toggle on noise. Two cures were tried first. A Schmitt trigger as
+the first driver stage never toggled at 5.2 GHz at ss_cold or ss_hot in a
+block test, and a keeper latch on the first stage, sized for the noise, left
+code 0 at ss_cold without a clock. The clock buffer now holds clk2x low until
+a rectifier on the gain stage's output sees dbl swing. The rectifier idles
+near 3 uA, and its trip margin is 95 to 125 mV against 35 mV of need at tt
+(six times the 2.2 mV rms at its gate from the buffer_noise .noise run plus
+three sigma of 30 mismatch samples). At enable the front's output swings to
+vss for half a nanosecond before its self-bias settles, which the rectifier
+read as a swing, so the qualified output is held off for about 4 ns after
+enable. Coupling the rectifier from the front's output instead of the gain
+stage added 5 fF there and gave code 0 at ss_cold a 33/67 duty cycle. The
+decap now adds a second 200 pF through 1.55 ohm, near sqrt(L/C), which drops
+the supply's peak impedance from about 10 to 2.6 ohm (hand calculation); a
+split of 80 pF fast and 120 pF damped raised the impedance at 4.7 GHz from
+0.18 to 0.41 ohm and dropped pulses after band steps at ss_cold. The idle
+bench then counted no clk2x transition at any corner.
+
+Runt at the first clk2x pulse
+-----------------------------
+
+The qualified output rises at any point of the clock cycle, so the first
+clk2x pulse can be cut short: 88 ps against a 253 ps doubled period at tt,
+code 15, in the startup bench. Three attempts retimed the release to the
+falling edge of the first driver stage's output (s1).
+
+1. Pass-gate master and slave latches with weak keepers. At ss_cold, code 0,
+   s1 swings only from 0.2 to 1.3 V near 5 GHz, and the master never flipped,
+   so clk2x never started (startup bench, schematic probe deck).
+2. Clocked-inverter master and slave. The retiming worked, but the extra
+   6 fF on s1 left the chain unable to swing at code 0 at ss_cold in the
+   all-schematic probe.
+3. The same with minimum devices (3 fF on s1). On the drawn core at ss_cold
+   the footer gate, about 45 fF, still took 130 ps to rise, and the first
+   whole pulse was 70 ps against 81 ps (40% of the period). The startup bench
+   counted one runt at tt and one at ss_cold, no better than without the
+   retiming.
+
+The retiming was taken out. The runt row stays open with its best figure.
+
+Start-up reference runs biased at ss_cold
+-----------------------------------------
+
+With the drawn bank, the startup bench at ss_cold, code 0, read a final
+amplitude of 1.42 V from its reference run against 1.28 V at the end of the
+start-up run, so t90 failed. The reference run started oscillating from the
+DC point, where the tail at ss_cold is in triode and its drain sits near
+1.58 V. When the oscillation pulled the tail's drain down to about 1.2 V, the
+tail's gate-drain capacitance pulled the gate 35 mV down with it, and the
+150 kohm filter lets it recover only over about 200 ns, so the reference ran
+with 20% more tail current than it settles to. In the start-up run the
+precharge holds the gate at pbias through the same step. The final amplitude
+now comes from the last 5 ns of a 90 ns start-up run, and the window from 55
+to 60 ns must already lie within 1% of it.
+
+Light higher bits were settling, not scaling
+--------------------------------------------
+
+The bands bench at tt read tank steps of 36 and 25 MHz from code 3 to 4 and
+from 7 to 8 against about 45 MHz elsewhere. With every code held 12 ns
+(schematic, tt) the bank's static DNL was only 0.08 LSB. The bands bench
+measures 1.5 to 4 ns after each step, and a cell that turns off starts with
+its inner nodes at vss, so the tank drove them 0.6 V below vss and the cell
+conducted until its bias resistors had charged them, with a time constant
+near 15 ns. At code 7 to 8 the tank amplitude dipped 18% meanwhile. Two small
+scaling errors were found on the way: the first bit inverter fed its bit's
+divider, so bit 3's off bias sat at 0.686 V against 0.793 V for bit 0, and
+bit 3's 2.5 um resistors carried the kit's fixed head resistance of about
+690 ohm. Each unit cell now has its own divider, every bit driver scales with
+its cell count, and two 2 um clamps with their gates at 0.25 VDD charge the
+inner nodes of a cell that turns off within a few cycles. They conduct only
+below about -0.1 V, which a biased off cell never reaches. The bands bench
+then read a largest DNL of 0.12 LSB at tt and 0.21 to 0.22 LSB at the other
+corners on the schematic. Without the clamps, per-cell bias alone gave 0.32
+LSB at tt and 0.46 LSB at ff_cold.
+
+On bank switches at ff_cold, three attempts
+-------------------------------------------
+
+An on cell's inner nodes follow the tank's common-mode ripple at twice the
+tank frequency, because the MIM is about 230 ohm at 4.4 GHz against the 2
+kohm pull-downs, and they dip to -0.066 V while the switch gate sits at vdd,
+so the switch sees 2.033 V gate-source at ff_cold (tuning bench, schematic).
+Pull-downs of 4 um instead of 1 um gave 2.009 V, a 10 kohm gate resistor on
+each switch 2.043 V (the worst device moved to the pull-downs), and both
+together 2.000 V. None reaches 1.98 V, and at ff_cold the bench's vdd itself
+reaches 1.981 V, so the bank's own inverters read 1.98 to 1.99 V from supply
+ripple. The simpler cell was kept, and the stress rows stay open.
+
+Drawing the core cells
+----------------------
+
+Magic's and KLayout's rules caught a few slips in scripts/layout.py, each
+found by ``signoff run`` on the cell's own configuration. The varactor gate
+strap and the doubler's gate crossings sat closer than 1.2 um to a MIM's
+bottom plate (capm.2b_a, capm.11), and now pass 1.5 um above it. Varactor and
+nfet diffusion lay more than 15 um from a p-tap (LU.2), so substrate strips
+run between the rows. Gate contacts sat 0.19 um from p diffusion (licon.9 with
+psdm.5a), so the contact row moved up by 0.05 um. Via and contact cuts centred
+on half-grid points snapped to 0.195 um (via2.1a) or uneven sizes, so cuts()
+now snaps each cut to the grid and a test checks every cut's size. LVS found
+the dummy gates open after metal 1 columns were shortened, a driver n-well
+without its vdd tap, and resistor bars sized to the schematic's resistance
+instead of its length (netgen compares lengths after series merging), all
+mended. In the bank, Magic named the unit cells' inner nets
+xcell1_bit3_inner_p where the schematic has xcell1_bit3.inner_p, so the
+stress probes were lost. Those nets are now nets of the bank itself, with
+matching labels.
+
+Extraction of the bank
+----------------------
+
+The drawn bank adds about 147 fF to each tank node, 105 fF of it from the
+MIMs' edges to the cells' inner nodes, and an off cell's capacitance doubles
+(code 0 from 97 to 208 fF at tt, bank alone). The top band on the fully drawn
+core then read 4.835 GHz at ss_hot against 5.340 GHz on the schematic
+(tuning bench), still 2.9% above the 4.7 GHz limit.

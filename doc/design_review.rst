@@ -4,8 +4,9 @@ Design review
 The plan of the clock source was reviewed before any design work, and again
 later by reading the plan and the specification. Each finding below names the
 case that fails, the fix that was taken into the design, and the bench or
-test that covers it. Findings R1 to R15 come from the first review and S1 to
-S3 from the second.
+test that covers it. Findings R1 to R15 come from the first review, S1 to S3
+from the second, and T1 to T9 from the review of the first circuit and of the
+plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -141,10 +142,14 @@ S3 from the second.
      - With a slow tail filter a start-up run can take a still-rising
        amplitude as final and report a short t90.
      - serious
-     - vco_core takes en for its precharge, and t90 is judged against the
-       final amplitude of a reference run at the same code and corner whose
-       tail filter starts settled.
-     - startup bench reference runs
+     - vco_core takes en for its precharge. t90 was first judged against
+       reference runs that start with en high, but those start oscillating
+       from the DC point, where the tail's drain step pulls its gate 35 mV
+       down through Cgd, and read a final amplitude 11% high at ss_cold. The
+       final amplitude now comes from the end of a 90 ns start-up run, and
+       the run fails when its amplitude 30 ns earlier lies more than 1%
+       below it.
+     - startup bench; tests/test_posts.py with a run still rising
    * - S3
      - dbl swings around vdd, so at ff_cold the doubler pair can see more
        than 1.98 V from drain to source.
@@ -156,3 +161,86 @@ S3 from the second.
        rows stay open.
      - rows device_stress_tuning and device_stress_swing, on the tuning and
        swing benches at every corner
+   * - T1
+     - Magic extracts every gate finger as a device, so a drawn vco_core of
+       about 650 fingers would multiply the cost per simulated ns by 4 to 9
+       and put CI past 30 minutes.
+     - serious
+     - Each drawn cell is simulated from its own netlist, in which
+       scripts/merge_fingers.py merges parallel fingers into one device and
+       keeps Magic's capacitors (624 fingers of vco_core become 10
+       transistors).
+     - suppression at tt on the extraction against the schematic, and the
+       CI wall time, both in the README
+   * - T2
+     - A small-signal capacitance at the average bias misses the core's
+       large-signal capacitance by about 14%, which leaves the model about 4%
+       off in frequency.
+     - serious
+     - The model drives each nonlinear load at f0 with the running amplitude
+       and common mode.
+     - not built yet (model bench, row model_agreement)
+   * - T3
+     - With dbl still, the clock buffer's gain of about 3e4 turns its input
+       noise into random clk2x edges.
+     - serious
+     - A rectifier on the gain stage's output holds clk2x low until dbl
+       swings, and for about 4 ns after enable. Its trip margin is 95 to
+       125 mV against 35 mV of need (six times the .noise estimate at its
+       gate plus three sigma of mismatch, buffer_noise bench).
+     - idle bench, rows clock_buffer_idle (every corner) and
+       clock_buffer_idle_level (five mismatch samples at every corner) of
+       the project's own
+   * - T4
+     - The suppression bench interpolated the code linearly in frequency and
+       moved once, so it took code 7 at tt where code 6 is nearer.
+     - serious
+     - The code is interpolated in 1/f^2, stepped until the error changes
+       sign, and the nearer of the last two codes is kept. The bench prints
+       the chosen code and the distance of both neighbours.
+     - tests/test_decks.py, an ideal source with equal capacitance steps
+       whose nearest code lies at, above and below the interpolated one
+   * - T5
+     - The 0.5 nH supply lead and the 200 pF decap resonate near 500 MHz,
+       and the clock buffer's AC-coupled stages close a loop through vdd.
+     - serious
+     - The decap adds a second 200 pF through 1.55 ohm, near sqrt(L/C),
+       which drops the supply's peak impedance from about 10 to 2.6 ohm.
+     - idle bench on the fixture's supply network
+   * - T6
+     - The bank's higher bits are light (steps of 54 and 25 MHz from code 3
+       to 4 and from 7 to 8 at tt against about 80 MHz elsewhere).
+     - moderate
+     - The steps were light because a cell that turns off conducted for
+       about 15 ns while its bias resistors charged its inner nodes. Each
+       unit cell now has its own divider and two clamps that charge those
+       nodes within a few cycles, and every bit driver scales with its cell
+       count. The bank is drawn as 15 unit cells in the order 3 2 3 1 3 2 3 0
+       3 2 3 1 3 2 3.
+     - bands bench prints dnl_max_lsb, row bank_steps of the project's own
+       at every corner
+   * - T7
+     - The bank's dividers draw current while disabled (169 uA with iref
+       applied).
+     - moderate
+     - en gates every bank divider through a NOR of the bit and the inverted
+       enable.
+     - current bench at every corner, row disabled_current of the project's
+       own
+   * - T8
+     - The start-up kick was timed from the tail device's current, a name
+       that extraction replaces.
+     - moderate
+     - The kick is timed from the tail node's voltage (90% of its final
+       value in a balanced pre-run), a net labelled in the drawn core.
+     - every bench on the extracted core; tests/test_decks.py with an ideal
+       tail node
+   * - T9
+     - The doubler's tail ran in triode at ss (about 1.4 mA against 2.0 mA).
+     - moderate
+     - The cause was the gate bias, which charged the coupling MIMs through
+       40 kohm and was still rising in the measured windows. The isolation
+       resistors are now 10 kohm, the gate divider is four times stronger
+       and sits at 75% of vdd, and the tail mirror runs at 12.5 uA/um.
+     - tuning bench prints doubler_tail_vds_min_v and the doubler's current
+       at every corner

@@ -549,20 +549,8 @@ def test_doubler_missing_or_garbled(tmp_path):
 ENABLE_CROSSING = 1.025 * NS
 
 
-def write_reference(folder, code, final, dead=False):
-    time = uneven_time(20 * NS)
-    phase = phase_of(time, numpy.full_like(time, 2.2e9))
-    if dead:
-        amplitude = 1e-3 * numpy.exp(-time / (2 * NS))
-    else:
-        amplitude = numpy.minimum(1e-3 * numpy.exp(time / (0.3 * NS)), final)
-    columns = {"v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
-               "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase)}
-    write_wrdata(folder / f"reference_code{code}.txt", time, columns)
-
-
-def write_startup(folder, code, final, tau, dead=False, runts=0):
-    time = uneven_time(32 * NS)
+def write_startup(folder, code, final, tau, dead=False, runts=0, creep=0.0):
+    time = uneven_time(70 * NS)
     phase = phase_of(time, numpy.full_like(time, 2.2e9))
     since = numpy.clip(time - ENABLE_CROSSING, 0, None)
     if dead:
@@ -572,6 +560,9 @@ def write_startup(folder, code, final, tau, dead=False, runts=0):
     else:
         amplitude = numpy.where(time < ENABLE_CROSSING, 0.0,
                                 numpy.minimum(1e-3 * numpy.exp(since / tau), final))
+
+        # let the amplitude creep on by CREEP over the last 40 ns
+        amplitude *= 1 + creep * numpy.clip((time - 30 * NS) / (40 * NS), 0, 1)
         clock = square(2 * phase, numpy.minimum(VDD, 4 * amplitude))
 
         # cut one high pulse to 30% of the doubled period in each chosen cycle
@@ -589,7 +580,6 @@ def write_startup(folder, code, final, tau, dead=False, runts=0):
 
 def write_startup_case(folder, tau0, tau15, dead=False, runts=(0, 0)):
     for (code, final, tau), count in zip(((0, 0.5, tau0), (15, 0.6, tau15)), runts):
-        write_reference(folder, code, final, dead)
         write_startup(folder, code, final, tau, dead, count)
 
 
@@ -659,7 +649,7 @@ def test_startup_dead_circuit(tmp_path):
 
 def test_startup_missing_and_garbled(tmp_path):
     write_startup_case(tmp_path, 2 * NS, 3 * NS)
-    (tmp_path / "reference_code15.txt").unlink()
+    write_startup(tmp_path, 15, 0.6, 3 * NS, creep=0.2)
     path = tmp_path / "startup_code0.txt"
     lines = path.read_text().splitlines()
     lines[100] = " ".join(lines[100].split()[:3])
@@ -677,13 +667,25 @@ def test_startup_missing_and_garbled(tmp_path):
     assert figures["runt_pulses"] == 999
 
 
-def test_startup_short_of_final(tmp_path):
+def test_startup_still_rising(tmp_path):
+    # 5% over the last 40 ns: about 4% between the checked windows, under 1% in the last 5 ns
     write_startup_case(tmp_path, 2 * NS, 3 * NS)
-    write_startup(tmp_path, 15, 0.4, 3 * NS)
+    write_startup(tmp_path, 15, 0.6, 3 * NS, creep=0.05)
     code, figures = run_post("post_startup.py", tmp_path)
     assert figures["t90_code15_ns"] == 999
+    assert figures["final_amplitude_code15_v"] == 0
     assert figures["t90_ns"] == 999
     assert figures["t90_code0_ns"] == pytest.approx(2 * math.log(450), rel=0.02)
+
+
+def test_startup_still_falling_keeps_the_end(tmp_path):
+    # the end amplitude, 5% under the peak, sets the 90% level
+    write_startup_case(tmp_path, 2 * NS, 3 * NS)
+    write_startup(tmp_path, 15, 0.6, 3 * NS, creep=-0.05)
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert figures["final_amplitude_code15_v"] == pytest.approx(0.6 * 0.95, rel=0.01)
+    assert figures["t90_code15_ns"] == pytest.approx(3 * math.log(0.9 * 0.57 / 1e-3), rel=0.02)
+    assert figures["t90_ns"] == pytest.approx(figures["t90_code15_ns"])
 
 
 # draw supply current

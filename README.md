@@ -24,7 +24,7 @@ reaches the clock tree comes mainly from device mismatch.
      +-------------+          | varactor pair |  +----+-----+
           | nbias             +-------+-------+       |
           |          tank_p ==========+===============+=== tank_n
-          |                    tank coil 3.0 nH, Q 10
+          |                    tank coil 2.7 nH, Q 10
           |        +------------------+     +------------------+
           +------->| doubler          |     | cml_buffer       |---> clk1x_p/n
           |        | push-push pair   |     +------------------+
@@ -34,7 +34,7 @@ reaches the clock tree comes mainly from device mismatch.
           |        | clock_buffer     |---> clk2x    |
           |        +------------------+              |
           +------------------------------------------+
-     decap: 200 pF of supply decoupling
+     decap: 200 pF of supply decoupling and 200 pF damped through 1.55 ohm
 ```
 
 ## Ports
@@ -42,7 +42,7 @@ reaches the clock tree comes mainly from device mismatch.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| en | input | enable, 1.8 V CMOS; low stops every current but the reference's and the bank's bias dividers, and holds clk2x low |
+| en | input | enable, 1.8 V CMOS; low stops every current but the reference's (at most 10 uA more at every corner) and holds clk2x low |
 | iref | input | 100 uA reference current, sunk from this pin |
 | vtune | input | fine tuning voltage, 0 V to VDD, from the PLL loop filter; VDD is the high-frequency end |
 | band0 to band3 | input | band code, 1.8 V CMOS, band0 the LSB; code 0 is the highest band |
