@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all tables stress layout main crossings test signoff ci pending clean
+.PHONY: all tables stress layout pictures main crossings test signoff ci pending clean
 
 all: test
 
@@ -25,6 +25,12 @@ layout:
 	$(PYTHON) scripts/merge_fingers.py build/extracted/doubler_core.spice build/merged/doubler_core.spice
 	signoff extract signoff/cap_bank.toml cap_bank -D merged=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/cap_bank.spice build/merged/cap_bank.spice
+
+# pictures of the drawn cells in doc/
+pictures: layout
+	for cell in vco_core doubler_core cap_bank; do \
+	  $(PYTHON) scripts/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # whole circuit at typical: every band and the main figures
 main: layout

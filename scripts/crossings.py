@@ -16,9 +16,12 @@ CONFIGS = {
 }
 
 
-def extra_corners(config):
-    with open(ROOT / config, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+CORNERS = "crossings/corners.toml"
+
+
+def extra_corners():
+    with open(ROOT / CORNERS, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
 def run(config, bench, corner, out):
@@ -44,14 +47,16 @@ def main():
     arguments = parser.parse_args()
     out = ROOT / arguments.out
 
-    # list the runs, skipping benches a configuration does not hold
+    # list the runs
     runs = []
     for config, benches in CONFIGS.items():
         if not (ROOT / config).is_file():
             print(f"crossings: {config} is missing", file=sys.stderr)
             return 1
-        for corner in extra_corners(config):
+        for corner in extra_corners():
             runs += [(config, bench, corner) for bench in benches]
+    out.mkdir(parents=True, exist_ok=True)
+    print(f"crossings: {len(runs)} runs", file=sys.stderr, flush=True)
 
     # run them, one ngspice thread each
     lines = []

@@ -29,10 +29,11 @@ STYLE = [
 
 
 def figure_size(width, height):
-    """Width and height in inches: 4 inches wide, the height following the cell, room for the legend."""
+    """Width and height in inches: 4 inches wide, wider for a long cell, the height following it."""
     if not (width > 0 and height > 0):
         raise ValueError(f"plot_layout: the cell measures {width} by {height} um")
-    return 4.0, min(9.0, max(3.0, 1.4 + 2.35 * height / width))
+    across = min(9.0, max(4.0, 1.6 + 1.6 * width / height))
+    return across, min(9.0, max(3.0, 1.4 + 2.35 * across / 4.0 * height / width))
 
 
 def main():

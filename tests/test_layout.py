@@ -303,6 +303,10 @@ def test_plot_follows_the_cell_shape():
     assert tall[1] > 1.5 * square[1]
     assert plot_layout.figure_size(100.0, 1.0)[1] == 3.0
 
+    # a long cell gets a wider picture
+    long = plot_layout.figure_size(350.0, 75.0)
+    assert long[0] > 2 * square[0]
+
 
 def test_plot_of_an_empty_cell_fails():
     import plot_layout

@@ -105,7 +105,8 @@ You need these on the machine:
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS means signed off |
 | ngspice 45 | every bench, the sizing tables and the tests |
 | sky130A under `$PDK_ROOT` | the kit's continuous models |
-| Python 3.11 with numpy, scipy, pygmid, pytest and matplotlib | measurements, tables and tests (`requirements.txt`) |
+| Python 3.11 with numpy, scipy, pygmid, pytest, matplotlib and gdstk | measurements, tables, layout and tests (`requirements.txt`) |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn cells, run through `signoff` |
 
 pygmid 1.2.12, the version served, sweeps only with Spectre. `scripts/tables.py`
 therefore runs the gm/ID sweeps in ngspice itself and writes them in pygmid's
@@ -113,10 +114,21 @@ format, and pygmid's `Lookup` reads them.
 
 ## Running
 
-Run the whole circuit at typical, which prints the frequency of every band,
-the tuning range and the supply current:
+Draw the three drawn cells into `build/gds`, extract them and merge their
+fingers into the netlists that the benches simulate:
+
+    make layout
+
+Run the whole circuit at typical, which runs its benches together and prints
+the frequency of every band, the tuning range at codes 0 and 15, the swing at
+4.70 GHz and the supply current:
 
     make main
+
+Run each block's short benches once at the crossings of the specification's
+ranges (`crossings/`, outside CI):
+
+    make crossings
 
 Run what CI runs, the tests and then the sign-off of every configuration:
 
@@ -144,27 +156,37 @@ Each bench in `benches/` is a plain ngspice deck that includes
 drives en and the band pins through 200 ohm with 50 ps edges and vtune through
 1 kohm, sinks 100 uA from iref, and loads clk2x with 50 fF and each clk1x pin
 with 20 fF. A balanced oscillator never starts in a noiseless transient, so
-every deck first runs the circuit without a kick, finds when the VCO tail
-current reaches half its final value, and puts a 1 mV differential kick on the
-tank at that time. Python post scripts in `benches/` read the waveforms that
-the decks write and print the figures. They print a failing value (999 for a
-time, 0 for a frequency or swing) when the circuit does not oscillate, a
-window is missing, or the tank envelope drifts more than 1% over its window.
+every deck first runs the circuit without a kick, finds when the VCO's tail
+node (a net labelled in the drawn core) first reaches 90% of its final
+voltage, and puts a 1 mV differential kick on the tank at that time. Python
+post scripts in `benches/` read the waveforms that the decks write and print
+the figures. They print a failing value (999 for a time, 0 for a frequency or
+swing) when the circuit does not oscillate, a window is missing, or the tank
+envelope drifts more than 1% over its window.
 
 | Bench | What it runs |
 |---|---|
-| bands | codes 0 to 15 in one transient, 4 ns each, vtune at VDD/2 |
-| tuning | codes 0 and 15, vtune at VDD/2, 0 and VDD |
-| swing | a search in the deck for the band and vtune that give 4.70 GHz within 20 MHz, then ten cycles of clk2x |
-| suppression | codes 0 and 15, the code nearest 4.4 GHz, then a DFT over whole fundamental periods of clk2x and dbl |
-| startup | codes 0 and 15 from enable, against reference runs whose tail filter starts settled |
+| bands | codes 0 to 15 in one transient, 4 ns each, vtune at VDD/2; also the largest DNL of the tank capacitance |
+| tuning | codes 0 and 15, vtune at VDD/2, 0 and VDD; also device stress, the VCO tail's and the doubler tail's headroom, and the doubler's current |
+| swing | a search in the deck for the band and then the vtune that give 4.70 GHz within 20 MHz, then ten cycles of clk2x |
+| suppression | codes 0 and 15, then the code nearest 4.4 GHz (interpolated in 1/f^2, stepped until the error changes sign), its two neighbours, and a DFT over whole fundamental periods of clk2x and dbl |
+| startup | codes 0 and 15 from enable for 90 ns, with the final amplitude from the end of the run; also short clk2x pulses |
 | current | disabled, then running at code 7 with vtune at VDD/2 |
 | stability | loop gain of the clock buffer's self-biased stages, broken at their feedback resistors |
+| idle | en high with iref removed, so the tank stays still, and seeded noise at the clock buffer's input sized from buffer_noise |
+| buffer_noise | .noise of the clock buffer at its idle point, which sizes the idle bench's noise |
+| alone (per drawn cell) | vco_core with its coil, doubler_core with its load, and cap_bank driven from a source, each in its own configuration |
 
-The project adds two rows of its own to the specification's: every
-transistor keeps each terminal pair within 1.98 V in the tuning and swing
-runs. `tests/faults/` holds a planted circuit fault that the sign-off applies
-to a copy of the project, and which must fail the supply current row.
+The project adds rows of its own to the specification's. Every transistor
+keeps each terminal pair within 1.98 V in the tuning and swing runs. The
+bank's largest DNL is at most 0.5 LSB. The disabled current less the
+reference is at most 10 uA. With the tank still, clk2x makes no transition
+and stays under 0.18 V, in five mismatch samples at every corner. No clk2x
+pulse after enable is shorter than 40% of the doubled period. Planted faults
+under `tests/faults/` are applied by the sign-off to a copy of the project: a
+reference diode written at a tenth of its width must fail the supply current
+row, and a doubler pair unit whose drains are drawn onto the tail must fail
+the doubler core's LVS.
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 failures met during the design in `doc/design_notes.rst`.
