@@ -310,3 +310,36 @@ MIMs' edges to the cells' inner nodes, and an off cell's capacitance doubles
 (code 0 from 97 to 208 fF at tt, bank alone). The top band on the fully drawn
 core then read 4.835 GHz at ss_hot against 5.340 GHz on the schematic
 (tuning bench), still 2.9% above the 4.7 GHz limit.
+
+Crossings
+---------
+
+Each block's short benches were run once at the crossings of the
+specification's ranges with ``make crossings`` (``scripts/crossings.py`` on
+the configurations in ``crossings/``, one run each without mismatch, on the
+three drawn cells' extraction and the other blocks' schematics): ff at 105 C
+and 1.62 V with res and cap low (ff_hot_low), ss at 105 C and 1.98 V with res
+and cap high (ss_hot_high), ss at -20 C and 1.62 V with res and cap low
+(ss_cold_rclow), and ff at -20 C and 1.98 V with res and cap high
+(ff_cold_rchigh). The benches were tuning, swing, startup, current,
+stability and idle of the whole circuit, and the alone bench of each drawn
+cell. The bands and suppression benches were not run there.
+
+Every simulation converged. These rows were met at all four crossings:
+tuning_top (4.805 GHz at worst, ss_hot_high), tuning_bottom (3.908 GHz at
+worst, ss_cold_rclow), swing (1.75 V at worst, ff_hot_low), startup (19.5 ns
+at worst, ss_cold_rclow), clock_buffer_startup (21.9 ns), supply_current
+(9.99 mA at worst, ff_cold_rchigh), disabled_current (6.5 uA at worst,
+ff_hot_low, from leakage), clock_buffer_stability (72.3 degrees at worst),
+clock_buffer_idle (no transition), core_swing (2.35 V at worst), doubler_h2
+(0.50 V at worst, ff_hot_low) and bank_step (58.9 fF at worst).
+
+Three rows were missed there, all of them rows already open at the corners.
+clock_buffer_runts counted one short first pulse at ff_hot_low, ss_hot_high
+and ss_cold_rclow. The device stress rows read 2.087 to 2.098 V at the two
+crossings with a 1.98 V supply (ss_hot_high and ff_cold_rchigh), the same
+overshoot of the clock buffer's last inverters as at ff_cold.
+
+At ss_cold_rclow the disabled current less the reference was 0.0001 uA, and
+the sign-off took so small a figure for one printed in the wrong unit. The
+current bench now lists idle_ua as printed in uA.
