@@ -163,8 +163,8 @@ if phase < 4
 end
 
 * hold the chosen code for the DFT window
-* The bank's switch nodes settle through high-value bias resistors in about
-* 20 ns, so the DFT window starts 13.5 ns after the last code change.
+* A cell that turns off is charged by its clamps within a few cycles, so the
+* DFT window starts 8.5 ns after the last code change.
 if chosen >= 0
   let f_ghz = measured[chosen] / 1e9
   echo "suppression_code = $&chosen"
@@ -179,7 +179,7 @@ if chosen >= 0
     let error_mhz = (measured[chosen + 1] - target) / 1e6
     echo "code_above_error_mhz = $&error_mhz"
   end
-  let now = now + 22e-9
+  let now = now + 12e-9
   delete all
   stop when time > $&now
   resume

@@ -343,3 +343,21 @@ overshoot of the clock buffer's last inverters as at ff_cold.
 At ss_cold_rclow the disabled current less the reference was 0.0001 uA, and
 the sign-off took so small a figure for one printed in the wrong unit. The
 current bench now lists idle_ua as printed in uA.
+
+Sign-off time with the drawn bank
+---------------------------------
+
+The first clean-clone ``.ci/run`` with all three cells drawn took 28 min 35 s
+of wall time and 179 minutes of CPU on 8 cores, 93 minutes of it in the 40
+suppression runs. The bank's extraction held 1850 capacitors and 270 resistor
+bars, because its long resistors are drawn as straight bars in series. The
+bank's netlist now also joins resistor bars in series whose middle node
+touches nothing but capacitors, hangs those capacitors on the far end, and
+drops capacitors under 0.1 fF, which leaves 90 resistors and 916 capacitors
+with 95.7% of Magic's capacitance. The bank alone then ran in 24.5 s of CPU
+against 38.1 s, with the same step per LSB (69.3 against 69.1 fF at tt).
+Because the bank's clamps now settle a cell that turns off within a few
+cycles, the suppression bench holds the chosen code 17 ns instead of 27 ns
+before the end of its DFT window. The suppression run at tt then took 73 s
+of CPU against 108 s, and its tank was settled within 1% at tt, ss_cold and
+ff_cold.

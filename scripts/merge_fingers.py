@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted cell into one device each."""
+"""Merge an extracted cell's parallel fingers and series resistor bars, and drop its tiniest capacitors."""
 import argparse
 import pathlib
 import re
@@ -9,6 +9,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALES = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+RESISTOR = re.compile(r"sky130_fd_pr__res_\w+$")
+
+# Coupling capacitors under 0.1 fF are about 45% of the drawn bank's
+# capacitors and 1.3% of its capacitance, and cost simulation time alone.
+SMALLEST_CAPACITOR = 1e-16
 
 
 def number(text):
@@ -82,6 +87,81 @@ def merge(text):
     return "\n".join(out) + "\n", fingers, len(order)
 
 
+def join_bars(text):
+    """Join resistor bars in series whose middle node touches nothing but capacitors."""
+    lines = text.splitlines()
+    ports = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            ports.update(line.split()[2:])
+    joined = 0
+    while True:
+        # count every device terminal on each net
+        bars, others = {}, {}
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) > 4 and words[0].upper().startswith("X") and RESISTOR.match(words[4]):
+                for end in (1, 2):
+                    bars.setdefault(words[end], []).append((index, end))
+                others.setdefault(words[3], []).append(index)
+            elif words and words[0].upper().startswith("X"):
+                for net in words[1:]:
+                    if "=" in net:
+                        break
+                    others.setdefault(net, []).append(index)
+
+        # take the first middle node of two bars of one kind
+        middle = None
+        for net, ends in bars.items():
+            if net in ports or net in others or len(ends) != 2 or ends[0][0] == ends[1][0]:
+                continue
+            first, second = (lines[index].split() for index, _ in ends)
+            if first[3:5] == second[3:5]:
+                middle = net, ends
+                break
+        if middle is None:
+            return "\n".join(lines) + "\n", joined
+
+        # keep the first bar, reaching to the second bar's far end
+        net, ((first_index, first_end), (second_index, second_end)) = middle
+        first, second = lines[first_index].split(), lines[second_index].split()
+        far = second[3 - second_end]
+        lengths = []
+        for words in (first, second):
+            values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            if "l" not in values:
+                raise ValueError(f"merge_fingers: resistor {words[0]} has no l")
+            lengths.append(number(values["l"]))
+        first[first_end] = far
+        first = [word for word in first if not word.lower().startswith("l=")] + [f"l={sum(lengths):.6g}"]
+        lines[first_index] = " ".join(first)
+        lines[second_index] = ""
+
+        # hang the middle node's capacitors on the far end
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words and words[0][0] in "Cc":
+                lines[index] = " ".join(far if word == net else word for word in words[:3]) + \
+                    ("" if len(words) < 4 else " " + " ".join(words[3:]))
+        lines = [line for line in lines if line != ""]
+        joined += 1
+
+
+def drop_small(text, smallest=SMALLEST_CAPACITOR):
+    """Drop capacitors under SMALLEST; return the text and the share of capacitance kept."""
+    kept_lines, total, kept = [], 0.0, 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) >= 4:
+            value = number(words[3])
+            total += value
+            if value < smallest or words[1] == words[2]:
+                continue
+            kept += value
+        kept_lines.append(line)
+    return "\n".join(kept_lines) + "\n", (kept / total if total else 1.0)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", help="Magic's netlist of the cell")
@@ -92,6 +172,8 @@ def main():
         raise SystemExit(f"merge_fingers: {source} does not exist; run signoff extract first")
     try:
         text, fingers, devices = merge(source.read_text())
+        text, joined = join_bars(text)
+        text, share = drop_small(text)
     except ValueError as error:
         raise SystemExit(str(error))
     if devices == 0:
@@ -99,7 +181,8 @@ def main():
     target = pathlib.Path(args.merged)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
-    print(f"merge_fingers: {fingers} fingers into {devices} transistors, wrote {target}", file=sys.stderr)
+    print(f"merge_fingers: {fingers} fingers into {devices} transistors, {joined} resistor bars "
+          f"joined, {share * 100:.1f}% of the capacitance kept, wrote {target}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ def main():
     axes.axhline(4.4, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("band code (vtune = VDD/2)")
     axes.set_ylabel("clk2x frequency (GHz)")
-    axes.set_title("Doubled output per band, schematic, sign-off run")
+    axes.set_title("Doubled output per band, drawn core extracted, sign-off run")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -328,3 +328,50 @@ def test_plot_writes_a_picture(tmp_path):
                               str(tmp_path / "absent.gds"), str(tmp_path / "absent.png")],
                              capture_output=True, text=True, timeout=120)
     assert missing.returncode != 0
+
+
+# join resistor bars and drop the tiniest capacitors
+def resistors(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "res_" in line:
+            found[words[0]] = (words[1:3], float(words[-1].split("=")[1]))
+    return found
+
+
+def test_bars_in_series_join_up_to_a_device():
+    text, joined = merge_fingers.join_bars((CASES / "extracted_bars.spice").read_text())
+    print(text)
+    assert joined == 2
+    bars = resistors(text)
+
+    # top to mid is one bar of 62 um; mid carries a transistor, so it stays
+    assert bars["X0"] == (["top", "mid"], pytest.approx(62.0))
+    assert bars["X3"] == (["mid", "bottom"], pytest.approx(20.0))
+    assert "X1" not in bars and "X2" not in bars
+
+    # another kind of resistor is not joined, even across the same ends
+    assert bars["X5"] == (["top", "bottom"], pytest.approx(3.0))
+
+    # the middle nodes' capacitors hang on the far end
+    assert "Cw0 mid vss 2e-15" in text
+    assert "Cw1 mid gate 3e-16" in text
+    assert "Cw2 mid mid 4e-16" in text
+
+
+def test_small_and_shorted_capacitors_are_dropped():
+    text, _ = merge_fingers.join_bars((CASES / "extracted_bars.spice").read_text())
+    kept, share = merge_fingers.drop_small(text)
+    assert "Cw0 mid vss 2e-15" in kept
+    assert "Cw1 mid gate 3e-16" in kept
+    assert "Cw2" not in kept
+    assert "Cw3" not in kept
+    assert share == pytest.approx(2.3 / 2.75, rel=1e-6)
+
+
+def test_bar_without_length_fails():
+    broken = ("* broken\n.subckt broken a b vss\nX0 a n1 vss sky130_fd_pr__res_high_po_0p35 l=2\n"
+              "X1 n1 b vss sky130_fd_pr__res_high_po_0p35 w=2\n.ends broken\n")
+    with pytest.raises(ValueError):
+        merge_fingers.join_bars(broken)
