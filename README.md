@@ -15,6 +15,9 @@ The doubler's output node is a parallel LC load tuned near the doubled
 frequency, which shorts the fundamental. Both tank nodes see identical loads,
 and a tail mirror fixes the doubler's mean current, so the fundamental that
 reaches the clock tree comes mainly from device mismatch.
+The clock buffer holds clk2x low until a rectifier on its gain stage sees dbl
+swing, so a stopped VCO or a quiet start leaves no noise-driven edges on the
+clock tree.
 
 ```
         iref   en                        vtune    band[3:0]
@@ -52,49 +55,78 @@ reaches the clock tree comes mainly from device mismatch.
 
 ## Results
 
-The figures below come from the schematic (transistors with estimated wire
-loads; no layout is drawn yet), from the sign-off run of the whole circuit
-(`signoff run signoff/clock_source.toml`). Where a row fails, the open item
-in `signoff/pending` gives the reason.
-
-All values come from the run of `signoff run signoff/clock_source.toml` in
-a clean clone under `.ci/run`, on the schematic, each at the corner of its
-column. The rejection columns
-give the smallest of the ten mismatch samples.
+Every figure below comes from the sign-off run of `.ci/run` in a clean clone
+(`signoff run` on each configuration in `signoff/`), each at the corner of its
+column. In the whole-circuit rows the three drawn cells (vco_core,
+doubler_core and cap_bank) are simulated from their extracted layouts, with
+merged fingers and Magic's capacitance, and the other blocks from their
+schematics with estimated wire loads. That is the extracted core that the
+specification names for the tuning and rejection rows. The stability row is
+the clock buffer alone, on its schematic. The rejection columns give the
+smallest of the ten mismatch samples. Where a row fails, its open item in
+`signoff/pending` gives the reason and the best figure.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | bands with a valid clk2x and clk1x (bands_ok) | at least 16 | 16 | 16 | 16 | 16 |
-| doubled output, code 0, vtune VDD (GHz) | at least 4.7 | 5.085 | 5.222 | 5.011 | 5.122 |
-| doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.760 | 3.654 | 3.634 | 3.874 |
-| doubled output, code 0, vtune 0 / VDD/2 (GHz) | | 4.778 / 4.956 | 4.867 / 5.124 | 4.703 / 4.880 | 4.827 / 4.987 |
-| doubled output, code 15, vtune VDD/2 / VDD (GHz) | | 3.850 / 3.902 | 3.764 / 3.797 | 3.722 / 3.772 | 3.957 / 4.016 |
-| fundamental rejection at clk2x (dB) | at least 30 (stretch 40) | 63.8 | 61.2 | 59.1 | 60.5 |
+| doubled output, code 0, vtune VDD (GHz) | at least 4.7 | 4.904 | 4.990 | 4.841 | 4.917 |
+| doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.800 | 3.679 | 3.676 | 3.901 |
+| doubled output, code 0, vtune 0 / VDD/2 (GHz) | | 4.676 / 4.815 | 4.734 / 4.929 | 4.610 / 4.748 | 4.703 / 4.826 |
+| doubled output, code 15, vtune VDD/2 / VDD (GHz) | | 3.879 / 3.919 | 3.771 / 3.798 | 3.753 / 3.792 | 3.973 / 4.018 |
+| fundamental rejection at clk2x, code nearest 4.4 GHz (dB) | at least 30 (stretch 40) | 58.9 | 55.3 | 52.9 | 60.5 |
+| code nearest 4.4 GHz over the samples | | 5 to 6 | 6 | 4 | 6 to 7 |
 | clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.97 | 1.80 | 1.74 | 2.15 |
-| start-up to 90 % amplitude, worse code (ns) | at most 50 | 12.6 | 22.2 | 13.9 | 11.8 |
-| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 11.8 | 21.7 | 13.6 | 11.0 |
+| start-up to 90% amplitude, worse code (ns) | at most 50 | 13.6 | 24.0 | 15.8 | 12.3 |
+| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 15.5 | 26.6 | 20.7 | 13.0 |
+| clk2x pulses shorter than 40% of the period after enable | at most 0 | 1 | 0 | 1 | 0 |
 | clock buffer phase margin, worse loop (deg) | at least 45 | 73.0 | 83.6 | 71.5 | 78.6 |
-| supply current, code 7 (mA) | at most 12 | 8.96 | | | |
-| supply current, disabled, iref applied (uA) | | 169 | | | |
-| largest transistor terminal voltage, tuning runs (V) | at most 1.98 | 1.92 | 1.75 | 1.72 | 2.10 |
-| largest bank switch or varactor gate voltage (V) | | 1.85 | 1.68 | 1.67 | 2.03 |
-| VCO tail drain-source voltage, running (V) | | 0.55 | 0.33 | 0.42 | 0.71 |
-| clk1x differential swing, smallest band (V peak-to-peak) | at least 0.4 | 1.12 | 1.12 | 1.14 | 1.00 |
-| clk1x common mode (V) | 0.8 to VDD - 0.1 | 1.54 | 1.36 | 1.35 | 1.74 |
+| clk2x transitions with the tank still | at most 0 | 0 | 0 | 0 | 0 |
+| highest clk2x level with the tank still, six runs (mV) | at most 180 | 3.2 | 2.4 | 3.1 | 3.4 |
+| supply current, code 7 (mA) | at most 12 | 9.40 | 8.25 | 8.43 | 10.55 |
+| supply current, disabled, less iref (uA) | at most 10 | 0.02 | 0.0001 | 0.12 | 0.03 |
+| largest DNL of the bank's capacitance (LSB) | at most 0.5 | 0.21 | 0.19 | 0.28 | 0.16 |
+| largest transistor terminal voltage, tuning / swing runs (V) | at most 1.98 | 1.92 / 1.91 | 1.75 / 1.71 | 1.72 / 1.69 | 2.10 / 2.10 |
+| largest bank switch or varactor gate voltage (V) | | 1.84 | 1.67 | 1.66 | 2.02 |
+| VCO tail drain-source voltage, running (V) | | 0.62 | 0.35 | 0.49 | 0.77 |
+| doubler tail drain-source voltage, running (V) | | 0.52 | 0.38 | 0.32 | 0.73 |
+| doubler current, running (mA) | | 1.65 to 2.06 | 1.63 to 1.82 | 1.70 to 1.99 | 1.92 to 2.19 |
+| clk1x differential swing, smallest band (V peak-to-peak) | at least 0.4 | 1.26 | 1.28 | 1.36 | 1.14 |
+| clk1x common mode (V) | 0.8 to VDD - 0.1 | 1.51 | 1.33 | 1.30 | 1.72 |
+
+The supply current row is judged at tt alone. The transistor terminal
+voltage at ff_cold and the short first clk2x pulse at tt and ss_hot are the
+figures that miss. The last clock buffer inverters overshoot the rails by
+about 0.1 V through their gate-drain capacitance, and the amplitude-qualified
+output can be released part way through a clock cycle.
 
 ![Doubled output per band at the four corners](doc/bands.png)
 
-The plot is made by `scripts/plot_bands.py` from the same run. The step
-from code 7 to code 8 is about 30 MHz against about 80 MHz elsewhere, so the
-bank's MSB is a little light against the seven cells below it. In the tuning
-bench of the same run the varactor spans 1.9 band steps at code 15 and 4.2 at
-code 0 (tt, average step 74 MHz), so adjacent bands overlap there, but the
-band_overlap row waits for the model bench.
+The plot is made by `scripts/plot_bands.py` from the same run.
 
-The transistor terminal voltage at ff_cold is the one figure that misses: the
-last clock buffer inverters overshoot the rails by about 0.1 V through their
-gate-drain capacitance. The rows that the specification judges on the
-extracted core are met on the schematic only, because no layout is drawn yet.
+## Drawn core
+
+The VCO core, the capacitor bank and the doubler's core are drawn by
+`scripts/layout.py` (`make layout`, then `make pictures` for the PNGs below).
+Each has a configuration of its own in `signoff/`, with DRC in KLayout and
+Magic, LVS in netgen and one row on the cell alone, all passed in the same
+run. The benches simulate each drawn cell from a netlist that
+`scripts/merge_fingers.py` makes from Magic's extraction: parallel fingers
+become one device, series resistor bars one resistor, and capacitors under
+0.1 fF are dropped (95.7% of the bank's extracted capacitance is kept).
+
+| Cell | Area (um2) | Matching | Row on the cell alone | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| vco_core | 8485 | pairs A B B A with end dummies, mirror image about the tank axis | tank swing with its coil, at least 1.5 V | 2.59 | 2.69 | 2.46 | 2.70 |
+| doubler_core | 1414 | pair A B B A in mirrored halves with end dummies, cascode on the axis | second harmonic at dbl, at least 0.4 V peak | 0.79 | 0.87 | 0.74 | 0.67 |
+| cap_bank | 26230 | unit cells 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with end dummies, tank buses mirrored | step per LSB, at least 50 fF | 69.3 | 79.3 | 78.7 | 60.3 |
+
+![VCO core](doc/vco_core.png) ![Doubler core](doc/doubler_core.png)
+
+![Capacitor bank](doc/cap_bank.png)
+
+Extraction adds about 75 fF between the tank nodes and 90 fF from each to the
+tail in the core, and about 147 fF to each tank node in the bank. The tank
+coil is therefore 2.7 nH, not the 3.0 nH of the first circuit.
 
 ## Tools
 
@@ -141,13 +173,15 @@ the stress figures use, which you must do after any change to a cell.
 
 ## Simulation cost
 
-On this machine (8 cores) the whole circuit costs about 0.45 s of CPU per
-simulated ns at a 2 ps maximum step: the bands bench at tt, 94 ns of
-oscillation after a balanced 16 ns run that finds the kick time, took 42 s of
-CPU with `signoff sim`. One whole `.ci/run` in a clean clone (tables, tests,
-and the sign-off with its 40 suppression runs and the planted fault) took
-7 minutes 19 s of wall time and 42 minutes of CPU. On a 2-core machine expect
-about 25 minutes.
+On this machine (8 cores), `signoff sim signoff/clock_source.toml
+suppression --corner tt --samples 0` took 89 s of CPU with the three drawn
+cells extracted and 64 s with every block on its schematic (`--schematic`),
+the two run side by side. Magic extracts every finger as a device of its own
+(624 in vco_core alone), and the merged netlists keep that ratio near 1.4.
+One whole `.ci/run` in a clean clone (sizing tables, drawing and extraction,
+160 tests, and the sign-off of the four configurations with 40 suppression
+runs, 24 idle runs and the two planted faults) took 20 min 14 s of wall time
+and 126 minutes of CPU. On a 2-core machine expect about 70 minutes.
 
 ## Verification
 
