@@ -2,12 +2,13 @@ Design notes
 ============
 
 Each entry records a failure met while the clock source was designed, with
-its cause and the fix that was taken. Every figure comes from the schematic
-with estimated wire loads. Unless an entry says otherwise, it comes from a
-``signoff sim`` run of the named bench on the whole circuit. Figures marked
-as from a block test come from a scratch testbench of that block alone, with
-an ideal sine standing in for the tank, and that testbench is not kept in the
-project.
+its cause and the fix that was taken. Unless an entry says otherwise, a
+figure comes from a ``signoff sim`` run of the named bench on the whole
+circuit. Entries up to "Doubler tail in triode at ss" come from the schematic
+with estimated wire loads. Later entries come from the drawn cells'
+extraction where those cells were drawn by then, and say so where they
+compare the two. Figures marked as from a block test or a probe deck come from
+a scratch testbench that is not kept in the project.
 
 Stability bench found no clock buffer stages
 --------------------------------------------
