@@ -43,6 +43,13 @@ let diff = v(tank_p) - v(tank_n)
 let core_freq_ghz = 0
 let core_swing_v = 0
 let early_swing_v = 0
+let t_first = -1
+let t_last = -1
+let high_late = 0
+let low_late = 0
+let high_early = 0
+let low_early = 0
+let tail_v = 0
 meas tran t_first when diff=0 rise=1 from=55n
 meas tran t_last when diff=0 rise=11 from=55n
 meas tran high_late max diff from=60n to=70n
