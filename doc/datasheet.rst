@@ -1,0 +1,286 @@
+Clock source, 4.4 GHz, SKY130
+=============================
+
+The clock source makes the 4.4 GHz fabric clock of an inference accelerator
+from a 2.2 GHz LC VCO in SKY130. The VCO drives an NMOS push-push doubler
+whose common drain node (dbl) carries the second harmonic into a parallel LC
+load tuned near 4.5 GHz. A clock buffer squares dbl for the clock tree
+(clk2x), and a CML stage returns the fundamental to the PLL divider (clk1x_p,
+clk1x_n). A 4-bit capacitor bank selects one of 16 bands and MOS varactors
+tune within a band. The band is chosen at start-up by band_cal, a
+synthesisable search in sky130_fd_sc_hd that counts a divide-by-32 of clk1x
+against a 50 MHz reference.
+
+.. contents::
+   :local:
+
+Block diagram
+-------------
+
+::
+
+        iref   en                        vtune    band[3:0]
+          |     |                          |          |
+     +----v-----v--+  pbias   +------------v--+  +----v-----+
+     |    bias     |--------->|   vco_core    |  | cap_bank |
+     +-------------+          | varactor pair |  +----+-----+
+          | nbias             +-------+-------+       |
+          |          tank_p ==========+===============+=== tank_n
+          |                    tank coil 2.7 nH, Q 10
+          |        +------------------+     +------------------+
+          +------->| doubler          |     | cml_buffer       |---> clk1x_p/n
+          |        | push-push pair   |     +------------------+       |
+          |        +--------+---------+              ^              divide-by-32
+          |                 | dbl (load coil 3.0 nH, Q 8, to vdd)     (PLL)
+          |        +--------v---------+              |                |
+          |        | clock_buffer     |---> clk2x    |      clk_ref   v
+          |        +------------------+              |   --->+----------+
+          +------------------------------------------+       | band_cal |---> band[3:0]
+                                                             +----------+
+
+The coils are not part of the drawn IP. They are lumped models of coils
+placed outside the core (``cells/coils.spice``), and your floorplan must
+provide a tank coil of 2.7 nH differential with Q 10 at 2.2 GHz and a load
+coil of 3.0 nH from vdd to dbl with Q 8 at 4.4 GHz.
+
+Ports
+-----
+
+Clock source
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - en
+     - input
+     - enable, 1.8 V CMOS. Low stops every current but the reference's and
+       holds clk2x low.
+   * - iref
+     - input
+     - 100 uA reference current, sunk from this pin
+   * - vtune
+     - input
+     - fine tuning voltage, 0 V to VDD, from the PLL loop filter. VDD is the
+       high-frequency end.
+   * - band0 to band3
+     - input
+     - band code, 1.8 V CMOS, band0 the LSB. Code 0 is the highest band.
+   * - clk2x
+     - output
+     - doubled clock to the clock tree, rail to rail into 50 fF
+   * - clk1x_p, clk1x_n
+     - output
+     - fundamental to the PLL divider, into 20 fF each. At least 0.4 V
+       peak-to-peak differential, common mode from 0.8 V to VDD - 0.1 V.
+   * - tank_p, tank_n
+     - test
+     - tank nodes, for probing only. Keep them unloaded.
+
+band_cal
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - input
+     - 50 MHz reference
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released in step with clk_ref
+   * - start
+     - input
+     - starts a search, sampled on clk_ref
+   * - clk_div
+     - input
+     - the divide-by-32 of clk1x
+   * - band[3:0]
+     - output
+     - band code to the clock source
+   * - done
+     - output
+     - the search has finished
+   * - error
+     - output
+     - no valid count was seen (a stopped VCO or a timeout). band is not
+       valid when error is high.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Temperature (C)
+     - -20
+     - 27
+     - 105
+   * - Reference current into iref (uA)
+     - 
+     - 100
+     - 
+   * - vtune (V)
+     - 0
+     - VDD/2
+     - VDD
+   * - clk2x load (fF)
+     - 
+     - 50
+     - 
+   * - clk1x_p and clk1x_n loads (fF each)
+     - 
+     - 20
+     - 
+
+The process corners are the kit's tt, ss and ff, with high resistance and
+capacitance at ss and low at ff. Every figure below was simulated through
+0.5 nH and 0.2 ohm of supply lead, with en and the band pins driven through
+200 ohm and vtune through 1 kohm.
+
+Using the clock source
+----------------------
+
+Raise en with iref applied and a band code set. The tail filter of the VCO is
+precharged for about 30 ns after en rises, the oscillation builds up from the
+tank's own noise, and clk2x stays low until a rectifier on the clock buffer's
+gain stage sees dbl swing. The first clk2x cycle of full swing follows en
+within the start-up time given below. At ss and tt the first pulse after
+release can be short (see the runt row below), so your clock tree must not
+act on clk2x until the start-up time has passed.
+
+Hold vtune at VDD/2 and run band_cal once after enable. It tries each code
+from the MSB down, waits for the VCO to settle, counts clk_div over 256
+cycles of clk_ref, and keeps the bit when the VCO is still above 4.4 GHz.
+The codes c and c + 1 found this way are counted again and the nearer one is
+kept. Then close the PLL on vtune. Adjacent bands overlap over the vtune
+range at every corner, so a PLL that starts from the chosen band reaches
+4.4 GHz without a band change.
+
+If error rises, the VCO has stopped or the divider is not running. Check en
+and iref before you start band_cal again.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Phase noise
+-----------
+
+PHASE_NOISE
+
+Plots
+-----
+
+.. figure:: tuning.png
+
+   Doubled output frequency against vtune for codes 0 to 15 at the four
+   corners, from the model with the parameters fitted by the model bench's
+   runs.
+
+.. figure:: rejection.png
+
+   Fundamental rejection at clk2x over the mismatch samples of the sign-off
+   run, at the code nearest 4.4 GHz, extracted core.
+
+.. figure:: startup.png
+
+   Start-up from enable at tt for codes 0 and 15, extracted core, from the
+   startup bench of the sign-off run.
+
+.. figure:: vco_core.png
+
+   Drawn VCO core.
+
+.. figure:: doubler_core.png
+
+   Drawn doubler core.
+
+.. figure:: cap_bank.png
+
+   Drawn capacitor bank.
+
+Changes from the SiGe design
+----------------------------
+
+The clock source ports the VCO and push-push doubler of "64 to 86 GHz VCO
+Utilizing Push-Push Frequency Doubling in a 80 GHz f_T SiGe HBT Technology"
+(Liu, Ulusoy, Trasser and Schumacher) from a SiGe HBT process to SKY130. The
+table lists what changed and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - SiGe design
+     - This design
+     - Reason
+   * - Negative-resistance core of HBTs with varactor diodes at the emitter
+       (section III-A)
+     - Complementary cross-coupled nfet_01v8 and pfet_01v8 LC core with a
+       PMOS tail mirror fed from iref
+     - SKY130 has no HBT fast enough for a negative-resistance core at
+       2.2 GHz. The complementary pair gives the same negative resistance
+       with twice the swing per unit of current, within a 1.8 V supply.
+   * - Varactor diodes
+     - Inversion-mode nfet_01v8 varactors, coupled from the tank through MIM
+       and biased from a res_high_po divider, plus a 4-bit binary bank of
+       cap_mim_m3_1 switched by nfet_01v8
+     - The bank gives the 3.7 to 5.0 GHz range over process and
+       temperature, and the varactors tune within a band for the PLL. The
+       coupling MIM and the divider put the varactors' C-V midpoint near
+       vtune = VDD/2.
+   * - Thin-film microstrip inductors and matching (section III-A)
+     - Lumped coils outside the drawn core, tank Q 10 at 2.2 GHz and load
+       Q 8 at 4.4 GHz
+     - Lines of this inductance at 2.2 GHz would not fit the core. Magic
+       extracts no inductance, so the coils stay lumped models.
+   * - Common-base output buffers, one output to the doubler and one to a
+       divider (section III-A)
+     - The doubler's gates and the CML stage's inputs sit on the tank
+       through MIM, with identical loads on both tank nodes
+     - The second output drives the PLL's divider as in the SiGe design.
+       Equal loads keep the tank symmetric, which sets the rejection.
+   * - HBT push-push pair with the output at the emitter node, biased by a
+       current mirror and a resistive divider (section III-B)
+     - NMOS push-push pair with the output at the common drain node (dbl),
+       a cascode to vdd, a current mirror tail and a res_high_po gate divider
+     - The drain node gives voltage gain into the load coil. The cascode
+       keeps the pair within its 1.98 V rating while dbl swings around vdd.
+   * - Fundamental suppression of about 14 dB, limited by asymmetric
+       routing to the two outputs (section IV)
+     - At least 30 dB at every corner under mismatch, untrimmed
+     - The pair, the core and the bank are drawn common-centroid with the
+       tank nets as mirror images, and dbl's LC load shorts the
+       fundamental. The rest comes from device mismatch.
+   * - Output to a 50 ohm mixer
+     - A clock buffer to a 50 fF clock tree
+     - The clock tree needs rail-to-rail edges. The buffer holds clk2x low
+       until dbl swings, so a stopped VCO leaves no noise-driven edges.
+
+The survey "Using the N-push Principle to Build Low-Noise Transistor
+Microwave Oscillators" (Kotserzhynskyi, translated title) notes in its
+opening paragraphs that the common output node is a virtual ground for the
+fundamental, and that taking the M-th harmonic raises the noise. The phase
+noise estimate above adds 20 log10(2) for the doubling.
