@@ -40,6 +40,11 @@ main: layout
 crossings: layout
 	$(PYTHON) scripts/crossings.py --jobs 4
 
+# band_cal's self-checking bench and reset test in build/calbench
+.PHONY: calbench
+calbench:
+	$(PYTHON) benches/calbench.py build/calbench
+
 test:
 	$(PYTHON) -m pytest -v tests
 

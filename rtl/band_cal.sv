@@ -1,5 +1,7 @@
 // Band calibration
 
+`timescale 1ns / 1ps
+
 module band_cal #(
     parameter int SETTLE_CYCLES = 32,
     parameter int WINDOW_CYCLES = 256,
