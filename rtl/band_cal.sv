@@ -19,9 +19,13 @@ module band_cal #(
 );
 
     localparam int COUNT_BITS = 11;
+    localparam int CYCLE_BITS = 9;
     localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
     localparam logic [COUNT_BITS-1:0] TARGET = COUNT_BITS'(TARGET_COUNT);
     localparam logic [COUNT_BITS-1:0] MINIMUM = COUNT_BITS'(MIN_COUNT);
+    localparam logic [CYCLE_BITS-1:0] SETTLE_LAST = CYCLE_BITS'(SETTLE_CYCLES - 1);
+    localparam logic [CYCLE_BITS-1:0] WINDOW_LAST = CYCLE_BITS'(WINDOW_CYCLES - 1);
+    localparam logic [CYCLE_BITS-1:0] TIMEOUT_LAST = CYCLE_BITS'(TIMEOUT_CYCLES - 1);
 
     localparam logic [2:0] IDLE   = 3'd0;
     localparam logic [2:0] SETTLE = 3'd1;
@@ -85,7 +89,7 @@ module band_cal #(
     logic [1:0]            bit_index;
     logic [3:0]            code;
     logic [3:0]            found;
-    logic [8:0]            cycles;
+    logic [CYCLE_BITS-1:0] cycles;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] low_count;
     logic                  start_last;
@@ -146,7 +150,7 @@ module band_cal #(
                 end
 
                 SETTLE: begin
-                    if (cycles == SETTLE_CYCLES - 1) begin
+                    if (cycles == SETTLE_LAST) begin
                         state <= WINDOW;
                         cycles <= '0;
                         gate <= 1'b1;
@@ -157,7 +161,7 @@ module band_cal #(
                 end
 
                 WINDOW: begin
-                    if (cycles == WINDOW_CYCLES - 1) begin
+                    if (cycles == WINDOW_LAST) begin
                         state <= WAIT;
                         cycles <= '0;
                         gate <= 1'b0;
@@ -174,7 +178,8 @@ module band_cal #(
                         state <= DECIDE;
                         toggle_seen <= toggle_sync;
                         count <= held_count;
-                    end else if (cycles == TIMEOUT_CYCLES - 1) begin
+                    end else if (cycles == TIMEOUT_LAST) begin
+                        // flag a missing capture, band back to code 0
                         state <= FINISH;
                         code <= 4'd0;
                         done <= 1'b1;
@@ -187,6 +192,7 @@ module band_cal #(
                 DECIDE: begin
                     cycles <= '0;
                     if (count < MINIMUM) begin
+                        // flag a count too low for a running VCO
                         state <= FINISH;
                         code <= 4'd0;
                         done <= 1'b1;
