@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.calibration import CalibrationError, RTL, VCO, read_figures, simulate, write_table
-from model.clock_model import ModelError, band_table, load_parameters
+from model.clock_model import band_table, load_parameters
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 PARAMETERS = ROOT / "tests" / "cases" / "model"
@@ -77,7 +77,7 @@ def main():
     for name, run in [("failures", run_search_bench), ("unknown_outputs", run_reset_test)]:
         try:
             value = run(folder)
-        except (CalibrationError, ModelError, OSError) as error:
+        except (CalibrationError, ValueError, OSError) as error:
             progress(f"{name}: {error}")
             status = 1
             continue

@@ -103,6 +103,13 @@ def test_missing_icarus_fails(tmp_path):
     assert "iverilog is not installed" in result.stderr
 
 
+def test_missing_corner_parameters_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(calbench, "PARAMETERS", tmp_path / "nowhere")
+    # the model reports a missing file as a ValueError
+    with pytest.raises(ValueError):
+        calbench.run_search_bench(tmp_path / "run")
+
+
 def test_compile_error_fails(tmp_path):
     broken = tmp_path / "band_cal.sv"
     broken.write_text(RTL.read_text().replace("endmodule", ""))
