@@ -12,7 +12,8 @@ module band_cal_tb;
     localparam int HOLD_CYCLES = 50;
 
     // Each of the two counts at the final decision can be one count off, so
-    // their distances from the target are known to within two counts.
+    // the difference of their distances from the target is known to within
+    // two counts.
     localparam real TOLERANCE_COUNTS = 2.0;
 
     logic       clk_ref = 1'b0;

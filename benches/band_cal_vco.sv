@@ -36,7 +36,7 @@ module band_cal_vco #(
         end
     end
 
-    // Read sixteen tank frequencies, one a line; return the numbers read
+    // Read sixteen tank frequencies, one a line, and count them
     task automatic load_table(input string path, output integer read_count);
         integer file;
         integer status;
