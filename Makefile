@@ -40,6 +40,11 @@ main: layout
 crossings: layout
 	$(PYTHON) scripts/crossings.py --jobs 4
 
+# band_cal through the stock OpenROAD flow, with its figures
+.PHONY: flow
+flow:
+	$(PYTHON) benches/calflow.py build/flow
+
 test:
 	$(PYTHON) -m pytest -v tests
 
