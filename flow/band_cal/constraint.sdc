@@ -26,6 +26,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Reference-domain inputs
+# rst_n also clears the divided domain, whose release the clock groups leave
+# untimed. The count gate is low while rst_n is low, so no divided-domain flop
+# changes on the edges that follow the release.
 set_input_delay -clock clk_ref -max 6.0 [get_ports {start rst_n}]
 set_input_delay -clock clk_ref -min 1.0 [get_ports {start rst_n}]
 
