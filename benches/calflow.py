@@ -135,6 +135,9 @@ def read_figures(folder):
     hold = min(hold for setup, hold in slacks.values())
     final_path = logs / "6_report.json"
     final_metrics = read_metrics(final_path)
+    errors = metric(final_metrics, "finish__flow__errors__count", final_path)
+    if errors != 0:
+        raise FlowError(f"the flow logged {errors} errors, see {final_path}")
     for name, worst in (("setup", setup), ("hold", hold)):
         flow_worst = metric(final_metrics, f"finish__timing__{name}__ws", final_path)
         if abs(flow_worst - worst) > AGREEMENT_NS:

@@ -155,6 +155,7 @@ def test_garbled_drc_report(tmp_path):
     ({}, {"detailedroute__route__drc_errors": 6}),
     ({"finish__timing__setup__ws": "n/a"}, {}),
     ({}, {"detailedroute__antenna__violating__nets": -1}),
+    ({"finish__flow__errors__count": 1}, {}),
 ])
 def test_disagreeing_metrics(tmp_path, finish, route):
     print(f"metrics changed by {finish} {route}")

@@ -22,5 +22,6 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
-# Per-corner slack
+# The flow's metrics give only the worst slack over both corners, so a hook
+# in its final session writes each corner's slack for the bench.
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corner_slack.tcl
