@@ -17,6 +17,9 @@ CORNERS = ("slow", "fast")
 # from the flow's own metric of the worst slack.
 AGREEMENT_NS = 0.001
 
+# OpenSTA gives an unbounded slack, 1e30, where no path is timed.
+UNTIMED_NS = 1000.0
+
 CORNER_LINE = re.compile(r"(\S+) setup (-?\d+\.\d+) hold (-?\d+\.\d+)")
 DRC_ENTRY = "violation type:"
 DRC_DETAIL = ("srcs:", "bbox =", "comment:")
@@ -93,6 +96,8 @@ def corner_slacks(path):
         corner, setup, hold = match.group(1), float(match.group(2)), float(match.group(3))
         if corner not in CORNERS:
             raise FlowError(f"{path}:{number}: unknown corner {corner}")
+        if max(abs(setup), abs(hold)) >= UNTIMED_NS:
+            raise FlowError(f"{path}:{number}: no timed path at the {corner} corner")
         if corner in slacks:
             raise FlowError(f"{path}:{number}: corner {corner} given twice")
         slacks[corner] = (setup, hold)

@@ -130,6 +130,7 @@ def test_missing_file(tmp_path, part):
     "slow setup -0.2500 hold 0.3125\nfast setup hold 0.0625\n",
     "slow setup -0.2500 hold 0.3125\nnokit setup 4.7500 hold 0.0625\n",
     "slow setup -0.2500 hold 0.3125\nslow setup -0.2500 hold 0.3125\n",
+    "slow setup -0.2500 hold 0.3125\nfast setup 1000000015047466219876688855040.0000 hold 0.0625\n",
     "",
 ])
 def test_garbled_corner_report(tmp_path, text):
