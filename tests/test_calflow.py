@@ -209,3 +209,12 @@ def test_flow_without_reports(tmp_path, monkeypatch, capsys):
     status = calflow.main([str(tmp_path / "run")])
     assert status != 0
     assert capsys.readouterr().out == ""
+
+
+def test_untimed_corner(tmp_path):
+    print("a corner with no timed path")
+    path = tmp_path / "6_corner_slack.rpt"
+    path.write_text("slow setup 1.0000 hold 1000000015047466219876688855040.0000\n"
+                    "fast setup 2.0000 hold 0.5000\n")
+    with pytest.raises(calflow.FlowError, match="no timed path"):
+        calflow.corner_slacks(path)
