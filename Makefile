@@ -45,6 +45,11 @@ crossings: layout
 calbench:
 	$(PYTHON) benches/calbench.py build/calbench
 
+# band_cal through the stock OpenROAD flow, with its figures
+.PHONY: flow
+flow:
+	$(PYTHON) benches/calflow.py build/flow
+
 test:
 	$(PYTHON) -m pytest -v tests
 
