@@ -36,6 +36,11 @@ pictures: layout
 main: layout
 	$(PYTHON) scripts/main_table.py --corner tt
 
+# model bench at typical, by hand, with its table of doubled frequency per code
+.PHONY: model
+model: layout
+	$(PYTHON) scripts/model_table.py --corner tt
+
 # the short benches at the crossings, once, outside CI
 crossings: layout
 	$(PYTHON) scripts/crossings.py --jobs 4

@@ -39,6 +39,8 @@ class Parameters:
             raise ModelError(f"{self.corner}: vtune points must rise")
         if len(self.amplitude_v) not in (1, 2):
             raise ModelError(f"{self.corner}: one or two drive amplitudes")
+        if len(self.amplitude_v) == 2 and self.amplitude_v[0] == self.amplitude_v[1]:
+            raise ModelError(f"{self.corner}: the two drive amplitudes must differ")
         if len(self.load_capacitance_f) != len(self.amplitude_v):
             raise ModelError(f"{self.corner}: one load row per amplitude")
         for row in self.load_capacitance_f:
@@ -185,6 +187,20 @@ def effective_capacitance_f(time, voltage, current, frequency):
         raise ModelError("no fundamental voltage")
     admittance = current_phasor / voltage_phasor
     return admittance.imag / omega
+
+
+# Doubler imbalance
+
+def doubler_rejection_db(gate_amplitude_v, threshold_difference_v, selectivity):
+    """Second harmonic over fundamental at dbl, in dB.
+
+    A pair whose thresholds differ by dVt, driven with A at its gates, carries a
+    fundamental of about 2 dVt / A of its second harmonic current. The load
+    passes them in the ratio selectivity = |Z(2 f0)| / |Z(f0)|.
+    """
+    if not (gate_amplitude_v > 0 and threshold_difference_v > 0 and selectivity > 0):
+        raise ModelError("drive, threshold difference and selectivity must be positive")
+    return 20 * math.log10(gate_amplitude_v / (2 * threshold_difference_v) * selectivity)
 
 
 # Phase noise
