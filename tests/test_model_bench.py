@@ -371,3 +371,11 @@ def test_bench_without_its_setting_fails(tmp_path):
     assert result.returncode != 0
     assert "not set" in result.stderr
     assert "=" not in result.stderr
+
+
+def test_equal_drive_amplitudes_fail():
+    parameters = overlap_parameters([0.0] + [60e-15 * code for code in range(1, 16)])
+    parameters.amplitude_v = [1.2, 1.2]
+    parameters.load_capacitance_f = [[1.7e-12, 1.6e-12, 1.5e-12]] * 2
+    with pytest.raises(ModelError, match="must differ"):
+        parameters.check()
