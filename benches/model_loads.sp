@@ -11,10 +11,12 @@ vband2 band2_src 0 0
 vband3 band3_src 0 0
 vvtune vtune_src 0 @vtune@
 
-* tank nodes replaying the running harmonics through 1 ohm
+* tank nodes replaying the running harmonics
+* The series resistance is 1 mohm because the loads draw about 30 mA at f0,
+* and 1 ohm put enough drop on the nodes to move the loads' capacitance by 1.5%.
 @drive@
-rdrive_p drive_p tank_p 1
-rdrive_n drive_n tank_n 1
+rdrive_p drive_p tank_p 1m
+rdrive_n drive_n tank_n 1m
 
 .control
 set wr_singlescale

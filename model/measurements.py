@@ -10,6 +10,7 @@ import numpy
 
 from clockmeas.waveform import (MeasurementError, envelope, frequency, read_wrdata, settled,
                                 time_average)
+from model.clock_model import effective_capacitance_f
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -181,8 +182,6 @@ def drive_lines(hold, frequency_hz=None):
 
 def read_load_run(path, frequency_hz, stop, window, tolerance):
     """Effective differential capacitance over two successive windows at the end."""
-    from model.clock_model import effective_capacitance_f
-
     data = read_wrdata(path, required=["tank_p", "tank_n", "i(vdrive_p1)", "i(vdrive_n1)"])
     time = data["time"]
     if time[-1] < stop - 1e-12:
