@@ -362,3 +362,59 @@ cycles, the suppression bench holds the chosen code 17 ns instead of 27 ns
 before the end of its DFT window. The suppression run at tt then took 73 s
 of CPU against 108 s, and its tank was settled within 1% at tt, ss_cold and
 ff_cold.
+
+Model load runs driven by a sinusoid
+------------------------------------
+
+The model's first load runs drove the tank nodes with a sinusoid at the
+running amplitude and common mode. At tt the model then missed the
+transistors by 3.33% at code 0 with the amplitude taken as half the
+peak-to-peak, and by 2.52% with the fundamental's amplitude. The running
+tank carries about 7.6% of third harmonic and 55 mV of common-mode ripple at
+2f0 from the doubler, and the loads' capacitance depends on the waveform, not
+only on its fundamental. The load runs now replay harmonics 1 to 5 of each
+tank node as recorded in the transistor run, which took the error to 0.86%.
+The remaining error came from the 1 ohm through which the loads were driven.
+They draw about 30 mA at f0, and the drop reshaped the node waveforms, which
+moved the load capacitance by 1.5%. Replaying the recorded waveforms as a PWL
+gave 1.581 pF where the transistor run needs 1.605 pF, which pointed there
+rather than at the slow bias nodes (a 120 ns transistor run at ff_cold moved
+the frequency by only 0.1%). With 1 mohm the error at tt is 0.13%, and the
+largest over the four corners is 0.31% (ss_cold). Each figure comes from
+``signoff sim signoff/clock_source.toml model`` on the extracted core.
+
+Model runs stopped at the slow corners
+--------------------------------------
+
+At ss_cold the model's own ngspice runs stopped on a BSIM parameter check
+("Pclm is not positive", a bank nfet). A command bench runs ngspice itself,
+and ngspice did not read the start-up file that the sign-off gives its own
+decks. The bench now writes the project's ``.spiceinit`` into its run folder
+and points ``SPICE_USERINIT_DIR`` at it.
+
+Model reference drifting at code 15
+-----------------------------------
+
+With 8 ns holds, the transistor run's code 15 window drifted 0.82% at
+ss_cold, inside the 1% check but close to it. Turning on the MSB's eight
+cells dips the amplitude by about 15%, and it recovers over about 4 ns. The
+holds after code 0 are now 10 ns, which leaves a drift of 0.02%.
+
+Calibration bench stopped the VCO at the wrong time
+---------------------------------------------------
+
+The cases with a VCO that stops part way through the search or the final
+count first cleared a cycle counter in the same time step as a reference
+edge, whose pending increment then overwrote it. The VCO stopped at once,
+and the cases passed for the wrong reason. The behavioural VCO now stops at
+a fixed reference-cycle mark, and a probe of band_cal's state showed it
+stopping in the third search window and in the final window.
+
+Slack of the routed band_cal at each corner
+-------------------------------------------
+
+The stock flow's final metrics give only the worst slack over the slow and
+fast corners together. A hook in the flow's final session
+(``flow/band_cal/corner_slack.tcl``) writes each corner's setup and hold
+slack, and the calflow bench checks that their minimum agrees with the
+flow's own metric within 1 ps before it prints the figures.

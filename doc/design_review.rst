@@ -91,19 +91,24 @@ plan for the drawn core.
      - The count is captured in the divided domain and handed back by a
        toggle through two reference flops. A timeout and a minimum count
        raise an error flag.
-     - not built yet (calbench)
+     - calbench cases with a VCO stopped from the start, one that stops
+       in the search, one that stops in the final count, and one too slow
+       (row calibration_bench)
    * - R10
      - Keep-if-above with count quantization can miss by 1.19 band steps.
      - serious
      - Codes c and c+1 are counted again after the search and the nearer
        one is kept.
-     - not built yet (calbench)
+     - calbench cases with forced final counts of 353 and 350, 353 and 352,
+       354 and 351, and 353 and 351 (row calibration_bench)
    * - R11
      - The pair's fundamental over second harmonic is about 2 dVt/A, and at
        the ss_cold drive a small pair leaves only 2.5 dB of margin.
      - moderate
      - The doubler pair is sized for the smallest drive.
-     - suppression row, 10 mismatch samples at every corner
+     - suppression row, 10 mismatch samples at every corner, beside the
+       model bench's 3-sigma estimate from the kit's mismatch parameters
+       (doubler_rejection_db)
    * - R12
      - About 100 BSIM4 instances cost 1.2 to 3 s of CPU per simulated ns,
        and the suppression row dominates the sign-off time.
@@ -129,7 +134,9 @@ plan for the drawn core.
      - moderate
      - The model biases .ac and .noise at average node voltages from a
        transient and averages the varactor capacitance over the swing.
-     - not built yet (model bench)
+     - model bench: .ac of the bank and .noise of the core at the running
+       average node voltages of its transistor run (rows model_agreement
+       and phase_noise)
    * - S1
      - Nothing looks at the divider output, so a clk1x that stalls at
        ss_cold passes every row.
@@ -177,9 +184,12 @@ plan for the drawn core.
        large-signal capacitance by about 14%, which leaves the model about 4%
        off in frequency.
      - serious
-     - The model drives each nonlinear load at f0 with the running amplitude
-       and common mode.
-     - not built yet (model bench, row model_agreement)
+     - The model drives the nonlinear loads with the running tank waveform,
+       harmonics 1 to 5 of each node as recorded in the transistor run, and
+       takes their capacitance from the quadrature part of the fundamental
+       current. The transistor reference runs codes 0, 5, 7 and 15, in which
+       bank cells only turn on.
+     - model bench, row model_agreement at every corner (0.13% at tt)
    * - T3
      - With dbl still, the clock buffer's gain of about 3e4 turns its input
        noise into random clk2x edges.
