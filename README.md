@@ -6,10 +6,16 @@ whose common drain node carries the second harmonic. A clock buffer of two
 resistor-loaded gain stages and a self-biased inverter chain squares the
 doubled signal for the clock tree, and a CML stage returns
 the fundamental to the PLL divider. A 4-bit capacitor bank selects the band
-and MOS varactors tune within it. The design ports a published SiGe
+and MOS varactors tune within it. band_cal, a synthesisable search in
+sky130_fd_sc_hd, picks the band by counting a divide-by-32 of the
+fundamental against a 50 MHz reference. The design ports a published SiGe
 push-push VCO (Liu, Ulusoy, Trasser and Schumacher, "64 to 86 GHz VCO
 Utilizing Push-Push Frequency Doubling in a 80 GHz f_T SiGe HBT Technology")
 to a CMOS process that has no fast bipolar device.
+
+The datasheet for integrators is `doc/datasheet.rst`. It gives the ports,
+operating conditions, every result with the run that made it, and what
+changed from the SiGe design and why.
 
 The doubler's output node is a parallel LC load tuned near the doubled
 frequency, which shorts the fundamental. Both tank nodes see identical loads,
@@ -139,6 +145,8 @@ You need these on the machine:
 | sky130A under `$PDK_ROOT` | the kit's continuous models |
 | Python 3.11 with numpy, scipy, pygmid, pytest, matplotlib and gdstk | measurements, tables, layout and tests (`requirements.txt`) |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the drawn cells, run through `signoff` |
+| Icarus Verilog 13 | band_cal's self-checking bench, reset test and the model's calibration run |
+| Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` | band_cal through the stock sky130hd flow |
 
 pygmid 1.2.12, the version served, sweeps only with Spectre. `scripts/tables.py`
 therefore runs the gm/ID sweeps in ngspice itself and writes them in pygmid's
@@ -156,6 +164,17 @@ the frequency of every band, the tuning range at codes 0 and 15, the swing at
 4.70 GHz and the supply current:
 
     make main
+
+Run the model bench at typical, which prints the model's doubled frequency
+for every code at vtune 0, VDD/2 and VDD beside the transistor figures:
+
+    make model
+
+Run band_cal's self-checking bench and reset test, and band_cal through the
+stock OpenROAD flow:
+
+    make calbench
+    make flow
 
 Run each block's short benches once at the crossings of the specification's
 ranges (`crossings/`, outside CI):
@@ -182,6 +201,41 @@ One whole `.ci/run` in a clean clone (sizing tables, drawing and extraction,
 160 tests, and the sign-off of the four configurations with 40 suppression
 runs, 24 idle runs and the two planted faults) took 20 min 14 s of wall time
 and 126 minutes of CPU. On a 2-core machine expect about 70 minutes.
+
+## Model
+
+`model/clock_model.py` gives the tank frequency per code and vtune as
+f = sqrt(1 / (L C) - (R / L)^2) / 2 pi, with L and the coil's series loss R
+read from `cells/coils.spice`. C is the sum of the nonlinear loads at code 0
+and the bank's capacitance over code 0. The nonlinear loads (the core with
+its varactors, the bank's off cells, the doubler and the CML stage's inputs,
+and the wiring) are driven by the tank waveform that the whole circuit runs
+with, harmonics 1 to 5 of each node, at vtune 0, VDD/2 and VDD and at the
+amplitudes of codes 0 and 15. Their capacitance is the quadrature part of
+the fundamental current over omega times the fundamental voltage. The bank's
+on cells are linear and come from .ac. Phase noise is Leeson's estimate
+with the noise factor and flicker corner from .noise of the core at its
+running average bias, plus 20 log10(2) for the doubling. It is an estimate
+from .noise, not a measurement. The doubler imbalance is a 3-sigma estimate
+from the kit's threshold mismatch of the pair, through the load's
+selectivity. `benches/model.py` runs all of this at each corner and compares
+the model with the transistors at codes 0, 5, 7 and 15.
+
+## Band calibration
+
+`rtl/band_cal.sv` searches from the MSB down with vtune held at VDD/2. For
+each trial code it waits 32 reference cycles, counts clk_div over 256 cycles
+of the 50 MHz reference (352 counts at 4.4 GHz), and keeps the bit while the
+count is above 352. The counter runs on clk_div and captures its count when
+the synchronised window stop arrives, and a toggle returns through two
+reference flops before the count is read. Codes c and c + 1 are then
+counted again and the one nearer 352 is kept. A count under 176, or no
+capture within 64 reference cycles, sets error with done. The flow
+(`flow/band_cal/`, `scripts/flow.sh`) runs the stock OpenROAD flow on
+sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), clk_ref at
+20 ns and clk_div at 12.5 ns as asynchronous groups, and a 5% derate.
+
+![band_cal routed on sky130hd](doc/band_cal.png)
 
 ## Verification
 
@@ -210,6 +264,9 @@ envelope drifts more than 1% over its window.
 | idle | en high with iref removed, so the tank stays still, and seeded noise at the clock buffer's input sized from buffer_noise |
 | buffer_noise | .noise of the clock buffer at its idle point, which sizes the idle bench's noise |
 | alone (per drawn cell) | vco_core with its coil, doubler_core with its load, and cap_bank driven from a source, each in its own configuration |
+| model | command bench, once a corner: the whole circuit at codes 0, 5, 7 and 15 (vtune VDD/2), the nonlinear loads driven with the recorded tank waveform, .ac of the bank and .noise of the core at the running bias, then band_cal in Icarus against the model's table |
+| calbench | command bench, no corners: band_cal's self-checking bench (17 cases) and its reset test in Icarus |
+| calflow | command bench, no corners: band_cal through the stock sky130hd flow at the slow and fast corners with a 5% derate, then its slack and violations |
 
 The project adds rows of its own to the specification's. Every transistor
 keeps each terminal pair within 1.98 V in the tuning and swing runs. The
@@ -219,8 +276,10 @@ and stays under 0.18 V, in five mismatch samples at every corner. No clk2x
 pulse after enable is shorter than 40% of the doubled period. Planted faults
 under `tests/faults/` are applied by the sign-off to a copy of the project: a
 reference diode written at a tenth of its width must fail the supply current
-row, and a doubler pair unit whose drains are drawn onto the tail must fail
-the doubler core's LVS.
+row, a doubler pair unit whose drains are drawn onto the tail must fail
+the doubler core's LVS, a varactor bias divider returned to vss must fail
+the model's band overlap row, and a band_cal that keeps the farther of its
+last two codes must fail the calibration bench.
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 failures met during the design in `doc/design_notes.rst`.
