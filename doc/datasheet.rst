@@ -183,12 +183,246 @@ and iref before you start band_cal again.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run: ``.ci/run`` in a clean clone
+of commit f78e7e6, which runs ``signoff run`` on each configuration in
+``signoff/``. "Extracted core" means the whole circuit with vco_core,
+cap_bank and doubler_core simulated from their extracted layouts (merged
+fingers, Magic's capacitance) and the other blocks from their schematics with
+estimated wire loads. "Model" rows come from the model bench, whose
+parameters come from block simulations of the same netlists at the same
+corner. The worst figure is the worst over tt, ss_cold, ss_hot and ff_cold
+unless the row names fewer corners, and over the ten mismatch samples where
+the row has samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 12 12 24
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - From
+   * - clk2x at code 0, vtune VDD (GHz)
+     - at least 4.7
+     - 4.841
+     - ss_hot
+     - extracted core
+   * - clk2x at code 15, vtune 0 (GHz)
+     - at most 4.1
+     - 3.901
+     - ff_cold
+     - extracted core
+   * - Fundamental rejection at clk2x, code nearest 4.4 GHz, untrimmed (dB)
+     - at least 30 (stretch 40)
+     - 52.9
+     - ss_hot, sample 8
+     - extracted core, 10 mismatch samples
+   * - clk2x swing into 50 fF at 4.70 GHz (V peak-to-peak)
+     - at least 1.0
+     - 1.74
+     - ss_hot
+     - extracted core
+   * - Enable to 90% of the final amplitude, worse of codes 0 and 15 (ns)
+     - at most 50
+     - 24.0
+     - ss_cold
+     - extracted core
+   * - Enable to the first clk2x cycle of 1.0 V, worse of codes 0 and 15 (ns)
+     - at most 50
+     - 26.6
+     - ss_cold
+     - extracted core
+   * - Supply current, code 7, vtune VDD/2 (mA)
+     - at most 12, tt
+     - 9.40
+     - tt
+     - extracted core
+   * - Bands with a valid clk2x and clk1x
+     - at least 16
+     - 16
+     - every corner
+     - extracted core
+   * - Clock buffer phase margin, worse loop (deg)
+     - at least 45
+     - 71.5
+     - ss_hot
+     - clock buffer schematic
+   * - Band overlap over the vtune range (% of the band step)
+     - at least 0
+     - 143.9
+     - ss_cold
+     - model
+   * - Calibration error, band_cal in Icarus against the model's table
+       (band steps)
+     - at most 1
+     - 0.40
+     - ff_cold
+     - model
+   * - Model against transistors, frequency at codes 0, 5, 7 and 15 (%)
+     - at most 2
+     - 0.30
+     - ss_cold
+     - model and extracted core
+   * - Phase noise of clk2x at 1 MHz (dBc/Hz)
+     - at most -105 (stretch)
+     - -121.3
+     - ss_hot
+     - model, estimate from .noise
+   * - band_cal bench failures
+     - 0
+     - 0
+     - 
+     - Icarus
+   * - band_cal outputs unknown after reset
+     - 0
+     - 0
+     - 
+     - Icarus
+   * - band_cal setup slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - 6.12
+     - slow
+     - routed on sky130hd
+   * - band_cal hold slack (ns)
+     - at least 0
+     - 0.112
+     - fast
+     - routed on sky130hd
+   * - band_cal routing and antenna violations
+     - 0
+     - 0
+     - 
+     - routed on sky130hd
+   * - Bank DNL in capacitance (LSB)
+     - at most 0.5
+     - 0.28
+     - ss_hot
+     - extracted core
+   * - Supply current with en low, less iref (uA)
+     - at most 10
+     - 0.12
+     - ss_hot
+     - extracted core
+   * - clk2x transitions with en high and the tank still
+     - 0
+     - 0
+     - every corner
+     - extracted core
+   * - Highest clk2x level with the tank still (mV)
+     - at most 180
+     - 3.4
+     - ff_cold, sample 3
+     - extracted core, 5 mismatch samples
+   * - clk2x pulses shorter than 40% of the period after enable
+     - 0
+     - 1 (missed)
+     - tt and ss_hot
+     - extracted core
+   * - Largest terminal voltage of any transistor, tuning and swing runs (V)
+     - at most 1.98
+     - 2.098 (missed)
+     - ff_cold
+     - extracted core
+
+The first nine rows and the model and band_cal rows are the
+specification's. The last six are the design's own. Two of them are missed
+and stand open after three recorded attempts each. At ff_cold the last
+inverters of the clock buffer overshoot the rails by about 0.1 V through
+their gate-drain capacitance, so a device sees 2.098 V for a short time. At
+tt and ss_hot the output can be released part way through a clock cycle, so
+the first clk2x pulse after enable can be short. Wait for the start-up time
+before your clock tree acts on clk2x.
+
+The drawn cells also meet their own rows, each on its extraction alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 12 22
+
+   * - Cell and row
+     - Limit
+     - Worst
+     - Corner
+   * - vco_core, tank swing with its coil (V peak-to-peak)
+     - at least 1.5
+     - 2.46
+     - ss_hot
+   * - doubler_core, second harmonic at dbl (V peak)
+     - at least 0.4
+     - 0.67
+     - ff_cold
+   * - cap_bank, capacitance step per LSB (fF)
+     - at least 50
+     - 60.3
+     - ff_cold
+
+The model's frequency per code agrees with the transistors within 0.13% at
+tt. Its doubled output at the ends of the range is 4.668 to 4.899 GHz at
+code 0 and 3.786 to 3.907 GHz at code 15 (tt, vtune 0 to VDD). The model
+takes its load capacitance at vtune 0, VDD/2 and VDD and is linear between
+them, so the curves in the tuning plot are straight between those points.
+band_cal chose codes 6, 6, 4 and 7 at tt, ss_cold, ss_hot and ff_cold.
+
+The model's doubler imbalance, a 3-sigma estimate from the kit's threshold
+mismatch of the pair (9.4 mV between the two devices) through the load's
+selectivity, gives 46.0 dB of rejection at ff_cold and 49.1 to 49.3 dB at the
+other corners. The ten mismatch samples of the extracted core in the same run
+give 52.9 dB at worst (ss_hot), so the estimate is the more pessimistic of
+the two by 3 to 14 dB.
 
 Phase noise
 -----------
 
-PHASE_NOISE
+ngspice has no periodic noise analysis, so the phase noise is an estimate
+from .noise, not a measurement. The model bench runs .noise of the VCO core
+with the tank nodes and the core's tail held at their average voltages in
+the running transistor run. The device noise current across the tank at
+1 GHz, over the 4kT/R of the tank's own loss, gives the noise factor F, and
+the offset where the density doubles gives the flicker corner. Leeson's
+formula with the coil's Q and the running tank power, plus 20 log10(2) for
+the doubling, then gives the clk2x phase noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Q
+     - Power (mW)
+     - F
+     - Flicker corner (kHz)
+     - At 1 MHz (dBc/Hz)
+   * - tt
+     - 10.1
+     - 1.96
+     - 1.38
+     - 444
+     - -123.9
+   * - ss_cold
+     - 9.8
+     - 1.84
+     - 1.09
+     - 13
+     - -126.9
+   * - ss_hot
+     - 9.9
+     - 1.67
+     - 1.65
+     - 486
+     - -121.3
+   * - ff_cold
+     - 9.9
+     - 2.22
+     - 1.48
+     - 926
+     - -123.6
+
+Treat these figures as optimistic. At the average bias the pfet pair is
+nearly off (a source-gate voltage near 0.61 V at tt), while in the running
+circuit both pairs conduct for part of each cycle, so the noise factor of 1.1
+to 1.7 is low for a complementary core. The tail's noise is taken up by the
+source that holds the tail node and does not reach the estimate.
 
 Plots
 -----

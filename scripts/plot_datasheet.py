@@ -19,6 +19,7 @@ from model import clock_model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 REJECTION = re.compile(r"^rejection_db = ([0-9.eE+-]+)$", re.MULTILINE)
+MODEL_REJECTION = re.compile(r"^doubler_rejection_db = ([0-9.eE+-]+)$", re.MULTILINE)
 
 
 def progress(text):
@@ -69,6 +70,14 @@ def sample_rejections(run):
     return found
 
 
+def model_rejection(run, corner):
+    log = require(run / "spec" / "model" / corner / "command.log")
+    match = MODEL_REJECTION.search(log.read_text())
+    if not match:
+        raise SystemExit(f"plot_datasheet: no doubler_rejection_db in {log}")
+    return float(match.group(1))
+
+
 def plot_rejection(run, out):
     found = sample_rejections(run)
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
@@ -76,6 +85,11 @@ def plot_rejection(run, out):
         values = found[corner]
         axes.plot([index] * len(values), values, "o", markersize=4, alpha=0.7)
         progress(f"{corner}: {len(values)} runs, {min(values):.1f} to {max(values):.1f} dB")
+
+        # mark the model's 3-sigma estimate
+        estimate = model_rejection(run, corner)
+        axes.plot([index + 0.15], [estimate], "k<", markersize=6,
+                  label="model, 3-sigma estimate" if index == 0 else None)
 
     # mark the limits
     axes.axhline(30, color="red", linewidth=0.8, label="specification, 30 dB")

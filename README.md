@@ -62,14 +62,16 @@ clock tree.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` in a clean clone
-(`signoff run` on each configuration in `signoff/`), each at the corner of its
-column. In the whole-circuit rows the three drawn cells (vco_core,
+of commit f78e7e6 (`signoff run` on each configuration in `signoff/`), each
+at the corner of its column. In the whole-circuit rows the three drawn cells (vco_core,
 doubler_core and cap_bank) are simulated from their extracted layouts, with
 merged fingers and Magic's capacitance, and the other blocks from their
 schematics with estimated wire loads. That is the extracted core that the
 specification names for the tuning and rejection rows. The stability row is
 the clock buffer alone, on its schematic. The rejection columns give the
-smallest of the ten mismatch samples. Where a row fails, its open item in
+smallest of the ten mismatch samples. The model rows come from the model
+bench, whose parameters come from block runs of the same netlists at the
+same corner. Where a row fails, its open item in
 `signoff/pending` gives the reason and the best figure.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
@@ -98,6 +100,19 @@ smallest of the ten mismatch samples. Where a row fails, its open item in
 | doubler current, running (mA) | | 1.65 to 2.06 | 1.63 to 1.82 | 1.70 to 1.99 | 1.92 to 2.19 |
 | clk1x differential swing, smallest band (V peak-to-peak) | at least 0.4 | 1.26 | 1.28 | 1.36 | 1.14 |
 | clk1x common mode (V) | 0.8 to VDD - 0.1 | 1.51 | 1.33 | 1.30 | 1.72 |
+| band overlap over the vtune range, model (% of the band step) | at least 0 | 155.7 | 143.9 | 147.8 | 162.4 |
+| calibration error, band_cal in Icarus on the model's table (band steps) | at most 1 | 0.30 | 0.05 | 0.27 | 0.40 |
+| band chosen by band_cal | | 6 | 6 | 4 | 7 |
+| model against transistors, codes 0, 5, 7 and 15 (%) | at most 2 | 0.13 | 0.30 | 0.28 | 0.13 |
+| clk2x phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | at most -105 (stretch) | -123.9 | -126.9 | -121.3 | -123.6 |
+| doubler rejection, model's 3-sigma estimate (dB) | | 49.2 | 49.3 | 49.1 | 46.0 |
+
+band_cal's own rows are judged once. Its self-checking bench
+(17 cases) reports 0 failures and its reset test 0 unknown outputs, both in
+Icarus. Routed by the stock flow on sky130hd (651 cells, 5024 um2 of cells on
+a die about 131 um square), it has 6.12 ns of setup slack at the slow corner,
+0.112 ns of hold slack at the fast corner, and no routing or antenna
+violation.
 
 The supply current row is judged at tt alone. The transistor terminal
 voltage at ff_cold and the short first clk2x pulse at tt and ss_hot are the
@@ -197,10 +212,14 @@ suppression --corner tt --samples 0` took 89 s of CPU with the three drawn
 cells extracted and 64 s with every block on its schematic (`--schematic`),
 the two run side by side. Magic extracts every finger as a device of its own
 (624 in vco_core alone), and the merged netlists keep that ratio near 1.4.
-One whole `.ci/run` in a clean clone (sizing tables, drawing and extraction,
-160 tests, and the sign-off of the four configurations with 40 suppression
-runs, 24 idle runs and the two planted faults) took 20 min 14 s of wall time
-and 126 minutes of CPU. On a 2-core machine expect about 70 minutes.
+The model bench costs 2.2 to 3.3 minutes of CPU per corner, the band_cal
+flow about 3 minutes of wall time on two cores, and the calibration bench
+about a second. One whole `.ci/run` in a clean clone of commit f78e7e6
+(sizing tables, drawing and extraction, 267 tests, and the sign-off of the
+four configurations with 40 suppression runs, 24 idle runs, four model runs,
+the flow and the four planted faults) took 22 min 52 s of wall time and
+126 minutes of CPU (user and system time of the whole run, from
+`/usr/bin/time`). On a 2-core machine expect well over an hour.
 
 ## Model
 
