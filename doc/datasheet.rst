@@ -173,9 +173,10 @@ Hold vtune at VDD/2 and run band_cal once after enable. It tries each code
 from the MSB down, waits for the VCO to settle, counts clk_div over 256
 cycles of clk_ref, and keeps the bit when the VCO is still above 4.4 GHz.
 The codes c and c + 1 found this way are counted again and the nearer one is
-kept. Then close the PLL on vtune. Adjacent bands overlap over the vtune
-range at every corner, so a PLL that starts from the chosen band reaches
-4.4 GHz without a band change.
+kept. Then close the PLL on vtune. At every corner the chosen band lies
+within 0.4 of a band step of 4.4 GHz at vtune VDD/2, and each band's vtune
+range spans more than two band steps, so the PLL reaches 4.4 GHz within the
+chosen band.
 
 If error rises, the VCO has stopped or the divider is not running. Check en
 and iref before you start band_cal again.
@@ -426,6 +427,12 @@ source that holds the tail node and does not reach the estimate.
 
 Plots
 -----
+
+``scripts/plot_datasheet.py`` makes the tuning, rejection and start-up plots
+from the output folder of the sign-off run named above
+(``build/signoff/clock_source``) and from the model's parameters in
+``tests/cases/model``, which the model bench fitted at each corner. The
+pictures of the drawn cells come from ``make pictures``.
 
 .. figure:: tuning.png
 
