@@ -39,7 +39,8 @@ main: layout
 # model bench at typical, by hand, with its table of doubled frequency per code
 .PHONY: model
 model: layout
-	$(PYTHON) scripts/model_table.py --corner tt
+	signoff sim signoff/clock_source.toml model --corner tt --out build/model
+	$(PYTHON) scripts/model_table.py build/model/spec/model/tt
 
 # the short benches at the crossings, once, outside CI
 crossings: layout
