@@ -18,7 +18,7 @@ stress:
 
 # drawn cells, their extraction, and their netlists with merged fingers
 layout:
-	$(PYTHON) scripts/layout.py
+	$(PYTHON) -m layout
 	signoff extract signoff/vco_core.toml vco_core -D merged=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/merged/vco_core.spice
 	signoff extract signoff/doubler_core.toml doubler_core -D merged=

@@ -286,7 +286,7 @@ ripple. The simpler cell was kept, and the stress rows stay open.
 Drawing the core cells
 ----------------------
 
-Magic's and KLayout's rules caught a few slips in scripts/layout.py, each
+Magic's and KLayout's rules caught a few slips in the drawing, each
 found by ``signoff run`` on the cell's own configuration. The varactor gate
 strap and the doubler's gate crossings sat closer than 1.2 um to a MIM's
 bottom plate (capm.2b_a, capm.11), and now pass 1.5 um above it. Varactor and

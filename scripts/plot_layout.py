@@ -38,7 +38,7 @@ def figure_size(width, height):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", help="drawn cell, as scripts/layout.py writes it")
+    parser.add_argument("gds", help="drawn cell, as the layout package writes it")
     parser.add_argument("png", help="picture to write")
     args = parser.parse_args()
     source = pathlib.Path(args.gds)
@@ -62,7 +62,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{cell.name}, drawn by scripts/layout.py", fontsize=9)
+    axes.set_title(f"{cell.name}, drawn by layout/{cell.name}.py", fontsize=9)
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6, frameon=False)
     figure.tight_layout()
 

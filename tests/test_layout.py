@@ -9,9 +9,11 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 
-import layout  # noqa: E402
 import merge_fingers  # noqa: E402
+from layout import cap_bank, doubler_core, draw, vco_core  # noqa: E402
+from layout.__main__ import CELLS  # noqa: E402
 
 
 def devices(text):
@@ -76,11 +78,11 @@ def test_text_without_subcircuit_fails():
 
 # draw a small row
 def test_row_puts_fingers_where_asked():
-    drawing = layout.Drawing("row")
-    columns, gates = layout.interleaved("ABBA", {"A": "d1", "B": "d2"}, {"A": "g1", "B": "g2"}, "s")
+    drawing = draw.Drawing("row")
+    columns, gates = draw.interleaved("ABBA", {"A": "d1", "B": "d2"}, {"A": "g1", "B": "g2"}, "s")
     assert columns == ["s", "s", "d1", "s", "d2", "s", "d2", "s", "d1", "s", "s"]
     assert gates == ["s", "g1", "g1", "g2", "g2", "g2", "g2", "g1", "g1", "s"]
-    row = layout.mos_row(drawing, 0.0, 0.0, "nfet", 5.0, 0.15, columns, gates,
+    row = draw.mos_row(drawing, 0.0, 0.0, "nfet", 5.0, 0.15, columns, gates,
                          {"s": (0.05, 1.45), "d1": (1.8, 3.2), "d2": (3.55, 4.95)},
                          {"g1": (0.8, 1.3), "g2": (1.6, 2.1)})
     print(f"row from {row['left']} to {row['right']}")
@@ -88,20 +90,20 @@ def test_row_puts_fingers_where_asked():
     assert row["tracks"]["d1"] == pytest.approx([0.0, 1.8, row["right"], 3.2])
     assert row["tracks"]["g2/gate"] == pytest.approx([0.0, 6.6, row["right"], 7.1])
     gates_drawn = [polygon for polygon in drawing.cell.polygons
-                   if (polygon.layer, polygon.datatype) == layout.LAYERS["poly"]
+                   if (polygon.layer, polygon.datatype) == draw.LAYERS["poly"]
                    and polygon.bounding_box()[0][1] < 0]
     assert len(gates_drawn) == 10
 
 
 def test_gate_net_without_track_inside_a_row_fails():
-    drawing = layout.Drawing("row")
+    drawing = draw.Drawing("row")
     with pytest.raises(ValueError):
-        layout.mos_row(drawing, 0.0, 0.0, "nfet", 5.0, 0.15, ["s", "d", "s", "d"], ["g", "x", "g"],
+        draw.mos_row(drawing, 0.0, 0.0, "nfet", 5.0, 0.15, ["s", "d", "s", "d"], ["g", "x", "g"],
                        {"s": (0.05, 2.0), "d": (2.5, 4.9)}, {"g": (0.8, 1.3)})
 
 
 def test_core_is_a_mirror_image_apart_from_its_crossings():
-    cell = layout.vco_core()
+    cell = vco_core.vco_core()
     (left, _), (right, _) = cell.bounding_box()
     print(f"vco_core spans {left} to {right}")
     assert left == pytest.approx(-right)
@@ -110,7 +112,7 @@ def test_core_is_a_mirror_image_apart_from_its_crossings():
         (x0, y0), (x1, y1) = polygon.bounding_box()
         shapes.setdefault((polygon.layer, polygon.datatype), set()).add(
             (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-    for key in (layout.LAYERS["diff"], layout.LAYERS["poly"], layout.LAYERS["capm"], layout.LAYERS["met2"]):
+    for key in (draw.LAYERS["diff"], draw.LAYERS["poly"], draw.LAYERS["capm"], draw.LAYERS["met2"]):
         missing = [box for box in shapes[key] if (-box[2], box[1], -box[0], box[3]) not in shapes[key]]
         assert not missing, f"{key}: {missing[:3]}"
     labels = {label.text for label in cell.labels}
@@ -123,7 +125,7 @@ CUT_SIZES = {"mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
 
 def boxes(cell, layer):
     found = []
-    for polygon in cell.get_polygons(layer=layout.LAYERS[layer][0], datatype=layout.LAYERS[layer][1]):
+    for polygon in cell.get_polygons(layer=draw.LAYERS[layer][0], datatype=draw.LAYERS[layer][1]):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
     return found
@@ -140,7 +142,7 @@ def schematic_fingers(name):
 
 
 def test_doubler_is_a_mirror_image_apart_from_its_crossings():
-    cell = layout.doubler_core()
+    cell = doubler_core.doubler_core()
     (left, _), (right, _) = cell.bounding_box()
     print(f"doubler_core spans {left} to {right}")
     assert left == pytest.approx(-right)
@@ -154,7 +156,7 @@ def test_doubler_is_a_mirror_image_apart_from_its_crossings():
 
 
 def test_doubler_labels_ports_and_probed_nets():
-    cell = layout.doubler_core()
+    cell = doubler_core.doubler_core()
     labels = {label.text: label for label in cell.labels}
     assert {"inp", "inn", "dbl", "vbias", "tail", "vdd", "vss", "gp", "gn", "mid"} <= set(labels)
     assert labels["inp"].origin[0] == pytest.approx(-labels["inn"].origin[0])
@@ -163,14 +165,14 @@ def test_doubler_labels_ports_and_probed_nets():
 
 
 def test_doubler_fingers_match_the_schematic():
-    cell = layout.doubler_core()
+    cell = doubler_core.doubler_core()
     fingers = schematic_fingers("doubler_core")
     pair_count, pair_width = fingers["xpairp"]
     assert fingers["xpairn"] == (pair_count, pair_width)
     cascode_count, cascode_width = fingers["xcasc"]
 
     # count gates by their height over the diffusion
-    reach = layout.POLY_ENDCAP + layout.PAD_BOTTOM
+    reach = draw.POLY_ENDCAP + draw.PAD_BOTTOM
     heights = [round(box[3] - box[1], 3) for box in boxes(cell, "poly")]
     pair_gates = heights.count(round(pair_width + reach, 3))
     cascode_gates = heights.count(round(cascode_width + reach, 3))
@@ -181,7 +183,7 @@ def test_doubler_fingers_match_the_schematic():
 
 @pytest.mark.parametrize("name", ["vco_core", "doubler_core", "cap_bank"])
 def test_cuts_keep_their_size(name):
-    cell = layout.CELLS[name]()
+    cell = CELLS[name]()
     for layer, size in CUT_SIZES.items():
         odd = [box for box in boxes(cell, layer)
                if abs(box[2] - box[0] - size) > 1e-3 or abs(box[3] - box[1] - size) > 1e-3]
@@ -189,7 +191,7 @@ def test_cuts_keep_their_size(name):
 
 
 def test_interleaved_pair_has_a_common_centroid_once_reflected():
-    columns, gates = layout.interleaved("ABBA", {"A": "mid", "B": "mid"}, {"A": "gp", "B": "gn"}, "tail")
+    columns, gates = draw.interleaved("ABBA", {"A": "mid", "B": "mid"}, {"A": "gp", "B": "gn"}, "tail")
     assert set(columns) == {"tail", "mid"}
 
     # reflect the left half and swap its sides
@@ -207,7 +209,7 @@ def test_interleaved_pair_has_a_common_centroid_once_reflected():
 # draw the cap bank
 @pytest.fixture(scope="module")
 def bank():
-    return layout.cap_bank()
+    return cap_bank.cap_bank()
 
 
 def schematic_cells():
@@ -222,7 +224,7 @@ def schematic_cells():
 def test_bank_row_order_puts_every_centroid_on_the_centre():
     order = [bit for _, bit in schematic_cells()]
     print(f"row order {order}")
-    assert order == layout.BANK_ORDER == [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
+    assert order == cap_bank.BANK_ORDER == [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
     centre = (len(order) - 1) / 2
     for bit in range(4):
         places = [index for index, cell in enumerate(order) if cell == bit]
@@ -235,7 +237,7 @@ def test_bank_cells_sit_in_schematic_order(bank):
     labels = {label.text: label.origin for label in bank.labels}
     for slot, (name, _) in enumerate(schematic_cells(), start=1):
         x, y = labels[f"{name}_inner_p"]
-        assert slot * layout.BANK_PITCH < x < (slot + 1) * layout.BANK_PITCH
+        assert slot * cap_bank.BANK_PITCH < x < (slot + 1) * cap_bank.BANK_PITCH
         assert labels[f"{name}_inner_n"] == pytest.approx((x, -y))
         assert y > 0
 
@@ -243,10 +245,10 @@ def test_bank_cells_sit_in_schematic_order(bank):
 def test_bank_mims_count_and_dummies(bank):
     mims = boxes(bank, "capm")
     print(f"{len(mims)} MIMs")
-    assert len(mims) == 2 * (len(layout.BANK_ORDER) + 2)
+    assert len(mims) == 2 * (len(cap_bank.BANK_ORDER) + 2)
     xs = sorted({box[0] for box in mims})
-    assert xs[0] == pytest.approx(layout.MIM_X)
-    assert xs[-1] == pytest.approx(layout.MIM_X + layout.BANK_PITCH * (len(layout.BANK_ORDER) + 1))
+    assert xs[0] == pytest.approx(cap_bank.MIM_X)
+    assert xs[-1] == pytest.approx(cap_bank.MIM_X + cap_bank.BANK_PITCH * (len(cap_bank.BANK_ORDER) + 1))
 
 
 def test_bank_tank_buses_are_mirror_images(bank):
@@ -284,8 +286,8 @@ def test_bank_labels_ports_and_probed_nets(bank):
 
 
 def test_bank_bars_sum_to_the_schematic_lengths():
-    drawing = layout.Drawing("field")
-    layout.bar_field(drawing, [22.0] * 4 + [18.0] * 4, "supply0", 3, layout.MID_LINE)
+    drawing = draw.Drawing("field")
+    cap_bank.bar_field(drawing, [22.0] * 4 + [18.0] * 4, "supply0", 3, cap_bank.MID_LINE)
     bodies = sorted(round(box[3] - box[1], 3) for box in boxes(drawing.cell, "polyres"))
     print(f"bar bodies {bodies}")
     assert bodies == [18.0] * 4 + [22.0] * 4
@@ -316,7 +318,7 @@ def test_plot_of_an_empty_cell_fails():
 
 def test_plot_writes_a_picture(tmp_path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(layout.doubler_core())
+    library.add(doubler_core.doubler_core())
     library.write_gds(tmp_path / "doubler_core.gds")
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_layout.py"),
                              str(tmp_path / "doubler_core.gds"), str(tmp_path / "doubler_core.png")],

@@ -1,0 +1,1 @@
+"""Drawn cells of the clock source."""

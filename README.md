@@ -126,8 +126,10 @@ The plot is made by `scripts/plot_bands.py` from the same run.
 
 ## Drawn core
 
-The VCO core, the capacitor bank and the doubler's core are drawn by
-`scripts/layout.py` (`make layout`, then `make pictures` for the PNGs below).
+The VCO core, the capacitor bank and the doubler's core are drawn by short
+gdstk scripts under `layout/`, one file a cell, with the primitives that they
+share in `layout/draw.py`. `make layout` draws them into `build/gds/` and
+extracts them, and `make pictures` writes the PNGs below.
 Each has a configuration of its own in `signoff/`, with DRC in KLayout and
 Magic, LVS in netgen and one row on the cell alone, all passed in the same
 run. The benches simulate each drawn cell from a netlist that
