@@ -16,15 +16,15 @@ tables:
 stress:
 	$(PYTHON) scripts/stress_list.py
 
-# drawn cells, their extraction, and their netlists with merged fingers
+# drawn cells, their extraction, and their netlists with merged fingers and tank wiring resistance
 layout:
 	$(PYTHON) -m layout
-	signoff extract signoff/vco_core.toml vco_core -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/merged/vco_core.spice
-	signoff extract signoff/doubler_core.toml doubler_core -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/doubler_core.spice build/merged/doubler_core.spice
-	signoff extract signoff/cap_bank.toml cap_bank -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/cap_bank.spice build/merged/cap_bank.spice
+	for cell in vco_core doubler_core cap_bank; do \
+	  signoff extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
+	  $(PYTHON) -m layout.wiring $$cell build/wiring/$$cell.json || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice \
+	    --wiring build/wiring/$$cell.json || exit 1; \
+	done
 
 # pictures of the drawn cells in doc/
 pictures: layout

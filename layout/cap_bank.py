@@ -16,6 +16,7 @@ LINE_FIRST, LINE_PITCH, LINE_WIDTH = 1.0, 0.7, 0.35
 SWITCH_LEFT, SWITCH_RIGHT = 1.0, 17.0
 GATE_RAIL = (0.53, 0.82)
 INNER_RAIL = (1.1, 1.5)
+INNER_STACK = (0.96, 7.7, 1.85, 11.7)
 DEVICE_X, DEVICE_Y = 2.0, 7.6
 PULL_RAIL = (4.15, 4.45)
 CELL_TAP = (5.0, 5.6)
@@ -26,7 +27,14 @@ TAP_RAIL = (17.65, 17.95)
 MID_RAIL = (18.25, 18.55)
 MIM_X, MIM_Y, MIM_SIZE = 1.0, 24.7, 8.7
 INNER_STRAP = (2.45, 3.0)
-BUS = (34.3, 35.8)
+# The bus's met4 stays under 3 um wide, so that the cells' straps keep the
+# narrow-metal spacing, and met5 above it carries most of the current.
+BUS = (34.3, 37.2)
+BUS_TOP = 42.3
+TANK_RMS = 30.0
+
+# series elements from tank_p's port at the bus centre to the end cell's MIM
+WORST_PATH = [("bus tank_p left", 1.0), ("xcell1_bit3 strap p", 1.0)]
 BUS_STRAP = (4.85, 5.85)
 
 
@@ -93,7 +101,7 @@ def bank_half(bit, dummy):
 
     # switch side: the inner node up to the MIM's bottom plate
     half.rect("met1", INNER_RAIL[0], 0.11, INNER_RAIL[1], DEVICE_Y + 0.6)
-    via_stack(half, INNER_RAIL[0] - 0.05, DEVICE_Y + 0.1, INNER_RAIL[1] + 0.05, DEVICE_Y + 0.6, "met1", "met3")
+    via_stack(half, INNER_STACK[0], INNER_STACK[1], INNER_STACK[2], INNER_STACK[3], "met1", "met3")
 
     # pull-down and clamp: one 1 um finger, then two for the clamp
     row = mos_row(half, DEVICE_X, DEVICE_Y, "nfet", 1.0, 0.15, ["vss", "inner", "supply", "inner"],
@@ -263,7 +271,20 @@ def driver_height(rows, gate_count, track_count):
     return 0.85 + DRIVER_TRACK_PITCH * (track_count - 1) + max(row[1] for row in rows) + 1.15 + GATE_TRACK_PITCH * (gate_count - 1)
 
 
-def cap_bank():
+def declare_cell(draw, name, x):
+    """A unit cell's strap to the bus and its inner via stack, in both halves."""
+    share = TANK_RMS / len(BANK_ORDER)
+    (x0, y0, x1, y1) = INNER_STACK
+    for sign, net in ((1, "p"), (-1, "n")):
+        low, high = sorted((sign * (MIM_Y + MIM_SIZE - 0.2), sign * (BUS[0] + 0.2)))
+        draw.wires.append({"name": f"{name} strap {net}", "layers": ["met4"], "current": share, "kind": "rms",
+                           "box": (x + BUS_STRAP[0], low, x + BUS_STRAP[1], high), "net": f"tank_{net}"})
+        low, high = sorted((sign * y0, sign * y1))
+        for layer in ("via1", "via2"):
+            draw.vias(f"{name} inner {net} {layer}", layer, x + x0, low, x + x1, high, share, "rms", f"inner_{net}")
+
+
+def cap_bank(wires=None):
     """Fifteen unit cells in one row with a dummy at each end, the bit drivers at the left end."""
     top_cell = gdstk.Cell("cap_bank")
     labels = Drawing("labels")
@@ -281,6 +302,7 @@ def cap_bank():
             labels.label(f"{name}_inner_p", "met3", x + sum(INNER_STRAP) / 2, MIM_Y - 1.0)
             labels.label(f"{name}_inner_n", "met3", x + sum(INNER_STRAP) / 2, -(MIM_Y - 1.0))
             labels.label(f"{name}_tap", "met2", x + 7.0, sum(TAP_LINE) / 2)
+            declare_cell(labels, name, x)
         else:
             cell = bank_cell(0, dummy=True)
         for polygon in cell.polygons:
@@ -291,7 +313,13 @@ def cap_bank():
     spine_x = {net: -0.8 - 0.6 * i for i, net in enumerate(BANK_LINES)}
     spine_left = min(spine_x.values()) - 0.4
     for sign in (1, -1):
-        spine.rect("met4", 0.0, sign * BUS[0], row_end, sign * BUS[1])
+        net = "tank_p" if sign > 0 else "tank_n"
+        for end, start, stop in (("left", 0.0, row_end / 2), ("right", row_end / 2, row_end)):
+            spine.wire(f"bus {net} {end}", ["met5"], start, sign * BUS[0], stop, sign * BUS_TOP,
+                       TANK_RMS / 2, "rms", net, partial=["met4"])
+        low, high = sorted((sign * BUS[0], sign * BUS[1]))
+        spine.rect("met4", 0.0, low, row_end, high)
+        cuts(spine, "via4", 0.8, 0.8, 0.0, low, row_end, high, 0.31, 0.31)
         for net in BANK_LINES:
             low, high = sorted(sign * y for y in line_box(net))
             spine.rect("met2", spine_left, low, row_end, high)
@@ -365,8 +393,8 @@ def cap_bank():
     labels.label("vdd", "met1", rail_x["vdd"], 0.0)
 
     # substrate ring
-    ring_top = max(BUS[1], max(tops)) + 1.0
-    ring_bottom = min(-BUS[1], bottom_edge - 0.4) - 1.0
+    ring_top = max(BUS_TOP, max(tops)) + 1.0
+    ring_bottom = min(-BUS_TOP, bottom_edge - 0.4) - 1.0
     ring_left = rail_x["vdd"] - 1.2
     reach["vss"] = [ring_bottom, ring_top]
     for net in BANK_LINES:
@@ -378,9 +406,11 @@ def cap_bank():
     # assemble and label
     for drawing in (spine, drivers):
         add_shapes(top_cell, drawing)
-    labels.label("tank_p", "met4", 1.0, sum(BUS) / 2)
-    labels.label("tank_n", "met4", 1.0, -sum(BUS) / 2)
+    labels.label("tank_p", "met5", row_end / 2, sum(BUS) / 2)
+    labels.label("tank_n", "met5", row_end / 2, -sum(BUS) / 2)
     for label in labels.cell.labels:
         top_cell.add(label)
+    if wires is not None:
+        wires.extend(spine.wires + labels.wires)
     return top_cell
 

@@ -6,7 +6,14 @@ from layout.draw import (
 )
 
 
-def doubler_core():
+TANK_RMS = 30.0
+TAIL_AVERAGE = 3.0
+
+# series elements from inp's port to the coupling MIM's top plate
+WORST_PATH = [("input inp", 0.5)]
+
+
+def doubler_core(wires=None):
     """The doubler's left half drawn once and reflected; the gate crossings and cascode drawn whole."""
     half = Drawing("doubler_core_half")
     centre = Drawing("doubler_core_centre")
@@ -17,7 +24,7 @@ def doubler_core():
     # gate straps, inner on the left is gp, outer on the left is gn
     gate_inner, gate_outer = 2.0, 3.4
     pair_width = 3.75
-    pair_tracks_sd = {"tail": (0.05, 1.45), "mid": (2.25, 3.7)}
+    pair_tracks_sd = {"tail": (0.05, 1.7), "mid": (2.05, 3.7)}
     pair_tracks_gate = {"gp": (0.8, 1.2), "gn": (2.0, 2.4)}
 
     def substrate_strip(y):
@@ -37,7 +44,8 @@ def doubler_core():
     capacitor = mim(half, -3.0 - 14.0, 2.0, 14.0, 14.0)
     half.rect("met3", capacitor["bottom"][2] - 0.1, high_head[1] + 0.3, -gate_inner + 0.3, capacitor["bottom"][3])
     input_y = (capacitor["top"][1] + capacitor["top"][3]) / 2
-    half.rect("met4", -edge, input_y - 0.3, capacitor["top"][0] + 1.0, input_y + 0.3)
+    half.wire("input inp", ["met4"], -edge, input_y - 1.1, capacitor["top"][0] + 1.0, input_y + 1.1,
+              TANK_RMS, "rms", "inp")
 
     # gate crossings above the MIMs
     mim_top = capacitor["bottom"][3]
@@ -63,6 +71,8 @@ def doubler_core():
     for net in ("tail", "mid"):
         track = pair["tracks"][net]
         half.rect("met2", pair["right"], track[1], 0, track[3])
+        half.wires.append({"name": f"pair {net} left", "layers": ["met2"], "box": (track[0], track[1], 0.0, track[3]),
+                           "current": TAIL_AVERAGE / 2, "kind": "average", "net": net})
     strap(half, -gate_inner, high_head[1] + 0.3, pair["tracks"]["gp/gate"][3])
     strap(half, -gate_outer, bridge_p[0] - 0.1, pair["tracks"]["gn/gate"][3])
     via2_on(half, -gate_inner, pair["tracks"]["gp/gate"])
@@ -79,20 +89,29 @@ def doubler_core():
                       {"mid": (0.05, 2.3), "dbl": (2.65, 4.95)}, {"vdd": (0.8, 1.4)})
 
     # mid strap from the pair's drains to the cascode's sources
+    # The strap is 2.6 um wide, so that each end holds at least 24 via2 cuts
+    # for the tail's 3 mA at 105 C.
     pair_mid = pair["tracks"]["mid"]
     cascode_mid = cascode["tracks"]["mid"]
-    strap(centre, 0.0, pair_mid[1], cascode_mid[3])
-    via2_on(centre, 0.0, pair_mid)
-    via2_on(centre, 0.0, cascode_mid)
+    centre.wire("mid strap", ["met3"], -1.3, pair_mid[1], 1.3, cascode_mid[3], TAIL_AVERAGE, "average", "mid")
+    for name, box in (("pair", pair_mid), ("cascode", cascode_mid)):
+        via2_on(centre, 0.0, box, 2.6)
+        centre.vias(f"mid strap {name} via2", "via2", -1.3, box[1], 1.3, box[3], TAIL_AVERAGE, "average", "mid")
+    for net in ("mid", "dbl"):
+        box = cascode["tracks"][net]
+        centre.wires.append({"name": f"cascode {net} left", "layers": ["met2"], "box": (box[0], box[1], 0.0, box[3]),
+                             "current": TAIL_AVERAGE / 2, "kind": "average", "net": net})
 
     # substrate ring
     top_edge = cascode["top"] + 0.6 + ring
     tap_ring(centre, -edge, 0.0, edge, top_edge, "p")
 
     # assemble and label
-    cell = half.mirrored("doubler_core")
+    cell, declared = half.mirrored("doubler_core", {"inp": "inn", "left": "right"})
     for polygon in centre.cell.polygons:
         cell.add(polygon.copy())
+    if wires is not None:
+        wires.extend(declared + centre.wires)
     labels = Drawing("labels")
     labels.label("inp", "met4", -edge + 0.3, input_y)
     labels.label("inn", "met4", edge - 0.3, input_y)

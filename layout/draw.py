@@ -9,10 +9,11 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-METALS = ["li", "met1", "met2", "met3", "met4"]
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 # cut layer, size, spacing, enclosure by the metal below and above
 CUTS = {
@@ -20,6 +21,7 @@ CUTS = {
     "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
     "met2": ("via2", 0.20, 0.20, 0.085, 0.065),
     "met3": ("via3", 0.20, 0.20, 0.09, 0.065),
+    "met4": ("via4", 0.80, 0.80, 0.19, 0.31),
 }
 
 # MOS row dimensions
@@ -46,6 +48,24 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.wires = []
+
+    def wire(self, name, layers, x0, y0, x1, y1, current, kind, net=None, partial=()):
+        """Draw a wire on each of its layers and declare its design current in mA.
+
+        Partial layers are drawn by the caller and may have gaps along the wire.
+        """
+        for layer in layers:
+            self.rect(layer, x0, y0, x1, y1)
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.wires.append({"name": name, "layers": list(layers), "partial": list(partial), "box": box,
+                           "current": current, "kind": kind, "net": net})
+
+    def vias(self, name, layer, x0, y0, x1, y1, current, kind, net=None):
+        """Declare the cuts of one layer inside a box as one array carrying current in mA."""
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.wires.append({"name": name, "layers": [layer], "box": box, "current": current,
+                           "kind": kind, "net": net, "cuts": True})
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -59,13 +79,30 @@ class Drawing:
         number, kind = LABELS[metal]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
 
-    def mirrored(self, name):
-        """A copy of the cell with each shape also reflected about x = 0."""
+    def mirrored(self, name, swap=None):
+        """A copy of the cell with each shape also reflected about x = 0.
+
+        The declared wires are reflected too, their names and nets renamed
+        through swap, and returned with the cell.
+        """
         whole = gdstk.Cell(name)
         for polygon in self.cell.polygons:
             whole.add(polygon.copy())
             whole.add(polygon.copy().mirror((0, 0), (0, 1)))
-        return whole
+        wires = list(self.wires)
+        for wire in self.wires:
+            x0, y0, x1, y1 = wire["box"]
+            wires.append(dict(wire, name=rename(wire["name"], swap), net=rename(wire["net"], swap),
+                              box=(-x1, y0, -x0, y1)))
+        return whole, wires
+
+
+def rename(text, swap):
+    """Swap whole words of a name, such as tank_p for tank_n."""
+    if text is None or not swap:
+        return text
+    words = text.split(" ")
+    return " ".join(swap.get(word, word) for word in words)
 
 
 def cuts(draw, layer, size, spacing, x0, y0, x1, y1, enclose_x, enclose_y):

@@ -6,7 +6,26 @@ from layout.draw import (
 )
 
 
-def vco_core():
+TANK_RMS = 30.0
+TAIL_AVERAGE = 4.0
+
+# tank straps of the left half, crossing bars and port, in um
+STRAP_P = (-5.0, -1.6)
+STRAP_N = (-9.4, -6.8)
+PLATE = (-11.4, -3.4)
+PORT_HEIGHT = 6.4
+CROSSING = 3.2
+METAL5_SPACE = 1.6
+TAIL_STRAPS = (-10.2, 0.0, 10.2)
+
+# series elements from tank_p's port to the farthest pair row, in the other
+# half, with the share of each element's length on that path
+WORST_PATH = [("port tank_p left", 1.0), ("strap tank_p left", 0.35), ("crossing tank_p mid", 1.0),
+              ("strap tank_p right", 0.6), ("row tap tank_p left via2", 1.0),
+              ("row tap tank_p left via3", 1.0)]
+
+
+def vco_core(wires=None):
     """The VCO core's left half drawn once and reflected; the centre drawn whole."""
     half = Drawing("vco_core_half")
     centre = Drawing("vco_core_centre")
@@ -16,9 +35,8 @@ def vco_core():
     # wiring capacitance is the fringe between gates and contacts, which the
     # tracks only add to.
     vgate_inner, vgate_outer = 1.6, 2.6
-    tank_inner, tank_outer = 4.0, 5.5
     edge = 31.6
-    pair_tracks_sd = {"s": (0.05, 1.45), "a": (2.2, 2.8), "b": (4.0, 4.6)}
+    pair_tracks_sd = {"s": (0.05, 1.45), "a": (2.0, 3.0), "b": (3.8, 4.8)}
     pair_tracks_gate = {"a": (0.8, 1.2), "b": (2.0, 2.4)}
 
     def pair_row(y, device, units, source):
@@ -82,7 +100,6 @@ def vco_core():
     # substrate strip between varactors and the nfet pair
     strip_y = y + 0.3
     tap_strip(centre, -edge, strip_y, edge, strip_y + ring, "p", (-edge + ring + 0.1, strip_y, edge - ring - 0.1, strip_y + ring))
-    tank_port_y = (strip_y - 0.1, strip_y + ring + 0.1)
     y = strip_y + ring + 0.8
 
     # cross-coupled nfet pair
@@ -93,10 +110,26 @@ def vco_core():
             y += ring + 0.8
         row = pair_row(y + POLY_ENDCAP, "nfet", "ABBA" * 4, "vss")
         track = row["tracks"]["vss"]
-        half.rect("met2", -edge, track[1], 0, track[3])
-        cuts(half, "via1", 0.15, 0.17, -edge, track[1], -edge + ring, track[3], 0.1, 0.085)
+        half.wire(f"vss row {index} left", ["met2"], -edge, track[1], 0, track[3], TAIL_AVERAGE / 4, "average", "vss")
+        half.rect("met1", -edge, track[1], -edge + 4.0, track[3])
+        cuts(half, "via1", 0.15, 0.17, -edge, track[1], -edge + 4.0, track[3], 0.1, 0.085)
         nfet_rows.append(row)
         y = row["top"] + 0.6
+
+    # ground straps joining both nfet rows at the cell edges
+    ground = (-edge + 0.6, -edge + 3.6)
+    ground_span = (nfet_rows[0]["tracks"]["vss"][1], nfet_rows[1]["tracks"]["vss"][3])
+    half.wire("vss strap left", ["met3"], ground[0], ground_span[0], ground[1], ground_span[1], TAIL_AVERAGE,
+              "average", "vss")
+    for index, row in enumerate(nfet_rows):
+        box = row["tracks"]["vss"]
+        cuts(half, "via2", 0.2, 0.2, ground[0], box[1], ground[1], box[3], 0.1, 0.085)
+        half.vias(f"vss strap left row {index} via2", "via2", ground[0], box[1], ground[1], box[3],
+                  TAIL_AVERAGE / 2, "average", "vss")
+
+    # crossings between the pairs
+    mid_crossing = y + 0.2
+    y += 2 * CROSSING + 2 * METAL5_SPACE + 0.4
 
     # cross-coupled pfet pair in the tail's well
     well_bottom = y + 0.5
@@ -114,29 +147,68 @@ def vco_core():
     tap_ring(centre, well_ring[0], well_ring[1], -well_ring[0], well_ring_top + ring, "n")
     well_top = well_ring_top + ring + 0.3
     centre.rect("nwell", well_ring[0] - 0.3, well_bottom, -well_ring[0] + 0.3, well_top)
+    top_crossing = well_top + 0.4
 
-    # tank crossings above the pairs
-    bridge_tank_p = (well_top + 0.4, well_top + 1.0)
-    bridge_tank_n = (well_top + 1.6, well_top + 2.2)
-    centre.rect("met4", -tank_inner - 0.3, bridge_tank_p[0], tank_outer + 0.3, bridge_tank_p[1])
-    centre.rect("met4", -tank_outer - 0.3, bridge_tank_n[0], tank_inner + 0.3, bridge_tank_n[1])
-    for x in (-tank_inner, tank_outer):
-        cuts(centre, "via3", 0.2, 0.2, x - 0.3, bridge_tank_p[0], x + 0.3, bridge_tank_p[1], 0.09, 0.09)
-    for x in (-tank_outer, tank_inner):
-        cuts(centre, "via3", 0.2, 0.2, x - 0.3, bridge_tank_n[0], x + 0.3, bridge_tank_n[1], 0.09, 0.09)
+    # tank port and the plate down to the MIM's top plate
+    # The port runs below the strip, so that it crosses no tank_n metal.
+    port = (strip_y + ring + 0.1 - PORT_HEIGHT, strip_y + ring + 0.1)
+    half.wire("port tank_p left", ["met4", "met5"], -edge, port[0], STRAP_P[1], port[1], TANK_RMS, "rms", "tank_p")
+    cuts(half, "via4", 0.8, 0.8, -edge, port[0], STRAP_P[1], port[1], 0.31, 0.31)
+    plate = (capacitor["top"][3] - 2.0, port[0])
+    half.wire("plate tank_p left", ["met4", "met5"], PLATE[0], plate[0], PLATE[1], plate[1], TANK_RMS, "rms",
+              "tank_p")
+    cuts(half, "via4", 0.8, 0.8, PLATE[0], plate[0], PLATE[1], plate[1] - 0.2, 0.31, 0.31)
 
-    # tank straps, down to the MIM's top plate on metal 4
+    # crossing bars on met5 over the straps of the other net
+    crossings = {}
+    for name, bottom in (("mid", mid_crossing), ("top", top_crossing)):
+        crossings[("tank_p", name)] = (STRAP_P[0], bottom, -STRAP_N[0], bottom + CROSSING)
+        low = bottom + CROSSING + METAL5_SPACE
+        crossings[("tank_n", name)] = (STRAP_N[0], low, -STRAP_P[0], low + CROSSING)
+    for (net, name), box in crossings.items():
+        centre.wire(f"crossing {net} {name}", ["met5"], *box, TANK_RMS / 4, "rms", net)
+
+    # tank straps through the pair rows, met3 and met4 with met5 clear of other nets
     pair_bottom = nfet_rows[0]["tracks"]["vss"][1]
-    strap(half, -tank_inner, pair_bottom, bridge_tank_n[1])
-    strap(half, -tank_outer, pair_bottom, bridge_tank_n[1])
-    half.rect("met4", -tank_inner - 0.3, capacitor["top"][1] + 1.0, -tank_inner + 0.3, bridge_tank_p[0] - 0.6)
-    cuts(half, "via3", 0.2, 0.2, -tank_inner - 0.3, pair_bottom, -tank_inner + 0.3, bridge_tank_p[0] - 0.6, 0.09, 0.09)
+    straps = [("tank_p", "left", STRAP_P, port[0], crossings[("tank_p", "top")][3]),
+              ("tank_n", "left", STRAP_N, pair_bottom, crossings[("tank_n", "top")][3]),
+              ("tank_n", "right", (-STRAP_P[1], -STRAP_P[0]), port[0], crossings[("tank_n", "top")][3]),
+              ("tank_p", "right", (-STRAP_N[1], -STRAP_N[0]), pair_bottom, crossings[("tank_p", "top")][3])]
+    other_metal5 = {"tank_p": [box for (net, _), box in crossings.items() if net == "tank_n"]
+                    + [(-STRAP_P[1], port[0], edge, port[1])],
+                    "tank_n": [box for (net, _), box in crossings.items() if net == "tank_p"]
+                    + [(-edge, port[0], STRAP_P[1], port[1])]}
+    for net, side, (x0, x1), low, high in straps:
+        centre.wire(f"strap {net} {side}", ["met4"], x0, low, x1, high, TANK_RMS / 2, "rms", net,
+                    partial=["met5"])
+        blocked = sorted((box[1] - METAL5_SPACE, box[3] + METAL5_SPACE) for box in other_metal5[net]
+                         if box[0] < x1 and box[2] > x0)
+        start = low
+        for stop, resume in blocked + [(high, high)]:
+            if stop - start >= 2.0:
+                centre.rect("met5", x0, start, x1, min(stop, high))
+                cut_start = port[1] + 0.2 if start < port[1] else start
+                cuts(centre, "via4", 0.8, 0.8, x0, cut_start, x1, min(stop, high), 0.31, 0.31)
+            start = max(start, resume)
+
+    # tank taps on each row
+    pads = {"tank_p": (STRAP_N[1] + 0.4, -gap - 0.3), "tank_n": (STRAP_N[0] - 0.2, STRAP_P[0] - 0.4)}
+    # The straps carry no met3 between the taps, because met3 over the rows
+    # couples tank_p to tank_n several times more than met4 does.
     for row in nfet_rows + pfet_rows:
-        via2_on(half, -tank_inner, row["tracks"]["tank_p"])
-        via2_on(half, -tank_inner, row["tracks"]["tank_p/gate"])
-        via2_on(half, -tank_outer, row["tracks"]["tank_n"])
-        via2_on(half, -tank_outer, row["tracks"]["tank_n/gate"])
-    half.rect("met4", -edge, tank_port_y[0], -tank_inner + 0.3, tank_port_y[1])
+        for net in ("tank_p", "tank_n"):
+            for track in (net, f"{net}/gate"):
+                box = row["tracks"][track]
+                half.rect("met3", pads[net][0], box[1], pads[net][1], box[3])
+                cuts(half, "via2", 0.2, 0.2, pads[net][0], box[1], pads[net][1], box[3], 0.1, 0.085)
+                half.rect("met4", pads[net][0], box[1], pads[net][1], box[3])
+                cuts(half, "via3", 0.2, 0.2, pads[net][0], box[1], pads[net][1], box[3], 0.09, 0.065)
+    for net in ("tank_p", "tank_n"):
+        box = nfet_rows[0]["tracks"][net]
+        for layer in ("via2", "via3"):
+            x0, x1 = pads[net]
+            half.vias(f"row tap {net} left {layer}", layer, x0, box[1], x1, box[3], TANK_RMS / 10, "rms", net)
+    bridge_tank_n = (top_crossing, crossings[("tank_n", "top")][3])
 
     # tail pfet in the supply's well
     tail_well_bottom = bridge_tank_n[1] + 1.0
@@ -148,9 +220,13 @@ def vco_core():
     tail_row = mos_row(centre, -length / 2, y + POLY_ENDCAP, "pfet", 15.0, 0.25, columns, ["tail_gate"] * nf,
                        {"vdd": (0.05, 7.3), "tail": (7.65, 14.95)}, {"tail_gate": (0.8, 1.5)})
     vdd_track = tail_row["tracks"]["vdd"]
-    centre.rect("met2", tail_ring[0], vdd_track[1], -tail_ring[0], vdd_track[3])
+    centre.wire("vdd track", ["met2"], tail_ring[0], vdd_track[1], -tail_ring[0], vdd_track[3],
+                TAIL_AVERAGE / 2, "average", "vdd")
     for x in (tail_ring[0], -tail_ring[0] - ring):
         cuts(centre, "via1", 0.15, 0.17, x, vdd_track[1], x + ring, vdd_track[3], 0.1, 0.085)
+        side = "left" if x < 0 else "right"
+        centre.vias(f"vdd {side} via1", "via1", x, vdd_track[1], x + ring, vdd_track[3],
+                    TAIL_AVERAGE / 2, "average", "vdd")
     tail_ring_top = tail_row["top"] + 0.5
     tap_ring(centre, tail_ring[0], tail_ring[1], -tail_ring[0], tail_ring_top + ring, "n")
     tail_well_top = tail_ring_top + ring + 0.3
@@ -158,29 +234,40 @@ def vco_core():
 
     # tail straps from the tail pfet to the pair's sources
     tail_track = tail_row["tracks"]["tail"]
-    for x in (-7.0, 0.0, 7.0):
-        strap(centre, x, pfet_rows[0]["tracks"]["tail"][1], tail_track[3])
+    centre.rect("met2", TAIL_STRAPS[0] - 0.3, tail_track[1], TAIL_STRAPS[-1] + 0.3, tail_track[3])
+    for x in TAIL_STRAPS:
+        centre.wire(f"tail strap {x:+.0f}", ["met3"], x - 0.3, pfet_rows[0]["tracks"]["tail"][1], x + 0.3,
+                    tail_track[3], TAIL_AVERAGE / len(TAIL_STRAPS), "average", "tail")
         via2_on(centre, x, tail_track)
-        for row in pfet_rows:
-            via2_on(centre, x, row["tracks"]["tail"])
+        centre.vias(f"tail strap {x:+.0f} via2", "via2", x - 0.3, tail_track[1], x + 0.3, tail_track[3],
+                    TAIL_AVERAGE / len(TAIL_STRAPS), "average", "tail")
+        outer = x - 0.9 if x < 0 else x - 0.3
+        for index, row in enumerate(pfet_rows):
+            box = row["tracks"]["tail"]
+            centre.rect("met3", outer, box[1], outer + 1.2, box[3])
+            cuts(centre, "via2", 0.2, 0.2, outer, box[1], outer + 1.2, box[3], 0.1, 0.085)
+            centre.vias(f"tail strap {x:+.0f} row {index} via2", "via2", outer, box[1], outer + 1.2, box[3],
+                        TAIL_AVERAGE / len(TAIL_STRAPS) / len(pfet_rows), "average", "tail")
 
     # substrate ring
     top_edge = tail_well_top + 1.0
     tap_ring(centre, -edge, 0.0, edge, top_edge, "p")
 
     # assemble and label
-    cell = half.mirrored("vco_core")
+    cell, declared = half.mirrored("vco_core", {"tank_p": "tank_n", "tank_n": "tank_p", "left": "right"})
     for polygon in centre.cell.polygons:
         cell.add(polygon.copy())
+    if wires is not None:
+        wires.extend(declared + centre.wires)
     labels = Drawing("labels")
-    labels.label("tank_p", "met4", -edge + 0.3, sum(tank_port_y) / 2)
-    labels.label("tank_n", "met4", edge - 0.3, sum(tank_port_y) / 2)
+    labels.label("tank_p", "met5", -edge + 1.0, sum(port) / 2)
+    labels.label("tank_n", "met5", edge - 1.0, sum(port) / 2)
     labels.label("vtune", "met3", 0.0, varactor_top - 0.5)
     labels.label("vbias", "met2", 0.0, sum(vbias_line) / 2)
     gate_track = tail_row["tracks"]["tail_gate/gate"]
     labels.label("tail_gate", "met2", 0.0, (gate_track[1] + gate_track[3]) / 2)
     labels.label("vdd", "met2", 0.0, (vdd_track[1] + vdd_track[3]) / 2)
-    labels.label("vss", "met1", 0.0, 0.3)
+    labels.label("vss", "met3", sum(ground) / 2, sum(ground_span) / 2)
     labels.label("tail", "met3", 0.0, (tail_track[1] + tail_track[3]) / 2)
     labels.label("vgate_p", "met3", -vgate_inner, varactor_top - 0.5)
     labels.label("vgate_n", "met3", vgate_inner, varactor_top - 0.5)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Merge an extracted cell's parallel fingers and series resistor bars, and drop its tiniest capacitors."""
 import argparse
+import json
 import pathlib
 import re
 import sys
@@ -162,10 +163,55 @@ def drop_small(text, smallest=SMALLEST_CAPACITOR):
     return "\n".join(kept_lines) + "\n", (kept / total if total else 1.0)
 
 
+def rewire(text, moves, resistors, note):
+    """Move device terminals onto new nodes and join those nodes with resistors.
+
+    Each move is (net, model part, other net or None, node): the terminals on
+    net of every device whose model holds the part, and whose terminals hold
+    the other net when one is given, go to node. Each resistor is (name, first
+    node, second node, ohms). The note's lines go under the title as comments.
+    """
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if not ends:
+        raise ValueError("merge_fingers: the netlist has no .ends to add wiring before")
+    existing = {word for line in lines for word in line.split()[1:]}
+
+    # move each selected terminal onto its node
+    for net, part, other, node in moves:
+        if node in existing:
+            raise ValueError(f"merge_fingers: the node {node} is already in the netlist")
+        moved = 0
+        for index, line in enumerate(lines):
+            words = line.split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            terminals = [word for word in words[1:] if "=" not in word]
+            model = terminals.pop()
+            if part not in model or net not in terminals or (other is not None and other not in terminals):
+                continue
+            lines[index] = " ".join([words[0]] + [node if word == net else word for word in terminals]
+                                    + [model] + [word for word in words[1:] if "=" in word])
+            moved += 1
+        if moved == 0:
+            raise ValueError(f"merge_fingers: no {part} device on {net} to move to {node}")
+
+    # add the resistors and the note
+    added = []
+    for name, first, second, ohms in resistors:
+        if not (isinstance(ohms, (int, float)) and 0 < ohms < 1e3):
+            raise ValueError(f"merge_fingers: {name} has an unusable resistance {ohms!r}")
+        added.append(f"R{name} {first} {second} {ohms:.6g}")
+    lines[ends[-1]:ends[-1]] = added
+    lines[1:1] = [f"* {line}" for line in note]
+    return "\n".join(lines) + "\n", len(added)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", help="Magic's netlist of the cell")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--wiring", help="wiring resistance to add, as layout.wiring writes it (JSON)")
     args = parser.parse_args()
     source = pathlib.Path(args.extracted)
     if not source.exists():
@@ -174,15 +220,20 @@ def main():
         text, fingers, devices = merge(source.read_text())
         text, joined = join_bars(text)
         text, share = drop_small(text)
-    except ValueError as error:
-        raise SystemExit(str(error))
+        added = 0
+        if args.wiring:
+            wiring = json.loads(pathlib.Path(args.wiring).read_text())
+            text, added = rewire(text, wiring["moves"], wiring["resistors"], wiring["note"])
+    except (ValueError, KeyError, OSError, json.JSONDecodeError) as error:
+        raise SystemExit(f"merge_fingers: {error}")
     if devices == 0:
         raise SystemExit(f"merge_fingers: {source} holds no transistor")
     target = pathlib.Path(args.merged)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"merge_fingers: {fingers} fingers into {devices} transistors, {joined} resistor bars "
-          f"joined, {share * 100:.1f}% of the capacitance kept, wrote {target}", file=sys.stderr)
+          f"joined, {share * 100:.1f}% of the capacitance kept, {added} wiring resistors added, wrote {target}",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":
