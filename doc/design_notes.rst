@@ -418,3 +418,85 @@ fast corners together. A hook in the flow's final session
 (``flow/band_cal/corner_slack.tcl``) writes each corner's setup and hold
 slack, and the calflow bench checks that their minimum agrees with the
 flow's own metric within 1 ps before it prints the figures.
+
+Tank wiring over the kit's current-density limits
+-------------------------------------------------
+
+The first drawing of the core and the bank carried the tank on thin met4 and
+single cuts. The core's tank ports were met4 0.8 um wide and 27.9 um long
+(1.64 ohm a side) and carried about 20 mA rms, against 14.9 mA/um for met4.
+The bank's buses were met4 1.5 um wide and 323 um long, fed from one end,
+and each cell reached its switch through one via1 and one via2. The doubler's
+mid strap carried its 2 mA through three via2 cuts. Because the extraction
+was capacitance only, none of this resistance was simulated.
+
+The three cells were redrawn with the tank on stacked met4 and met5. In
+vco_core each port is a bar 6.4 um wide that runs into a plate over the
+varactor MIM and into two straps through the pair rows, and met5 crossings
+between and above the pairs join the halves. The bank's buses are 8 um of
+met5 over 2.9 um of met4, with the tank ports at the row's centre, and each
+cell's inner node reaches its switch through 24 via1 and 20 via2 cuts. The
+doubler's mid strap is 2.6 um wide on 24 and 30 via2 cuts. Every wire that
+carries more than 1 mA is declared beside the drawing with its design
+current, and the current-density test measures each in the GDS.
+
+Two steps of the redraw cost tank capacitance and were taken back. Pair
+tracks 1.4 um tall with 0.35 um between tank_p and tank_n, and straps with
+met3 over the whole row, raised the extracted capacitance between the tank
+nodes from 75.5 fF to 128.7 fF. The tracks are now 1.0 um tall and the
+straps carry met3 only at their row taps, which leaves 106 fF. KLayout and
+Magic then found met5 straps 0.6 um apart (met5.2), via4 arrays of the port,
+plate and strap overlapping (via4.2), and the 8 um plate 0.3 um from the
+varactor gate crossing (met4.5b). Between the straps there is now 1.8 um,
+each via4 array stops short of its neighbour, and the plate ends 0.5 um from
+the crossing. LVS found the port-side strap of the right half starting above
+the port. In the bank, the inner via stack came within 0.11 um of the clamp
+gate line on met2, and a bus of 4 um of met4 made the cells' straps subject
+to the wide-metal spacing (met4.5a), so the bus's met4 stays under 3 um.
+
+| Cell | Tank wiring a side, from the drawn geometry | Smallest current-density margin |
+|---|---|---|
+| vco_core | 0.150 ohm to the varactor MIM, 0.863 ohm to the farthest pair row | 2% (tail straps) |
+| cap_bank | 0.540 ohm to the end cells' MIMs | 16% (inner via1 arrays) |
+| doubler_core | 0.030 ohm to the coupling MIMs | 3% (pair tail and mid tracks) |
+
+The 0.3 ohm a side is met to the MIMs of the core and the doubler, and not
+to the core's pair rows or the bank's end cells, both of which are open in
+signoff/pending.
+
+Tank wiring resistance in simulation
+------------------------------------
+
+Magic's resistance extraction (``parasitics = "rc"``) ran on the redrawn
+vco_core in 13 s and gave 27,220 resistors, 1,201 of them on tank_p. Solved
+as a network, it puts 0.212 ohm between the tank_p port and the varactor
+MIM, and 1.075 ohm from the port to the pair's 184 drain terminals taken
+together with equal currents, contacts and row tracks included. On the
+landed layout the same reading gave 4.222 ohm and 6.401 ohm. The merged
+netlists therefore keep Magic's capacitance and add the tank's wiring
+resistance computed from the drawn geometry (layout/wiring.py), which gives
+0.150 ohm to the MIM and 0.863 ohm to the farthest pair row. The bank's cells
+hang on a ladder of bus segments from the centre, each with its strap and
+its inner vias. Each netlist's header states this.
+
+The tuning bench at tt measured what the wiring moves. The runs are named
+by their folders under build/runs in the working tree. "Landed" is the
+landed layout's extraction, "with its resistance" adds 1.64 ohm at each core
+port and the one-end bus ladder with 7.91 ohm of vias a cell, as the design
+review did.
+
+| Run | Layout | clk2x code 0, vtune VDD (GHz) | tank amplitude code 0 (V) | clk2x code 15, vtune 0 (GHz) | tank amplitude code 15 (V) |
+|---|---|---|---|---|---|
+| before_c_tuning_tt | landed, capacitance only | 4.904 | 1.264 | 3.800 | 1.023 |
+| before_r_tuning_tt | landed, with its resistance | 5.041 | 1.115 | 3.843 | 0.775 |
+| wired2_tuning_tt | redrawn, with its resistance | 4.854 | 1.194 | 3.755 | 0.989 |
+
+The landed wiring took 12% of the tank amplitude at code 0 and 24% at code
+15, and raised clk2x by 2.8% and 1.1%. On the redrawn cells the amplitude is
+5.5% and 3.3% below the landed layout without resistance, and clk2x 1.0% and
+1.2% lower, most of it from the added tank capacitance. One tuning run at tt
+took 148 s of CPU on the landed layout and 149 s on the redrawn one with its
+wiring resistance, both measured under the same load (143 s with the bank's
+bus lumped into one resistor a side, which gave the same frequencies within
+0.1 MHz).
+

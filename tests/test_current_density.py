@@ -205,3 +205,21 @@ def test_core_wiring_names_the_plate_and_the_rows():
     assert 0 < ohms["wire_tank_p_plate"] < ohms["wire_tank_p_rows"] < 3.0
     assert ohms["wire_tank_p_rows"] == pytest.approx(ohms["wire_tank_n_rows"])
     assert ("tank_p", "cap_mim", None, "tank_p_plate") in moves
+
+
+# tank wiring resistance against the plan's 0.3 ohm a side
+TANK_LIMIT_OHM = 0.3
+OVER_THE_LIMIT = {
+    "vco_core": "0.86 ohm to the farthest pair row through the row taps and straps (signoff/pending)",
+    "cap_bank": "0.54 ohm to the end cells along the bus (signoff/pending)",
+}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(reason=OVER_THE_LIMIT[name], strict=True))
+    if name in OVER_THE_LIMIT else name for name in CELLS])
+def test_tank_wiring_under_the_limit(name):
+    rows = density.check(name, drawn(name))
+    worst = density.path_resistance(rows, density.DRAWINGS[name].WORST_PATH)
+    print(f"{name}: {worst:.3f} ohm a side to the farthest device")
+    assert worst < TANK_LIMIT_OHM

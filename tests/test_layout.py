@@ -377,3 +377,40 @@ def test_bar_without_length_fails():
               "X1 n1 b vss sky130_fd_pr__res_high_po_0p35 w=2\n.ends broken\n")
     with pytest.raises(ValueError):
         merge_fingers.join_bars(broken)
+
+
+# add tank wiring resistance to a merged netlist
+def test_wiring_moves_terminals_and_adds_resistors():
+    text = (CASES / "extracted_fingers.spice").read_text()
+    moves = [("a", "cap_mim", None, "a_plate"), ("a", "fet", "b", "a_rows")]
+    resistors = [("wire_a_plate", "a", "a_plate", 0.15), ("wire_a_rows", "a", "a_rows", 0.8)]
+    wired, added = merge_fingers.rewire(text, moves, resistors, ["wiring from the drawn geometry"])
+    print(wired)
+    assert added == 2
+    lines = wired.splitlines()
+    assert lines[1] == "* wiring from the drawn geometry"
+    assert "X4 a_plate b sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in lines
+    assert "X0 a_rows b vss vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.9 ps=5.4 w=5 l=0.15" in lines
+    assert "X2 b a_rows vss vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.9 ps=5.4 w=5 l=0.15" in lines
+
+    # the port and the coupling capacitors stay on the net itself
+    assert lines[2] == ".subckt two_pairs a b vss"
+    assert "Cw0 a b 1.5e-14" in lines
+    assert lines[-3:] == ["Rwire_a_plate a a_plate 0.15", "Rwire_a_rows a a_rows 0.8", ".ends two_pairs"]
+
+
+def test_wiring_with_nothing_to_move_fails():
+    text = (CASES / "extracted_fingers.spice").read_text()
+    with pytest.raises(ValueError):
+        merge_fingers.rewire(text, [("vss", "cap_mim", None, "vss_plate")], [], [])
+    with pytest.raises(ValueError):
+        merge_fingers.rewire(text, [("a", "cap_mim", None, "b")], [], [])
+
+
+def test_wiring_with_garbled_resistance_or_no_end_fails():
+    text = (CASES / "extracted_fingers.spice").read_text()
+    for ohms in (-0.2, 0.0, float("nan"), "0.3"):
+        with pytest.raises(ValueError):
+            merge_fingers.rewire(text, [], [("wire", "a", "b", ohms)], [])
+    with pytest.raises(ValueError):
+        merge_fingers.rewire(text.replace(".ends two_pairs", ""), [], [("wire", "a", "b", 0.1)], [])

@@ -135,21 +135,55 @@ Magic, LVS in netgen and one row on the cell alone, all passed in the same
 run. The benches simulate each drawn cell from a netlist that
 `scripts/merge_fingers.py` makes from Magic's extraction: parallel fingers
 become one device, series resistor bars one resistor, and capacitors under
-0.1 fF are dropped (95.7% of the bank's extracted capacitance is kept).
+0.1 fF are dropped (95.8% of the bank's extracted capacitance is kept).
 
 | Cell | Area (um2) | Matching | Row on the cell alone | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| vco_core | 8485 | pairs A B B A with end dummies, mirror image about the tank axis | tank swing with its coil, at least 1.5 V | 2.59 | 2.69 | 2.46 | 2.70 |
+| vco_core | 9512 | pairs A B B A with end dummies, mirror image about the tank axis | tank swing with its coil, at least 1.5 V | 2.46 | 2.56 | 2.33 | 2.55 |
 | doubler_core | 1414 | pair A B B A in mirrored halves with end dummies, cascode on the axis | second harmonic at dbl, at least 0.4 V peak | 0.79 | 0.87 | 0.74 | 0.67 |
-| cap_bank | 26230 | unit cells 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with end dummies, tank buses mirrored | step per LSB, at least 50 fF | 69.3 | 79.3 | 78.7 | 60.3 |
+| cap_bank | 30773 | unit cells 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with end dummies, tank buses mirrored | step per LSB, at least 50 fF | 69.1 | 79.0 | 78.5 | 60.0 |
+
+The cell rows come from `signoff run` on each cell's configuration, on the
+extracted layout with its wiring resistance.
 
 ![VCO core](doc/vco_core.png) ![Doubler core](doc/doubler_core.png)
 
 ![Capacitor bank](doc/cap_bank.png)
 
-Extraction adds about 75 fF between the tank nodes and 90 fF from each to the
-tail in the core, and about 147 fF to each tank node in the bank. The tank
-coil is therefore 2.7 nH, not the 3.0 nH of the first circuit.
+### Tank wiring
+
+The tank runs on stacked met4 and met5 from each cell's tank port to its
+devices, with a via array wherever it changes layer. In vco_core each port
+is a met4 and met5 bar 6.4 um wide, joined to a plate over the varactor MIM
+and to two straps through the pair rows, and the two halves are joined by
+met5 crossings between and above the pairs. The bank's tank buses are met4
+under 8 um of met5, fed from the row's centre, where the ports are labelled.
+
+Each cell's drawing declares the design current of every wire that carries
+more than 1 mA, and `tests/test_current_density.py` measures those wires and
+via arrays in the GDS against the kit's limits at 105 C (`layout/density.py`).
+The design currents are 30 mA rms on the tank, 4 mA average on the VCO's
+tail, supply and ground, and 3 mA average on the doubler's tail and mid strap.
+
+| Cell | Tank wiring a side (ohm) | Computed to | Smallest current-density margin |
+|---|---|---|---|
+| vco_core | 0.150 | the varactor MIM | 2% (each tail strap, 1.33 mA average on 0.6 um of met3) |
+| vco_core | 0.863 | the farthest pair row | |
+| cap_bank | 0.540 | the end cell's MIM (0.478 of it in the bus) | 16% (each cell's inner via1 array) |
+| doubler_core | 0.030 | the coupling MIM | 3% (each half of the pair's tail and mid tracks) |
+
+Magic's resistance extraction runs on these cells, but gives vco_core about
+27,000 resistors, so the merged netlists carry the tank wiring resistance
+computed from the drawn geometry instead (`layout/wiring.py`). Each netlist's
+header says so and gives the values. The bank's cells hang on a ladder of bus
+segments, and the core's pair rows sit behind their farthest row's path. The
+0.3 ohm a side that the plan allows is met to the varactor MIM and to the
+doubler's inputs, and not to the core's pair rows or the bank's end cells
+(see `signoff/pending`).
+
+Extraction adds about 106 fF between the tank nodes and 95 fF from each to
+the tail in the core, and about 189 fF to each tank node in the bank. The
+tank coil is therefore 2.7 nH, not the 3.0 nH of the first circuit.
 
 ## Tools
 
