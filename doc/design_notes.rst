@@ -500,3 +500,22 @@ wiring resistance, both measured under the same load (143 s with the bank's
 bus lumped into one resistor a side, which gave the same frequencies within
 0.1 MHz).
 
+The rows on the redrawn core were run once each with ``signoff sim`` on the
+whole circuit, the three drawn cells from their extraction with the wiring
+resistance and the other blocks from their schematics, without mismatch
+samples except where the table says so.
+
+| Row | Limit | Run | Corner | Figure |
+|---|---|---|---|---|
+| tuning_top | at least 4.7 GHz | wired2_tuning_tt, wired_tuning_CORNER | tt, ss_cold, ss_hot, ff_cold | 4.854, 4.927, 4.786, 4.873 GHz |
+| tuning_bottom | at most 4.1 GHz | the same runs | tt, ss_cold, ss_hot, ff_cold | 3.755, 3.637, 3.629, 3.860 GHz |
+| swing | at least 1.0 V | wired_swing_ss_hot | ss_hot | 1.739 V |
+| startup | at most 50 ns | wired_startup_CORNER | ss_cold, tt | 25.7, 13.8 ns |
+| fundamental_rejection | at least 30 dB | wired_suppression_ss_hot, 2 samples | ss_hot | 60.9 and 67.2 dB |
+
+All of these are met. The top band at ss_hot, the tightest, moved from 4.841
+GHz to 4.786 GHz. The same runs repeat the open rows: the clock buffer's
+overshoot at ff_cold (2.098 V), the bank switches at ff_cold (2.015 V
+gate-source), and one short first clk2x pulse at tt and, on this core, at
+ss_cold as well.
+

@@ -414,3 +414,14 @@ def test_wiring_with_garbled_resistance_or_no_end_fails():
             merge_fingers.rewire(text, [], [("wire", "a", "b", ohms)], [])
     with pytest.raises(ValueError):
         merge_fingers.rewire(text.replace(".ends two_pairs", ""), [], [("wire", "a", "b", 0.1)], [])
+
+
+def test_merge_with_garbled_wiring_file_fails(tmp_path):
+    wiring = tmp_path / "wiring.json"
+    wiring.write_text('{"moves": [["a", "cap_mim", null, "a_plate"]], "resistors": [["w", "a"')
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"),
+                             str(CASES / "extracted_fingers.spice"), str(tmp_path / "merged.spice"),
+                             "--wiring", str(wiring)], capture_output=True, text=True, timeout=120)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert not (tmp_path / "merged.spice").exists()
