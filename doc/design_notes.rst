@@ -519,3 +519,34 @@ overshoot at ff_cold (2.098 V), the bank switches at ff_cold (2.015 V
 gate-source), and one short first clk2x pulse at tt and, on this core, at
 ss_cold as well.
 
+On bank switches lifted off vss
+-------------------------------
+
+An on cell's switch sees its gate at vdd and its inner nodes dipping below
+vss with the tank's common-mode ripple. Lifting the inner nodes of an on cell
+a little above vss was tried once, on the bank's schematic, with the other
+drawn cells from their extraction (runs at ff_cold in a scratch copy of the
+project, not kept). Each cell's pull-downs took their source from the cell's
+supply line instead of vss, and the bit's NOR pulled that line low to a lift
+node instead of vss. The lift node was a divider of res_high_po (12 um over
+1.1 um) from vdd through a pfet that enb turns off while disabled, held by a
+16 um square MIM to vss. It sat at 0.244 V with every cell off and at 0.137
+to 0.204 V at code 15.
+
+| Figure at ff_cold, bank from its schematic | Without the lift | With the lift |
+|---|---|---|
+| largest bank switch gate voltage, tuning bench (V) | 2.022 | 1.882 |
+| gate_stress_max_v, bank and varactor devices (V) | 2.020 | 1.997 |
+| clk2x code 15, vtune 0 (GHz) | 3.924 | 3.919 |
+| bands_ok / largest DNL (LSB) | 16 / 0.134 | 16 / 0.235 |
+| disabled current less the reference (uA) | | 0.026 |
+
+The switches then stay well inside 1.98 V. The bank's figure is held at
+1.997 V by its own bit inverters (xinv2p_2 and its neighbours), whose bit
+lines ride about 20 mV above the bench's 1.98 V supply. The lift is not drawn.
+Drawing it needs the NOR's nfets on a diffusion of their own, a lift track
+and rail along the bit drivers, the divider and its MIM beside them, and a
+new transistor terminal list for the stress measurement (``make stress``),
+so the bank on the branch is still the one without the lift, and the stress
+row stays open.
+
