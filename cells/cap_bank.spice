@@ -16,15 +16,12 @@ xca tank_p inner_p sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
 xcb tank_n inner_n sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
 xsw inner_p bit inner_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pull the inner nodes of an on cell down at once
+* pull the inner nodes of an on cell to vss at once
 * Through the bias resistors alone an on cell took about 20 ns to discharge,
 * with its switch at 0.5 V of gate drive meanwhile. A 1 um nfet (about
 * 2 kohm) does it within a nanosecond and adds about 1 fF a node when off.
-* The pull-downs end on the cell's supply line, which an on bit holds at the
-* bank's lift node (0.14 to 0.24 V), so the tank's common-mode ripple no
-* longer takes the inner nodes below vss and the switch stays within 1.98 V.
-xpullp inner_p bit supply vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulln inner_n bit supply vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullp inner_p bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulln inner_n bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias the inner nodes of an off cell
 * 12 uA from the supply line. The inner node resistors load the tank by
@@ -54,14 +51,6 @@ xclampn supply tap inner_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 * Every bit driver below scales with its bit's cell count, so each cell sees the
 * same edges and the same supply line level whatever its bit.
 
-* lift for the on cells' supply lines
-* About 26 uA through res_high_po while enabled, none while disabled. The MIM
-* holds the node against the ripple that the on cells' pull-downs return.
-xliftp lifttop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrlifttop lifttop lift vss sky130_fd_pr__res_high_po w=0.35 l=12
-xrliftbot lift vss vss sky130_fd_pr__res_high_po w=0.35 l=1.1
-xclift lift vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
-
 * invert enable
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,8 +63,8 @@ xinv2n_0 bit0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=
 * supply the dividers while enabled and the bit is off
 xnorpa_0 norm0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnorpb_0 supply0 band0 norm0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnorna_0 supply0 enb lift vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnornb_0 supply0 band0 lift vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorna_0 supply0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnornb_0 supply0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 cells
 xinv1p_1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,8 +74,8 @@ xinv2n_1 bit1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 * supply the dividers while enabled and the bit is off
 xnorpa_1 norm1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnorpb_1 supply1 band1 norm1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnorna_1 supply1 enb lift vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnornb_1 supply1 band1 lift vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnorna_1 supply1 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnornb_1 supply1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2, 4 cells
 xinv1p_2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -96,8 +85,8 @@ xinv2n_2 bit2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=
 * supply the dividers while enabled and the bit is off
 xnorpa_2 norm2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnorpb_2 supply2 band2 norm2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnorna_2 supply2 enb lift vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnornb_2 supply2 band2 lift vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnorna_2 supply2 enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnornb_2 supply2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 3, 8 cells
 xinv1p_3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -107,8 +96,8 @@ xinv2n_3 bit3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as
 * supply the dividers while enabled and the bit is off
 xnorpa_3 norm3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xnorpb_3 supply3 band3 norm3 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnorna_3 supply3 enb lift vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnornb_3 supply3 band3 lift vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnorna_3 supply3 enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnornb_3 supply3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * unit cells in the drawn row order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3
 * Each cell's inner nodes and clamp bias are nets of this level, named as the

@@ -37,9 +37,6 @@ TANK_RMS = 30.0
 WORST_PATH = [("bus tank_p left", 1.0), ("xcell1_bit3 strap p", 1.0)]
 BUS_STRAP = (4.85, 5.85)
 
-# lift of an on cell's inner nodes: divider bars and MIM, in um
-LIFT_TOP, LIFT_BOTTOM, LIFT_MIM = 12.0, 1.1, 10.0
-
 
 def line_box(net):
     """A bit or supply line's span in y, in the tank_p half."""
@@ -107,7 +104,7 @@ def bank_half(bit, dummy):
     via_stack(half, INNER_STACK[0], INNER_STACK[1], INNER_STACK[2], INNER_STACK[3], "met1", "met3")
 
     # pull-down and clamp: one 1 um finger, then two for the clamp
-    row = mos_row(half, DEVICE_X, DEVICE_Y, "nfet", 1.0, 0.15, ["supply", "inner", "supply", "inner"],
+    row = mos_row(half, DEVICE_X, DEVICE_Y, "nfet", 1.0, 0.15, ["vss", "inner", "supply", "inner"],
                   ["bit", "tap", "tap"], {}, {"bit": (0.8, 1.15), "tap": (1.45, 1.8)})
     centres = [DEVICE_X + CONTACTED / 2 + k * (CONTACTED + 0.15) for k in range(4)]
     for x in (centres[1], centres[3]):
@@ -115,7 +112,7 @@ def bank_half(bit, dummy):
         via1_on(half, x - COLUMN_METAL / 2, x + COLUMN_METAL / 2, DEVICE_Y, DEVICE_Y + 1.0)
         cuts(half, "via2", 0.2, 0.2, x - 0.185, DEVICE_Y, x + 0.185, DEVICE_Y + 1.0, 0.085, 0.085)
     half.rect("met3", INNER_RAIL[0] - 0.05, DEVICE_Y + 0.1, centres[3] + 0.2, DEVICE_Y + 0.9)
-    for x, net in ((centres[0], f"supply{bit}"), (centres[2], f"supply{bit}")):
+    for x, net in ((centres[0], "vss"), (centres[2], f"supply{bit}")):
         low, high = line_box(net)
         half.rect("met1", x - COLUMN_METAL / 2, low, x + COLUMN_METAL / 2, DEVICE_Y)
         via1_on(half, x - COLUMN_METAL / 2, x + COLUMN_METAL / 2, low, high)
@@ -261,14 +258,13 @@ def gate_block(draw, x0, bottom, rows, gate_nets, track_nets):
 def bit_rows(bit):
     """Inverters and NOR of one bit: nfet fingers of half the pfet width, scaled with the bit's cell count."""
     scale = 2 ** bit
-    nfet = ["bandb", "vss", "bit", "vss", "bit", "vss"]
-    nfet_gates = ["band"] + ["bandb"] * 4
-    nor_low = ["lift", "supply", "lift", "supply", "lift"]
+    nfet = ["bandb", "vss", "bit", "vss", "bit", "vss", "supply", "vss", "supply", "vss"]
+    nfet_gates = ["band"] + ["bandb"] * 4 + ["enb"] * 2 + ["band"] * 2
     pfet = ["bandb", "vdd", "bit", "vdd", "bit", "vdd", "norm", "vdd", "norm", "vdd"]
     pfet_gates = ["band"] + ["bandb"] * 4 + ["enb"] * 4
     nor = ["norm", "supply", "norm", "supply", "norm"]
-    return [("nfet", 0.5 * scale, nfet, nfet_gates, 0.0), ("nfet", 0.5 * scale, nor_low, ["enb"] * 2 + ["band"] * 2, 0.7),
-            ("pfet", 1.0 * scale, pfet, pfet_gates, 1.2), ("pfet", 1.0 * scale, nor, ["band"] * 4, 0.7)]
+    return [("nfet", 0.5 * scale, nfet, nfet_gates, 0.0), ("pfet", 1.0 * scale, pfet, pfet_gates, 1.2),
+            ("pfet", 1.0 * scale, nor, ["band"] * 4, 0.7)]
 
 
 def driver_height(rows, gate_count, track_count):
@@ -286,49 +282,6 @@ def declare_cell(draw, name, x):
         low, high = sorted((sign * y0, sign * y1))
         for layer in ("via1", "via2"):
             draw.vias(f"{name} inner {net} {layer}", layer, x + x0, low, x + x1, high, share, "rms", f"inner_{net}")
-
-
-def lift_divider(draw, labels, rail_x, vss_x, spine_left, low, high):
-    """res_high_po from lifttop to lift and from lift to vss, and a MIM from lift to vss, between low and high."""
-    right = spine_left - 2.0
-    left = right - 1.4
-
-    # bars with their upper heads level, the lift line above them
-    top = high - 1.0
-    upper = poly_resistor(draw, left, top - 2 * 2.08 - LIFT_TOP, LIFT_TOP)
-    lower = poly_resistor(draw, right, top - 2 * 2.08 - LIFT_BOTTOM, LIFT_BOTTOM)
-    draw.rect("rpm", left, top - 2 * 2.08 - LIFT_BOTTOM - 0.2, right, top + 0.2)
-    line = (top - 1.0, top - 0.4)
-    draw.rect("met1", left - 0.175, line[0], right + 0.175, line[1])
-    draw.rect("met2", rail_x["lift"] - 0.15, line[0], right + 0.175, line[1])
-    for x in (rail_x["lift"], right):
-        via1_on(draw, x - 0.15, x + 0.15, *line)
-
-    # lifttop from the upper bar's far head to its rail
-    head = upper[0]
-    lifttop = (rail_x["lifttop"] - 0.15, head[3] - 0.45, left + 0.175, head[3] - 0.1)
-    draw.rect("met2", *lifttop)
-    for x in (rail_x["lifttop"], left):
-        via1_on(draw, x - 0.15, x + 0.15, lifttop[1], lifttop[3])
-
-    # lower bar's far head and the MIM's bottom plate to vss
-    # The bar ends on the spine's vss rail in met1, because the spine's
-    # lines run on met2 at this height.
-    head = lower[0]
-    ground = (head[1] + 0.1, head[1] + 0.9)
-    capacitor = mim(draw, rail_x["bandb"] + 1.4, low + 0.6, LIFT_MIM, LIFT_MIM)
-    tab = capacitor["bottom"][2]
-    draw.rect("met3", tab - 0.2, capacitor["bottom"][1], tab + 1.0, ground[1])
-    via_stack(draw, tab + 0.4, ground[0], tab + 1.0, ground[1], "met1", "met3")
-    draw.rect("met1", tab + 0.4, ground[0], vss_x + 0.15, ground[1])
-
-    # MIM's top plate up to the lift line
-    plate = capacitor["top"]
-    draw.rect("met4", plate[0], plate[3] - 0.5, plate[0] + 0.6, line[1])
-    via_stack(draw, plate[0], line[0], plate[0] + 0.6, line[1], "met2", "met4")
-    labels.label("lift", "met2", plate[0] + 0.3, sum(line) / 2)
-    labels.label("lifttop", "met2", rail_x["lifttop"] + 1.0, (lifttop[1] + lifttop[3]) / 2)
-    return {"lifttop": lifttop, "line": line}
 
 
 def cap_bank(wires=None):
@@ -375,33 +328,29 @@ def cap_bank(wires=None):
     # bit drivers and enable inverter beyond the spine
     driver_right = spine_left - 0.6
     blocks = {bit: bit_rows(bit) for bit in range(4)}
-    enable = [("nfet", 2.0, ["enb", "vss"], ["en"], 0.0), ("pfet", 4.0, ["enb", "vdd"], ["en"], 1.2),
-              ("pfet", 2.0, ["lifttop", "vdd"], ["enb"], 0.7)]
+    enable = [("nfet", 2.0, ["enb", "vss"], ["en"], 0.0), ("pfet", 4.0, ["enb", "vdd"], ["en"], 1.2)]
     block_width = max(
         sum(row[4] + len(row[2]) * CONTACTED + len(row[3]) * 0.15 for row in rows) + 1.6
         for rows in list(blocks.values()) + [enable])
-    rail_x = {"lifttop": driver_right - block_width - 3.0, "lift": driver_right - block_width - 2.4,
-              "vdd": driver_right - block_width - 1.8, "enb": driver_right - block_width - 1.2,
+    rail_x = {"vdd": driver_right - block_width - 1.8, "enb": driver_right - block_width - 1.2,
               "bandb": driver_right - block_width - 0.6}
     block_x = driver_right - block_width
     drivers = Drawing("drivers")
-    bit_tracks = ["bit", "bandb", "supply", "norm", "vss", "vdd", "lift"]
+    bit_tracks = ["bit", "bandb", "supply", "norm", "vss", "vdd"]
     placed = []
-    y = BUS[1] - driver_height(blocks[3], 3, 7) - driver_height(blocks[2], 3, 7) - 1.8
-    gap_high = y - 0.6
+    y = BUS[1] - driver_height(blocks[3], 3, 6) - driver_height(blocks[2], 3, 6) - 1.8
     for bit in (2, 3):
         block = gate_block(drivers, block_x, y, blocks[bit], ["band", "bandb", "enb"], bit_tracks)
         placed.append((bit, block))
         y = block["top"] + 1.8
     y = -LINE_FIRST - LINE_PITCH * len(BANK_LINES) - 1.0
-    gap_low = y + 0.6
     for bit in (1, 0):
-        y -= driver_height(blocks[bit], 3, 7)
+        y -= driver_height(blocks[bit], 3, 6)
         block = gate_block(drivers, block_x, y, blocks[bit], ["band", "bandb", "enb"], bit_tracks)
         placed.append((bit, block))
         y -= 1.8
-    y -= driver_height(enable, 2, 4)
-    enable_block = gate_block(drivers, block_x, y, enable, ["en", "enb"], ["enb", "vss", "vdd", "lifttop"])
+    y -= driver_height(enable, 1, 3)
+    enable_block = gate_block(drivers, block_x, y, enable, ["en"], ["enb", "vss", "vdd"])
     bottom_edge = y
 
     # driver outputs to the spine, the spine along the lines
@@ -425,11 +374,11 @@ def cap_bank(wires=None):
         drivers.rect("met1", rail_x["bandb"] - 0.15, bandb[1], rail_x["bandb"] + 0.15, gate[3])
         via1_on(drivers, rail_x["bandb"] - 0.15, rail_x["bandb"] + 0.15, bandb[1], bandb[3])
         via1_on(drivers, rail_x["bandb"] - 0.15, rail_x["bandb"] + 0.15, gate[1], gate[3])
-        for net, box in (("enb", block["gates"]["enb"]), ("vdd", block["tracks"]["vdd"]), ("lift", block["tracks"]["lift"])):
+        for net, box in (("enb", block["gates"]["enb"]), ("vdd", block["tracks"]["vdd"])):
             drivers.rect("met2", rail_x[net] - 0.15, box[1], box[0], box[3])
             via1_on(drivers, rail_x[net] - 0.15, rail_x[net] + 0.15, box[1], box[3])
-    for net, box in (("enb", enable_block["tracks"]["enb"]), ("vdd", enable_block["tracks"]["vdd"]),
-                     ("enb", enable_block["gates"]["enb"]), ("lifttop", enable_block["tracks"]["lifttop"])):
+    for net in ("enb", "vdd"):
+        box = enable_block["tracks"][net]
         drivers.rect("met2", rail_x[net] - 0.15, box[1], box[0], box[3])
         via1_on(drivers, rail_x[net] - 0.15, rail_x[net] + 0.15, box[1], box[3])
     vss = enable_block["tracks"]["vss"]
@@ -443,17 +392,10 @@ def cap_bank(wires=None):
     labels.label("enb", "met1", rail_x["enb"], 0.0)
     labels.label("vdd", "met1", rail_x["vdd"], 0.0)
 
-    # lift divider and its MIM between the upper and lower drivers
-    lift_low = min(block["tracks"]["lift"][1] for _, block in placed)
-    lift = lift_divider(drivers, labels, rail_x, spine_x["vss"], spine_left, gap_low, gap_high)
-    drivers.rect("met1", rail_x["lift"] - 0.15, lift_low, rail_x["lift"] + 0.15, max(tops))
-    drivers.rect("met1", rail_x["lifttop"] - 0.15, enable_block["tracks"]["lifttop"][1], rail_x["lifttop"] + 0.15,
-                 lift["lifttop"][3])
-
     # substrate ring
     ring_top = max(BUS_TOP, max(tops)) + 1.0
     ring_bottom = min(-BUS_TOP, bottom_edge - 0.4) - 1.0
-    ring_left = rail_x["lifttop"] - 1.2
+    ring_left = rail_x["vdd"] - 1.2
     reach["vss"] = [ring_bottom, ring_top]
     for net in BANK_LINES:
         spine.rect("met1", spine_x[net] - 0.15, reach[net][0] - 0.3 * (net == "vss"), spine_x[net] + 0.15,

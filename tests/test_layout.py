@@ -243,8 +243,7 @@ def test_bank_cells_sit_in_schematic_order(bank):
 
 
 def test_bank_mims_count_and_dummies(bank):
-    # the lift's MIM sits among the bit drivers, left of the row
-    mims = [box for box in boxes(bank, "capm") if box[0] >= 0]
+    mims = boxes(bank, "capm")
     print(f"{len(mims)} MIMs")
     assert len(mims) == 2 * (len(cap_bank.BANK_ORDER) + 2)
     xs = sorted({box[0] for box in mims})
@@ -259,8 +258,7 @@ def test_bank_tank_buses_are_mirror_images(bank):
     assert len(buses) == 2
     upper = max(buses, key=lambda box: box[1])
     assert (upper[0], -upper[3], upper[2], -upper[1]) in buses
-    row = [box for box in metal if box[0] >= 0]
-    missing = [box for box in row if (box[0], -box[3], box[2], -box[1]) not in metal]
+    missing = [box for box in metal if (box[0], -box[3], box[2], -box[1]) not in metal]
     assert not missing, missing[:3]
     labels = {label.text: label.origin for label in bank.labels}
     assert labels["tank_p"][1] > 0
