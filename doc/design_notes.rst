@@ -519,34 +519,49 @@ overshoot at ff_cold (2.098 V), the bank switches at ff_cold (2.015 V
 gate-source), and one short first clk2x pulse at tt and, on this core, at
 ss_cold as well.
 
-On bank switches lifted off vss
--------------------------------
+On bank switches lifted off vss, three attempts
+-----------------------------------------------
 
-An on cell's switch sees its gate at vdd and its inner nodes dipping below
-vss with the tank's common-mode ripple. Lifting the inner nodes of an on cell
-a little above vss was tried once, on the bank's schematic, with the other
-drawn cells from their extraction (runs at ff_cold in a scratch copy of the
-project, not kept). Each cell's pull-downs took their source from the cell's
-supply line instead of vss, and the bit's NOR pulled that line low to a lift
-node instead of vss. The lift node was a divider of res_high_po (12 um over
-1.1 um) from vdd through a pfet that enb turns off while disabled, held by a
-16 um square MIM to vss. It sat at 0.244 V with every cell off and at 0.137
-to 0.204 V at code 15.
+An on cell's switch sees its gate at vdd while its inner nodes dip below vss
+with the tank's common-mode ripple. Each attempt lifted the inner nodes of an
+on cell a little above vss. The cell's pull-downs took their source from the
+cell's supply line instead of vss, and the bit's NOR pulled that line low to
+a lift node instead of vss. The lift node was a divider of res_high_po from
+vdd through a 2 um pfet that enb turns off while disabled, held by a MIM to
+vss.
 
-| Figure at ff_cold, bank from its schematic | Without the lift | With the lift |
-|---|---|---|
-| largest bank switch gate voltage, tuning bench (V) | 2.022 | 1.882 |
-| gate_stress_max_v, bank and varactor devices (V) | 2.020 | 1.997 |
-| clk2x code 15, vtune 0 (GHz) | 3.924 | 3.919 |
-| bands_ok / largest DNL (LSB) | 16 / 0.134 | 16 / 0.235 |
-| disabled current less the reference (uA) | | 0.026 |
+The first attempt was run on the bank's schematic, with a divider of 12 um
+over 1.1 um (0.35 um wide, about 26 uA) and a 16 um square MIM, at ff_cold
+in a scratch copy of the project with the other drawn cells from their
+extraction. The second was the same circuit drawn beside the bit drivers with
+a 10 um square MIM, LVS matched and DRC clean, and run on its extraction
+(runs lift_CORNER under build/runs). Its lift sat at 0.244 V with every cell
+off and at 0.139 to 0.202 V at code 15 (ff_cold). The third, again on the
+schematic, had a stiffer divider (1.41 um by 3.2 um over 5.73 um by 1.15 um,
+about 0.3 mA), whose lift sat at 0.029 to 0.077 V at code 15. The bank
+without the lift was run the same way on its schematic, and on its drawing in
+a scratch copy of the commit before the second attempt. Each figure below is
+read over the last 34 ns of each tuning run, as the bench reads its own.
 
-The switches then stay well inside 1.98 V. The bank's figure is held at
-1.997 V by its own bit inverters (xinv2p_2 and its neighbours), whose bit
-lines ride about 20 mV above the bench's 1.98 V supply. The lift is not drawn.
-Drawing it needs the NOR's nfets on a diffusion of their own, a lift track
-and rail along the bit drivers, the divider and its MIM beside them, and a
-new transistor terminal list for the stress measurement (``make stress``),
-so the bank on the branch is still the one without the lift, and the stress
-row stays open.
+| Figure | Schematic, no lift | First attempt | Third attempt | Drawn, no lift | Second attempt |
+|---|---|---|---|---|---|
+| largest bank switch gate voltage, ff_cold (V) | 2.020 | 1.858 | 1.973 | 2.015 | 1.851 |
+| gate_stress_max_v, ff_cold (V) | 2.020 | 1.997 | 1.997 | 2.015 | 1.994 |
+| clk2x code 15, vtune 0, ff_cold (GHz) | 3.924 | 3.919 | 3.920 | 3.860 | 3.855 |
+| largest DNL, ff_cold (LSB) | 0.134 | 0.235 | | | 0.334 |
+| largest DNL, tt (LSB) | 0.130 | | 0.307 | 0.143 | 0.785 |
+| supply current / disabled less the reference, tt | | | 9.76 mA / 0.019 uA | | 9.50 mA / 0.019 uA |
+
+Each attempt kept the switches inside 1.98 V. The bank's figure stayed at
+1.994 to 1.997 V from its own bit inverters (xinv2p_3 and its neighbours),
+whose bit lines ride about 15 mV above the bench's 1.98 V supply, so the
+stress row stays open with the clock buffer's 2.098 V. The drawn second
+attempt broke bank_steps at tt: code 8 ran only 1.8 MHz below code 7 instead
+of about 60 MHz. When a bit turns on, its cells' inner nodes fall from 0.45
+VDD to the lift, and that charge (about 2 pC for bit 3) drained through the
+divider's 6 kohm instead of straight to vss, far slower than the bench's 4 ns
+per code. The third attempt's stiffer divider settles in time (0.307 LSB) but
+leaves only 0.05 V of lift and 7 mV of margin on the switches. The drawn lift
+was taken back, the bank is the one without it, and the third attempt is not
+drawn.
 
