@@ -541,7 +541,8 @@ schematic, had a stiffer divider (1.41 um by 3.2 um over 5.73 um by 1.15 um,
 about 0.3 mA), whose lift sat at 0.029 to 0.077 V at code 15. The bank
 without the lift was run the same way on its schematic, and on its drawing in
 a scratch copy of the commit before the second attempt. Each figure below is
-read over the last 34 ns of each tuning run, as the bench reads its own.
+read from 20 ns on in each tuning run, which gives the bench's own
+gate_stress_max_v where a switch is the worst device.
 
 | Figure | Schematic, no lift | First attempt | Third attempt | Drawn, no lift | Second attempt |
 |---|---|---|---|---|---|
