@@ -4,7 +4,7 @@ import gdstk
 from layout.draw import (
     CONTACTED, LICON, LICON_PITCH, POLY_ENDCAP, COLUMN_METAL, IMPLANT,
     TAP_WIDTH, Drawing, cuts, via_stack, mos_row, tap_strip,
-    tap_ring, mim, poly_resistor, strap, via1_on, add_shapes,
+    tap_ring, mim, poly_resistor, via1_on, add_shapes,
 )
 
 BANK_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]

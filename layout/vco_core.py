@@ -168,7 +168,7 @@ def vco_core(wires=None):
     for (net, name), box in crossings.items():
         centre.wire(f"crossing {net} {name}", ["met5"], *box, TANK_RMS / 4, "rms", net)
 
-    # tank straps through the pair rows, met3 and met4 with met5 clear of other nets
+    # tank straps on met4, with met5 wherever the other net's bars leave room
     pair_bottom = nfet_rows[0]["tracks"]["vss"][1]
     straps = [("tank_p", "left", STRAP_P, port[0], crossings[("tank_p", "top")][3]),
               ("tank_n", "left", STRAP_N, pair_bottom, crossings[("tank_n", "top")][3]),
@@ -192,9 +192,9 @@ def vco_core(wires=None):
             start = max(start, resume)
 
     # tank taps on each row
-    pads = {"tank_p": (STRAP_N[1] + 0.4, -gap - 0.3), "tank_n": (STRAP_N[0] - 0.2, STRAP_P[0] - 0.4)}
     # The straps carry no met3 between the taps, because met3 over the rows
     # couples tank_p to tank_n several times more than met4 does.
+    pads = {"tank_p": (STRAP_N[1] + 0.4, -gap - 0.3), "tank_n": (STRAP_N[0] - 0.2, STRAP_P[0] - 0.4)}
     for row in nfet_rows + pfet_rows:
         for net in ("tank_p", "tank_n"):
             for track in (net, f"{net}/gate"):
@@ -208,10 +208,9 @@ def vco_core(wires=None):
         for layer in ("via2", "via3"):
             x0, x1 = pads[net]
             half.vias(f"row tap {net} left {layer}", layer, x0, box[1], x1, box[3], TANK_RMS / 10, "rms", net)
-    bridge_tank_n = (top_crossing, crossings[("tank_n", "top")][3])
 
     # tail pfet in the supply's well
-    tail_well_bottom = bridge_tank_n[1] + 1.0
+    tail_well_bottom = crossings[("tank_n", "top")][3] + 1.0
     tail_ring = (-11.0, tail_well_bottom + 0.3)
     y = tail_ring[1] + ring + 0.6
     nf = 32
