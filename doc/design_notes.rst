@@ -454,11 +454,21 @@ the port. In the bank, the inner via stack came within 0.11 um of the clamp
 gate line on met2, and a bus of 4 um of met4 made the cells' straps subject
 to the wide-metal spacing (met4.5a), so the bus's met4 stays under 3 um.
 
-| Cell | Tank wiring a side, from the drawn geometry | Smallest current-density margin |
-|---|---|---|
-| vco_core | 0.150 ohm to the varactor MIM, 0.863 ohm to the farthest pair row | 2% (tail straps) |
-| cap_bank | 0.540 ohm to the end cells' MIMs | 16% (inner via1 arrays) |
-| doubler_core | 0.030 ohm to the coupling MIMs | 3% (pair tail and mid tracks) |
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tank wiring a side, from the drawn geometry
+     - Smallest current-density margin
+   * - vco_core
+     - 0.150 ohm to the varactor MIM, 0.863 ohm to the farthest pair row
+     - 2% (tail straps)
+   * - cap_bank
+     - 0.540 ohm to the end cells' MIMs
+     - 16% (inner via1 arrays)
+   * - doubler_core
+     - 0.030 ohm to the coupling MIMs
+     - 3% (pair tail and mid tracks)
 
 The 0.3 ohm a side is met to the MIMs of the core and the doubler, and not
 to the core's pair rows or the bank's end cells, both of which are open in
@@ -485,11 +495,33 @@ landed layout's extraction, "with its resistance" adds 1.64 ohm at each core
 port and the one-end bus ladder with 7.91 ohm of vias a cell, as the design
 review did.
 
-| Run | Layout | clk2x code 0, vtune VDD (GHz) | tank amplitude code 0 (V) | clk2x code 15, vtune 0 (GHz) | tank amplitude code 15 (V) |
-|---|---|---|---|---|---|
-| before_c_tuning_tt | landed, capacitance only | 4.904 | 1.264 | 3.800 | 1.023 |
-| before_r_tuning_tt | landed, with its resistance | 5.041 | 1.115 | 3.843 | 0.775 |
-| wired2_tuning_tt | redrawn, with its resistance | 4.854 | 1.194 | 3.755 | 0.989 |
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Layout
+     - clk2x code 0, vtune VDD (GHz)
+     - tank amplitude code 0 (V)
+     - clk2x code 15, vtune 0 (GHz)
+     - tank amplitude code 15 (V)
+   * - before_c_tuning_tt
+     - landed, capacitance only
+     - 4.904
+     - 1.264
+     - 3.800
+     - 1.023
+   * - before_r_tuning_tt
+     - landed, with its resistance
+     - 5.041
+     - 1.115
+     - 3.843
+     - 0.775
+   * - wired2_tuning_tt
+     - redrawn, with its resistance
+     - 4.854
+     - 1.194
+     - 3.755
+     - 0.989
 
 The landed wiring took 12% of the tank amplitude at code 0 and 24% at code
 15, and raised clk2x by 2.8% and 1.1%. On the redrawn cells the amplitude is
@@ -505,13 +537,39 @@ whole circuit, the three drawn cells from their extraction with the wiring
 resistance and the other blocks from their schematics, without mismatch
 samples except where the table says so.
 
-| Row | Limit | Run | Corner | Figure |
-|---|---|---|---|---|
-| tuning_top | at least 4.7 GHz | wired2_tuning_tt, wired_tuning_CORNER | tt, ss_cold, ss_hot, ff_cold | 4.854, 4.927, 4.786, 4.873 GHz |
-| tuning_bottom | at most 4.1 GHz | the same runs | tt, ss_cold, ss_hot, ff_cold | 3.755, 3.637, 3.629, 3.860 GHz |
-| swing | at least 1.0 V | wired_swing_ss_hot | ss_hot | 1.739 V |
-| startup | at most 50 ns | wired_startup_CORNER | ss_cold, tt | 25.7, 13.8 ns |
-| fundamental_rejection | at least 30 dB | wired_suppression_ss_hot, 2 samples | ss_hot | 60.9 and 67.2 dB |
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Run
+     - Corner
+     - Figure
+   * - tuning_top
+     - at least 4.7 GHz
+     - wired2_tuning_tt, wired_tuning_CORNER
+     - tt, ss_cold, ss_hot, ff_cold
+     - 4.854, 4.927, 4.786, 4.873 GHz
+   * - tuning_bottom
+     - at most 4.1 GHz
+     - the same runs
+     - tt, ss_cold, ss_hot, ff_cold
+     - 3.755, 3.637, 3.629, 3.860 GHz
+   * - swing
+     - at least 1.0 V
+     - wired_swing_ss_hot
+     - ss_hot
+     - 1.739 V
+   * - startup
+     - at most 50 ns
+     - wired_startup_CORNER
+     - ss_cold, tt
+     - 25.7, 13.8 ns
+   * - fundamental_rejection
+     - at least 30 dB
+     - wired_suppression_ss_hot, 2 samples
+     - ss_hot
+     - 60.9 and 67.2 dB
 
 All of these are met. The top band at ss_hot, the tightest, moved from 4.841
 GHz to 4.786 GHz. The same runs repeat the open rows: the clock buffer's
@@ -544,14 +602,51 @@ a scratch copy of the commit before the second attempt. Each figure below is
 read from 20 ns on in each tuning run, which gives the bench's own
 gate_stress_max_v where a switch is the worst device.
 
-| Figure | Schematic, no lift | First attempt | Third attempt | Drawn, no lift | Second attempt |
-|---|---|---|---|---|---|
-| largest bank switch gate voltage, ff_cold (V) | 2.020 | 1.858 | 1.973 | 2.015 | 1.851 |
-| gate_stress_max_v, ff_cold (V) | 2.020 | 1.997 | 1.997 | 2.015 | 1.994 |
-| clk2x code 15, vtune 0, ff_cold (GHz) | 3.924 | 3.919 | 3.920 | 3.860 | 3.855 |
-| largest DNL, ff_cold (LSB) | 0.134 | 0.235 | | | 0.334 |
-| largest DNL, tt (LSB) | 0.130 | | 0.307 | 0.143 | 0.785 |
-| supply current / disabled less the reference, tt | | | 9.76 mA / 0.019 uA | | 9.50 mA / 0.019 uA |
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, no lift
+     - First attempt
+     - Third attempt
+     - Drawn, no lift
+     - Second attempt
+   * - largest bank switch gate voltage, ff_cold (V)
+     - 2.020
+     - 1.858
+     - 1.973
+     - 2.015
+     - 1.851
+   * - gate_stress_max_v, ff_cold (V)
+     - 2.020
+     - 1.997
+     - 1.997
+     - 2.015
+     - 1.994
+   * - clk2x code 15, vtune 0, ff_cold (GHz)
+     - 3.924
+     - 3.919
+     - 3.920
+     - 3.860
+     - 3.855
+   * - largest DNL, ff_cold (LSB)
+     - 0.134
+     - 0.235
+     - 
+     - 
+     - 0.334
+   * - largest DNL, tt (LSB)
+     - 0.130
+     - 
+     - 0.307
+     - 0.143
+     - 0.785
+   * - supply current / disabled less the reference, tt
+     - 
+     - 
+     - 9.76 mA / 0.019 uA
+     - 
+     - 9.50 mA / 0.019 uA
 
 Each attempt kept the switches inside 1.98 V. The bank's figure stayed at
 1.994 to 1.997 V from its own bit inverters (xinv2p_3 and its neighbours),

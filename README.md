@@ -172,14 +172,16 @@ tail, supply and ground, and 3 mA average on the doubler's tail and mid strap.
 | cap_bank | 0.540 | the end cell's MIM (0.478 of it in the bus) | 16% (each cell's inner via1 array) |
 | doubler_core | 0.030 | the coupling MIM | 3% (each half of the pair's tail and mid tracks) |
 
-Magic's resistance extraction runs on these cells, but gives vco_core about
-27,000 resistors, so the merged netlists carry the tank wiring resistance
-computed from the drawn geometry instead (`layout/wiring.py`). Each netlist's
-header says so and gives the values. The bank's cells hang on a ladder of bus
-segments, and the core's pair rows sit behind their farthest row's path. The
-0.3 ohm a side that the plan allows is met to the varactor MIM and to the
-doubler's inputs, and not to the core's pair rows or the bank's end cells
-(see `signoff/pending`).
+Magic's resistance extraction runs on vco_core but gives it about 27,000
+resistors, so the merged netlists carry the tank wiring resistance computed
+from the drawn geometry instead (`layout/wiring.py`). Each netlist's header
+says so and gives the values. The bank's cells hang on a ladder of bus
+segments, and the core's pair rows sit behind their farthest row's path.
+Solved as a network, Magic's extraction of vco_core gives 0.212 ohm from the
+port to the varactor MIM against the computed 0.150 ohm. The tank wiring may
+have 0.3 ohm a side. That is met to the varactor MIM and to the doubler's
+inputs, and not to the core's pair rows or the bank's end cells (see
+`signoff/pending`).
 
 Extraction adds about 106 fF between the tank nodes and 95 fF from each to
 the tail in the core, and about 189 fF to each tank node in the bank. The
