@@ -516,6 +516,12 @@ review did.
      - 1.115
      - 3.843
      - 0.775
+   * - after_c_tuning_tt
+     - redrawn, capacitance only
+     - 4.807
+     - 1.249
+     - 3.755
+     - 1.014
    * - wired2_tuning_tt
      - redrawn, with its resistance
      - 4.854
@@ -524,9 +530,10 @@ review did.
      - 0.989
 
 The landed wiring took 12% of the tank amplitude at code 0 and 24% at code
-15, and raised clk2x by 2.8% and 1.1%. On the redrawn cells the amplitude is
-5.5% and 3.3% below the landed layout without resistance, and clk2x 1.0% and
-1.2% lower, most of it from the added tank capacitance. One tuning run at tt
+15, and raised clk2x by 2.8% and 1.1%. The redrawn wiring takes 4.4% and
+2.5%, and raises clk2x by 1.0% at code 0 and not measurably at code 15.
+Against the landed layout without resistance, the redrawn cells with theirs
+run 1.0% and 1.2% lower in clk2x, from the added tank capacitance. One tuning run at tt
 took 148 s of CPU on the landed layout and 149 s on the redrawn one with its
 wiring resistance, both measured under the same load (143 s with the bank's
 bus lumped into one resistor a side, which gave the same frequencies within
@@ -570,6 +577,16 @@ samples except where the table says so.
      - wired_suppression_ss_hot, 2 samples
      - ss_hot
      - 60.9 and 67.2 dB
+   * - function_corners and bank_steps
+     - 16 bands, at most 0.5 LSB
+     - wired_bands_ff_cold
+     - ff_cold
+     - 16 bands, 0.123 LSB
+   * - supply_current and disabled_current
+     - at most 12 mA and 10 uA
+     - wired_current_tt
+     - tt
+     - 9.38 mA, 0.019 uA
 
 All of these are met. The top band at ss_hot, the tightest, moved from 4.841
 GHz to 4.786 GHz. The same runs repeat the open rows: the clock buffer's
