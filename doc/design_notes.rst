@@ -487,7 +487,12 @@ netlists therefore keep Magic's capacitance and add the tank's wiring
 resistance computed from the drawn geometry (layout/wiring.py), which gives
 0.150 ohm to the MIM and 0.863 ohm to the farthest pair row. The bank's cells
 hang on a ladder of bus segments from the centre, each with its strap and
-its inner vias. Each netlist's header states this.
+its inner vias. Each netlist's header states this. Magic's resistance
+extraction also ran on doubler_core (1,722 resistors, 3 s) and cap_bank
+(11,642 resistors, 10 s). It gives 0.060 ohm from inp to its coupling MIM
+against the computed 0.030 ohm, and 0.147 to 0.567 ohm from the bank's
+tank_p port to its cells' MIMs against the computed 0.540 ohm for the end
+cell.
 
 The tuning bench at tt measured what the wiring moves. The runs are named
 by their folders under build/runs in the working tree. "Landed" is the
