@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+DRAWN := vco_core doubler_core cap_bank cml_buffer
 
 .PHONY: all tables stress layout pictures main crossings test signoff ci pending clean
 
@@ -19,16 +20,14 @@ stress:
 # drawn cells, their extraction, and their netlists with merged fingers
 layout:
 	$(PYTHON) -m layout
-	signoff extract signoff/vco_core.toml vco_core -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/merged/vco_core.spice
-	signoff extract signoff/doubler_core.toml doubler_core -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/doubler_core.spice build/merged/doubler_core.spice
-	signoff extract signoff/cap_bank.toml cap_bank -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/cap_bank.spice build/merged/cap_bank.spice
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # pictures of the drawn cells in doc/
 pictures: layout
-	for cell in vco_core doubler_core cap_bank; do \
+	for cell in $(DRAWN); do \
 	  $(PYTHON) scripts/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 

@@ -15,7 +15,8 @@ xload vdd dbl load_coil
 xbuffer dbl clk2x en vdd vss clock_buffer
 
 * divider output
-xcml tank_p tank_n clk1x_p clk1x_n nbias en vdd vss cml_buffer
+xcml tank_p tank_n clk1x_p clk1x_n cml_vbias nbias vdd vss cml_buffer
+xcml_bias cml_vbias en vdd vss cml_bias
 
 * supply decoupling
 xdecap vdd vss decap

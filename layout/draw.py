@@ -224,25 +224,34 @@ def mim(draw, x0, y0, width, length):
             "top": (x0 + 0.195, y0 + 0.195, x0 + width - 0.195, y0 + length - 0.195)}
 
 
-def poly_resistor(draw, x, y0, length):
-    """res_high_po 0.35 um wide, upright, from its bottom edge; returns its two heads' metal."""
+def poly_resistor(draw, x, y0, length, width=0.35):
+    """res_high_po, upright, from its bottom edge; returns its two heads' metal.
+
+    width must be one of the kit's 0.35, 0.69, 1.41, 2.85 or 5.73 um, which
+    Magic recognises. Each head holds as many 0.19 um contact slots as fit.
+    """
     head = 2.08
+    half = width / 2
     body_low, body_high = y0 + head, y0 + head + length
     top = body_high + head
-    draw.rect("poly", x - 0.175, y0, x + 0.175, top)
-    draw.rect("polyres", x - 0.175, body_low, x + 0.175, body_high)
-    draw.rect("rpm", x - 0.635, y0 - 0.2, x + 0.635, top + 0.2)
-    draw.rect("psdm", x - 0.285, y0 - 0.11, x + 0.285, top + 0.11)
-    draw.rect("npc", x - 0.27, y0 - 0.095, x + 0.27, top + 0.095)
+    draw.rect("poly", x - half, y0, x + half, top)
+    draw.rect("polyres", x - half, body_low, x + half, body_high)
+    draw.rect("rpm", x - half - 0.46, y0 - 0.2, x + half + 0.46, top + 0.2)
+    draw.rect("psdm", x - half - 0.11, y0 - 0.11, x + half + 0.11, top + 0.11)
+    draw.rect("npc", x - half - 0.095, y0 - 0.095, x + half + 0.095, top + 0.095)
+    slots = int(math.floor((width - 0.35) / 0.51 + 1e-6)) + 1
+    first = x - (slots - 1) * 0.51 / 2
     heads = []
     for low, high in ((y0 + 0.08, body_low), (body_high, top - 0.08)):
-        draw.rect("licon", x - 0.095, low, x + 0.095, high)
+        for k in range(slots):
+            centre = first + k * 0.51
+            draw.rect("licon", centre - 0.095, low, centre + 0.095, high)
     for low, high in ((y0, body_low + 0.08), (body_high - 0.08, top)):
-        draw.rect("li", x - 0.175, low, x + 0.175, high)
+        draw.rect("li", x - half, low, x + half, high)
     for low, high in ((y0 + 0.03, body_low + 0.055), (body_high - 0.055, top - 0.03)):
-        draw.rect("met1", x - 0.175, low, x + 0.175, high)
-        cuts(draw, "mcon", 0.17, 0.19, x - 0.175, low, x + 0.175, high, 0.0, 0.06)
-        heads.append((x - 0.175, low, x + 0.175, high))
+        draw.rect("met1", x - half, low, x + half, high)
+        cuts(draw, "mcon", 0.17, 0.19, x - half, low, x + half, high, 0.0, 0.06)
+        heads.append((x - half, low, x + half, high))
     return heads
 
 

@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from layout import cap_bank as bank_drawing  # noqa: E402
+from layout import cml_buffer as cml_drawing  # noqa: E402
 from layout import doubler_core as doubler_drawing  # noqa: E402
 from layout import vco_core as core_drawing  # noqa: E402
 from layout.finger_order import (Finger, OrderError, centroid_offset, check_bank,  # noqa: E402
@@ -22,6 +23,7 @@ BANK_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 PAIRS = {
     "vco_core": [("tank_n", "tank_p", {"nfet", "pfet"}), ("vgate_p", "vgate_n", {"nfet"})],
     "doubler_core": [("gp", "gn", {"nfet"})],
+    "cml_buffer": [("gp", "gn", {"nfet"})],
 }
 
 
@@ -123,6 +125,7 @@ def test_drawn_bank_order():
 @pytest.mark.parametrize("cell, module, pairs", [
     ("vco_core", core_drawing, PAIRS["vco_core"]),
     ("doubler_core", doubler_drawing, PAIRS["doubler_core"]),
+    ("cml_buffer", cml_drawing, PAIRS["cml_buffer"]),
 ])
 def test_copy_drawn_aabb_fails(tmp_path, monkeypatch, cell, module, pairs):
     monkeypatch.setattr(module, "interleaved", aabb(module.interleaved))
