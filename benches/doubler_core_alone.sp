@@ -1,6 +1,7 @@
 Doubler core alone
 .include ../cells/doubler_core.spice
 .include ../cells/doubler_bias.spice
+.include ../cells/doubler_gate_bias.spice
 .include ../cells/bias.spice
 .include ../cells/clock_buffer.spice
 .include ../cells/coils.spice
@@ -27,7 +28,8 @@ rdrive_n drive_n inn 190
 
 xbias iref en pbias nbias vdd 0 bias
 xdoubler inp inn dbl doubler_vbias doubler_tail vdd 0 doubler_core
-xdoubler_bias dbl doubler_vbias doubler_tail nbias en vdd 0 doubler_bias
+xdoubler_bias dbl doubler_tail nbias vdd 0 doubler_bias
+xdoubler_gate_bias doubler_vbias en vdd 0 doubler_gate_bias
 xload vdd dbl load_coil
 xbuffer dbl clk2x en vdd 0 clock_buffer
 cclock clk2x 0 50f

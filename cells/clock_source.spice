@@ -10,7 +10,8 @@ xtank tank_p tank_n tank_coil
 
 * doubled output
 xdoubler tank_p tank_n dbl doubler_vbias doubler_tail vdd vss doubler_core
-xdoubler_bias dbl doubler_vbias doubler_tail nbias en vdd vss doubler_bias
+xdoubler_bias dbl doubler_tail nbias vdd vss doubler_bias
+xdoubler_gate_bias doubler_vbias en vdd vss doubler_gate_bias
 xload vdd dbl load_coil
 xbuffer dbl clk2x en vdd vss clock_buffer
 

@@ -7,11 +7,13 @@ import gdstk
 
 from layout.cap_bank import cap_bank
 from layout.cml_buffer import cml_buffer
+from layout.doubler_bias import doubler_bias
 from layout.doubler_core import doubler_core
 from layout.vco_core import vco_core
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = {"vco_core": vco_core, "doubler_core": doubler_core, "cap_bank": cap_bank, "cml_buffer": cml_buffer}
+CELLS = {"vco_core": vco_core, "doubler_core": doubler_core, "cap_bank": cap_bank, "cml_buffer": cml_buffer,
+         "doubler_bias": doubler_bias}
 
 
 def main():

@@ -1,0 +1,85 @@
+"""Doubler bias."""
+from layout.draw import (
+    CONTACTED, POLY_ENDCAP, TAP_WIDTH, Drawing, cuts, mim, mos_row, strap, tap_ring,
+    tap_strip, via2_on, via_stack,
+)
+
+EDGE = 22.4
+BYPASS_FINGERS = 15
+RETURN_X = 21.3
+
+
+def doubler_bias():
+    """Tail mirror along the lower edge, its bypass above, the load MIM at the top beside dbl."""
+    draw = Drawing("doubler_bias")
+    labels = []
+    ring = TAP_WIDTH
+
+    # tail mirror, forty fingers between dummies
+    # The mirror's reference diode is in the bias block, a schematic, so the
+    # fingers run along the lower edge that faces it.
+    columns = ["vss"] + ["vss" if k % 2 == 0 else "tail" for k in range(41)] + ["vss"]
+    gates = ["vss"] + ["nbias"] * 40 + ["vss"]
+    length = len(columns) * CONTACTED + len(gates) * 0.5
+    mirror = mos_row(draw, -length / 2, 1.6, "nfet", 4.0, 0.5, columns, gates,
+                     {"vss": (0.05, 1.4), "tail": (2.55, 3.95)}, {"nbias": (0.8, 1.2)})
+
+    # Stack metal 3 on both source and drain tracks, because metal 2 alone
+    # carries 1.3 mA at 105 C against the tail's 3 mA design current.
+    for net in ("vss", "tail"):
+        box = mirror["tracks"][net]
+        via_stack(draw, box[0], box[1], box[2], box[3], "met2", "met3")
+    vss_track = mirror["tracks"]["vss"]
+    draw.rect("met2", -EDGE, vss_track[1], EDGE, vss_track[3])
+    for x in (-EDGE, EDGE - ring):
+        cuts(draw, "via1", 0.15, 0.17, x, vss_track[1], x + ring, vss_track[3], 0.055, 0.085)
+    labels.append(("vss", "met3", 0.0, (vss_track[1] + vss_track[3]) / 2))
+    tail_track = mirror["tracks"]["tail"]
+    labels.append(("tail", "met3", 0.0, (tail_track[1] + tail_track[3]) / 2))
+    nbias_track = mirror["tracks"]["nbias/gate"]
+    labels.append(("nbias", "met2", 0.0, (nbias_track[1] + nbias_track[3]) / 2))
+
+    # substrate strip between the rows, tied down the dummy columns
+    strip = (mirror["top"] + 0.6, mirror["top"] + 0.6 + ring)
+    reach = EDGE - ring
+    tap_strip(draw, -reach, strip[0], reach, strip[1], "p", (-reach + 0.3, strip[0], reach - 0.3, strip[1]))
+    for x in (-length / 2 + CONTACTED / 2, length / 2 - CONTACTED / 2):
+        draw.rect("met1", x - 0.13, mirror["diffusion"][3], x + 0.13, strip[1])
+
+    # bypass, two rows of fifteen 20 um fingers with the gate on vdd
+    bypass_y = strip[1] + 0.8 + POLY_ENDCAP
+    row_length = (BYPASS_FINGERS + 1) * CONTACTED + BYPASS_FINGERS * 1.0
+    rows = []
+    for x0 in (-0.5 - row_length, 0.5):
+        rows.append(mos_row(draw, x0, bypass_y, "nfet", 20.0, 1.0, ["tail"] * (BYPASS_FINGERS + 1),
+                            ["vdd"] * BYPASS_FINGERS, {"tail": (0.5, 19.5)}, {"vdd": (0.8, 1.4)}))
+    gate_track = rows[0]["tracks"]["vdd/gate"]
+    draw.rect("met2", rows[0]["right"], gate_track[1], rows[1]["left"], gate_track[3])
+    labels.append(("vdd", "met2", 0.0, (gate_track[1] + gate_track[3]) / 2))
+
+    # tail straps from the mirror's drains into each bypass row
+    for row in rows:
+        bypass_track = row["tracks"]["tail"]
+        for x in (row["left"] + row_length / 4, row["right"] - row_length / 4):
+            strap(draw, x, tail_track[1], bypass_track[1] + 2.0, width=2.0)
+            via2_on(draw, x, (0, bypass_track[1], 0, bypass_track[1] + 2.0), width=2.0)
+
+    # second substrate strip, so no point of the 20 um rows is 15 um from a tap
+    upper = (gate_track[3] + 0.6, gate_track[3] + 0.6 + ring)
+    tap_strip(draw, -reach, upper[0], reach, upper[1], "p", (-reach + 0.3, upper[0], reach - 0.3, upper[1]))
+
+    # load MIM at the top edge, its bottom plate returned to vss down the left side
+    capacitor = mim(draw, -6.25, upper[1] + 1.2, 12.5, 12.5)
+    bottom = capacitor["bottom"]
+    draw.rect("met3", -RETURN_X - 1.0, vss_track[1], -RETURN_X + 1.0, bottom[1] + 2.0)
+    draw.rect("met3", -RETURN_X - 1.0, vss_track[1], mirror["left"] + 0.5, vss_track[3])
+    draw.rect("met3", -RETURN_X - 1.0, bottom[1], bottom[0] + 1.0, bottom[1] + 2.0)
+    top_plate = capacitor["top"]
+    labels.append(("dbl", "met4", 0.0, (top_plate[1] + top_plate[3]) / 2))
+
+    # substrate ring
+    tap_ring(draw, -EDGE, 0.0, EDGE, bottom[3] + 0.8 + ring, "p")
+
+    for text, metal, x, y in labels:
+        draw.label(text, metal, x, y)
+    return draw.cell
