@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+DRAWN := vco_core doubler_core cap_bank cml_buffer doubler_bias
+WIRED := vco_core doubler_core cap_bank
 
 .PHONY: all tables stress layout pictures main crossings test signoff ci pending clean
 
@@ -19,16 +21,21 @@ stress:
 # drawn cells, their extraction, and their netlists with merged fingers and tank wiring resistance
 layout:
 	$(PYTHON) -m layout
-	for cell in vco_core doubler_core cap_bank; do \
+	for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
+	done
+	for cell in $(WIRED); do \
 	  $(PYTHON) -m layout.wiring $$cell build/wiring/$$cell.json || exit 1; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice \
 	    --wiring build/wiring/$$cell.json || exit 1; \
 	done
+	for cell in $(filter-out $(WIRED),$(DRAWN)); do \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # pictures of the drawn cells in doc/
 pictures: layout
-	for cell in vco_core doubler_core cap_bank; do \
+	for cell in $(DRAWN); do \
 	  $(PYTHON) scripts/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
