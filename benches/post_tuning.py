@@ -10,9 +10,9 @@ import numpy
 
 from clockmeas.report import (NANOSECOND, STRESS_LIMIT_V, Report, bench_file, load, read_table,
                               run_folder, supply_voltage)
-from clockmeas.waveform import (MeasurementError, cycle_means, device_stress, envelope,
+from clockmeas.waveform import (MeasurementError, crossings, cycle_means, device_stress, envelope,
                                 first_crossing, frequency, node_voltage, require_settled,
-                                steady_segments, time_average)
+                                require_steady_frequency, steady_segments, time_average)
 
 BENCH = "post_tuning"
 SOURCES = {"top": "tuning_top.txt", "bottom": "tuning_bottom.txt"}
@@ -21,6 +21,9 @@ STRESS_PAIRS = "stress_pairs.txt"
 TAIL_NODES = "tail_nodes.txt"
 DOUBLER_TAIL = "xdut.doubler_tail"
 LOAD_COIL = "i(l.xdut.xload.lload)"
+TANK_COIL = "i(l.xdut.xtank.ltank)"
+TAIL_METER = "i(vtail_meter)"
+FREQUENCY_DRIFT_LIMIT = 0.001
 SEGMENT_TOLERANCE_V = 0.02
 SEGMENT_MINIMUM = 4.0 * NANOSECOND
 WINDOW = 2.5 * NANOSECOND
@@ -87,9 +90,11 @@ def measure_run(report, folder, run, vdd):
         report.figure(f"{run.label}_vtune_pin_{target}_v", run.levels[target])
         try:
             amplitude = require_settled(centres, amplitudes, start, stop)
+            require_steady_frequency(time, run.data["clk2x"], vdd / 2, start, stop,
+                                     FREQUENCY_DRIFT_LIMIT)
             run.settled[target] = True
             report.progress(f"{run.source} {target}: vtune {run.levels[target]:.3f} V, "
-                            f"amplitude {amplitude:.3f} V, settled")
+                            f"amplitude {amplitude:.3f} V, amplitude and frequency settled")
         except MeasurementError as error:
             run.settled[target] = False
             report.progress(f"{run.source} {target}: {error}")
@@ -171,6 +176,38 @@ def measure_doubler(runs):
     return min(voltages), min(currents), max(currents)
 
 
+def measure_currents(report, runs):
+    coil, tail = (0.0, ""), (0.0, "")
+    for run in runs:
+        if run.data is None:
+            raise MeasurementError(f"{run.source} could not be read")
+        if not run.windows:
+            raise MeasurementError(f"{run.source} has no steady segment")
+        for column in (TANK_COIL, TAIL_METER):
+            if column not in run.data:
+                raise MeasurementError(f"{run.source}: no column for {column}")
+
+        # take the coil's rms and the tail's mean over whole tank periods of each window
+        time = run.data["time"]
+        tank = run.data["tank_p"] - run.data["tank_n"]
+        for target, (start, stop) in run.windows.items():
+            where = f"{run.source} {target}"
+            edges = crossings(time, tank, 0.0, "rise")
+            edges = edges[(edges >= start) & (edges <= stop)]
+            if len(edges) < 3:
+                raise MeasurementError(f"{where}: {len(edges)} tank edges in the window")
+            start, stop = edges[0], edges[-1]
+            rms = time_average(time, run.data[TANK_COIL] ** 2, start, stop) ** 0.5
+            mean = time_average(time, run.data[TAIL_METER], start, stop)
+            if not mean > 0:
+                raise MeasurementError(f"{where}: the tail replica carries {mean * 1e3:.3f} mA")
+            report.progress(f"{where}: tank coil {rms * 1e3:.2f} mA rms, "
+                            f"VCO tail {mean * 1e3:.3f} mA")
+            coil = max(coil, (rms, where))
+            tail = max(tail, (mean, where))
+    return coil, tail
+
+
 def main():
     folder = run_folder(BENCH)
     vdd = supply_voltage(BENCH)
@@ -217,13 +254,24 @@ def main():
         report.fail("doubler_current_min_ma", 0.0, str(error))
         report.fail("doubler_current_max_ma", 0.0, str(error))
 
+    # measure the tank coil and VCO tail currents
+    try:
+        (coil, coil_where), (tail, tail_where) = measure_currents(report, runs)
+        report.progress(f"largest coil current in {coil_where}, largest tail current in "
+                        f"{tail_where}")
+        report.figure("coil_current_rms_ma", coil * 1e3)
+        report.figure("vco_tail_current_ma", tail * 1e3)
+    except MeasurementError as error:
+        report.fail("coil_current_rms_ma", 999.0, str(error))
+        report.fail("vco_tail_current_ma", 999.0, str(error))
+
     # report the locked figures
     for name, run, target, failing in (("f2x_top_ghz", runs[0], "vtvdd", 0.0),
                                        ("f2x_bottom_ghz", runs[1], "vt0", 999.0)):
         if target not in run.f2x:
             report.fail(name, failing, f"{run.source}: no frequency at {target}")
         elif not run.settled[target]:
-            report.fail(name, failing, f"{run.source}: amplitude not settled at {target}")
+            report.fail(name, failing, f"{run.source}: not settled at {target}")
         else:
             report.figure(name, run.f2x[target] / 1e9)
     return report.finish()

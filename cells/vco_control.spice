@@ -13,9 +13,15 @@ xgateoff tail_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 * 300 kohm into 0.15 pF of nfet gate trips the inverter about 30 ns after en
 * rises, long enough for the 100 uA reference to settle the tail gate
 xrdelay en delayed vss sky130_fd_pr__res_high_po w=0.35 l=300
-xcdelay vss delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdelay vss delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdelp delayed_b delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdeln delayed_b delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reset the delay at once when en falls
+* Discharging through the 300 kohm alone took about 50 ns, so a short disable
+* left delayed high and the next enable skipped the precharge. This switch
+* empties the delay node in well under 1 ns.
+xdelayreset delayed en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * make the precharge pulse, active low
 xpulsep1 precharge_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -469,3 +469,36 @@ def runt_pulses(time, signal, level, period, start=None, fraction=0.4):
         raise MeasurementError(f"period {period!r} is not positive")
     widths = pulse_widths(time, signal, level, start)
     return int(numpy.count_nonzero(widths < fraction * period))
+
+
+def frequency_drift(time, signal, level, start, stop, minimum_cycles=4):
+    time, signal = _pair(time, signal)
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(signal)):
+        raise MeasurementError("time or signal holds a value that is not a number")
+    if not stop > start:
+        raise MeasurementError(f"empty window {_window_text(start, stop)}")
+    edges = crossings(time, signal, level, "rise")
+    edges = edges[_within(edges, start, stop)]
+    periods = len(edges) - 1
+    if periods < minimum_cycles:
+        raise MeasurementError(
+            f"{max(periods, 0)} whole cycles {_window_text(start, stop)}, "
+            f"need {minimum_cycles}")
+
+    # fit the cycle frequency against time, relative to the mean frequency
+    mean = periods / (edges[-1] - edges[0])
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    cycle_frequencies = 1.0 / numpy.diff(edges)
+    slope = numpy.polyfit(middles - middles.mean(), cycle_frequencies, 1)[0]
+    return mean, slope * (stop - start) / mean
+
+
+def require_steady_frequency(time, signal, level, start, stop, drift_limit, minimum_cycles=4):
+    if not drift_limit > 0:
+        raise MeasurementError(f"drift limit {drift_limit!r} is not positive")
+    mean, drift = frequency_drift(time, signal, level, start, stop, minimum_cycles)
+    if abs(drift) > drift_limit:
+        raise MeasurementError(
+            f"frequency drifts {drift * 100:+.3f}% {_window_text(start, stop)}, "
+            f"limit {drift_limit * 100:g}%")
+    return mean

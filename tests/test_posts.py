@@ -234,13 +234,15 @@ xdut.xbank.xsw_3 xdut.sw_d xdut.sw_g 0 0
 VT0 = 0.14
 
 
-def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False, doubler=(0.5, 1.9e-3)):
+def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False, doubler=(0.5, 1.9e-3),
+                 coil_peak=20e-3, tail_current=3.2e-3, chirp=0.0):
     time = uneven_time(24 * NS)
     # hold vtune 0.14 V above the source at 0 V and ripple it at the tank
     knots = [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]]
     source = numpy.interp(time, knots, [VDD / 2, VDD / 2, 0, 0, VDD, VDD])
     steady = numpy.interp(time, knots, [VDD / 2, VDD / 2, VT0, VT0, VDD, VDD])
-    phase = phase_of(time, centre + 0.1e9 * (steady - VDD / 2))
+    ramp = chirp * centre * numpy.clip((time - 21.5 * NS) / (2.5 * NS), 0, 1)
+    phase = phase_of(time, centre + 0.1e9 * (steady - VDD / 2) + ramp)
     vtune = steady + 0.065 * numpy.sin(2 * phase)
 
     # settle the tank, with an optional slow growth at vtune = VDD
@@ -260,14 +262,20 @@ def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False, doubler=(0
         "v(xdut.sw_d)": numpy.full_like(time, 0.05),
         "v(xdut.doubler_tail)": doubler[0] + 0.05 * numpy.sin(2 * phase),
         "l.xdut.xload.lload#branch": doubler[1] * (1 + 0.1 * numpy.sin(2 * phase)),
+        "l.xdut.xtank.ltank#branch": coil_peak * numpy.sin(phase),
+        "vtail_meter#branch": tail_current * (1 + 0.2 * numpy.sin(2 * phase)),
     }
     write_wrdata(folder / name, time, columns)
 
 
 def write_tuning_case(folder, top=(0.35, 1.5), bottom=(0.30, 1.6), top_drift=False,
-                      doubler_top=(0.5, 1.9e-3), doubler_bottom=(0.5, 1.9e-3)):
-    write_tuning(folder, "tuning_top.txt", 2.45e9, *top, drift=top_drift, doubler=doubler_top)
-    write_tuning(folder, "tuning_bottom.txt", 1.95e9, *bottom, doubler=doubler_bottom)
+                      doubler_top=(0.5, 1.9e-3), doubler_bottom=(0.5, 1.9e-3),
+                      currents_top=(20e-3, 3.2e-3), currents_bottom=(20e-3, 3.2e-3),
+                      top_chirp=0.0):
+    write_tuning(folder, "tuning_top.txt", 2.45e9, *top, drift=top_drift, doubler=doubler_top,
+                 coil_peak=currents_top[0], tail_current=currents_top[1], chirp=top_chirp)
+    write_tuning(folder, "tuning_bottom.txt", 1.95e9, *bottom, doubler=doubler_bottom,
+                 coil_peak=currents_bottom[0], tail_current=currents_bottom[1])
     (folder / "stress_pairs.txt").write_text(STRESS_PAIRS)
     (folder / "tail_nodes.txt").write_text("vdd xdut.tail\n")
 
@@ -320,6 +328,55 @@ def test_tuning_drift_fails_top_only(tmp_path):
     # the core pair now sets the stress, the bank switch the gate stress
     assert figures["stress_max_v"] == pytest.approx(0.9 + 0.4 * 1.03, abs=0.003)
     assert figures["gate_stress_max_v"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_tuning_frequency_drift_fails_top_only(tmp_path):
+    # a 0.3% rise of the tank frequency across the last window at VDD
+    write_tuning_case(tmp_path, top_chirp=0.003)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    assert figures["f2x_top_ghz"] == 0
+    assert figures["f2x_bottom_ghz"] == pytest.approx(3.90 + 0.2 * (VT0 - VDD / 2), rel=1e-3)
+    assert figures["measure_errors"] == 1
+
+
+def test_tuning_frequency_drift_below_the_limit_passes(tmp_path):
+    write_tuning_case(tmp_path, top_chirp=0.0005)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=2e-3)
+    assert figures["measure_errors"] == 0
+
+
+@pytest.mark.parametrize("top, bottom", [((20e-3, 3.4e-3), (30e-3, 2.9e-3)),
+                                         ((30e-3, 2.9e-3), (20e-3, 3.4e-3))])
+def test_tuning_currents_both_orders(tmp_path, top, bottom):
+    write_tuning_case(tmp_path, currents_top=top, currents_bottom=bottom)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    assert figures["coil_current_rms_ma"] == pytest.approx(30 / math.sqrt(2), rel=2e-3)
+    assert figures["vco_tail_current_ma"] == pytest.approx(3.4, rel=2e-3)
+    assert figures["measure_errors"] == 0
+
+
+@pytest.mark.parametrize("column, replacement", [
+    ("l.xdut.xtank.ltank#branch", "v(xdut.other)"),
+    ("vtail_meter#branch", "v(xdut.other)")])
+def test_tuning_current_columns_missing(tmp_path, column, replacement):
+    write_tuning_case(tmp_path)
+    path = tmp_path / "tuning_top.txt"
+    path.write_text(path.read_text().replace(column, replacement))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["coil_current_rms_ma"] == 999
+    assert figures["vco_tail_current_ma"] == 999
+    assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=1e-3)
+    assert figures["measure_errors"] >= 1
+
+
+def test_tuning_reversed_tail_current_fails(tmp_path):
+    write_tuning_case(tmp_path, currents_bottom=(20e-3, -3.2e-3))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["vco_tail_current_ma"] == 999
+    assert figures["measure_errors"] >= 1
 
 
 @pytest.mark.parametrize("top, bottom", [((0.55, 1.9e-3), (0.3, 1.7e-3)),
