@@ -10,16 +10,17 @@ import numpy
 
 from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
 from clockmeas.waveform import (MeasurementError, capacitance_dnl, clk1x_levels, envelope,
-                                first_crossing, frequency, min_swing, require_settled)
+                                first_crossing, frequency, frequency_drift, min_swing,
+                                require_settled)
 
 BENCH = "post_bands"
 SOURCE = "bands.txt"
 CODES = 16
-SKIP = 1.5 * NANOSECOND
-CODE0_WINDOW = 2.5 * NANOSECOND
+CODE_WINDOW = 3.0 * NANOSECOND
 DRIFT_WINDOW = 4.0 * NANOSECOND
 GLITCH = 0.5 * NANOSECOND
-RATIO_LIMIT = 0.01
+RATIO_LIMIT = 0.002
+FREQUENCY_DRIFT_LIMIT = 0.001
 CLK2X_SWING_MIN_V = 1.0
 CLK1X_SWING_MIN_V = 0.4
 CLK1X_CM_LOW_V = 0.8
@@ -50,9 +51,11 @@ def code_segments(time, data, vdd):
 
 def measure_code(report, data, vdd, code, start, stop):
     time = data["time"]
-    result = {"ftank": None, "f2x": None, "swing": None, "clk1x": None}
+    result = {"ftank": None, "drift": None, "f2x": None, "swing": None, "clk1x": None}
     try:
         result["ftank"] = frequency(time, data["tank_p"] - data["tank_n"], 0.0, start, stop)
+        _, result["drift"] = frequency_drift(time, data["tank_p"] - data["tank_n"], 0.0,
+                                             start, stop)
     except MeasurementError as error:
         report.error(f"code {code} tank frequency: {error}")
     try:
@@ -75,8 +78,10 @@ def judge(result, vdd):
         return "not measurable"
     ratio = result["f2x"] / (2 * result["ftank"])
     swing, common = result["clk1x"]
+    if abs(result["drift"]) > FREQUENCY_DRIFT_LIMIT:
+        return f"tank frequency drifts {result['drift'] * 100:+.3f}% across the window"
     if abs(ratio - 1) > RATIO_LIMIT:
-        return f"f2x is {ratio:.4f} times twice the tank frequency"
+        return f"f2x is {ratio:.5f} times twice the tank frequency"
     if result["swing"] < CLK2X_SWING_MIN_V:
         return f"clk2x swing {result['swing']:.3f} V"
     if swing < CLK1X_SWING_MIN_V:
@@ -136,11 +141,10 @@ def main():
     for code in range(CODES):
         if code not in segments:
             report.error(f"code {code} is never applied")
-            result = {"ftank": None, "f2x": None, "swing": None, "clk1x": None}
+            result = {"ftank": None, "drift": None, "f2x": None, "swing": None, "clk1x": None}
         else:
-            start, stop = segments[code]
-            start = stop - CODE0_WINDOW if code == 0 else start + SKIP
-            result = measure_code(report, data, vdd, code, start, stop)
+            _, stop = segments[code]
+            result = measure_code(report, data, vdd, code, stop - CODE_WINDOW, stop)
         report.figure(f"band_{code}_f2x_ghz", (result["f2x"] or 0.0) / 1e9)
         report.figure(f"band_{code}_ftank_ghz", (result["ftank"] or 0.0) / 1e9)
         tank_frequencies.append(result["ftank"])

@@ -10,10 +10,14 @@ xcfilter vdd tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1
 xgateoff tail_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * delay enable
-* 300 kohm into 0.15 pF of nfet gate trips the inverter about 30 ns after en
-* rises, long enough for the 100 uA reference to settle the tail gate
+* 300 kohm into 0.3 pF of nfet gate trips the inverter about 45 ns after en
+* rises (tt and ss_cold). The precharge must outlast the start-up at ss_cold,
+* code 15, where the tank reaches full swing about 32 ns after en. Ended
+* earlier, the tail drain's fall pulls the tail gate 50 mV below pbias through
+* Cgd and the tank's common-mode step pulls vbias down, and both then recover
+* over 100 to 200 ns through the slow filter and divider.
 xrdelay en delayed vss sky130_fd_pr__res_high_po w=0.35 l=300
-xcdelay vss delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdelay vss delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdelp delayed_b delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdeln delayed_b delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -23,11 +27,21 @@ xdeln delayed_b delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 * empties the delay node in well under 1 ns.
 xdelayreset delayed en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* sharpen the delay edge
+* The first inverter sees the slow RC ramp and takes several ns to switch.
+* The pulse's end must be sharp because the fast divider's pfet and nfet
+* switches then turn off together. With the slow edge the pfet let go about
+* 0.5 ns before the nfet, which pulled vbias down 45 mV at ff_cold.
+xsharp1p delayed_sharp delayed_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsharp1n delayed_sharp delayed_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsharp2p delayed_b_sharp delayed_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsharp2n delayed_b_sharp delayed_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * make the precharge pulse, active low
 xpulsep1 precharge_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulsep2 precharge_b delayed_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulsep2 precharge_b delayed_b_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpulsen1 precharge_b en stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulsen2 stack delayed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulsen2 stack delayed_b_sharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * invert the pulse
 xprep precharge precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,8 +50,11 @@ xpren precharge precharge_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad
 * bypass the filter resistor during the pulse
 * pbias sits near the middle of the supply, where a lone pfet or nfet is
 * barely on, so the bypass is a transmission gate
-xbypassp tail_gate precharge_b pbias vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xbypassn tail_gate precharge pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 2 um keeps the channel charge dumped on the tail gate at turn-off under
+* 1 mV, which the 150 kohm filter would take about 200 ns to remove. The
+* 10 um gate first used stepped the tank amplitude by 2% at tt.
+xbypassp tail_gate precharge_b pbias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypassn tail_gate precharge pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * varactor gate bias divider
 * 0.8 VDD on the gates puts the midpoint of the running C-V near vtune = VDD/2.

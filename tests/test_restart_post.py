@@ -1,0 +1,161 @@
+"""Restart post script tests."""
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from test_posts import NS, VDD, phase_of, run_post, square, uneven_time, write_wrdata
+
+F_TANK = 2.2e9
+FINAL = 1.0
+DECAY = 1.5 * NS
+FIRST = 20 * NS
+WINDOW = 30 * NS
+EDGE = 50e-12
+
+
+def enable_times(disables=(5, 30, 100)):
+    # rising and falling edges of en, first enable at 1 ns
+    rises, falls = [1 * NS], []
+    for length in disables:
+        falls.append(rises[-1] + (FIRST if len(rises) == 1 else WINDOW))
+        rises.append(falls[-1] + length * NS)
+    return rises, falls, rises[-1] + WINDOW
+
+
+def enable_wave(time, rises, falls):
+    points, levels = [0.0], [0.0]
+    for index, rise in enumerate(rises):
+        points += [rise, rise + EDGE]
+        levels += [0.0, VDD]
+        if index < len(falls):
+            points += [falls[index], falls[index] + EDGE]
+            levels += [VDD, 0.0]
+    return numpy.interp(time, points, levels)
+
+
+def write_restart(folder, code, constants, dead=(), runt_at=(), disables=(5, 30, 100)):
+    # constants: rise time constant after the first enable and after each re-enable
+    print(f"writing restart_code{code}.txt: constants {constants}, dead {dead}", flush=True)
+    rises, falls, stop = enable_times(disables)
+    time = uneven_time(stop)
+    amplitude = numpy.zeros_like(time)
+    for index, rise in enumerate(rises):
+        crossing = rise + EDGE / 2
+        end = falls[index] if index < len(falls) else stop
+        inside = (time >= crossing) & (time < end)
+        final = 0.01 if index in dead else FINAL
+        amplitude[inside] = final * (1 - numpy.exp(-(time[inside] - crossing) / constants[index]))
+
+        # let the tank ring down after the disable
+        if index < len(falls):
+            start = falls[index]
+            level = final * (1 - math.exp(-(start - crossing) / constants[index]))
+            nxt = rises[index + 1]
+            after = (time >= start) & (time < nxt)
+            amplitude[after] = level * numpy.exp(-(time[after] - start) / DECAY)
+    phase = phase_of(time, numpy.full_like(time, F_TANK))
+
+    # gate the clock by whole cycles, so that a clean run has no runt
+    cycle = numpy.floor(phase / math.pi).astype(int)
+    _, first, inverse = numpy.unique(cycle, return_index=True, return_inverse=True)
+    running = (amplitude[first] > 0.3)[inverse]
+    clock = numpy.where(running, square(2 * phase, VDD), 0.0)
+
+    # put a 30 ps pulse into the given re-enable windows, before the clock runs
+    for index in runt_at:
+        at = rises[index] + 0.1 * NS
+        clock = numpy.where((time > at) & (time < at + 30e-12), VDD, clock)
+    columns = {"v(en)": enable_wave(time, rises, falls),
+               "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
+               "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
+               "v(clk2x)": clock}
+    write_wrdata(folder / f"restart_code{code}.txt", time, columns)
+
+
+def t90(constant):
+    return constant * math.log(10) / NS
+
+
+def test_restart_times_and_worst(tmp_path):
+    write_restart(tmp_path, 0, [1 * NS, 1 * NS, 2 * NS, 1.5 * NS])
+    write_restart(tmp_path, 15, [1 * NS, 2.5 * NS, 1 * NS, 1 * NS])
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert code == 0
+    assert figures["restart_code0_off5_t90_ns"] == pytest.approx(t90(1 * NS), abs=0.05)
+    assert figures["restart_code0_off30_t90_ns"] == pytest.approx(t90(2 * NS), abs=0.05)
+    assert figures["restart_code0_off100_t90_ns"] == pytest.approx(t90(1.5 * NS), abs=0.05)
+    assert figures["restart_code15_off5_t90_ns"] == pytest.approx(t90(2.5 * NS), abs=0.05)
+    assert figures["restart_startup_ns"] == pytest.approx(t90(2.5 * NS), abs=0.05)
+    assert figures["restart_runts"] == 0
+    assert figures["measure_errors"] == 0
+
+
+def test_restart_worst_in_the_other_order(tmp_path):
+    write_restart(tmp_path, 0, [1 * NS, 1 * NS, 1 * NS, 2.5 * NS])
+    write_restart(tmp_path, 15, [1 * NS, 1 * NS, 2 * NS, 1 * NS])
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert figures["restart_startup_ns"] == pytest.approx(t90(2.5 * NS), abs=0.05)
+    assert figures["restart_code0_off100_t90_ns"] == pytest.approx(t90(2.5 * NS), abs=0.05)
+
+
+def test_restart_dead_after_long_disable(tmp_path):
+    write_restart(tmp_path, 0, [1 * NS] * 4, dead=(3,))
+    write_restart(tmp_path, 15, [1 * NS] * 4)
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert code == 0
+    assert figures["restart_code0_off100_t90_ns"] == 999
+    assert figures["restart_code0_off5_t90_ns"] == pytest.approx(t90(1 * NS), abs=0.05)
+    assert figures["restart_startup_ns"] == 999
+    assert figures["measure_errors"] >= 1
+
+
+def test_restart_runts_per_window(tmp_path):
+    write_restart(tmp_path, 0, [1 * NS] * 4, runt_at=(1, 3))
+    write_restart(tmp_path, 15, [1 * NS] * 4, runt_at=(2,))
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert figures["restart_code0_off5_runts"] == 1
+    assert figures["restart_code0_off30_runts"] == 0
+    assert figures["restart_code0_off100_runts"] == 1
+    assert figures["restart_code15_off30_runts"] == 1
+    assert figures["restart_runts"] == 1
+    assert figures["restart_startup_ns"] == pytest.approx(t90(1 * NS), abs=0.05)
+
+
+def test_restart_wrong_disable_length_fails(tmp_path):
+    write_restart(tmp_path, 0, [1 * NS] * 4, disables=(5, 50, 100))
+    write_restart(tmp_path, 15, [1 * NS] * 4)
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert figures["restart_code0_off30_t90_ns"] == 999
+    assert figures["restart_code15_off30_t90_ns"] == pytest.approx(t90(1 * NS), abs=0.05)
+    assert figures["restart_startup_ns"] == 999
+    assert figures["restart_runts"] == 999
+    assert figures["measure_errors"] >= 1
+
+
+def test_restart_missing_disable_fails(tmp_path):
+    write_restart(tmp_path, 0, [1 * NS] * 3, disables=(5, 30))
+    write_restart(tmp_path, 15, [1 * NS] * 4)
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert figures["restart_code0_off5_t90_ns"] == 999
+    assert figures["restart_startup_ns"] == 999
+    assert figures["measure_errors"] >= 1
+
+
+@pytest.mark.parametrize("text", [None, " time v(en)\n 0 0\n 1e-9 oops\n"])
+def test_restart_missing_or_garbled(tmp_path, text):
+    write_restart(tmp_path, 0, [1 * NS] * 4)
+    if text is not None:
+        (tmp_path / "restart_code15.txt").write_text(text)
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert code == 0
+    assert figures["restart_code15_off5_t90_ns"] == 999
+    assert figures["restart_code15_off100_runts"] == 999
+    assert figures["restart_code0_off5_t90_ns"] == pytest.approx(t90(1 * NS), abs=0.05)
+    assert figures["restart_startup_ns"] == 999
+    assert figures["restart_runts"] == 999
+    assert figures["measure_errors"] >= 1
