@@ -2,15 +2,17 @@ Clock source band stepping
 .include fixture.spice
 
 * enable at 1 ns, code 0 while the oscillation settles
-* The precharge of the tail filter ends 20 to 30 ns after enable and moves
-* the amplitude by about 3 %, so the code holds until 34 ns. It then counts
-* up by one every 4 ns, so the band pins carry a binary count.
-.param settle=34e-9
+* The precharge of the tail filter and the varactor bias ends 35 to 45 ns
+* after enable, so code 0 holds until 60 ns. The code then counts up by one
+* every 8 ns, so the band pins carry a binary count. A step that turns bank
+* cells off moves the tank frequency for about 6 ns while their inner nodes
+* recharge, and the windows take the last 3 ns of each code.
+.param settle=60e-9 hold=8e-9
 ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
-vband0 band0_src 0 pulse(0 {vdd} {settle} 50p 50p {4e-9-50e-12} 8e-9)
-vband1 band1_src 0 pulse(0 {vdd} {settle+4e-9} 50p 50p {8e-9-50e-12} 16e-9)
-vband2 band2_src 0 pulse(0 {vdd} {settle+12e-9} 50p 50p {16e-9-50e-12} 32e-9)
-vband3 band3_src 0 pulse(0 {vdd} {settle+28e-9} 50p 50p {32e-9-50e-12} 64e-9)
+vband0 band0_src 0 pulse(0 {vdd} {settle} 50p 50p {hold-50e-12} {2*hold})
+vband1 band1_src 0 pulse(0 {vdd} {settle+hold} 50p 50p {2*hold-50e-12} {4*hold})
+vband2 band2_src 0 pulse(0 {vdd} {settle+3*hold} 50p 50p {4*hold-50e-12} {8*hold})
+vband3 band3_src 0 pulse(0 {vdd} {settle+7*hold} 50p 50p {8*hold-50e-12} {16*hold})
 vvtune vtune_src 0 {vdd/2}
 
 .include kick.spice
@@ -22,7 +24,7 @@ option numdgt=8
 
 * run every code once
 save v(en) v(band0) v(band1) v(band2) v(band3) v(tank_p) v(tank_n) v(clk2x) v(clk1x_p) v(clk1x_n)
-tran 1p 94n 0 2p
+tran 1p 180n 0 2p
 wrdata bands.txt v(en) v(band0) v(band1) v(band2) v(band3) v(tank_p) v(tank_n) v(clk2x) v(clk1x_p) v(clk1x_n)
 .endc
 .end

@@ -24,8 +24,8 @@ option numdgt=8
 * set the enable timing
 * The first window lets the oscillation settle. Each later window holds the
 * start-up, the end of the precharge and a settled final amplitude.
-let first = 60e-9
-let window = 50e-9
+let first = 55e-9
+let window = 55e-9
 let edge = 50e-12
 let on1 = 1e-9
 let off1 = on1 + first

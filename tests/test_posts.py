@@ -92,11 +92,24 @@ def bank_table(light=None, heavy=None):
 
 
 def write_bands(folder, broken=(), weak=(), high_common=(), small_clk1x=(), drift=False,
-                table=None):
+                table=None, clock_offset=None, chirp=None):
     time = uneven_time(SWEEP_START + 15 * CODE_STEP)
     code = numpy.where(time < SWEEP_START, 0,
                        numpy.minimum(15, (time - SWEEP_START) // CODE_STEP + 1)).astype(int)
-    phase = phase_of(time, tank_frequency(code) if table is None else table[code])
+    tank = tank_frequency(code) if table is None else table[code]
+
+    # ramp the tank frequency through the last 3 ns of the given codes
+    if chirp is not None:
+        ends = SWEEP_START + code * CODE_STEP
+        progress = numpy.clip((time - (ends - 3 * NS)) / (3 * NS), 0, 1)
+        tank = tank * (1 + numpy.vectorize(lambda value: chirp.get(value, 0.0))(code) * progress)
+    phase = phase_of(time, tank)
+
+    # offset the doubled output's frequency by the given fractions
+    clock_phase = 2 * phase
+    if clock_offset is not None:
+        offset = numpy.vectorize(lambda value: clock_offset.get(value, 0.0))(code)
+        clock_phase = phase_of(time, 2 * tank * (1 + offset))
 
     # settle the tank, with an optional slow growth before the sweep
     amplitude = settling(time, 0.8)
@@ -119,7 +132,8 @@ def write_bands(folder, broken=(), weak=(), high_common=(), small_clk1x=(), drif
     columns["v(tank_n)"] = 0.9 - amplitude / 2 * numpy.sin(phase)
     multiple = numpy.where(numpy.isin(code, broken), 1, 2)
     swing = numpy.where(numpy.isin(code, weak), 0.9, VDD)
-    columns["v(clk2x)"] = square(multiple * phase, numpy.minimum(swing, 4 * amplitude))
+    clock_phase = numpy.where(multiple == 2, clock_phase, phase)
+    columns["v(clk2x)"] = square(clock_phase, numpy.minimum(swing, 4 * amplitude))
     common = numpy.where(numpy.isin(code, high_common), 1.85, 1.2)
     half = numpy.where(numpy.isin(code, small_clk1x), 0.075, 0.15)
     wave = numpy.tanh(4 * numpy.sin(phase)) / math.tanh(4)
@@ -197,6 +211,25 @@ def test_bands_failing_codes(tmp_path):
     assert figures["clk1x_cm_max_v"] == pytest.approx(1.85, rel=0.01)
     assert figures["clk1x_cm_min_v"] == pytest.approx(1.2, rel=0.01)
     assert figures["clk1x_swing_min_v"] == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("offset, passing", [(0.003, False), (-0.003, False),
+                                             (0.0015, True), (-0.0015, True)])
+def test_bands_doubled_frequency_within_a_fifth_of_a_percent(tmp_path, offset, passing):
+    write_bands(tmp_path, clock_offset={6: offset})
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == (16 if passing else 15)
+    assert figures["band_6_f2x_ghz"] == pytest.approx(
+        2 * tank_frequency(6) * (1 + offset) / 1e9, rel=2e-4)
+
+
+@pytest.mark.parametrize("ramp, passing", [(0.004, False), (-0.004, False), (0.0005, True)])
+def test_bands_frequency_drift_fails_the_code(tmp_path, ramp, passing):
+    write_bands(tmp_path, chirp={9: ramp})
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == (16 if passing else 15)
 
 
 def test_bands_unsettled_tank_fails_every_band(tmp_path):
