@@ -29,23 +29,28 @@ xdelayreset delayed en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 
 * sharpen the delay edge
 * The first inverter sees the slow RC ramp and takes several ns to switch.
-* The pulse's end must be sharp because the fast divider's pfet and nfet
-* switches then turn off together. With the slow edge the pfet let go about
-* 0.5 ns before the nfet, which pulled vbias down 45 mV at ff_cold.
 xsharp1p delayed_sharp delayed_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsharp1n delayed_sharp delayed_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsharp2p delayed_b_sharp delayed_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsharp2n delayed_b_sharp delayed_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* make the precharge pulse, active low
-xpulsep1 precharge_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulsep2 precharge_b delayed_b_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulsen1 precharge_b en stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* make the pulse, active low
+xpulsep1 pulse_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulsep2 pulse_b delayed_b_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulsen1 pulse_b en stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpulsen2 stack delayed_b_sharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* invert the pulse
-xprep precharge precharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpren precharge precharge_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* drive the switch gates
+* The fast divider's nfet must let go together with its pfet, or the one
+* still on pulls vbias away for the skew time. With the pulse's own weak
+* NAND and inverter driving both, the pfet let go up to 1 ns first and vbias
+* dipped 260 mV (ss_cold), which the varactor gates then carried for about
+* 50 ns. Two inverters sized to their loads now switch the nfets and then the
+* pfets about 40 ps apart.
+xprep precharge pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpren precharge pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprebp precharge_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xprebn precharge_b precharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bypass the filter resistor during the pulse
 * pbias sits near the middle of the supply, where a lone pfet or nfet is
