@@ -23,7 +23,7 @@ DOUBLER_TAIL = "xdut.doubler_tail"
 LOAD_COIL = "i(l.xdut.xload.lload)"
 TANK_COIL = "i(l.xdut.xtank.ltank)"
 TAIL_METER = "i(vtail_meter)"
-FREQUENCY_DRIFT_LIMIT = 0.001
+FREQUENCY_DRIFT_LIMIT = 0.0001
 SEGMENT_TOLERANCE_V = 0.02
 SEGMENT_MINIMUM = 4.0 * NANOSECOND
 WINDOW = 2.5 * NANOSECOND
@@ -90,8 +90,8 @@ def measure_run(report, folder, run, vdd):
         report.figure(f"{run.label}_vtune_pin_{target}_v", run.levels[target])
         try:
             amplitude = require_settled(centres, amplitudes, start, stop)
-            require_steady_frequency(time, run.data["clk2x"], vdd / 2, start, stop,
-                                     FREQUENCY_DRIFT_LIMIT)
+            require_steady_frequency(time, run.data["tank_p"] - run.data["tank_n"], 0.0,
+                                     start, stop, FREQUENCY_DRIFT_LIMIT, minimum_cycles=3)
             run.settled[target] = True
             report.progress(f"{run.source} {target}: vtune {run.levels[target]:.3f} V, "
                             f"amplitude {amplitude:.3f} V, amplitude and frequency settled")

@@ -224,7 +224,7 @@ def test_bands_doubled_frequency_within_a_fifth_of_a_percent(tmp_path, offset, p
         2 * tank_frequency(6) * (1 + offset) / 1e9, rel=2e-4)
 
 
-@pytest.mark.parametrize("ramp, passing", [(0.004, False), (-0.004, False), (0.0005, True)])
+@pytest.mark.parametrize("ramp, passing", [(0.004, False), (-0.004, False), (0.001, False), (0.0002, True)])
 def test_bands_frequency_drift_fails_the_code(tmp_path, ramp, passing):
     write_bands(tmp_path, chirp={9: ramp})
     code, figures = run_post("post_bands.py", tmp_path)
@@ -374,7 +374,7 @@ def test_tuning_frequency_drift_fails_top_only(tmp_path):
 
 
 def test_tuning_frequency_drift_below_the_limit_passes(tmp_path):
-    write_tuning_case(tmp_path, top_chirp=0.0005)
+    write_tuning_case(tmp_path, top_chirp=0.00005)
     code, figures = run_post("post_tuning.py", tmp_path)
     assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=2e-3)
     assert figures["measure_errors"] == 0
