@@ -418,3 +418,54 @@ fast corners together. A hook in the flow's final session
 (``flow/band_cal/corner_slack.tcl``) writes each corner's setup and hold
 slack, and the calflow bench checks that their minimum agrees with the
 flow's own metric within 1 ps before it prints the figures.
+
+Restart after a short disable
+-----------------------------
+
+vco_control's enable delay discharged through the same 300 kohm that
+charges it, about 50 ns, while the tail gate was already pulled to vdd. An
+enable that followed a short disable found the delay node still high, so the
+precharge never fired and the tail gate crept from vdd towards pbias
+through the 150 kohm filter. Disabled from 60 to 70 ns at tt, code 0 (a
+probe deck on the extracted core), the tail gate was still at 1.10 V
+against 0.70 V of pbias 90 ns after the re-enable, and the tank never
+started again. An nfet driven by the inverted enable now empties the
+delay node within a nanosecond of en falling, so every enable starts with
+the full delay and precharge. The restart bench disables for 5, 30 and
+100 ns after the oscillation has settled, at codes 0 and 15, and measures
+each start-up as the startup bench does.
+
+Bias drifting after the precharge
+---------------------------------
+
+At ss_cold the tank amplitude fell 11% over 200 ns after the precharge ended,
+and the frequency rose about 1% with it. Three causes were found in turn,
+each with the settle probe deck (enable at 1 ns, code 15, vtune VDD/2, on
+the extracted core).
+
+1. The precharge ended 21 ns after enable, before the tank at ss_cold,
+   code 15, had reached full swing (about 30 ns). The tail drain then fell
+   by 0.3 V and pulled the tail gate 50 mV below pbias through the tail's
+   gate-drain capacitance, and the 150 kohm filter let it recover with a
+   time constant near 200 ns. The tank's common-mode step also pulled vbias
+   down after the fast divider had let go. The delay capacitor is now
+   4 by 9 um, which ends the precharge about 44 ns after enable at tt and
+   ss_cold and 34 ns at ff_cold.
+2. The 10 um transmission gate that bypasses the filter dumped its channel
+   charge on the tail gate when it opened, 5.5 mV at tt, which stepped the
+   amplitude by 2% and then drifted back over 200 ns. The gate is now 2 um.
+   This slows the tail gate's approach to pbias by about 3 ns at ss_cold,
+   inside the precharge.
+3. The fast divider's pfet let go up to 1 ns before its nfet, because both
+   were driven from the slow delay ramp through the pulse gate's minimum
+   devices. Meanwhile the nfet alone pulled vbias down by 260 mV at ss_cold
+   and 45 mV at ff_cold, which the varactor gates carried for about 50 ns.
+   Two inverters after the delay now sharpen its edge, and two inverters
+   sized to their loads drive the nfet and then the pfet switches about
+   40 ps apart.
+
+With the three changes the same probe at ss_cold read 1.9097 GHz 45 ns after
+enable and 1.9090 GHz at 100 ns, and an amplitude 0.26% lower at 100 ns than
+at 50 ns. The precharge now lasts 35 to 45 ns, so a bench that measures
+sooner than that after enable measures while the fast divider still draws
+its current.
