@@ -469,3 +469,41 @@ enable and 1.9090 GHz at 100 ns, and an amplitude 0.26% lower at 100 ns than
 at 50 ns. The precharge now lasts 35 to 45 ns, so a bench that measures
 sooner than that after enable measures while the fast divider still draws
 its current.
+
+Tuning and band windows before the bias settled
+-----------------------------------------------
+
+The tuning bench measured 7.5 to 10 ns after each vtune step, and the
+varactor gates, which a step pulls along through the varactors' own
+capacitance, were still far from their bias then. The bands bench measured
+1.5 to 4 ns after each code step, and at tt its code 8 window drifted 1.0%
+in frequency, so clk2x read 4.2827 GHz against twice the tank's 2.1294 GHz
+in the same window, 0.56% apart. The recovery depends on where the gates
+sit on their C-V curve. In the tuning bench at tt, after a step from 0 V to
+VDD/2 the frequency was still rising 0.2% every 5 ns 45 ns later, while
+after a step from VDD/2 to VDD it was within 0.02% of its final value in
+20 ns. The tuning bench therefore measures VDD/2 first, where the precharge
+settles the gates, and then holds VDD for 30 ns and 0 V for 40 ns, where the
+capacitance is flat in strong inversion. A band probe deck with 10 ns holds
+at tt showed every code within 0.02% of its final frequency 7 ns after its
+step, so the bands bench holds each code 8 ns and measures the last 3 ns.
+Both post scripts now also fit the tank's cycle frequency across each window
+and reject a window that drifts more than 0.01% (tuning) or 0.05% (bands),
+and a band passes only when clk2x runs within 0.2% of twice the tank
+frequency. With these changes the bands bench at tt read code 8 at
+4.2539 GHz against twice 2.1271 GHz, and the largest DNL fell from 0.211 to
+0.133 LSB.
+
+VCO tail current without a probe
+--------------------------------
+
+The drawn core is simulated from its extraction, which renames the tail
+pfet, so its current cannot be saved by name, and an ammeter between the
+core and the rest of the circuit would be an ideal element inside the IP.
+The tuning bench instead copies the tail pfet outside the circuit. Three
+sensing sources give the copy the drawn tail's gate, drain and source
+voltages, and an ammeter in its source carries the same current. On the
+schematic at tt the copy's average agreed with the tail device's own within
+0.04% over five windows (a probe deck that saves both). The tank coil's rms
+current and the load coil's mean current are read from the coil models,
+which lie outside the drawn cells.
