@@ -466,9 +466,17 @@ the extracted core).
 
 With the three changes the same probe at ss_cold read 1.9097 GHz 45 ns after
 enable and 1.9090 GHz at 100 ns, and an amplitude 0.26% lower at 100 ns than
-at 50 ns. The precharge now lasts 35 to 45 ns, so a bench that measures
-sooner than that after enable measures while the fast divider still draws
-its current.
+at 50 ns. The startup bench on the extracted core then read a worse-code
+start-up of 16.1 ns at tt, 25.9 ns at ss_cold, 21.6 ns at ss_hot and 13.4 ns
+at ff_cold, against 13.6, 24.0, 15.8 and 12.3 ns before, because the smaller
+bypass lets the tail current rise more slowly.
+
+The precharge now lasts 35 to 45 ns, so a bench that measures sooner than
+that after enable measures while the fast divider still draws its current.
+The current bench measures 32 to 37 ns after enable, and at tt it read
+9.79 mA against 9.40 mA with the earlier vco_control. The model bench's
+code 0 window (30 to 34 ns) also falls inside the precharge. Neither bench
+has been moved yet.
 
 Tuning and band windows before the bias settled
 -----------------------------------------------
@@ -479,14 +487,17 @@ capacitance, were still far from their bias then. The bands bench measured
 1.5 to 4 ns after each code step, and at tt its code 8 window drifted 1.0%
 in frequency, so clk2x read 4.2827 GHz against twice the tank's 2.1294 GHz
 in the same window, 0.56% apart. The recovery depends on where the gates
-sit on their C-V curve. In the tuning bench at tt, after a step from 0 V to
-VDD/2 the frequency was still rising 0.2% every 5 ns 45 ns later, while
+sit on their C-V curve. In a tuning run at tt that held 0 V, VDD/2 and VDD
+for 45 ns each, after the step from 0 V to VDD/2 the frequency was still
+rising 0.2% every 5 ns 45 ns later, while
 after a step from VDD/2 to VDD it was within 0.02% of its final value in
 20 ns. The tuning bench therefore measures VDD/2 first, where the precharge
 settles the gates, and then holds VDD for 30 ns and 0 V for 40 ns, where the
 capacitance is flat in strong inversion. A band probe deck with 10 ns holds
 at tt showed every code within 0.02% of its final frequency 7 ns after its
-step, so the bands bench holds each code 8 ns and measures the last 3 ns.
+step. The bands bench holds each code 8 ns and measures the last 3 ns,
+because a window ending 7 ns after the step still drifted 0.038% at
+ss_cold.
 Both post scripts now also fit the tank's cycle frequency across each window
 and reject a window that drifts more than 0.01% (tuning) or 0.05% (bands),
 and a band passes only when clk2x runs within 0.2% of twice the tank
@@ -507,3 +518,28 @@ schematic at tt the copy's average agreed with the tail device's own within
 0.04% over five windows (a probe deck that saves both). The tank coil's rms
 current and the load coil's mean current are read from the coil models,
 which lie outside the drawn cells.
+
+Sign-off time of the settled benches
+------------------------------------
+
+Holding every level until the bias settles lengthens three benches. Measured
+with ``signoff sim`` on the extracted core, one corner at a time on a shared
+machine, the CPU time per corner is:
+
+======== ======= ======= ======= =======
+Bench    tt      ss_cold ss_hot  ff_cold
+======== ======= ======= ======= =======
+restart  421 s   398 s   375 s   313 s
+tuning   352 s   395 s   308 s   357 s
+bands    284 s   206 s   218 s   225 s
+======== ======= ======= ======= =======
+
+Before, the tuning bench took 130 s and the bands bench 112 s at tt. Together
+the three add about 48 CPU-minutes to a sign-off run over the four corners.
+The restart bench runs at a 5 ps step limit, which costs 2.4 times less than
+the 2 ps of the other benches. At ss_cold, code 15, the two limits gave
+start-up times within 0.02 ns of each other, and the first clk2x pulse after
+the last re-enable 5 ps wider at 5 ps. Its windows after each enable last
+55 ns, because the precharge ends 44 ns after enable at tt and ss_cold and
+the final 5 ns must follow it. The tank reached 90% of its amplitude within
+26 ns of every re-enable at every corner.
