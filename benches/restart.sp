@@ -22,10 +22,10 @@ set wr_vecnames
 option numdgt=8
 
 * set the enable timing
-* The first window lets the oscillation settle. Each later window holds the
-* start-up, the end of the precharge and a settled final amplitude.
-let first = 55e-9
-let window = 55e-9
+* Every window after an enable holds the start-up, the end of the precharge
+* (54 ns after enable at ss_hot) and a settled final amplitude after it.
+let first = 60e-9
+let window = 60e-9
 let edge = 50e-12
 let on1 = 1e-9
 let off1 = on1 + first

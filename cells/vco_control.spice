@@ -10,9 +10,10 @@ xcfilter vdd tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1
 xgateoff tail_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * delay enable
-* 300 kohm into 0.3 pF of nfet gate trips the inverter about 45 ns after en
-* rises (tt and ss_cold). The precharge must outlast the start-up at ss_cold,
-* code 15, where the tank reaches full swing about 32 ns after en. Ended
+* 300 kohm into 0.3 pF of nfet gate ends the precharge 41 ns after en rises at
+* tt, 39 ns at ss_cold, 54 ns at ss_hot and 33 ns at ff_cold. It must outlast
+* the start-up at ss_cold, code 15, where the tank reaches full swing about
+* 32 ns after en. Ended
 * earlier, the tail drain's fall pulls the tail gate 50 mV below pbias through
 * Cgd and the tank's common-mode step pulls vbias down, and both then recover
 * over 100 to 200 ns through the slow filter and divider.

@@ -449,8 +449,8 @@ the extracted core).
    gate-drain capacitance, and the 150 kohm filter let it recover with a
    time constant near 200 ns. The tank's common-mode step also pulled vbias
    down after the fast divider had let go. The delay capacitor is now
-   4 by 9 um, which ends the precharge about 44 ns after enable at tt and
-   ss_cold and 34 ns at ff_cold.
+   4 by 9 um, which ends the precharge 41 ns after enable at tt, 39 ns at
+   ss_cold, 54 ns at ss_hot and 33 ns at ff_cold (tuning bench).
 2. The 10 um transmission gate that bypasses the filter dumped its channel
    charge on the tail gate when it opened, 5.5 mV at tt, which stepped the
    amplitude by 2% and then drifted back over 200 ns. The gate is now 2 um.
@@ -471,8 +471,11 @@ start-up of 16.1 ns at tt, 25.9 ns at ss_cold, 21.6 ns at ss_hot and 13.4 ns
 at ff_cold, against 13.6, 24.0, 15.8 and 12.3 ns before, because the smaller
 bypass lets the tail current rise more slowly.
 
-The precharge now lasts 35 to 45 ns, so a bench that measures sooner than
+The precharge now lasts 33 to 54 ns, so a bench that measures sooner than
 that after enable measures while the fast divider still draws its current.
+At ss_hot the end of the precharge raised the amplitude by 0.3% and lowered
+the frequency by 0.06%, 3 ns before the tuning bench's VDD/2 window and the
+bands bench's code 0 window.
 The current bench measures 32 to 37 ns after enable, and at tt it read
 9.79 mA against 9.40 mA with the earlier vco_control. The model bench's
 code 0 window (30 to 34 ns) also falls inside the precharge. Neither bench
@@ -539,7 +542,7 @@ the three add about 48 CPU-minutes to a sign-off run over the four corners.
 The restart bench runs at a 5 ps step limit, which costs 2.4 times less than
 the 2 ps of the other benches. At ss_cold, code 15, the two limits gave
 start-up times within 0.02 ns of each other, and the first clk2x pulse after
-the last re-enable 5 ps wider at 5 ps. Its windows after each enable last
+the last re-enable came out 5 ps wider with the longer step. Its windows after each enable last
 55 ns, because the precharge ends 44 ns after enable at tt and ss_cold and
 the final 5 ns must follow it. The tank reached 90% of its amplitude within
 26 ns of every re-enable at every corner.
