@@ -13,10 +13,10 @@ xgateoff tail_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 * 300 kohm into 0.3 pF of nfet gate ends the precharge 41 ns after en rises at
 * tt, 39 ns at ss_cold, 54 ns at ss_hot and 33 ns at ff_cold. It must outlast
 * the start-up at ss_cold, code 15, where the tank reaches full swing about
-* 32 ns after en. Ended
-* earlier, the tail drain's fall pulls the tail gate 50 mV below pbias through
-* Cgd and the tank's common-mode step pulls vbias down, and both then recover
-* over 100 to 200 ns through the slow filter and divider.
+* 32 ns after en. Ended earlier, the tail drain's fall pulls the tail gate
+* 50 mV below pbias through Cgd and the tank's common-mode step pulls vbias
+* down, and both then recover over 100 to 200 ns through the slow filter and
+* divider.
 xrdelay en delayed vss sky130_fd_pr__res_high_po w=0.35 l=300
 xcdelay vss delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdelp delayed_b delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
