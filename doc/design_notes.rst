@@ -532,7 +532,7 @@ machine, the CPU time per corner is:
 ======== ======= ======= ======= =======
 Bench    tt      ss_cold ss_hot  ff_cold
 ======== ======= ======= ======= =======
-restart  421 s   398 s   375 s   313 s
+restart  380 s   389 s   378 s   386 s
 tuning   352 s   395 s   308 s   357 s
 bands    284 s   206 s   218 s   225 s
 ======== ======= ======= ======= =======
@@ -542,7 +542,8 @@ the three add about 48 CPU-minutes to a sign-off run over the four corners.
 The restart bench runs at a 5 ps step limit, which costs 2.4 times less than
 the 2 ps of the other benches. At ss_cold, code 15, the two limits gave
 start-up times within 0.02 ns of each other, and the first clk2x pulse after
-the last re-enable came out 5 ps wider with the longer step. Its windows after each enable last
-55 ns, because the precharge ends 44 ns after enable at tt and ss_cold and
-the final 5 ns must follow it. The tank reached 90% of its amplitude within
-26 ns of every re-enable at every corner.
+the last re-enable came out 5 ps wider with the longer step. Each window
+after an enable lasts 60 ns, because the precharge ends up to 54 ns after
+enable (ss_hot) and the final 5 ns must follow it. The tank reached 90% of
+its amplitude within 26 ns of every re-enable at every corner, and the whole
+run is 376 ns long for each code.
