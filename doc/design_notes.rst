@@ -433,7 +433,11 @@ started again. An nfet driven by the inverted enable now empties the
 delay node within a nanosecond of en falling, so every enable starts with
 the full delay and precharge. The restart bench disables for 5, 30 and
 100 ns after the oscillation has settled, at codes 0 and 15, and measures
-each start-up as the startup bench does.
+each start-up as the startup bench does. On the extracted core its worst
+start-up after a re-enable was 15.8 ns at tt, 25.0 ns at ss_cold, 21.1 ns at
+ss_hot and 13.3 ns at ff_cold, always within 1 ns of the start-up after the
+first enable in the same run. It counted one short clk2x pulse after some
+re-enables at every corner, from the clock buffer's release.
 
 Bias drifting after the precharge
 ---------------------------------
