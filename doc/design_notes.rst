@@ -442,10 +442,10 @@ re-enables at every corner, from the clock buffer's release.
 Bias drifting after the precharge
 ---------------------------------
 
-At ss_cold the tank amplitude fell 11% over 200 ns after the precharge ended,
-and the frequency rose about 1% with it. Three causes were found in turn,
-each with the settle probe deck (enable at 1 ns, code 15, vtune VDD/2, on
-the extracted core).
+At ss_cold, code 15, the tank amplitude fell 13% and the frequency rose 1.0%
+between 35 and 250 ns after enable. Three causes were found in turn, each
+with a settle probe deck (enable at 1 ns, code 15, vtune VDD/2, on the
+extracted core).
 
 1. The precharge ended 21 ns after enable, before the tank at ss_cold,
    code 15, had reached full swing (about 30 ns). The tail drain then fell
@@ -460,30 +460,30 @@ the extracted core).
    amplitude by 2% and then drifted back over 200 ns. The gate is now 2 um.
    This slows the tail gate's approach to pbias by about 3 ns at ss_cold,
    inside the precharge.
-3. The fast divider's pfet let go up to 1 ns before its nfet, because both
-   were driven from the slow delay ramp through the pulse gate's minimum
-   devices. Meanwhile the nfet alone pulled vbias down by 260 mV at ss_cold
-   and 45 mV at ff_cold, which the varactor gates carried for about 50 ns.
-   Two inverters after the delay now sharpen its edge, and two inverters
-   sized to their loads drive the nfet and then the pfet switches about
-   40 ps apart.
+3. The fast divider's pfet let go before its nfet, and the nfet alone then
+   pulled vbias down by about 250 mV for under a nanosecond (ff_cold and
+   ss_cold). The varactor gates kept 14 to 40 mV of that dip for about
+   50 ns. Two inverters that sharpen the delay's edge were not enough at
+   ss_cold, where the pulse gate's minimum devices still took about 1 ns to
+   swing the large switch gates. Two inverters sized to their loads now
+   drive the nfet and then the pfet switches.
 
 With the three changes the same probe at ss_cold read 1.9097 GHz 45 ns after
 enable and 1.9090 GHz at 100 ns, and an amplitude 0.26% lower at 100 ns than
 at 50 ns. The startup bench on the extracted core then read a worse-code
 start-up of 16.1 ns at tt, 25.9 ns at ss_cold, 21.6 ns at ss_hot and 13.4 ns
-at ff_cold, against 13.6, 24.0, 15.8 and 12.3 ns before, because the smaller
-bypass lets the tail current rise more slowly.
+at ff_cold, against 13.6, 24.0, 15.8 and 12.3 ns in the last clean-clone
+sign-off run, because the smaller bypass lets the tail current rise more
+slowly.
 
 The precharge now lasts 33 to 54 ns, so a bench that measures sooner than
 that after enable measures while the fast divider still draws its current.
 At ss_hot the end of the precharge raised the amplitude by 0.3% and lowered
 the frequency by 0.06%, 3 ns before the tuning bench's VDD/2 window and the
-bands bench's code 0 window.
-The current bench measures 32 to 37 ns after enable, and at tt it read
-9.79 mA against 9.40 mA with the earlier vco_control. The model bench's
-code 0 window (30 to 34 ns) also falls inside the precharge. Neither bench
-has been moved yet.
+bands bench's code 0 window. The current bench measures 32 to 37 ns after
+enable, and at tt it read 9.79 mA against 9.40 mA with the earlier
+vco_control. The model bench's code 0 window (30 to 34 ns) also falls inside
+the precharge. Neither bench has been moved yet.
 
 Tuning and band windows before the bias settled
 -----------------------------------------------
@@ -495,10 +495,9 @@ capacitance, were still far from their bias then. The bands bench measured
 in frequency, so clk2x read 4.2827 GHz against twice the tank's 2.1294 GHz
 in the same window, 0.56% apart. The recovery depends on where the gates
 sit on their C-V curve. In a tuning run at tt that held 0 V, VDD/2 and VDD
-for 45 ns each, after the step from 0 V to VDD/2 the frequency was still
-rising 0.2% every 5 ns 45 ns later, while
-after a step from VDD/2 to VDD it was within 0.02% of its final value in
-20 ns. The tuning bench therefore measures VDD/2 first, where the precharge
+for 45 ns each, the frequency was still rising 0.2% every 5 ns 45 ns after
+the step from 0 V to VDD/2, while after the step from VDD/2 to VDD it was
+within 0.02% of its final value in 20 ns. The tuning bench therefore measures VDD/2 first, where the precharge
 settles the gates, and then holds VDD for 30 ns and 0 V for 40 ns, where the
 capacitance is flat in strong inversion. A band probe deck with 10 ns holds
 at tt showed every code within 0.02% of its final frequency 7 ns after its
