@@ -2,7 +2,7 @@ Clock source band stepping
 .include fixture.spice
 
 * enable at 1 ns, code 0 while the oscillation settles
-* The precharge of the tail filter and the varactor bias ends 35 to 45 ns
+* The precharge of the tail filter and the varactor bias ends 33 to 54 ns
 * after enable, so code 0 holds until 60 ns. The code then counts up by one
 * every 8 ns, so the band pins carry a binary count. A step that turns bank
 * cells off moves the tank frequency for about 6 ns while their inner nodes
