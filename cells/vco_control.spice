@@ -2,7 +2,7 @@
 .subckt vco_control pbias en tail_gate vbias vdd vss
 
 * filter the tail gate
-* 150 kohm against the tail gate and 0.3 pF of pfet gate gives about 200 ns
+* 150 kohm against about 1.3 pF of tail and filter pfet gate gives about 200 ns
 xrfilter pbias tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=150
 xcfilter vdd tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
