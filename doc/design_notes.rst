@@ -683,3 +683,135 @@ leaves only 0.05 V of lift and 7 mV of margin on the switches. The drawn lift
 was taken back, the bank is the one without it, and the third attempt is not
 drawn.
 
+
+Restart after a short disable
+-----------------------------
+
+vco_control's enable delay discharged through the same 300 kohm that
+charges it, about 50 ns, while the tail gate was already pulled to vdd. An
+enable that followed a short disable found the delay node still high, so the
+precharge never fired and the tail gate crept from vdd towards pbias
+through the 150 kohm filter. Disabled from 60 to 70 ns at tt, code 0 (a
+probe deck on the extracted core), the tail gate was still at 1.10 V
+against 0.70 V of pbias 90 ns after the re-enable, and the tank never
+started again. An nfet driven by the inverted enable now empties the
+delay node within a nanosecond of en falling, so every enable starts with
+the full delay and precharge. The restart bench disables for 5, 30 and
+100 ns after the oscillation has settled, at codes 0 and 15, and measures
+each start-up as the startup bench does. On the extracted core its worst
+start-up after a re-enable was 15.8 ns at tt, 25.0 ns at ss_cold, 21.1 ns at
+ss_hot and 13.3 ns at ff_cold, always within 1 ns of the start-up after the
+first enable in the same run. It counted one short clk2x pulse after some
+re-enables at every corner, from the clock buffer's release.
+
+Bias drifting after the precharge
+---------------------------------
+
+At ss_cold, code 15, the tank amplitude fell 13% and the frequency rose 1.0%
+between 35 and 250 ns after enable. Three causes were found in turn, each
+with a settle probe deck (enable at 1 ns, code 15, vtune VDD/2, on the
+extracted core).
+
+1. The precharge ended 21 ns after enable, before the tank at ss_cold,
+   code 15, had reached full swing (about 30 ns). The tail drain then fell
+   by 0.3 V and pulled the tail gate 50 mV below pbias through the tail's
+   gate-drain capacitance, and the 150 kohm filter let it recover with a
+   time constant near 200 ns. The tank's common-mode step also pulled vbias
+   down after the fast divider had let go. The delay capacitor is now
+   4 by 9 um, which ends the precharge 41 ns after enable at tt, 39 ns at
+   ss_cold, 54 ns at ss_hot and 33 ns at ff_cold (tuning bench).
+2. The 10 um transmission gate that bypasses the filter dumped its channel
+   charge on the tail gate when it opened, 5.5 mV at tt, which stepped the
+   amplitude by 2% and then drifted back over 200 ns. The gate is now 2 um.
+   This slows the tail gate's approach to pbias by about 3 ns at ss_cold,
+   inside the precharge.
+3. The fast divider's pfet let go before its nfet, and the nfet alone then
+   pulled vbias down by about 250 mV for under a nanosecond (ff_cold and
+   ss_cold). The varactor gates kept 14 to 40 mV of that dip for about
+   50 ns. Two inverters that sharpen the delay's edge were not enough at
+   ss_cold, where the pulse gate's minimum devices still took about 1 ns to
+   swing the large switch gates. Two inverters sized to their loads now
+   drive the nfet and then the pfet switches.
+
+With the three changes the same probe at ss_cold read 1.9097 GHz 45 ns after
+enable and 1.9090 GHz at 100 ns, and an amplitude 0.26% lower at 100 ns than
+at 50 ns. The startup bench on the extracted core then read a worse-code
+start-up of 16.1 ns at tt, 25.9 ns at ss_cold, 21.6 ns at ss_hot and 13.4 ns
+at ff_cold, against 13.6, 24.0, 15.8 and 12.3 ns in the last clean-clone
+sign-off run, because the smaller bypass lets the tail current rise more
+slowly.
+
+The precharge now lasts 33 to 54 ns, so a bench that measures sooner than
+that after enable measures while the fast divider still draws its current.
+At ss_hot the end of the precharge raised the amplitude by 0.3% and lowered
+the frequency by 0.06%, 3 ns before the tuning bench's VDD/2 window and the
+bands bench's code 0 window. The current bench measures 32 to 37 ns after
+enable, and at tt it read 9.79 mA against 9.40 mA with the earlier
+vco_control. The model bench's code 0 window (30 to 34 ns) also falls inside
+the precharge. Neither bench has been moved yet.
+
+Tuning and band windows before the bias settled
+-----------------------------------------------
+
+The tuning bench measured 7.5 to 10 ns after each vtune step, and the
+varactor gates, which a step pulls along through the varactors' own
+capacitance, were still far from their bias then. The bands bench measured
+1.5 to 4 ns after each code step, and at tt its code 8 window drifted 1.0%
+in frequency, so clk2x read 4.2827 GHz against twice the tank's 2.1294 GHz
+in the same window, 0.56% apart. The recovery depends on where the gates
+sit on their C-V curve. In a tuning run at tt that held 0 V, VDD/2 and VDD
+for 45 ns each, the frequency was still rising 0.2% every 5 ns 45 ns after
+the step from 0 V to VDD/2, while after the step from VDD/2 to VDD it was
+within 0.02% of its final value in 20 ns. The tuning bench therefore measures VDD/2 first, where the precharge
+settles the gates, and then holds VDD for 30 ns and 0 V for 40 ns, where the
+capacitance is flat in strong inversion. A band probe deck with 10 ns holds
+at tt showed every code within 0.02% of its final frequency 7 ns after its
+step. The bands bench holds each code 8 ns and measures the last 3 ns,
+because a window ending 7 ns after the step still drifted 0.038% at
+ss_cold.
+Both post scripts now also fit the tank's cycle frequency across each window
+and reject a window that drifts more than 0.01% (tuning) or 0.05% (bands),
+and a band passes only when clk2x runs within 0.2% of twice the tank
+frequency. With these changes the bands bench at tt read code 8 at
+4.2539 GHz against twice 2.1271 GHz, and the largest DNL fell from 0.211 to
+0.133 LSB.
+
+VCO tail current without a probe
+--------------------------------
+
+The drawn core is simulated from its extraction, which renames the tail
+pfet, so its current cannot be saved by name, and an ammeter between the
+core and the rest of the circuit would be an ideal element inside the IP.
+The tuning bench instead copies the tail pfet outside the circuit. Three
+sensing sources give the copy the drawn tail's gate, drain and source
+voltages, and an ammeter in its source carries the same current. On the
+schematic at tt the copy's average agreed with the tail device's own within
+0.04% over five windows (a probe deck that saves both). The tank coil's rms
+current and the load coil's mean current are read from the coil models,
+which lie outside the drawn cells.
+
+Sign-off time of the settled benches
+------------------------------------
+
+Holding every level until the bias settles lengthens three benches. Measured
+with ``signoff sim`` on the extracted core, one corner at a time on a shared
+machine, the CPU time per corner is:
+
+======== ======= ======= ======= =======
+Bench    tt      ss_cold ss_hot  ff_cold
+======== ======= ======= ======= =======
+restart  380 s   389 s   378 s   386 s
+tuning   352 s   395 s   308 s   357 s
+bands    284 s   206 s   218 s   225 s
+======== ======= ======= ======= =======
+
+Before, the tuning bench took 130 s and the bands bench 112 s at tt. Together
+the three add about 48 CPU-minutes to a sign-off run over the four corners.
+The restart bench runs at a 5 ps step limit, which costs 2.4 times less than
+the 2 ps of the other benches. At ss_cold, code 15, the two limits gave
+start-up times within 0.02 ns of each other, and the first clk2x pulse after
+the last re-enable came out 5 ps wider with the longer step. Each window
+after an enable lasts 60 ns, because the precharge ends up to 54 ns after
+enable (ss_hot) and the final 5 ns must follow it. The tank reached 90% of
+its amplitude within 26 ns of every re-enable at every corner, and the whole
+run is 376 ns long for each code.

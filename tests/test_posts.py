@@ -92,11 +92,24 @@ def bank_table(light=None, heavy=None):
 
 
 def write_bands(folder, broken=(), weak=(), high_common=(), small_clk1x=(), drift=False,
-                table=None):
+                table=None, clock_offset=None, chirp=None):
     time = uneven_time(SWEEP_START + 15 * CODE_STEP)
     code = numpy.where(time < SWEEP_START, 0,
                        numpy.minimum(15, (time - SWEEP_START) // CODE_STEP + 1)).astype(int)
-    phase = phase_of(time, tank_frequency(code) if table is None else table[code])
+    tank = tank_frequency(code) if table is None else table[code]
+
+    # ramp the tank frequency through the last 3 ns of the given codes
+    if chirp is not None:
+        ends = SWEEP_START + code * CODE_STEP
+        progress = numpy.clip((time - (ends - 3 * NS)) / (3 * NS), 0, 1)
+        tank = tank * (1 + numpy.vectorize(lambda value: chirp.get(value, 0.0))(code) * progress)
+    phase = phase_of(time, tank)
+
+    # offset the doubled output's frequency by the given fractions
+    clock_phase = 2 * phase
+    if clock_offset is not None:
+        offset = numpy.vectorize(lambda value: clock_offset.get(value, 0.0))(code)
+        clock_phase = phase_of(time, 2 * tank * (1 + offset))
 
     # settle the tank, with an optional slow growth before the sweep
     amplitude = settling(time, 0.8)
@@ -119,7 +132,8 @@ def write_bands(folder, broken=(), weak=(), high_common=(), small_clk1x=(), drif
     columns["v(tank_n)"] = 0.9 - amplitude / 2 * numpy.sin(phase)
     multiple = numpy.where(numpy.isin(code, broken), 1, 2)
     swing = numpy.where(numpy.isin(code, weak), 0.9, VDD)
-    columns["v(clk2x)"] = square(multiple * phase, numpy.minimum(swing, 4 * amplitude))
+    clock_phase = numpy.where(multiple == 2, clock_phase, phase)
+    columns["v(clk2x)"] = square(clock_phase, numpy.minimum(swing, 4 * amplitude))
     common = numpy.where(numpy.isin(code, high_common), 1.85, 1.2)
     half = numpy.where(numpy.isin(code, small_clk1x), 0.075, 0.15)
     wave = numpy.tanh(4 * numpy.sin(phase)) / math.tanh(4)
@@ -199,6 +213,25 @@ def test_bands_failing_codes(tmp_path):
     assert figures["clk1x_swing_min_v"] == pytest.approx(0.3, rel=0.01)
 
 
+@pytest.mark.parametrize("offset, passing", [(0.003, False), (-0.003, False),
+                                             (0.0015, True), (-0.0015, True)])
+def test_bands_doubled_frequency_within_a_fifth_of_a_percent(tmp_path, offset, passing):
+    write_bands(tmp_path, clock_offset={6: offset})
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == (16 if passing else 15)
+    assert figures["band_6_f2x_ghz"] == pytest.approx(
+        2 * tank_frequency(6) * (1 + offset) / 1e9, rel=2e-4)
+
+
+@pytest.mark.parametrize("ramp, passing", [(0.004, False), (-0.004, False), (0.001, False), (0.0002, True)])
+def test_bands_frequency_drift_fails_the_code(tmp_path, ramp, passing):
+    write_bands(tmp_path, chirp={9: ramp})
+    code, figures = run_post("post_bands.py", tmp_path)
+    assert code == 0
+    assert figures["bands_ok"] == (16 if passing else 15)
+
+
 def test_bands_unsettled_tank_fails_every_band(tmp_path):
     write_bands(tmp_path, drift=True)
     code, figures = run_post("post_bands.py", tmp_path)
@@ -234,13 +267,15 @@ xdut.xbank.xsw_3 xdut.sw_d xdut.sw_g 0 0
 VT0 = 0.14
 
 
-def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False, doubler=(0.5, 1.9e-3)):
+def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False, doubler=(0.5, 1.9e-3),
+                 coil_peak=20e-3, tail_current=3.2e-3, chirp=0.0):
     time = uneven_time(24 * NS)
     # hold vtune 0.14 V above the source at 0 V and ripple it at the tank
     knots = [0, 12 * NS, 12.1 * NS, 18 * NS, 18.1 * NS, time[-1]]
     source = numpy.interp(time, knots, [VDD / 2, VDD / 2, 0, 0, VDD, VDD])
     steady = numpy.interp(time, knots, [VDD / 2, VDD / 2, VT0, VT0, VDD, VDD])
-    phase = phase_of(time, centre + 0.1e9 * (steady - VDD / 2))
+    ramp = chirp * centre * numpy.clip((time - 21.5 * NS) / (2.5 * NS), 0, 1)
+    phase = phase_of(time, centre + 0.1e9 * (steady - VDD / 2) + ramp)
     vtune = steady + 0.065 * numpy.sin(2 * phase)
 
     # settle the tank, with an optional slow growth at vtune = VDD
@@ -260,14 +295,20 @@ def write_tuning(folder, name, centre, tail_vds, gate_v, drift=False, doubler=(0
         "v(xdut.sw_d)": numpy.full_like(time, 0.05),
         "v(xdut.doubler_tail)": doubler[0] + 0.05 * numpy.sin(2 * phase),
         "l.xdut.xload.lload#branch": doubler[1] * (1 + 0.1 * numpy.sin(2 * phase)),
+        "l.xdut.xtank.ltank#branch": coil_peak * numpy.sin(phase),
+        "vtail_meter#branch": tail_current * (1 + 0.2 * numpy.sin(2 * phase)),
     }
     write_wrdata(folder / name, time, columns)
 
 
 def write_tuning_case(folder, top=(0.35, 1.5), bottom=(0.30, 1.6), top_drift=False,
-                      doubler_top=(0.5, 1.9e-3), doubler_bottom=(0.5, 1.9e-3)):
-    write_tuning(folder, "tuning_top.txt", 2.45e9, *top, drift=top_drift, doubler=doubler_top)
-    write_tuning(folder, "tuning_bottom.txt", 1.95e9, *bottom, doubler=doubler_bottom)
+                      doubler_top=(0.5, 1.9e-3), doubler_bottom=(0.5, 1.9e-3),
+                      currents_top=(20e-3, 3.2e-3), currents_bottom=(20e-3, 3.2e-3),
+                      top_chirp=0.0):
+    write_tuning(folder, "tuning_top.txt", 2.45e9, *top, drift=top_drift, doubler=doubler_top,
+                 coil_peak=currents_top[0], tail_current=currents_top[1], chirp=top_chirp)
+    write_tuning(folder, "tuning_bottom.txt", 1.95e9, *bottom, doubler=doubler_bottom,
+                 coil_peak=currents_bottom[0], tail_current=currents_bottom[1])
     (folder / "stress_pairs.txt").write_text(STRESS_PAIRS)
     (folder / "tail_nodes.txt").write_text("vdd xdut.tail\n")
 
@@ -320,6 +361,55 @@ def test_tuning_drift_fails_top_only(tmp_path):
     # the core pair now sets the stress, the bank switch the gate stress
     assert figures["stress_max_v"] == pytest.approx(0.9 + 0.4 * 1.03, abs=0.003)
     assert figures["gate_stress_max_v"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_tuning_frequency_drift_fails_top_only(tmp_path):
+    # a 0.3% rise of the tank frequency across the last window at VDD
+    write_tuning_case(tmp_path, top_chirp=0.003)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    assert figures["f2x_top_ghz"] == 0
+    assert figures["f2x_bottom_ghz"] == pytest.approx(3.90 + 0.2 * (VT0 - VDD / 2), rel=1e-3)
+    assert figures["measure_errors"] == 1
+
+
+def test_tuning_frequency_drift_below_the_limit_passes(tmp_path):
+    write_tuning_case(tmp_path, top_chirp=0.00005)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=2e-3)
+    assert figures["measure_errors"] == 0
+
+
+@pytest.mark.parametrize("top, bottom", [((20e-3, 3.4e-3), (30e-3, 2.9e-3)),
+                                         ((30e-3, 2.9e-3), (20e-3, 3.4e-3))])
+def test_tuning_currents_both_orders(tmp_path, top, bottom):
+    write_tuning_case(tmp_path, currents_top=top, currents_bottom=bottom)
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert code == 0
+    assert figures["coil_current_rms_ma"] == pytest.approx(30 / math.sqrt(2), rel=2e-3)
+    assert figures["vco_tail_current_ma"] == pytest.approx(3.4, rel=2e-3)
+    assert figures["measure_errors"] == 0
+
+
+@pytest.mark.parametrize("column, replacement", [
+    ("l.xdut.xtank.ltank#branch", "v(xdut.other)"),
+    ("vtail_meter#branch", "v(xdut.other)")])
+def test_tuning_current_columns_missing(tmp_path, column, replacement):
+    write_tuning_case(tmp_path)
+    path = tmp_path / "tuning_top.txt"
+    path.write_text(path.read_text().replace(column, replacement))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["coil_current_rms_ma"] == 999
+    assert figures["vco_tail_current_ma"] == 999
+    assert figures["f2x_top_ghz"] == pytest.approx(5.08, rel=1e-3)
+    assert figures["measure_errors"] >= 1
+
+
+def test_tuning_reversed_tail_current_fails(tmp_path):
+    write_tuning_case(tmp_path, currents_bottom=(20e-3, -3.2e-3))
+    code, figures = run_post("post_tuning.py", tmp_path)
+    assert figures["vco_tail_current_ma"] == 999
+    assert figures["measure_errors"] >= 1
 
 
 @pytest.mark.parametrize("top, bottom", [((0.55, 1.9e-3), (0.3, 1.7e-3)),
