@@ -10,6 +10,14 @@ ISOLATION_LENGTH = 85.0 / 4
 LOAD_X = 6.5
 GATE_X = 2.0
 
+TAIL_AVERAGE = 1.5
+
+# 50 fF of coupling at 2.2 GHz and 1.2 V peak draws about 0.6 mA rms
+INPUT_RMS = 0.6
+
+# series elements from inp's port to the coupling MIM's top plate
+WORST_PATH = [("input inp", 0.5)]
+
 
 class Side:
     """A drawing reflected about x = 0 when sign is -1."""
@@ -21,8 +29,11 @@ class Side:
     def rect(self, layer, x0, y0, x1, y1):
         self.draw.rect(layer, self.sign * x0, y0, self.sign * x1, y1)
 
+    def wire(self, name, layers, x0, y0, x1, y1, current, kind, net=None):
+        self.draw.wire(name, layers, self.sign * x0, y0, self.sign * x1, y1, current, kind, net)
 
-def cml_buffer():
+
+def cml_buffer(wires=None):
     """Pair and tail on the axis; coupling, isolation and loads mirrored either side."""
     draw = Drawing("cml_buffer")
     labels = []
@@ -35,8 +46,16 @@ def cml_buffer():
     tail = mos_row(draw, -length / 2, 1.6, "nfet", 4.0, 0.5, columns, gates,
                    {"vss": (0.05, 1.4), "tail": (2.55, 3.95)}, {"nbias": (0.8, 1.2)})
 
-    # Run the tail's source track out to the ring on both sides; a via array
-    # on each end carries the stage's 1 mA.
+    # Stack metal 3 on the mirror's source and drain tracks, because metal 2
+    # alone carries 1.3 mA at 105 C against the stage's 1.5 mA design current.
+    for net in ("vss", "tail"):
+        box = tail["tracks"][net]
+        via_stack(draw, box[0], box[1], box[2], box[3], "met2", "met3")
+        draw.wire(f"mirror {net} track", ["met2", "met3"], *box, TAIL_AVERAGE, "average", net)
+        draw.vias(f"mirror {net} track via2", "via2", *box, TAIL_AVERAGE, "average", net)
+
+    # Tie the source track to the ring at both ends. The vss port sits on the
+    # track itself, so the ring carries none of the stage's current.
     vss_track = tail["tracks"]["vss"]
     draw.rect("met2", -EDGE, vss_track[1], EDGE, vss_track[3])
     for x in (-EDGE, EDGE - ring):
@@ -56,11 +75,17 @@ def cml_buffer():
                    {"tail": (0.05, 1.0), "outn": (1.45, 2.35), "outp": (2.8, 3.7)},
                    {"gp": (0.8, 1.2), "gn": (2.0, 2.4)})
 
-    # tail strap on the axis, wide enough for seven via2 cuts a track
-    tail_low, tail_high = tail["tracks"]["tail"], pair["tracks"]["tail"]
+    # pair's source track, stacked for the same reason as the mirror's
+    pair_tail = pair["tracks"]["tail"]
+    via_stack(draw, pair_tail[0], pair_tail[1], pair_tail[2], pair_tail[3], "met2", "met3")
+    draw.wire("pair tail track", ["met2", "met3"], *pair_tail, TAIL_AVERAGE, "average", "tail")
+    draw.vias("pair tail track via2", "via2", *pair_tail, TAIL_AVERAGE, "average", "tail")
+
+    # tail strap on the axis between the stacked tracks
+    tail_low, tail_high = tail["tracks"]["tail"], pair_tail
     strap(draw, 0.0, tail_low[1], tail_high[3], width=2.0)
-    via2_on(draw, 0.0, tail_low, width=2.0)
-    via2_on(draw, 0.0, tail_high, width=2.0)
+    draw.wires.append({"name": "tail strap", "layers": ["met3"], "box": (-1.0, tail_low[1], 1.0, tail_high[3]),
+                       "current": TAIL_AVERAGE, "kind": "average", "net": "tail"})
     labels.append(("tail", "met3", 0.0, strip[1]))
 
     gate_run = pair["top"] + 0.6
@@ -102,7 +127,8 @@ def cml_buffer():
 
         # input on metal 4 out to the cell's edge
         middle = (capacitor["top"][1] + capacitor["top"][3]) / 2
-        side.rect("met4", capacitor["top"][0] + 0.5, middle - 0.5, EDGE, middle + 0.5)
+        side.wire(f"input {port}", ["met4"], capacitor["top"][0] + 0.5, middle - 0.5, EDGE, middle + 0.5,
+                  INPUT_RMS, "rms", port)
         labels.append((port, "met4", sign * (EDGE - 0.3), middle))
 
         # last bar's upper head up to the vbias line
@@ -122,8 +148,10 @@ def cml_buffer():
     # substrate ring
     top_edge = capacitor["bottom"][3] + 0.8 + ring
     tap_ring(draw, -EDGE, 0.0, EDGE, top_edge, "p")
-    labels.append(("vss", "met1", 0.0, 0.3))
+    labels.append(("vss", "met3", 0.0, (vss_track[1] + vss_track[3]) / 2))
 
     for text, metal, x, y in labels:
         draw.label(text, metal, x, y)
+    if wires is not None:
+        wires.extend(draw.wires)
     return draw.cell

@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from layout import cap_bank, doubler_core, vco_core
+from layout import cap_bank, cml_buffer, doubler_bias, doubler_core, vco_core
 from layout.draw import GRID, LAYERS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -28,7 +28,8 @@ CUT_RESISTANCE = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 
 SAMPLES = 25
 SLICE = 0.01
 
-DRAWINGS = {"vco_core": vco_core, "doubler_core": doubler_core, "cap_bank": cap_bank}
+DRAWINGS = {"vco_core": vco_core, "doubler_core": doubler_core, "cap_bank": cap_bank, "cml_buffer": cml_buffer,
+            "doubler_bias": doubler_bias}
 
 
 class DensityError(Exception):
@@ -168,8 +169,10 @@ def main():
                   f"limit {row['capacity']:.2f} mA, margin {100 * row['margin']:+.0f}%, "
                   f"{row['resistance']:.3f} ohm {verdict}")
             failed += row["margin"] < 0 or bool(row["missing"])
-        worst = path_resistance(rows, DRAWINGS[name].WORST_PATH)
-        print(f"{name}: tank wiring to the farthest device {worst:.3f} ohm a side")
+        path = getattr(DRAWINGS[name], "WORST_PATH", None)
+        if path:
+            worst = path_resistance(rows, path)
+            print(f"{name}: tank wiring to the farthest device {worst:.3f} ohm a side")
     if failed:
         raise SystemExit(f"density: {failed} wires over their limit")
 

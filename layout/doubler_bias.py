@@ -8,8 +8,10 @@ EDGE = 22.4
 BYPASS_FINGERS = 15
 RETURN_X = 21.3
 
+TAIL_AVERAGE = 3.0
 
-def doubler_bias():
+
+def doubler_bias(wires=None):
     """Tail mirror along the lower edge, its bypass above, the load MIM at the top beside dbl."""
     draw = Drawing("doubler_bias")
     labels = []
@@ -29,6 +31,8 @@ def doubler_bias():
     for net in ("vss", "tail"):
         box = mirror["tracks"][net]
         via_stack(draw, box[0], box[1], box[2], box[3], "met2", "met3")
+        draw.wire(f"mirror {net} track", ["met2", "met3"], *box, TAIL_AVERAGE, "average", net)
+        draw.vias(f"mirror {net} track via2", "via2", *box, TAIL_AVERAGE, "average", net)
     vss_track = mirror["tracks"]["vss"]
     draw.rect("met2", -EDGE, vss_track[1], EDGE, vss_track[3])
     for x in (-EDGE, EDGE - ring):
@@ -58,11 +62,19 @@ def doubler_bias():
     labels.append(("vdd", "met2", 0.0, (gate_track[1] + gate_track[3]) / 2))
 
     # tail straps from the mirror's drains into each bypass row
-    for row in rows:
+    # Each strap is declared for the whole tail current, because the bypass
+    # current need not share evenly between the four.
+    for side, row in zip(("left", "right"), rows):
         bypass_track = row["tracks"]["tail"]
-        for x in (row["left"] + row_length / 4, row["right"] - row_length / 4):
+        for end, x in (("outer", row["left"] + row_length / 4), ("inner", row["right"] - row_length / 4)):
+            if side == "right":
+                end = "inner" if end == "outer" else "outer"
             strap(draw, x, tail_track[1], bypass_track[1] + 2.0, width=2.0)
             via2_on(draw, x, (0, bypass_track[1], 0, bypass_track[1] + 2.0), width=2.0)
+            name = f"bypass strap {side} {end}"
+            draw.wire(name, ["met3"], x - 1.0, tail_track[3], x + 1.0, bypass_track[1], TAIL_AVERAGE, "rms", "tail")
+            draw.vias(f"{name} via2", "via2", x - 1.0, bypass_track[1], x + 1.0, bypass_track[1] + 2.0,
+                      TAIL_AVERAGE, "rms", "tail")
 
     # second substrate strip, so no point of the 20 um rows is 15 um from a tap
     upper = (gate_track[3] + 0.6, gate_track[3] + 0.6 + ring)
@@ -82,4 +94,6 @@ def doubler_bias():
 
     for text, metal, x, y in labels:
         draw.label(text, metal, x, y)
+    if wires is not None:
+        wires.extend(draw.wires)
     return draw.cell

@@ -4,7 +4,7 @@ import json
 import pathlib
 import sys
 
-from layout import cap_bank, density, doubler_core, vco_core
+from layout import cap_bank, cml_buffer, density, doubler_core, vco_core
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -25,14 +25,20 @@ def core(rows):
                               f"{pair:.3f} ohm to the pair rows (the farthest row's path)"]
 
 
-def doubler(rows):
-    """The coupling MIM behind the input wire."""
-    wire = density.path_resistance(rows, doubler_core.WORST_PATH)
-    moves, resistors = [], []
-    for net in ("inp", "inn"):
-        moves.append((net, "cap_mim", None, f"{net}_plate"))
-        resistors.append((f"wire_{net}", net, f"{net}_plate", wire))
-    return moves, resistors, [f"inp and inn: {wire:.3f} ohm to the coupling MIM"]
+def inputs(path):
+    """The coupling MIMs behind the input wires."""
+    def rewire(rows):
+        wire = density.path_resistance(rows, path)
+        moves, resistors = [], []
+        for net in ("inp", "inn"):
+            moves.append((net, "cap_mim", None, f"{net}_plate"))
+            resistors.append((f"wire_{net}", net, f"{net}_plate", wire))
+        return moves, resistors, [f"inp and inn: {wire:.3f} ohm to the coupling MIM"]
+    return rewire
+
+
+doubler = inputs(doubler_core.WORST_PATH)
+buffer = inputs(cml_buffer.WORST_PATH)
 
 
 def bank(rows):
@@ -72,7 +78,7 @@ def bank(rows):
                               f"{worst:.3f} ohm to the end cell's MIM"]
 
 
-WIRING = {"vco_core": core, "doubler_core": doubler, "cap_bank": bank}
+WIRING = {"vco_core": core, "doubler_core": doubler, "cap_bank": bank, "cml_buffer": buffer}
 
 
 def wiring(name, gds):

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 from layout import density, wiring  # noqa: E402
 from layout.draw import LAYERS  # noqa: E402
 
-CELLS = ["vco_core", "doubler_core", "cap_bank"]
+CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer", "doubler_bias"]
+TANK_CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer"]
 
 
 def drawn(name):
@@ -198,6 +199,28 @@ def test_bank_ladder_adds_up_to_the_bus():
     assert len(moves) == 4 * 15
 
 
+def test_buffer_inputs_sit_behind_their_wire():
+    rows = density.check("cml_buffer", drawn("cml_buffer"))
+    moves, resistors, note = wiring.buffer(rows)
+    wire = {row["name"]: row["resistance"] for row in rows}["input inp"]
+    print(note[0])
+    assert moves == [("inp", "cap_mim", None, "inp_plate"), ("inn", "cap_mim", None, "inn_plate")]
+    assert [(name, first, second) for name, first, second, _ in resistors] == [
+        ("wire_inp", "inp", "inp_plate"), ("wire_inn", "inn", "inn_plate")]
+    assert resistors[0][3] == pytest.approx(wire / 2)
+    assert resistors[0][3] == pytest.approx(resistors[1][3])
+
+
+def test_bias_cells_declare_their_tail_tracks():
+    for name, tracks in (("cml_buffer", ["mirror vss track", "mirror tail track", "pair tail track", "tail strap"]),
+                         ("doubler_bias", ["mirror vss track", "mirror tail track", "bypass strap left outer"])):
+        rows = {row["name"]: row for row in density.check(name, drawn(name))}
+        for track in tracks:
+            print(f"{name}: {track} {rows[track]['current']:.1f} mA {rows[track]['kind']}")
+        assert all(rows[track]["kind"] in ("average", "rms") for track in tracks)
+        assert all(rows[track]["current"] >= 1.5 for track in tracks)
+
+
 def test_core_wiring_names_the_plate_and_the_rows():
     moves, resistors, note = wiring.core(density.check("vco_core", drawn("vco_core")))
     ohms = {name: value for name, _, _, value in resistors}
@@ -217,7 +240,7 @@ OVER_THE_LIMIT = {
 
 @pytest.mark.parametrize("name", [
     pytest.param(name, marks=pytest.mark.xfail(reason=OVER_THE_LIMIT[name], strict=True))
-    if name in OVER_THE_LIMIT else name for name in CELLS])
+    if name in OVER_THE_LIMIT else name for name in TANK_CELLS])
 def test_tank_wiring_under_the_limit(name):
     rows = density.check(name, drawn(name))
     worst = density.path_resistance(rows, density.DRAWINGS[name].WORST_PATH)
