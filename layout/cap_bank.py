@@ -30,12 +30,12 @@ INNER_STRAP = (2.45, 3.0)
 # The bus's met4 stays under 3 um wide, so that the cells' straps keep the
 # narrow-metal spacing, and met5 above it carries most of the current.
 BUS = (34.3, 37.2)
-BUS_TOP = 42.3
+BUS_TOP = 50.3
 TANK_RMS = 30.0
 
 # series elements from tank_p's port at the bus centre to the end cell's MIM
 WORST_PATH = [("bus tank_p left", 1.0), ("xcell1_bit3 strap p", 1.0)]
-BUS_STRAP = (4.85, 5.85)
+BUS_STRAP = (2.35, 8.35)
 
 
 def line_box(net):
@@ -278,7 +278,8 @@ def declare_cell(draw, name, x):
     for sign, net in ((1, "p"), (-1, "n")):
         low, high = sorted((sign * (MIM_Y + MIM_SIZE - 0.2), sign * (BUS[0] + 0.2)))
         draw.wires.append({"name": f"{name} strap {net}", "layers": ["met4"], "current": share, "kind": "rms",
-                           "box": (x + BUS_STRAP[0], low, x + BUS_STRAP[1], high), "net": f"tank_{net}"})
+                           "box": (x + BUS_STRAP[0], low, x + BUS_STRAP[1], high), "net": f"tank_{net}",
+                           "along": "y"})
         low, high = sorted((sign * y0, sign * y1))
         for layer in ("via1", "via2"):
             draw.vias(f"{name} inner {net} {layer}", layer, x + x0, low, x + x1, high, share, "rms", f"inner_{net}")

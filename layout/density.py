@@ -64,19 +64,22 @@ def shapes(cell, layer):
     return cell.get_polygons(layer=number, datatype=kind)
 
 
-def along_x(box):
+def along_x(box, along=None):
+    """Whether current runs along x: the longer side, unless the wire names its direction."""
+    if along is not None:
+        return along == "x"
     x0, y0, x1, y1 = box
     return x1 - x0 >= y1 - y0
 
 
-def probes(box):
-    """Thin slices across a box, spread evenly along its longer side."""
+def probes(box, along=None):
+    """Thin slices across a box, spread evenly along its direction of current."""
     x0, y0, x1, y1 = box
     for index in range(SAMPLES):
         fraction = (index + 0.5) / SAMPLES
 
         # Keep the probe's edges on the drawing grid, so that its width is exact.
-        if along_x(box):
+        if along_x(box, along):
             x = round((x0 + fraction * (x1 - x0)) / GRID) * GRID
             yield gdstk.rectangle((x, y0), (x + SLICE, y1))
         else:
@@ -84,11 +87,12 @@ def probes(box):
             yield gdstk.rectangle((x0, y), (x1, y + SLICE))
 
 
-def cross_sections(polygons, box):
-    """Width of metal inside a box at each slice across its longer side."""
+def cross_sections(polygons, box, along=None):
+    """Width of metal inside a box at each slice across its direction of current."""
     if not polygons:
         return [0.0] * SAMPLES
-    return [sum(part.area() for part in gdstk.boolean(polygons, probe, "and")) / SLICE for probe in probes(box)]
+    return [sum(part.area() for part in gdstk.boolean(polygons, probe, "and")) / SLICE
+            for probe in probes(box, along)]
 
 
 def cut_count(polygons, box):
@@ -114,12 +118,13 @@ def measure(cell, wire):
         raise DensityError(f"density: {wire['name']} has current of kind {wire['kind']}")
     limits = RMS_LIMIT if wire["kind"] == "rms" else AVERAGE_LIMIT
     layers = wire["layers"] + wire.get("partial", [])
-    sections = {layer: cross_sections(shapes(cell, layer), box) for layer in layers}
+    along = wire.get("along")
+    sections = {layer: cross_sections(shapes(cell, layer), box, along) for layer in layers}
 
     # capacity at the weakest slice, resistance summed slice by slice
     capacities = [sum(sections[layer][index] * limits[layer] for layer in sections) for index in range(SAMPLES)]
     x0, y0, x1, y1 = box
-    step = max(x1 - x0, y1 - y0) / SAMPLES
+    step = ((x1 - x0) if along_x(box, along) else (y1 - y0)) / SAMPLES
     resistance = 0.0
     for index in range(SAMPLES):
         conductance = sum(sections[layer][index] / SHEET[layer] for layer in sections)

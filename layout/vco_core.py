@@ -9,20 +9,32 @@ from layout.draw import (
 TANK_RMS = 30.0
 TAIL_AVERAGE = 4.0
 
-# tank straps of the left half, crossing bars and port, in um
-STRAP_P = (-5.0, -1.6)
-STRAP_N = (-9.4, -6.8)
+# tank straps of the left half, crossing bars and plate link, in um
+STRAP_P = (-6.6, -1.6)
+STRAP_N = (-13.5, -8.3)
 PLATE = (-11.4, -3.4)
-PORT_HEIGHT = 6.4
+LINK_HEIGHT = 6.4
 CROSSING = 3.2
 METAL5_SPACE = 1.6
-TAIL_STRAPS = (-10.2, 0.0, 10.2)
+TAIL_STRAPS = (-15.0, 0.0, 15.0)
 
-# series elements from tank_p's port to the farthest pair row, in the other
-# half, with the share of each element's length on that path
-WORST_PATH = [("port tank_p left", 1.0), ("strap tank_p left", 0.35), ("crossing tank_p mid", 1.0),
-              ("strap tank_p right", 0.6), ("row tap tank_p left via2", 1.0),
-              ("row tap tank_p left via3", 1.0)]
+# drain taps of the left half above the diffusion's lower edge, in um
+TAP_SPAN = {"tank_p": (1.6, 3.2), "tank_n": (3.5, 5.65)}
+
+# series elements from tank_p's port, on the axis at the middle of its lower
+# crossing, to the farthest pair row's drain tap in each half, with the share
+# of each element's length on that path
+PAIR_PATHS = {
+    "left": [("crossing tank_p mid", 0.21), ("strap tank_p left rows", 1.0), ("row tap tank_p left via2", 1.0),
+             ("row tap tank_p left via3", 1.0)],
+    "right": [("crossing tank_p mid", 0.55), ("strap tank_p right rows", 1.0), ("row tap tank_p right via2", 1.0),
+              ("row tap tank_p right via3", 1.0)],
+}
+WORST_PATH = PAIR_PATHS["right"]
+
+# the same from the port to the varactor MIM's top plate
+PLATE_PATH = [("crossing tank_p mid", 0.21), ("strap tank_p left low", 0.88), ("link tank_p left", 0.35),
+              ("plate tank_p left", 1.0)]
 
 
 def vco_core(wires=None):
@@ -149,12 +161,12 @@ def vco_core(wires=None):
     centre.rect("nwell", well_ring[0] - 0.3, well_bottom, -well_ring[0] + 0.3, well_top)
     top_crossing = well_top + 0.4
 
-    # tank port and the plate down to the MIM's top plate
-    # The port runs below the strip, so that it crosses no tank_n metal.
-    port = (strip_y + ring + 0.1 - PORT_HEIGHT, strip_y + ring + 0.1)
-    half.wire("port tank_p left", ["met4", "met5"], -edge, port[0], STRAP_P[1], port[1], TANK_RMS, "rms", "tank_p")
-    cuts(half, "via4", 0.8, 0.8, -edge, port[0], STRAP_P[1], port[1], 0.31, 0.31)
-    plate = (capacitor["top"][3] - 2.0, port[0])
+    # link from the strap to the plate down to the MIM's top plate
+    # The link runs below the strip, so that it crosses no tank_n metal.
+    link = (strip_y + ring + 0.1 - LINK_HEIGHT, strip_y + ring + 0.1)
+    half.wire("link tank_p left", ["met4", "met5"], PLATE[0], link[0], STRAP_P[1], link[1], TANK_RMS, "rms", "tank_p")
+    cuts(half, "via4", 0.8, 0.8, PLATE[0], link[0], STRAP_P[1], link[1], 0.31, 0.31)
+    plate = (capacitor["top"][3] - 2.0, link[0])
     half.wire("plate tank_p left", ["met4", "met5"], PLATE[0], plate[0], PLATE[1], plate[1], TANK_RMS, "rms",
               "tank_p")
     cuts(half, "via4", 0.8, 0.8, PLATE[0], plate[0], PLATE[1], plate[1] - 0.2, 0.31, 0.31)
@@ -170,44 +182,63 @@ def vco_core(wires=None):
 
     # tank straps on met4, with met5 wherever the other net's bars leave room
     pair_bottom = nfet_rows[0]["tracks"]["vss"][1]
-    straps = [("tank_p", "left", STRAP_P, port[0], crossings[("tank_p", "top")][3]),
+    straps = [("tank_p", "left", STRAP_P, link[0], crossings[("tank_p", "top")][3]),
               ("tank_n", "left", STRAP_N, pair_bottom, crossings[("tank_n", "top")][3]),
-              ("tank_n", "right", (-STRAP_P[1], -STRAP_P[0]), port[0], crossings[("tank_n", "top")][3]),
+              ("tank_n", "right", (-STRAP_P[1], -STRAP_P[0]), link[0], crossings[("tank_n", "top")][3]),
               ("tank_p", "right", (-STRAP_N[1], -STRAP_N[0]), pair_bottom, crossings[("tank_p", "top")][3])]
     other_metal5 = {"tank_p": [box for (net, _), box in crossings.items() if net == "tank_n"]
-                    + [(-STRAP_P[1], port[0], edge, port[1])],
+                    + [(-STRAP_P[1], link[0], -PLATE[0], link[1])],
                     "tank_n": [box for (net, _), box in crossings.items() if net == "tank_p"]
-                    + [(-edge, port[0], STRAP_P[1], port[1])]}
+                    + [(PLATE[0], link[0], STRAP_P[1], link[1])]}
+    farthest = max(sum(pfet_rows[-1]["tracks"][net][1::2]) / 2 for net in ("tank_p", "tank_n"))
     for net, side, (x0, x1), low, high in straps:
-        centre.wire(f"strap {net} {side}", ["met4"], x0, low, x1, high, TANK_RMS / 2, "rms", net,
-                    partial=["met5"])
+
+        # Declare each strap in three pieces, split at its port's height and
+        # at the farthest drain tap, so that the path to that tap is exact.
+        port_y = sum(crossings[(net, "mid")][1::2]) / 2
+        splits = [low, port_y, farthest, high]
+        for piece, (bottom, top) in zip(("low", "rows", "top"), zip(splits, splits[1:])):
+            centre.wire(f"strap {net} {side} {piece}", ["met4"], x0, bottom, x1, top, TANK_RMS / 2, "rms", net,
+                        partial=["met5"])
         blocked = sorted((box[1] - METAL5_SPACE, box[3] + METAL5_SPACE) for box in other_metal5[net]
                          if box[0] < x1 and box[2] > x0)
         start = low
         for stop, resume in blocked + [(high, high)]:
             if stop - start >= 2.0:
                 centre.rect("met5", x0, start, x1, min(stop, high))
-                cut_start = port[1] + 0.2 if start < port[1] else start
+                cut_start = link[1] + 0.2 if start < link[1] else start
                 cuts(centre, "via4", 0.8, 0.8, x0, cut_start, x1, min(stop, high), 0.31, 0.31)
             start = max(start, resume)
 
     # tank taps on each row
     # The straps carry no met3 between the taps, because met3 over the rows
-    # couples tank_p to tank_n several times more than met4 does.
+    # couples tank_p to tank_n several times more than met4 does. Under the
+    # straps each drain track widens to the neighbouring tracks' spacing, and
+    # tank_n's pad joins its gate track's, to hold more via2 and via3 rows.
     pads = {"tank_p": (STRAP_N[1] + 0.4, -gap - 0.3), "tank_n": (STRAP_N[0] - 0.2, STRAP_P[0] - 0.4)}
-    for row in nfet_rows + pfet_rows:
+    taps = {}
+    for index, row in enumerate(nfet_rows + pfet_rows):
+        bottom = row["diffusion"][1]
         for net in ("tank_p", "tank_n"):
-            for track in (net, f"{net}/gate"):
-                box = row["tracks"][track]
-                half.rect("met3", pads[net][0], box[1], pads[net][1], box[3])
-                cuts(half, "via2", 0.2, 0.2, pads[net][0], box[1], pads[net][1], box[3], 0.1, 0.085)
-                half.rect("met4", pads[net][0], box[1], pads[net][1], box[3])
-                cuts(half, "via3", 0.2, 0.2, pads[net][0], box[1], pads[net][1], box[3], 0.09, 0.065)
-    for net in ("tank_p", "tank_n"):
-        box = nfet_rows[0]["tracks"][net]
-        for layer in ("via2", "via3"):
             x0, x1 = pads[net]
-            half.vias(f"row tap {net} left {layer}", layer, x0, box[1], x1, box[3], TANK_RMS / 10, "rms", net)
+            low, high = (bottom + TAP_SPAN[net][0], bottom + TAP_SPAN[net][1])
+            gate = row["tracks"][f"{net}/gate"]
+            pad_high = gate[3] if net == "tank_n" else high
+            half.rect("met2", x0, low, x1, high)
+            cuts(half, "via2", 0.2, 0.2, x0, low, x1, high, 0.1, 0.085)
+            cuts(half, "via2", 0.2, 0.2, x0, gate[1], x1, gate[3], 0.1, 0.085)
+            half.rect("met3", x0, low, x1, pad_high)
+            half.rect("met4", x0, low, x1, pad_high)
+            cuts(half, "via3", 0.2, 0.2, x0, low, x1, pad_high, 0.09, 0.065)
+            if net == "tank_p":
+                for layer in ("met3", "met4"):
+                    half.rect(layer, x0, gate[1], x1, gate[3])
+                cuts(half, "via3", 0.2, 0.2, x0, gate[1], x1, gate[3], 0.09, 0.065)
+            taps[(index, net)] = (x0, low, x1, high, pad_high)
+    for net in ("tank_p", "tank_n"):
+        x0, low, x1, high, pad_high = taps[(0, net)]
+        half.vias(f"row tap {net} left via2", "via2", x0, low, x1, high, TANK_RMS / 10, "rms", net)
+        half.vias(f"row tap {net} left via3", "via3", x0, low, x1, pad_high, TANK_RMS / 10, "rms", net)
 
     # tail pfet in the supply's well
     tail_well_bottom = crossings[("tank_n", "top")][3] + 1.0
@@ -259,8 +290,11 @@ def vco_core(wires=None):
     if wires is not None:
         wires.extend(declared + centre.wires)
     labels = Drawing("labels")
-    labels.label("tank_p", "met5", -edge + 1.0, sum(port) / 2)
-    labels.label("tank_n", "met5", edge - 1.0, sum(port) / 2)
+    # Put the tank ports on the axis at the lower crossings, between the nfet
+    # and pfet rows, where the coil's terminals land from above.
+    for net in ("tank_p", "tank_n"):
+        x0, y0, x1, y1 = crossings[(net, "mid")]
+        labels.label(net, "met5", 0.0, (y0 + y1) / 2)
     labels.label("vtune", "met3", 0.0, varactor_top - 0.5)
     labels.label("vbias", "met2", 0.0, sum(vbias_line) / 2)
     gate_track = tail_row["tracks"]["tail_gate/gate"]

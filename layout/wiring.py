@@ -14,7 +14,7 @@ NOTE = ["Tank wiring resistance is added below from the drawn geometry (layout/w
 
 def core(rows):
     """The varactor MIM behind the port and plate, the pair rows behind the worst strap path."""
-    plate = density.path_resistance(rows, [("port tank_p left", 1.0), ("plate tank_p left", 1.0)])
+    plate = density.path_resistance(rows, vco_core.PLATE_PATH)
     pair = density.path_resistance(rows, vco_core.WORST_PATH)
     moves, resistors = [], []
     for net in ("tank_p", "tank_n"):

@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from layout import density, wiring  # noqa: E402
+from layout import density, vco_core, wiring  # noqa: E402
 from layout.draw import LAYERS  # noqa: E402
 
 CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer", "doubler_bias"]
@@ -232,17 +232,21 @@ def test_core_wiring_names_the_plate_and_the_rows():
 
 # tank wiring resistance against the plan's 0.3 ohm a side
 TANK_LIMIT_OHM = 0.3
-OVER_THE_LIMIT = {
-    "vco_core": "0.86 ohm to the farthest pair row through the row taps and straps (signoff/pending)",
-    "cap_bank": "0.54 ohm to the end cells along the bus (signoff/pending)",
-}
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(reason=OVER_THE_LIMIT[name], strict=True))
-    if name in OVER_THE_LIMIT else name for name in TANK_CELLS])
+@pytest.mark.parametrize("name", TANK_CELLS)
 def test_tank_wiring_under_the_limit(name):
     rows = density.check(name, drawn(name))
     worst = density.path_resistance(rows, density.DRAWINGS[name].WORST_PATH)
     print(f"{name}: {worst:.3f} ohm a side to the farthest device")
     assert worst < TANK_LIMIT_OHM
+
+
+def test_core_worst_path_is_the_longer_half():
+    rows = density.check("vco_core", drawn("vco_core"))
+    found = {side: density.path_resistance(rows, path) for side, path in vco_core.PAIR_PATHS.items()}
+    worst = density.path_resistance(rows, vco_core.WORST_PATH)
+    plate = density.path_resistance(rows, vco_core.PLATE_PATH)
+    print(f"vco_core: pair rows {found}, varactor MIM {plate:.3f} ohm")
+    assert worst == pytest.approx(max(found.values()))
+    assert 0 < plate < TANK_LIMIT_OHM
