@@ -683,3 +683,81 @@ leaves only 0.05 V of lift and 7 mV of margin on the switches. The drawn lift
 was taken back, the bank is the one without it, and the third attempt is not
 drawn.
 
+
+Tank wiring under 0.3 ohm a side
+--------------------------------
+
+The redrawn core reached its pair rows through 0.863 ohm a side and the
+bank its end cells through 0.540 ohm, against the 0.3 ohm of the plan's tank
+wiring. The core's figure also ran through the wrong taps. Its farthest row
+lies in the other half, whose drain taps had 20 via2 and 20 via3 cuts rather
+than the 24 of the half it counted, so the path was in fact 0.921 ohm. In
+the core, 0.342 ohm of that sat in the single row's two tap arrays, 0.35 ohm
+in the straps, and the rest in the port bar and the crossing. In the bank,
+0.478 ohm sat in the half bus.
+
+Two attempts were made, each drawn, checked by DRC and LVS, extracted and
+run through the tuning bench at ss_hot and tt on the whole circuit, the
+drawn cells from their extraction with the wiring resistance and the other
+blocks from their schematics. The baseline runs (r2_base) still had the CML
+buffer without its input wiring resistance, which the later runs include.
+
+The first attempt moved the core's tank ports off the 30 um bars at the
+cell's edges to the middle of the lower met5 crossings, between the nfet and
+pfet rows, where the coil's terminals land from above. A bar of 9.8 um now
+only links the tank_p strap to the varactor plate. The bank's met5 bus grew
+from 8 um to 16 um and each cell's strap from 1 um to 6 um. That met the
+limit in the bank (0.273 ohm) and brought the core to 0.609 ohm, of which the
+row taps were still 0.342 ohm.
+
+The second attempt widened the core's drain taps and straps. Under its
+strap each drain track widens to the spacing of the neighbouring tracks
+(1.6 um for tank_p, 2.15 um for tank_n), and tank_n's met3 and met4 pad joins
+its gate track's pad, which gives 64 to 96 cuts per array instead of 20 to 24.
+The straps are 5.0 um (inner) and 5.2 um (outer) wide, 1.7 um apart for the
+met5 spacing. The outer straps now cover x = 8.3 um to 13.5 um, so the outer
+tail straps moved from 10.2 um to 15 um off the axis to clear the tank_n pads
+on met3. The ports sit on the axis, which balances the two halves (0.277 ohm
+and 0.285 ohm to their farthest drain taps). Each strap is declared in three
+pieces, split at its port's height and at the farthest drain tap, so that
+the path's strap share is measured and not prorated, because the met5 gaps
+under the other net's crossings fall just above the port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - vco_core to the pair rows (ohm)
+     - vco_core to the varactor MIM (ohm)
+     - cap_bank to the end cell (ohm)
+     - tuning_top ss_hot, tt (GHz)
+     - tuning_bottom ss_hot, tt (GHz)
+   * - r2_base
+     - 0.921
+     - 0.150
+     - 0.540
+     - 4.782, 4.850
+     - 3.627, 3.753
+   * - r2_a1
+     - 0.609
+     - 0.256
+     - 0.273
+     - 4.766, 4.831
+     - 3.625, 3.749
+   * - r2_a2
+     - 0.285
+     - 0.198
+     - 0.273
+     - 4.727, 4.789
+     - 3.616, 3.738
+
+Each run name stands for two runs under build/runs, one at ss_hot and one
+at tt (for example r2_a2_ss_hot and r2_a2_tt). Both cells now meet 0.3 ohm
+a side, and their rows were taken out of signoff/pending. The cost is tank
+capacitance. The bank's wider bus adds 18 fF from each tank node to vss
+(207 fF in all on tank_p). The core's wider straps and taps raise the
+capacitance between the tank nodes from 106 fF to 121 fF and to the tail
+from 95 fF to 98 fF. Together they move the top band at ss_hot from 4.782
+GHz to 4.727 GHz, which leaves 27 MHz of margin on tuning_top. The lower
+wiring resistance also loses less swing: the core's own row gives 2.52 V at
+tt and 2.40 V at ss_hot (r2_a2_signoff_vco_core), up from 2.46 V and 2.33 V.

@@ -126,22 +126,24 @@ The plot is made by `scripts/plot_bands.py` from the same run.
 
 ## Drawn core
 
-The VCO core, the capacitor bank and the doubler's core are drawn by short
-gdstk scripts under `layout/`, one file a cell, with the primitives that they
-share in `layout/draw.py`. `make layout` draws them into `build/gds/` and
-extracts them, and `make pictures` writes the PNGs below.
-Each has a configuration of its own in `signoff/`, with DRC in KLayout and
-Magic, LVS in netgen and one row on the cell alone, all passed in the same
-run. The benches simulate each drawn cell from a netlist that
+The VCO core, the capacitor bank, the doubler's core and bias, and the CML
+buffer are drawn by short gdstk scripts under `layout/`, one file a cell,
+with the primitives that they share in `layout/draw.py`. `make layout` draws
+them into `build/gds/` and extracts them, and `make pictures` writes the PNGs
+below. Each has a configuration of its own in `signoff/`, with DRC in KLayout
+and Magic, LVS in netgen and one row on the cell alone, all passed in the
+same run. The benches simulate each drawn cell from a netlist that
 `scripts/merge_fingers.py` makes from Magic's extraction: parallel fingers
 become one device, series resistor bars one resistor, and capacitors under
 0.1 fF are dropped (95.8% of the bank's extracted capacitance is kept).
 
 | Cell | Area (um2) | Matching | Row on the cell alone | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| vco_core | 9512 | pairs A B B A with end dummies, mirror image about the tank axis | tank swing with its coil, at least 1.5 V | 2.46 | 2.56 | 2.33 | 2.55 |
+| vco_core | 9512 | pairs A B B A with end dummies, mirror image about the tank axis | tank swing with its coil, at least 1.5 V | 2.52 | 2.63 | 2.40 | 2.63 |
 | doubler_core | 1414 | pair A B B A in mirrored halves with end dummies, cascode on the axis | second harmonic at dbl, at least 0.4 V peak | 0.79 | 0.87 | 0.74 | 0.67 |
-| cap_bank | 30773 | unit cells 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with end dummies, tank buses mirrored | step per LSB, at least 50 fF | 69.1 | 79.0 | 78.5 | 60.0 |
+| cap_bank | 36365 | unit cells 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with end dummies, tank buses mirrored | step per LSB, at least 50 fF | 69.1 | 79.1 | 78.5 | 60.1 |
+| cml_buffer | 1355 | pair A A B B B B A A with end dummies, loads and isolation mirrored | differential output swing peak-to-peak, at least 0.4 V | 1.39 | 1.47 | 1.56 | 1.21 |
+| doubler_bias | 2121 | tail mirror of 40 fingers between dummies | tail current at 0.3 V, 1.5 to 3 mA | 1.79 | 1.68 | 1.76 | 1.83 |
 
 The cell rows come from `signoff run` on each cell's configuration, on the
 extracted layout with its wiring resistance.
@@ -150,41 +152,51 @@ extracted layout with its wiring resistance.
 
 ![Capacitor bank](doc/cap_bank.png)
 
+![CML buffer](doc/cml_buffer.png) ![Doubler bias](doc/doubler_bias.png)
+
 ### Tank wiring
 
 The tank runs on stacked met4 and met5 from each cell's tank port to its
-devices, with a via array wherever it changes layer. In vco_core each port
-is a met4 and met5 bar 6.4 um wide, joined to a plate over the varactor MIM
-and to two straps through the pair rows, and the two halves are joined by
-met5 crossings between and above the pairs. The bank's tank buses are met4
-under 8 um of met5, fed from the row's centre, where the ports are labelled.
+devices, with a via array wherever it changes layer. In vco_core the tank
+ports are labelled on the axis at the lower met5 crossings, between the nfet
+and pfet rows, where the coil's terminals land. From there two straps a net,
+5.0 um and 5.2 um wide, run through the pair rows, and a short bar links the
+tank_p strap to the plate over the varactor MIM. Under each strap a row's
+drain track widens to the spacing of its neighbours and is tapped by 64 to
+96 via2 and via3 cuts. The bank's tank buses are 16 um of met5 over 2.9 um of
+met4, fed from the row's centre, where the ports are labelled.
 
 Each cell's drawing declares the design current of every wire that carries
 more than 1 mA, and `tests/test_current_density.py` measures those wires and
 via arrays in the GDS against the kit's limits at 105 C (`layout/density.py`).
 The design currents are 30 mA rms on the tank, 4 mA average on the VCO's
-tail, supply and ground, and 3 mA average on the doubler's tail and mid strap.
+tail, supply and ground, 3 mA average on the doubler's tail, mid strap and
+bias mirror, and 1.5 mA average on the CML buffer's tail. The doubler bias's
+bypass straps are declared for the whole 3 mA each, because the bypass
+current need not share evenly between them. The CML buffer's mirror and pair
+source tracks carry met3 over their met2, since met2 alone carries only 1.3
+mA at 105 C.
 
 | Cell | Tank wiring a side (ohm) | Computed to | Smallest current-density margin |
 |---|---|---|---|
-| vco_core | 0.150 | the varactor MIM | 2% (each tail strap, 1.33 mA average on 0.6 um of met3) |
-| vco_core | 0.863 | the farthest pair row | |
-| cap_bank | 0.540 | the end cell's MIM (0.478 of it in the bus) | 16% (each cell's inner via1 array) |
+| vco_core | 0.198 | the varactor MIM | 2% (each tail strap, 1.33 mA average on 0.6 um of met3) |
+| vco_core | 0.285 | the farthest pair row's drain tap | |
+| cap_bank | 0.273 | the end cell's MIM (0.263 of it in the bus) | 16% (each cell's inner via1 array) |
 | doubler_core | 0.030 | the coupling MIM | 3% (each half of the pair's tail and mid tracks) |
+| cml_buffer | 0.207 | the coupling MIM | 103% (the pair's source track) |
+| doubler_bias | | | 33% (each bypass strap's via2 array) |
 
 Magic's resistance extraction runs on vco_core but gives it about 27,000
 resistors, so the merged netlists carry the tank wiring resistance computed
 from the drawn geometry instead (`layout/wiring.py`). Each netlist's header
 says so and gives the values. The bank's cells hang on a ladder of bus
-segments, and the core's pair rows sit behind their farthest row's path.
-Solved as a network, Magic's extraction of vco_core gives 0.212 ohm from the
-port to the varactor MIM against the computed 0.150 ohm. The tank wiring may
-have 0.3 ohm a side. That is met to the varactor MIM and to the doubler's
-inputs, and not to the core's pair rows or the bank's end cells (see
-`signoff/pending`).
+segments, the core's pair rows sit behind their farthest drain tap's path,
+and the coupling MIMs of the doubler and the CML buffer behind half their
+input bar. Every figure in the table is under the 0.3 ohm a side that the
+Tank wiring section of Clock source architecture allows.
 
-Extraction adds about 106 fF between the tank nodes and 95 fF from each to
-the tail in the core, and about 189 fF to each tank node in the bank. The
+Extraction adds about 121 fF between the tank nodes and 98 fF from each to
+the tail in the core, and about 207 fF to each tank node in the bank. The
 tank coil is therefore 2.7 nH, not the 3.0 nH of the first circuit.
 
 ## Tools
