@@ -216,8 +216,7 @@ def vco_core(wires=None):
     # straps each drain track widens to the neighbouring tracks' spacing, and
     # tank_n's pad joins its gate track's, to hold more via2 and via3 rows.
     pads = {"tank_p": (STRAP_N[1] + 0.4, -gap - 0.3), "tank_n": (STRAP_N[0] - 0.2, STRAP_P[0] - 0.4)}
-    taps = {}
-    for index, row in enumerate(nfet_rows + pfet_rows):
+    for row in nfet_rows + pfet_rows:
         bottom = row["diffusion"][1]
         for net in ("tank_p", "tank_n"):
             x0, x1 = pads[net]
@@ -234,9 +233,13 @@ def vco_core(wires=None):
                 for layer in ("met3", "met4"):
                     half.rect(layer, x0, gate[1], x1, gate[3])
                 cuts(half, "via3", 0.2, 0.2, x0, gate[1], x1, gate[3], 0.09, 0.065)
-            taps[(index, net)] = (x0, low, x1, high, pad_high)
+
+    # declare the first row's taps, which every row repeats
+    bottom = nfet_rows[0]["diffusion"][1]
     for net in ("tank_p", "tank_n"):
-        x0, low, x1, high, pad_high = taps[(0, net)]
+        x0, x1 = pads[net]
+        low, high = (bottom + TAP_SPAN[net][0], bottom + TAP_SPAN[net][1])
+        pad_high = nfet_rows[0]["tracks"][f"{net}/gate"][3] if net == "tank_n" else high
         half.vias(f"row tap {net} left via2", "via2", x0, low, x1, high, TANK_RMS / 10, "rms", net)
         half.vias(f"row tap {net} left via3", "via3", x0, low, x1, pad_high, TANK_RMS / 10, "rms", net)
 
