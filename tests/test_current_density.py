@@ -77,6 +77,21 @@ def test_stacked_wire_and_cut_array_read_back(tmp_path):
     assert found["resistance"] == pytest.approx(3.41 / 12)
 
 
+def test_short_wide_strap_reads_along_its_named_direction(tmp_path):
+    cell = gdstk.Cell("strap")
+    rectangle(cell, "met4", 0.0, 0.0, 6.0, 1.5)
+    loaded = density.load(write(cell, tmp_path / "strap.gds"))
+    strap = {"name": "strap", "layers": ["met4"], "box": (0.0, 0.0, 6.0, 1.5), "current": 2.0, "kind": "rms"}
+
+    # across its short side by default, along y when named
+    found = density.measure(loaded, strap)
+    assert found["resistance"] == pytest.approx(6.0 / 1.5 * 0.047, rel=1e-3)
+    found = density.measure(loaded, dict(strap, along="y"))
+    print(f"strap along y: {found}")
+    assert found["resistance"] == pytest.approx(1.5 / 6.0 * 0.047, rel=1e-3)
+    assert found["capacity"] == pytest.approx(6.0 * 14.9, rel=1e-3)
+
+
 def test_wire_without_metal_under_it_fails(tmp_path):
     cell = gdstk.Cell("empty")
     rectangle(cell, "met4", 0.0, 0.0, 10.0, 2.0)
