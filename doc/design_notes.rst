@@ -761,3 +761,23 @@ from 95 fF to 98 fF. Together they move the top band at ss_hot from 4.782
 GHz to 4.727 GHz, which leaves 27 MHz of margin on tuning_top. The lower
 wiring resistance also loses less swing: the core's own row gives 2.52 V at
 tt and 2.40 V at ss_hot (r2_a2_signoff_vco_core), up from 2.46 V and 2.33 V.
+
+The second attempt was also run at ss_cold and ff_cold (r2_a2_ss_cold,
+r2_a2_ff_cold). The top band gives 4.865 GHz and 4.802 GHz there, the bottom
+band 3.622 GHz and 3.837 GHz, and device_stress_tuning at ff_cold stays at
+the open 2.098 V of the clock buffer.
+
+Swing search above code 0
+-------------------------
+
+With the second attempt, the swing bench at ss_hot (r2_a2_swing_ss_hot)
+prints no swing. Its band search runs at vtune VDD/2 first, where code 0 now
+gives about 4.64 GHz, and it stops with "4.70 GHz lies above code 0" instead
+of raising vtune within code 0, which reaches 4.727 GHz at VDD. Before this
+work code 0 ran 6 MHz below 4.70 GHz at VDD/2, inside the search's 20 MHz
+tolerance, so the search never had to leave the band search. A scratch
+copy of the bench under build/scratch, whose search goes on into code 0's
+vtune steps, measured 1.738 V of swing at 4.708 GHz (code 0, vtune 1.11 V)
+and 1.690 V of device stress (r2_a2_swingfix_ss_hot). The bench is not
+changed here, so the swing row at ss_hot stays open in signoff/pending until
+its search steps vtune above code 0.
