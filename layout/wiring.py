@@ -13,7 +13,7 @@ NOTE = ["Tank wiring resistance is added below from the drawn geometry (layout/w
 
 
 def core(rows):
-    """The varactor MIM behind the port and plate, the pair rows behind the worst strap path."""
+    """The varactor MIM behind its plate path, the pair rows behind the farthest drain tap's path."""
     plate = density.path_resistance(rows, vco_core.PLATE_PATH)
     pair = density.path_resistance(rows, vco_core.WORST_PATH)
     moves, resistors = [], []
