@@ -688,8 +688,8 @@ Tank wiring under 0.3 ohm a side
 --------------------------------
 
 The redrawn core reached its pair rows through 0.863 ohm a side and the
-bank its end cells through 0.540 ohm, against the 0.3 ohm of the plan's tank
-wiring. The core's figure also ran through the wrong taps. Its farthest row
+bank its end cells through 0.540 ohm, against the 0.3 ohm a side that the
+Tank wiring section of Clock source architecture allows. The core's figure also ran through the wrong taps. Its farthest row
 lies in the other half, whose drain taps had 20 via2 and 20 via3 cuts rather
 than the 24 of the half it counted, so the path was in fact 0.921 ohm. In
 the core, 0.342 ohm of that sat in the single row's two tap arrays, 0.35 ohm
