@@ -781,3 +781,47 @@ vtune steps, measured 1.738 V of swing at 4.708 GHz (code 0, vtune 1.11 V)
 and 1.690 V of device stress (r2_a2_swingfix_ss_hot). The bench is not
 changed here, so the swing row at ss_hot stays open in signoff/pending until
 its search steps vtune above code 0.
+
+The other rows on the second attempt were run once each at the corner where
+they were tightest before. All are met except the one already open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Corner
+     - Figure
+   * - startup
+     - r2_a2_startup_ss_cold
+     - ss_cold
+     - 25.5 ns
+   * - fundamental_rejection, no mismatch
+     - r2_a2_suppression_ss_hot
+     - ss_hot
+     - 76.0 dB at code 3, 4.397 GHz
+   * - function_corners and bank_steps
+     - r2_a2_bands_ff_cold
+     - ff_cold
+     - 16 bands, 0.179 LSB
+   * - supply_current and disabled_current
+     - r2_a2_current_tt
+     - tt
+     - 9.37 mA, 0.019 uA
+
+The startup run repeats the short first clk2x pulse at ss_cold
+(clock_buffer_runts, 1 pulse).
+
+CML buffer tail over its limit
+------------------------------
+
+Once the CML buffer's tail wiring was declared at its 1.5 mA design current,
+the current-density test found its mirror's source and drain tracks and the
+pair's source track on met2 alone, good for 1.26, 1.31 and 0.89 mA at 105 C.
+The vss port was also labelled on the substrate ring, so the stage's current
+ran out along the source track to 8 via1 cuts at each end and through the
+ring's met1. The three tracks now carry met3 over their met2 on via2 arrays
+along their length (3.04 mA or more), the tail strap joins the two met3
+tracks directly, and vss is labelled on the source track's met3. The
+doubler bias met its limits as drawn, with its smallest margin of 33% on
+each bypass strap's via2 array, declared for the whole 3 mA.
