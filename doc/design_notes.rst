@@ -815,3 +815,145 @@ after an enable lasts 60 ns, because the precharge ends up to 54 ns after
 enable (ss_hot) and the final 5 ns must follow it. The tank reached 90% of
 its amplitude within 26 ns of every re-enable at every corner, and the whole
 run is 376 ns long for each code.
+
+Tank wiring under 0.3 ohm a side
+--------------------------------
+
+The redrawn core reached its pair rows through 0.863 ohm a side and the
+bank its end cells through 0.540 ohm, against the 0.3 ohm a side that the
+Tank wiring section of Clock source architecture allows. The core's figure also ran through the wrong taps. Its farthest row
+lies in the other half, whose drain taps had 20 via2 and 20 via3 cuts rather
+than the 24 of the half it counted, so the path was in fact 0.921 ohm. In
+the core, 0.342 ohm of that sat in the single row's two tap arrays, 0.35 ohm
+in the straps, and the rest in the port bar and the crossing. In the bank,
+0.478 ohm sat in the half bus.
+
+Two attempts were made, each drawn, checked by DRC and LVS, extracted and
+run through the tuning bench at ss_hot and tt on the whole circuit, the
+drawn cells from their extraction with the wiring resistance and the other
+blocks from their schematics. The baseline runs (r2_base) still had the CML
+buffer without its input wiring resistance, which the later runs include.
+
+The first attempt moved the core's tank ports off the 30 um bars at the
+cell's edges to the middle of the lower met5 crossings, between the nfet and
+pfet rows, where the coil's terminals land from above. A bar of 9.8 um now
+only links the tank_p strap to the varactor plate. The bank's met5 bus grew
+from 8 um to 16 um and each cell's strap from 1 um to 6 um. That met the
+limit in the bank (0.273 ohm) and brought the core to 0.609 ohm, of which the
+row taps were still 0.342 ohm.
+
+The second attempt widened the core's drain taps and straps. Under its
+strap each drain track widens to the spacing of the neighbouring tracks
+(1.6 um for tank_p, 2.15 um for tank_n), and tank_n's met3 and met4 pad joins
+its gate track's pad, which gives 64 to 96 cuts per array instead of 20 to 24.
+The straps are 5.0 um (inner) and 5.2 um (outer) wide, 1.7 um apart for the
+met5 spacing. The outer straps now cover x = 8.3 um to 13.5 um, so the outer
+tail straps moved from 10.2 um to 15 um off the axis to clear the tank_n pads
+on met3. The ports sit on the axis, which balances the two halves (0.277 ohm
+and 0.285 ohm to their farthest drain taps). Each strap is declared in three
+pieces, split at its port's height and at the farthest drain tap, so that
+the path's strap share is measured and not prorated, because the met5 gaps
+under the other net's crossings fall just above the port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - vco_core to the pair rows (ohm)
+     - vco_core to the varactor MIM (ohm)
+     - cap_bank to the end cell (ohm)
+     - tuning_top ss_hot, tt (GHz)
+     - tuning_bottom ss_hot, tt (GHz)
+   * - r2_base
+     - 0.921
+     - 0.150
+     - 0.540
+     - 4.782, 4.850
+     - 3.627, 3.753
+   * - r2_a1
+     - 0.609
+     - 0.256
+     - 0.273
+     - 4.766, 4.831
+     - 3.625, 3.749
+   * - r2_a2
+     - 0.285
+     - 0.198
+     - 0.273
+     - 4.727, 4.789
+     - 3.616, 3.738
+
+Each run name stands for two runs under build/runs, one at ss_hot and one
+at tt (for example r2_a2_ss_hot and r2_a2_tt). Both cells now meet 0.3 ohm
+a side, and their rows were taken out of signoff/pending. The cost is tank
+capacitance. The bank's wider bus adds 18 fF from each tank node to vss
+(207 fF in all on tank_p). The core's wider straps and taps raise the
+capacitance between the tank nodes from 106 fF to 121 fF and to the tail
+from 95 fF to 98 fF. Together they move the top band at ss_hot from 4.782
+GHz to 4.727 GHz, which leaves 27 MHz of margin on tuning_top. The lower
+wiring resistance also loses less swing: the core's own row gives 2.52 V at
+tt and 2.40 V at ss_hot (r2_a2_signoff_vco_core), up from 2.46 V and 2.33 V.
+
+The second attempt was also run at ss_cold and ff_cold (r2_a2_ss_cold,
+r2_a2_ff_cold). The top band gives 4.865 GHz and 4.802 GHz there, the bottom
+band 3.622 GHz and 3.837 GHz, and device_stress_tuning at ff_cold stays at
+the open 2.098 V of the clock buffer.
+
+Swing search above code 0
+-------------------------
+
+With the second attempt, the swing bench at ss_hot (r2_a2_swing_ss_hot)
+prints no swing. Its band search runs at vtune VDD/2 first, where code 0 now
+gives about 4.64 GHz, and it stops with "4.70 GHz lies above code 0" instead
+of raising vtune within code 0, which reaches 4.727 GHz at VDD. Before this
+work code 0 ran 6 MHz below 4.70 GHz at VDD/2, inside the search's 20 MHz
+tolerance, so the search never had to leave the band search. A scratch
+copy of the bench under build/scratch, whose search goes on into code 0's
+vtune steps, measured 1.738 V of swing at 4.708 GHz (code 0, vtune 1.11 V)
+and 1.690 V of device stress (r2_a2_swingfix_ss_hot). The bench is not
+changed here, so the swing row at ss_hot stays open in signoff/pending until
+its search steps vtune above code 0.
+
+The other rows on the second attempt were run once each at the corner where
+they were tightest before. All are met except the one already open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Corner
+     - Figure
+   * - startup
+     - r2_a2_startup_ss_cold
+     - ss_cold
+     - 25.5 ns
+   * - fundamental_rejection, no mismatch
+     - r2_a2_suppression_ss_hot
+     - ss_hot
+     - 76.0 dB at code 3, 4.397 GHz
+   * - function_corners and bank_steps
+     - r2_a2_bands_ff_cold
+     - ff_cold
+     - 16 bands, 0.179 LSB
+   * - supply_current and disabled_current
+     - r2_a2_current_tt
+     - tt
+     - 9.37 mA, 0.019 uA
+
+The startup run repeats the short first clk2x pulse at ss_cold
+(clock_buffer_runts, 1 pulse).
+
+CML buffer tail over its limit
+------------------------------
+
+Once the CML buffer's tail wiring was declared at its 1.5 mA design current,
+the current-density test found its mirror's source and drain tracks and the
+pair's source track on met2 alone, good for 1.26, 1.31 and 0.89 mA at 105 C.
+The vss port was also labelled on the substrate ring, so the stage's current
+ran out along the source track to 8 via1 cuts at each end and through the
+ring's met1. The three tracks now carry met3 over their met2 on via2 arrays
+along their length (3.04 mA or more), the tail strap joins the two met3
+tracks directly, and vss is labelled on the source track's met3. The
+doubler bias met its limits as drawn, with its smallest margin of 33% on
+each bypass strap's via2 array, declared for the whole 3 mA.

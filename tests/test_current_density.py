@@ -8,10 +8,11 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from layout import density, wiring  # noqa: E402
+from layout import density, vco_core, wiring  # noqa: E402
 from layout.draw import LAYERS  # noqa: E402
 
-CELLS = ["vco_core", "doubler_core", "cap_bank"]
+CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer", "doubler_bias"]
+TANK_CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer"]
 
 
 def drawn(name):
@@ -74,6 +75,21 @@ def test_stacked_wire_and_cut_array_read_back(tmp_path):
     assert found["drawn"] == 12
     assert found["capacity"] == pytest.approx(12 * 0.48 / 3)
     assert found["resistance"] == pytest.approx(3.41 / 12)
+
+
+def test_short_wide_strap_reads_along_its_named_direction(tmp_path):
+    cell = gdstk.Cell("strap")
+    rectangle(cell, "met4", 0.0, 0.0, 6.0, 1.5)
+    loaded = density.load(write(cell, tmp_path / "strap.gds"))
+    strap = {"name": "strap", "layers": ["met4"], "box": (0.0, 0.0, 6.0, 1.5), "current": 2.0, "kind": "rms"}
+
+    # across its short side by default, along y when named
+    found = density.measure(loaded, strap)
+    assert found["resistance"] == pytest.approx(6.0 / 1.5 * 0.047, rel=1e-3)
+    found = density.measure(loaded, dict(strap, along="y"))
+    print(f"strap along y: {found}")
+    assert found["resistance"] == pytest.approx(1.5 / 6.0 * 0.047, rel=1e-3)
+    assert found["capacity"] == pytest.approx(6.0 * 14.9, rel=1e-3)
 
 
 def test_wire_without_metal_under_it_fails(tmp_path):
@@ -198,6 +214,28 @@ def test_bank_ladder_adds_up_to_the_bus():
     assert len(moves) == 4 * 15
 
 
+def test_buffer_inputs_sit_behind_their_wire():
+    rows = density.check("cml_buffer", drawn("cml_buffer"))
+    moves, resistors, note = wiring.buffer(rows)
+    wire = {row["name"]: row["resistance"] for row in rows}["input inp"]
+    print(note[0])
+    assert moves == [("inp", "cap_mim", None, "inp_plate"), ("inn", "cap_mim", None, "inn_plate")]
+    assert [(name, first, second) for name, first, second, _ in resistors] == [
+        ("wire_inp", "inp", "inp_plate"), ("wire_inn", "inn", "inn_plate")]
+    assert resistors[0][3] == pytest.approx(wire / 2)
+    assert resistors[0][3] == pytest.approx(resistors[1][3])
+
+
+def test_bias_cells_declare_their_tail_tracks():
+    for name, tracks in (("cml_buffer", ["mirror vss track", "mirror tail track", "pair tail track", "tail strap"]),
+                         ("doubler_bias", ["mirror vss track", "mirror tail track", "bypass strap left outer"])):
+        rows = {row["name"]: row for row in density.check(name, drawn(name))}
+        for track in tracks:
+            print(f"{name}: {track} {rows[track]['current']:.1f} mA {rows[track]['kind']}")
+        assert all(rows[track]["kind"] in ("average", "rms") for track in tracks)
+        assert all(rows[track]["current"] >= 1.5 for track in tracks)
+
+
 def test_core_wiring_names_the_plate_and_the_rows():
     moves, resistors, note = wiring.core(density.check("vco_core", drawn("vco_core")))
     ohms = {name: value for name, _, _, value in resistors}
@@ -209,17 +247,21 @@ def test_core_wiring_names_the_plate_and_the_rows():
 
 # tank wiring resistance against the plan's 0.3 ohm a side
 TANK_LIMIT_OHM = 0.3
-OVER_THE_LIMIT = {
-    "vco_core": "0.86 ohm to the farthest pair row through the row taps and straps (signoff/pending)",
-    "cap_bank": "0.54 ohm to the end cells along the bus (signoff/pending)",
-}
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(reason=OVER_THE_LIMIT[name], strict=True))
-    if name in OVER_THE_LIMIT else name for name in CELLS])
+@pytest.mark.parametrize("name", TANK_CELLS)
 def test_tank_wiring_under_the_limit(name):
     rows = density.check(name, drawn(name))
     worst = density.path_resistance(rows, density.DRAWINGS[name].WORST_PATH)
     print(f"{name}: {worst:.3f} ohm a side to the farthest device")
     assert worst < TANK_LIMIT_OHM
+
+
+def test_core_worst_path_is_the_longer_half():
+    rows = density.check("vco_core", drawn("vco_core"))
+    found = {side: density.path_resistance(rows, path) for side, path in vco_core.PAIR_PATHS.items()}
+    worst = density.path_resistance(rows, vco_core.WORST_PATH)
+    plate = density.path_resistance(rows, vco_core.PLATE_PATH)
+    print(f"vco_core: pair rows {found}, varactor MIM {plate:.3f} ohm")
+    assert worst == pytest.approx(max(found.values()))
+    assert 0 < plate < TANK_LIMIT_OHM
