@@ -5,8 +5,10 @@ The plan of the clock source was reviewed before any design work, and again
 later by reading the plan and the specification. Each finding below names the
 case that fails, the fix that was taken into the design, and the bench or
 test that covers it. Findings R1 to R15 come from the first review, S1 to S3
-from the second, and T1 to T9 from the review of the first circuit and of the
-plan for the drawn core.
+from the second, T1 to T9 from the review of the first circuit and of the
+plan for the drawn core, U1 to U10 from the review of the drawn core, the
+model and band_cal, and V1 to V5 from the review of the revised plan. A
+finding marked open has no fix in the design yet, and nothing covers it.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +256,113 @@ plan for the drawn core.
        and sits at 75% of vdd, and the tail mirror runs at 12.5 uA/um.
      - tuning bench prints doubler_tail_vds_min_v and the doubler's current
        at every corner
+   * - U1
+     - The extraction was capacitance only, so the tank's wiring resistance
+       went unsimulated (about 1.6 ohm a side at the core's ports and 10 ohm
+       along the bank's buses), and the core's ports carried 24.5 mA/um of
+       met4 against the kit's 14.9 mA/um.
+     - serious
+     - The tank runs on stacked met4 and met5 with via arrays at every change
+       of layer, the bank's buses are fed from their centre, and every wire
+       over 1 mA is drawn for its design current at 105 C. The wiring
+       resistance computed from the drawn geometry is added to the merged
+       netlists and is under 0.3 ohm a side in every drawn cell.
+     - tests/test_current_density.py on the drawn GDS; tuning, startup,
+       swing and suppression on the extracted core with wiring resistance;
+       rows coil_current_rms, vco_tail_current and doubler_tail_current of
+       the project's own at every corner
+   * - U2
+     - A disable shorter than about 40 ns skipped the tail precharge, and the
+       VCO did not restart.
+     - serious
+     - vco_control empties its enable-delay node within a nanosecond of en
+       falling, so every enable gets the whole delay and precharge.
+     - restart bench (disables of 5, 30 and 100 ns at codes 0 and 15), row
+       restart_startup of the project's own at every corner
+   * - U3
+     - The runt count saw only crossings of VDD/2, and the release of clk2x
+       could clip its first pulse.
+     - serious
+     - A runt is any clk2x excursion above 10% of VDD that does not reach
+       90%, or any pulse shorter than 40% of the doubled period. The release
+       is retimed and glitch-free (V1, V2).
+     - tests of count_runts on known waveforms; row clock_buffer_runts at
+       every corner; release and stop benches
+   * - U4
+     - The phase-noise estimate uses .noise at the cycle's average bias and
+       the coil's Q, at least 5 dB optimistic.
+     - serious
+     - open
+     - none yet; the datasheet states the Leeson figure as an estimate
+   * - U5
+     - model_agreement compares the model mostly with its own fitting run.
+     - serious
+     - open
+     - none yet
+   * - U6
+     - Tuning and bands were measured while the varactor gates and the tail
+       gate still drifted after the precharge.
+     - moderate
+     - The precharge ends near the tail gate's final value, each vtune level
+       is held until the varactor gates settle, every window is checked for
+       frequency as well as amplitude drift, and a band counts only when
+       clk2x is within 0.2% of twice the tank frequency.
+     - tuning and bands benches with their drift checks (tests/test_settling.py)
+   * - U7
+     - The datasheet lacks Kvco per band and corner, the band step, the
+       calibration time and the drawn cells' size and pins.
+     - moderate
+     - open
+     - none yet
+   * - U8
+     - The common-centroid tests built their own order, so a cell drawn
+       A A B B passed.
+     - moderate
+     - The finger order of every matched pair and the bank's cell order are
+       read back from the drawn GDS by a netlist extraction in KLayout.
+     - tests/test_finger_order.py, which fails on copies drawn A A B B and
+       on a bank drawn in bit order
+   * - U9
+     - The band_cal bench accepts a wrong final code within 2 counts.
+     - moderate
+     - open
+     - none yet
+   * - U10
+     - Two driver stages overshoot the rails at ff_cold, and on bank switches
+       see 2.02 V gate-source.
+     - moderate
+     - see doc/design_notes.rst for the attempts
+     - rows device_stress_tuning and device_stress_swing
+   * - V1
+     - One latch in front of the driver's footer cannot release a 5 GHz
+       clock glitch-free at ss.
+     - serious
+     - The release is retimed through two flops clocked from a divide-by-2
+       of the ungated chain, and a latch clocked from a tap ahead of it gates
+       a small early stage.
+     - release bench, the release's arrival swept across one period in 10 ps
+       steps at ss_cold and ss_hot, row release_runts
+   * - V2
+     - If en falling cuts the stages at once, the pulse in flight is
+       truncated.
+     - serious
+     - en falling first closes the gate at a clock low, and a short delay
+       then cuts the currents.
+     - stop bench, en's fall swept across one period at ss_cold and ss_hot,
+       row stop_runts
+   * - V3
+     - After calibration at vtune VDD/2 the loop may not reach the target
+       within its vtune range.
+     - moderate
+     - open; belongs to the phase-locked loop
+     - none yet
+   * - V4
+     - clk_ready is never cleared, and a count cannot see phase.
+     - moderate
+     - open; belongs to the phase-locked loop
+     - none yet
+   * - V5
+     - A MOS loop-filter capacitor loses two thirds of its value at ss_cold.
+     - moderate
+     - open; belongs to the phase-locked loop
+     - none yet
