@@ -7,8 +7,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
-from clockmeas.waveform import (MeasurementError, envelope, first_crossing, first_valid_cycle,
-                                frequency, require_settled, runt_pulses, settled, t90, worst)
+from clockmeas.waveform import (MeasurementError, envelope, find_runts, first_crossing,
+                                first_valid_cycle, frequency, require_settled, settled, t90,
+                                worst)
 
 BENCH = "post_startup"
 CODES = (0, 15)
@@ -16,7 +17,6 @@ FINAL_WINDOW = 5.0 * NANOSECOND
 CLOCK_SWING_V = 1.0
 DRIFT_LIMIT = 0.01
 PERIOD_TOLERANCE = 0.05
-RUNT_FRACTION = 0.4
 
 # The final amplitude comes from the last 5 ns of the same run, and the window
 # from 35 to 30 ns before the end must not lie more than 1% below it, so a run
@@ -71,9 +71,11 @@ def startup_times(report, folder, code, vdd):
         tank = frequency(time, data["tank_p"] - data["tank_n"], 0.0,
                          time[-1] - FINAL_WINDOW, time[-1])
 
-        # count clk2x pulses shorter than 40% of the doubled period since enable
-        runts = runt_pulses(time, data["clk2x"], vdd / 2, 1 / (2 * tank), start=enable,
-                            fraction=RUNT_FRACTION)
+        # count partial and short clk2x pulses since enable
+        found = find_runts(time, data["clk2x"], vdd, 1 / (2 * tank), enable)
+        for runt in found:
+            report.progress(f"{source}: runt, {runt.describe()}")
+        runts = len(found)
         report.progress(f"{source}: {runts} runt clk2x pulses")
         cycle = first_valid_cycle(time, data["clk2x"], vdd / 2, CLOCK_SWING_V, enable,
                                   sustained=True, period=1 / (2 * tank),

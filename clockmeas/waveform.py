@@ -469,3 +469,68 @@ def runt_pulses(time, signal, level, period, start=None, fraction=0.4):
         raise MeasurementError(f"period {period!r} is not positive")
     widths = pulse_widths(time, signal, level, start)
     return int(numpy.count_nonzero(widths < fraction * period))
+
+
+class Runt:
+    def __init__(self, time, kind, value):
+        self.time = time
+        self.kind = kind
+        self.value = value
+
+    def describe(self):
+        if self.kind.startswith("partial"):
+            return f"{self.kind} pulse at {_ns(self.time)}, reaching {self.value:.3f} V"
+        return f"{self.kind} pulse at {_ns(self.time)}, {self.value * 1e12:.1f} ps wide"
+
+
+def find_runts(time, signal, vdd, period, start=None, fraction=0.4):
+    time, signal = _pair(time, signal)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"supply {vdd!r} is not a positive voltage")
+    if not (math.isfinite(period) and period > 0):
+        raise MeasurementError(f"period {period!r} is not positive")
+    if not numpy.all(numpy.isfinite(signal)):
+        raise MeasurementError("signal holds a value that is not a number")
+    if start is not None:
+        keep = time >= start
+        if numpy.count_nonzero(keep) < 2:
+            raise MeasurementError(f"fewer than two samples after {_ns(start)}")
+        time, signal = time[keep], signal[keep]
+
+    # sort samples into low, middle and high bands
+    low, high = 0.1 * vdd, 0.9 * vdd
+    band = numpy.zeros(len(signal), dtype=int)
+    band[signal <= low] = -1
+    band[signal >= high] = 1
+    settled_index = numpy.nonzero(band)[0]
+
+    # Walk from one low or high sample to the next. A middle stretch that
+    # returns to the band it left is a partial pulse, one that crosses is an
+    # edge. Stretches cut by the window's ends are not judged.
+    runts, edges = [], []
+    for left, right in zip(settled_index[:-1], settled_index[1:]):
+        if band[left] == band[right]:
+            if right == left + 1:
+                continue
+            middle = signal[left + 1:right]
+            if band[left] < 0:
+                runts.append(Runt(time[left + 1], "partial high", float(middle.max())))
+            else:
+                runts.append(Runt(time[left + 1], "partial low", float(middle.min())))
+            continue
+        stretch = slice(left, right + 1)
+        edge = "rise" if band[left] < 0 else "fall"
+        found = crossings(time[stretch], signal[stretch], vdd / 2, edge)
+        edges.append((found[0], edge))
+
+    # check the width of every pulse between two full edges
+    shortest = fraction * period
+    for (begin, edge), (end, _) in zip(edges[:-1], edges[1:]):
+        if end - begin < shortest:
+            kind = "short high" if edge == "rise" else "short low"
+            runts.append(Runt(begin, kind, end - begin))
+    return sorted(runts, key=lambda runt: runt.time)
+
+
+def count_runts(time, signal, vdd, period, start):
+    return len(find_runts(time, signal, vdd, period, start))
