@@ -5,7 +5,7 @@ Clock buffer noise and detector margin with a still tank
 vsup vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-xbuffer vdd clk2x en vdd vss clock_buffer
+xbuffer vdd clk2x en en vdd vss clock_buffer
 ctree clk2x vss 50f
 
 * test current into the preamplifier gate

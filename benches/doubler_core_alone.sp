@@ -29,7 +29,7 @@ xbias iref en pbias nbias vdd 0 bias
 xdoubler inp inn dbl doubler_vbias doubler_tail vdd 0 doubler_core
 xdoubler_bias dbl doubler_vbias doubler_tail nbias en vdd 0 doubler_bias
 xload vdd dbl load_coil
-xbuffer dbl clk2x en vdd 0 clock_buffer
+xbuffer dbl clk2x en en vdd 0 clock_buffer
 cclock clk2x 0 50f
 xdecap vdd 0 decap
 

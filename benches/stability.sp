@@ -34,7 +34,7 @@ rleak_quiet amp_quiet vss 1g
 xcamp2 amp_quiet front_in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 cwire_front_in front_in vss 2f
 xfront front_in first en vdd vss clock_buffer_front
-xdriver first out vdd vdd vss clock_buffer_driver
+xdriver first out vdd s1 s2 vdd vss clock_buffer_driver
 cwire_first first vss 2f
 cwire_out out vss 5f
 ctree out vss 50f

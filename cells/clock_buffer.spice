@@ -50,27 +50,143 @@ xr a b vss sky130_fd_pr__res_high_po w=0.69 l=21
 
 * tapered inverters to the clock tree
 * The first stage copies the front's footer with the gate on vdd, so its trip
-* point tracks the front's. go gates the second stage: low, it holds s2 high
-* and out low whatever the front does.
-.subckt clock_buffer_driver in out go vdd vss
+* point tracks the front's. open gates the fourth stage: low, it holds s4 high
+* and out low whatever the front does. The gate sits one stage before the
+* output because a stage that has rested passes a shorter first pulse. Gated
+* at the second stage, three rested stages cut the first clk2x pulse to 40 to
+* 70 ps at ss_cold, against 96 ps in steady state.
+.subckt clock_buffer_driver in out open s1 s2 vdd vss
 * copy of the front, with its footer on vdd, so its trip point tracks the front's
 xp1 s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xn1 s1 in f1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xf1 f1 vdd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* fanout 1.6 (inverter_ss_cold table, tplh 49.0 ps at fanout 2)
-xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xn2 s2 s1 f2 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=7.38 ps=14.76
-xf2 f2 go vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=0.15 nf=8 ad=3.712 as=4.64 pd=26.88 ps=33.6
-* hold s2 high until go, minimum size as it only holds a node
-xhold2 s2 go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* two restoring stages, fanout 1.4
+* They put two stage delays between the release latch's clock and the gated
+* stage, which is the latch's own delay.
+xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xp3 s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xn3 s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* gated stage, fanout 1.6 (inverter_ss_cold table, tplh 49.0 ps at fanout 2)
+xp4 s4 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xn4 s4 s3 f4 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=7.38 ps=14.76
+xf4 f4 open vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=0.15 nf=8 ad=3.712 as=4.64 pd=26.88 ps=33.6
+* hold s4 high while closed, minimum size as it only holds a node
+xhold4 s4 open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * about 40 fF of gate against the 50 fF tree, fanout near 1.3
-xp3 out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
-xn3 out s2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+xp5 out s4 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+xn5 out s4 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 cwire_s1 s1 vss 2f
-cwire_s2 s2 vss 3f
+cwire_s2 s2 vss 2f
+cwire_s3 s3 vss 2f
+cwire_s4 s4 vss 3f
 .ends clock_buffer_driver
 
-.subckt clock_buffer in out en vdd vss
+* latch with clear, transparent while ck is high
+* Clocked inverters in and back, both pull-downs on one clear footer, so a
+* low clear_b pulls x high and q low against any data or clock.
+.subckt clock_buffer_latch d q ck ckb clear_b vdd vss
+xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnin2 x ck nin vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnin1 nin d foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpq q x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnq q x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* keeper, weaker than the input path
+xpback1 pback q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnback1 nback q foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* clear
+xnfoot foot clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpclear x clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clock_buffer_latch
+
+* divide-by-2, true single-phase clock
+* Dynamic nodes are fine here because the divider only runs while the chain
+* toggles, and the release latches hold their state statically. About 6.5 um
+* of clocked gate.
+.subckt clock_buffer_divider ck q vdd vss
+* series pfets twice the nfet, so x1 rises within a 100 ps low phase at ss_cold
+xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 x1 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn2 x2 x1 b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* qb rises only while ck is high, so its pfet is wide enough to get there in 100 ps
+xp4 qb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* output buffer for the flops' clocks, about 8 um of gate
+xpq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnq q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clock_buffer_divider
+
+* Schmitt inverter
+.subckt clock_buffer_schmitt in out vdd vss
+xp1 pmid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out in pmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 out in nmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn1 nmid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* weak feedback devices keep the hysteresis near 0.1 V
+* det settles only 0.3 V below its trip point at ss_hot, and wider feedback
+* devices left the output low there.
+xpfb pmid out vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnfb nmid out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends clock_buffer_schmitt
+
+* minimum inverter
+.subckt clock_buffer_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends clock_buffer_inverter
+
+* clock tap inverter, P/N 2.5 as in the front
+.subckt clock_buffer_tap in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 nf=1 ad=1.088 as=1.088 pd=8.08 ps=8.08
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends clock_buffer_tap
+
+* second clock tap, P/N 4
+* Its input swings like first, about 0.1 to 1.4 V at ss_cold, and a P/N of
+* 2.5 left its output short of 1.2 V into the divider and latches.
+.subckt clock_buffer_tap_wide in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends clock_buffer_tap_wide
+
+* gating latch, transparent while ck is high and ckb low, inverting
+.subckt clock_buffer_gate d open ck ckb clear_b vdd vss
+* wide pfets, so x flips early in the 100 ps window at ss_cold
+* The data devices sit next to x. With the clocked ones there, the stack's
+* middle node shared its charge with x at every clock edge and pulled a
+* rising x back below the next inverter's trip point.
+xpin2 pin ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpin1 x d pin vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnin1 x d nin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnin2 nin ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* two inverters to the 25.6 um footer, fanout near 3
+xpdelay1 xb x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xndelay1 xb x vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpq open xb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xnq open xb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* keeper
+xpback1 pback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnback1 nback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* clear pulls x low, so open goes low
+* The master clears at the same time, so d is high and the input pfets are
+* off by then.
+xclear clear_b clear vdd vss clock_buffer_inverter
+xnclear x clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clock_buffer_gate
+
+.subckt clock_buffer in out en release vdd vss
 
 * coupling from dbl, about 30 fF against 45 fF at the gate with its Miller part
 * dbl swings 0.8 to 2 V peak-to-peak across the bands. A larger share drives
@@ -79,22 +195,21 @@ cwire_s2 s2 vss 3f
 xcin in gate sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * two resistor-loaded gain stages
-xpreamp gate pre en vdd vss clock_buffer_preamp
+xpreamp gate pre awake vdd vss clock_buffer_preamp
 xpreampfb pre gate vss clock_buffer_prefeedback
-xgain pre amp en vdd vss clock_buffer_gain
+xgain pre amp awake vdd vss clock_buffer_gain
 
 * coupling to the front, 60 fF against about 20 fF
 xcamp amp front_in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* amplitude-qualified output
+* amplitude detector
 * While the tank is still, the front idles at its own trip point, where a few
 * mV of noise would toggle the chain (about 3e4 of gain from the gate). A
 * rectifier on the gain stage's output holds clk2x low until dbl swings.
 * The buffer_noise bench (.noise, 1 MHz to 50 GHz) puts 2.2 mV rms on its
 * gate at tt against a 107 mV gate shift to trip it, sigma 7.3 mV over 30
 * mismatch samples. That is three times the 35 mV that six times the noise
-* plus three sigma asks for (95 mV against 1.8 mV rms at ff_cold). A latch
-* with a hysteresis of that size could not switch at 5.1 GHz at ss_cold.
+* plus three sigma asks for (95 mV against 1.8 mV rms at ff_cold).
 * reference, 29 uA through 42 kohm
 * Disabled and for the first 4 ns, the header is off and ref sits at vss, so
 * the rectifier draws nothing and its gate rises from below when released.
@@ -121,6 +236,10 @@ xcdet det vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * held high until about 4 ns after enable, on this 40 kohm and 140 fF.
 xrdelay en en_slow vss sky130_fd_pr__res_high_po w=0.69 l=84
 xcdelay en_slow vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Discharge en_slow at once when en falls, so a short disable restarts the
+* hold-off in full instead of from wherever the 40 kohm left it.
+xinvert en en_b vdd vss clock_buffer_inverter
+xnslow en_slow en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum inverters square the ramp
 xpgo1 go_b en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngo1 go_b en_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -129,18 +248,53 @@ xngo2 en_late go_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as
 * reset, twice the rectifier's drive
 xpreset det en_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* go when enabled and swinging
-* series pfets four times the nfets, so go rises within a few hundred ps
-* into the second stage's 25.6 um footer
-xpgo3 go_mid go_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xpgo4 go det go_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xngo3 go go_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xngo4 go det vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* release request
+* The Schmitt stage keeps the slow det ramp from chattering into the flops.
+xschmitt det swinging vdd vss clock_buffer_schmitt
+xprequest1 request_b swinging vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprequest2 request_b release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrequest1 request_b swinging nrequest vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrequest2 nrequest release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrequest request_b request vdd vss clock_buffer_inverter
+
+* stage currents held on a few ns after en falls
+* A re-enable charges the node at once through the pfet, so the delay always
+* starts in full. The gate closes well inside the delay, because the flops
+* clear as soon as en falls.
+xpawake hold en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrawake hold hold_drain vss sky130_fd_pr__res_high_po w=0.69 l=84
+xnawake hold_drain en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcawake hold vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xawake1 hold hold_b vdd vss clock_buffer_inverter
+xawake2 hold_b awake vdd vss clock_buffer_inverter
+
+* halved clock
+* The divider's tap hangs on s1, which swings rail to rail. With the small
+* gated stage s1 carries 19 um of gate, less than the 22 um it drove before.
+xtap3 s1 divider_clock vdd vss clock_buffer_tap
+xdivider divider_clock half vdd vss clock_buffer_divider
+xhalf half half_b vdd vss clock_buffer_tap
+
+* two synchronising flops on the halved clock, cleared while en is low
+xsync1a request sync1_mid half_b half en vdd vss clock_buffer_latch
+xsync1b sync1_mid sync1 half half_b en vdd vss clock_buffer_latch
+xsync2a sync1 sync2_mid half_b half en vdd vss clock_buffer_latch
+xsync2b sync2_mid sync2 half half_b en vdd vss clock_buffer_latch
+
+* full-rate master, then the gating latch, clocked from the driver
+* The gated stage ignores its footer while s3 is low. The gating latch is
+* open while s1 is low, two stages earlier, and open follows x through two
+* inverters, so open moves early in s3's low phase. Its delay is made of
+* stages like the driver's and tracks it over the corners. The master is
+* open while s1 is high.
+xstage sync2 staged s1 s2 awake vdd vss clock_buffer_latch
+xstaged staged staged_b vdd vss clock_buffer_inverter
+xgate staged_b open s2 s1 awake vdd vss clock_buffer_gate
 
 * squaring and drive
-xfront front_in first en vdd vss clock_buffer_front
+xfront front_in first awake vdd vss clock_buffer_front
 xfeedback first front_in vss clock_buffer_feedback
-xdriver first out go vdd vss clock_buffer_driver
+xdriver first out open s1 s2 vdd vss clock_buffer_driver
 
 * wire loads (estimates)
 cwire_gate gate vss 2f
@@ -148,5 +302,6 @@ cwire_pre pre vss 2f
 cwire_amp amp vss 2f
 cwire_front_in front_in vss 2f
 cwire_first first vss 2f
+cwire_open open vss 3f
 cwire_out out vss 5f
 .ends clock_buffer

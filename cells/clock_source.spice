@@ -12,7 +12,7 @@ xtank tank_p tank_n tank_coil
 xdoubler tank_p tank_n dbl doubler_vbias doubler_tail vdd vss doubler_core
 xdoubler_bias dbl doubler_vbias doubler_tail nbias en vdd vss doubler_bias
 xload vdd dbl load_coil
-xbuffer dbl clk2x en vdd vss clock_buffer
+xbuffer dbl clk2x en en vdd vss clock_buffer
 
 * divider output
 xcml tank_p tank_n clk1x_p clk1x_n nbias en vdd vss cml_buffer
