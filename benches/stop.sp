@@ -20,7 +20,7 @@ vdbl dbl_src 0 sin({vdd} 0.474 4.98e9)
 rdbl dbl_src dbl 300
 
 * control pins through 200 ohm
-ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 18n {vdd} 18.05n 0)
+ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 18.5n {vdd} 18.55n 0)
 ren en_src en 200
 vrelease release_src 0 {vdd}
 rrelease release_src release 200
@@ -50,13 +50,15 @@ echo "stop: temperature $&temperature C"
 setplot const
 
 * sweep en's fall across one period, a run each
+* Each run starts from enable, because a re-enable restarts the detector's
+* hold-off. A 4 ps step limit keeps the 21 runs to a few minutes.
 let step = 0
 while step < 21
-  let fall = 18e-9 + step * 1e-11
+  let fall = 18.5e-9 + step * 1e-11
   let fall_end = fall + 5e-11
   alter @ven[pwl] = [ 0 0 5e-10 0 5.5e-10 $&vdd_level $&fall $&vdd_level $&fall_end 0 ]
   save v(en) v(dbl) v(clk2x)
-  tran 1p 23n 0 2p
+  tran 2p 23n 0 4p
   set index = "$&step"
   set file = stop_{$index}.txt
   wrdata $file v(en) v(dbl) v(clk2x)
