@@ -300,7 +300,7 @@ xsync2b sync2_mid sync2 half half_b en vdd vss clock_buffer_latch
 * stages like the driver's and tracks it over the corners. The master is
 * open while s1 is high.
 xstage sync2 staged s1 s2 awake vdd vss clock_buffer_latch
-xstaged staged staged_b vdd vss clock_buffer_inverter
+xstaged staged staged_b vdd vss clock_buffer_tap
 xgate staged_b open s2 s1 awake vdd vss clock_buffer_gate
 
 * squaring and drive
