@@ -15,7 +15,8 @@ FALLS = 21
 RUNNING_WINDOW = 1.0 * NANOSECOND
 
 # clk2x must be still this long after en falls, and stay still to the end.
-STOP_LIMIT = 1.5 * NANOSECOND
+# The stop passes the retiming, about 2.5 ns at ss_cold.
+STOP_LIMIT = 3.5 * NANOSECOND
 
 
 def measure_fall(report, folder, step, vdd):

@@ -58,7 +58,7 @@ while step < 21
   let fall_end = fall + 5e-11
   alter @ven[pwl] = [ 0 0 5e-10 0 5.5e-10 $&vdd_level $&fall $&vdd_level $&fall_end 0 ]
   save v(en) v(dbl) v(clk2x)
-  tran 2p 23n 0 4p
+  tran 2p 26n 0 4p
   set index = "$&step"
   set file = stop_{$index}.txt
   wrdata $file v(en) v(dbl) v(clk2x)

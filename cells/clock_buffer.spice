@@ -263,20 +263,27 @@ xpreset det en_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 * release request
 * The Schmitt stage keeps the slow det ramp from chattering into the flops.
 xschmitt det swinging vdd vss clock_buffer_schmitt
+* en enters here rather than clearing the flops, so a stop passes the same
+* retiming as a release. Cleared at once by en, the flops let the gate close
+* at any phase, and 7 of 21 stops at ss_hot left a partial last pulse.
 xprequest1 request_b swinging vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprequest2 request_b release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnrequest1 request_b swinging nrequest vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnrequest2 nrequest release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprequest3 request_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrequest1 request_b swinging nrequest1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnrequest2 nrequest1 release nrequest2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnrequest3 nrequest2 en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrequest request_b request vdd vss clock_buffer_inverter
 
 * stage currents held on a few ns after en falls
 * A re-enable charges the node at once through the pfet, so the delay always
-* starts in full. The gate closes well inside the delay, because the flops
-* clear as soon as en falls.
+* starts in full. The gate closes through the retiming about 2.5 ns after en
+* falls at ss_cold, and the 200 fF here hold the stages on for about twice
+* that. After a short disable the detector's hold-off keeps the request low
+* until the flops have flushed.
 xpawake hold en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrawake hold hold_drain vss sky130_fd_pr__res_high_po w=0.69 l=84
 xnawake hold_drain en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcawake hold vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcawake hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xawake1 hold hold_b vdd vss clock_buffer_inverter
 xawake2 hold_b awake vdd vss clock_buffer_inverter
 
@@ -287,11 +294,11 @@ xtap3 s1 divider_clock vdd vss clock_buffer_tap
 xdivider divider_clock half vdd vss clock_buffer_divider
 xhalf half half_b vdd vss clock_buffer_tap
 
-* two synchronising flops on the halved clock, cleared while en is low
-xsync1a request sync1_mid half_b half en vdd vss clock_buffer_latch
-xsync1b sync1_mid sync1 half half_b en vdd vss clock_buffer_latch
-xsync2a sync1 sync2_mid half_b half en vdd vss clock_buffer_latch
-xsync2b sync2_mid sync2 half half_b en vdd vss clock_buffer_latch
+* two synchronising flops on the halved clock, cleared once the stages stop
+xsync1a request sync1_mid half_b half awake vdd vss clock_buffer_latch
+xsync1b sync1_mid sync1 half half_b awake vdd vss clock_buffer_latch
+xsync2a sync1 sync2_mid half_b half awake vdd vss clock_buffer_latch
+xsync2b sync2_mid sync2 half half_b awake vdd vss clock_buffer_latch
 
 * full-rate master, then the gating latch, clocked from the driver
 * The gated stage ignores its footer while s3 is low. The gating latch is

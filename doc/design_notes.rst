@@ -418,3 +418,96 @@ fast corners together. A hook in the flow's final session
 (``flow/band_cal/corner_slack.tcl``) writes each corner's setup and hold
 slack, and the calflow bench checks that their minimum agrees with the
 flow's own metric within 1 ps before it prints the figures.
+
+Runt count blind to partial pulses
+----------------------------------
+
+The start-up bench counted clk2x pulses between crossings of VDD/2 only, so
+a pulse that rose to 0.80 V (ss_cold, code 15) or 0.72 V (ss_hot, code 0)
+was not seen, and the row read 0 where the clock tree would have taken a
+partial pulse. ``count_runts`` in ``clockmeas/waveform.py`` now sorts every
+sample into below 10% of VDD, above 90% and between. A stretch in between
+that returns to the level it left is a partial pulse, a stretch that crosses
+is an edge, and the time between two full edges is a pulse that must last
+40% of the doubled period. The start-up, release and stop benches count
+with it.
+
+Release of the clock at any phase
+---------------------------------
+
+The clock buffer released clk2x with ``go``, a gate of the amplitude
+detector's output, straight onto the 25.6 um footer of the driver's second
+stage, so the first pulse could be clipped at any phase. The release now
+passes through a Schmitt stage on det, an AND with the release input, two
+flops on a halved clock and a full-rate master latch into a gating latch
+that drives the footer. Several arrangements failed at 4.98 GHz at ss_cold
+(release probe deck, the clock buffer alone driven as in the release bench,
+schematic), and the present one follows from them.
+
+1. Tap inverters and latches clocked from first. first swings only 0.2 to
+   1.3 V there, and the taps stopped toggling. With the latches' clock
+   inputs on first and s1 themselves, the extra 4 to 5 um of gate on each
+   node left s1 swinging 0.25 to 1.28 V once the driver ran, and clk2x
+   stayed high with partial low pulses.
+2. Clocks from two tap inverters on amp, beside the front. They run at a
+   higher fanout than the driver and drifted against it by about half a
+   period between tt and ss_cold, so at tt the footer rose after the gated
+   stage's input had risen.
+3. Gating the second of five driver stages with a 10 um footer, as small and
+   early a stage as the chain has. A stage that has rested passes a shorter
+   first pulse, and three rested stages after the gate turned a first low
+   pulse 7 ps short at s2 into a first clk2x pulse of 40 to 70 ps against
+   96 ps in steady state.
+4. A TSPC divider with 1 um devices. Its output reached only 1.1 V because
+   qb rises only while the clock is high, and its pfet is now 4 um. A 1.25 um
+   tap into it did not swing at all, so its tap is 3.5 um on s1.
+5. Latches with the data devices next to the storage node, to stop the
+   middle node of each stack from sharing charge with it. The floating middle
+   nodes were then kicked past the rails by the clock, 2.31 V drain to source
+   at ff_cold (tuning bench), and the clocked devices are next to the
+   storage node again, with wider input devices that beat the charge sharing.
+
+The gate therefore acts on the fourth of five driver stages, one stage
+before the output, with the original 25.6 um footer. The gating latch is
+clocked from s1 and s2, two stages ahead of the gated stage's input, and
+open follows it through two inverters, so the footer moves early in the
+gated stage's low input phase at every corner. The plan's gate on a small
+early stage was not kept, for the reason in the third attempt. The first
+clk2x pulse after a release is 87 to 90 ps against 99 ps in steady state
+and the 80 ps limit at ss_cold, the smallest margin of the release.
+
+Schmitt stage on det at ss_hot
+------------------------------
+
+With a hysteresis of about a fifth of the supply, the Schmitt stage on det
+released the clock 3.1 ns after det had crossed half the supply at ss_hot,
+where det settles only 0.35 to 0.45 V below that point with the top band's
+drive. Its feedback devices are now 0.42 by 0.6 um, and it switches 1.0 ns
+after det crosses (release probe deck, ss_hot).
+
+Stop at any phase of the clock
+------------------------------
+
+At first en cleared the flops at once. The full-rate master latch, with
+1 um input pfets in series, then took seven periods to pass the low at
+ss_cold, and clk2x kept running 2 ns after en fell (stop bench). With twice
+as wide inputs it stopped within 0.95 ns, but the cleared flops reached the
+master at any phase, and 7 of 21 stops at ss_hot left a partial last pulse
+of 0.27 to 1.36 V. en now enters the request gate beside det and the release
+input, so a stop passes the same retiming as a release, about 2.5 ns, and
+the stage currents stay on about twice that long on a 200 fF delay. The
+flops and latches are cleared only when the currents stop, and after a
+short disable the detector's hold-off keeps the request low while the flops
+flush.
+
+Late data into the gating latch
+-------------------------------
+
+With en falling 120 ps into the sweep at ss_hot, the last clk2x pulse
+before the stop reached only 0.76 V (stop bench). The master latch's output
+went to the gating latch's 7 um of input gate through a minimum inverter,
+rose over 150 ps, and closed the gate as s3 rose. A 5.25 um inverter now
+drives it. The gating latch's storage node had also dipped after it flipped,
+from charge sharing with the clocked stacks' middle nodes and a keeper that
+pulled a half-flipped node back, so each middle node is now held at the far
+rail while its data device is off, and the keeper has 0.5 um channels.

@@ -130,8 +130,8 @@ def test_missing_and_garbled_release_file(tmp_path):
     assert figures["release_runts"] == 999
 
 
-def stop_case(folder, step, fall, stop_delay=0.3 * NS, partial=False, keeps_running=False):
-    time = numpy.arange(0.0, 23 * NS, 2 * PS)
+def stop_case(folder, step, fall, stop_delay=2.5 * NS, partial=False, keeps_running=False):
+    time = numpy.arange(0.0, 26 * NS, 2 * PS)
     stop = fall + 20 * NS if keeps_running else fall + stop_delay
     clock_edges = clock_between(17 * NS, stop)
     clock = steps(time, clock_edges)
@@ -156,7 +156,7 @@ def test_clean_stops(tmp_path):
     assert code == 0
     assert figures["stop_runts"] == 0
     assert figures["stop_failed_falls"] == 0
-    assert figures["stop_latency_max_ns"] == pytest.approx(0.3, abs=PERIOD / NS + 0.05)
+    assert figures["stop_latency_max_ns"] == pytest.approx(2.5, abs=PERIOD / NS + 0.05)
 
 
 def test_partial_pulse_after_a_stop_counts(tmp_path):
