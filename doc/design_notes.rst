@@ -472,9 +472,10 @@ before the output, with the original 25.6 um footer. The gating latch is
 clocked from s1 and s2, two stages ahead of the gated stage's input, and
 open follows it through two inverters, so the footer moves early in the
 gated stage's low input phase at every corner. The plan's gate on a small
-early stage was not kept, for the reason in the third attempt. The first
-clk2x pulse after a release is 87 to 90 ps against 99 ps in steady state
-and the 80 ps limit at ss_cold, the smallest margin of the release.
+early stage was not kept, for the reason in the third attempt. Over the 21
+arrivals of the release bench the first clk2x pulse is 92 to 93 ps wide at
+ss_cold and 95 ps at ss_hot, against the 80 ps limit, the smallest margin of
+the release.
 
 Schmitt stage on det at ss_hot
 ------------------------------
@@ -511,3 +512,17 @@ drives it. The gating latch's storage node had also dipped after it flipped,
 from charge sharing with the clocked stacks' middle nodes and a keeper that
 pulled a half-flipped node back, so each middle node is now held at the far
 rail while its data device is off, and the keeper has 0.5 um channels.
+
+First pulses during start-up at ss_cold
+---------------------------------------
+
+The release and stop benches drive the clock buffer with dbl at its settled
+amplitude, and there every release and stop is clean. In the start-up runs
+of the whole circuit at ss_cold (startup bench, extracted core, schematic
+clock_buffer) the clock is released while the tank amplitude is still
+rising, and clk2x carries one partial pulse of 0.38 V at code 0 and one short
+pulse of 76.8 ps at code 15, just before the first whole pulse. At ss_hot
+there is none. The detector qualifies the clock before the driver's inner
+stages swing fully, so the gate opens into stages that do not yet switch
+cleanly. A later release, from a higher detector threshold or a longer
+retiming, was not tried, and the runt row stays open at ss_cold.
