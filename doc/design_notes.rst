@@ -526,3 +526,27 @@ there is none. The detector qualifies the clock before the driver's inner
 stages swing fully, so the gate opens into stages that do not yet switch
 cleanly. A later release, from a higher detector threshold or a longer
 retiming, was not tried, and the runt row stays open at ss_cold.
+
+Device stress of the five-stage driver and the release logic
+------------------------------------------------------------
+
+With the retimed release the tuning bench at ff_cold (extracted core,
+schematic clock_buffer) reads 2.282 V, up from 2.098 V. The worst device is
+the divider's clocked pfet: the node between its two series pfets floats
+while both are off and the clock lifts it above vdd, with the other side at
+vss. The gating latch's keeper reads 2.248 V for the same reason, and every
+driver stage overshoots the rail by about 0.12 V through its gate-drain
+capacitance (2.095 to 2.101 V on s2, s3, s4 and clk2x). On switches of the
+bank read 2.019 V.
+
+One attempt at edge-rate control was made. About 240 ohm of res_high_po
+(1.41 by 1 um) in series with each predriver output, s3 into the gated
+stage and s4 into the output stage, took the output stage from 2.101 to
+2.064 V and the gated stage from 2.096 to 2.059 V, and the swing bench at
+ss_hot still read 1.59 V. The restoring stages and the release logic were
+unchanged, so the figure stayed at 2.282 V. The resistors were not kept,
+because the release, stop and start-up runs at ss_cold were not repeated
+with them. Since vdd itself reaches 1.979 V at ff_cold, any node that
+overshoots the rail by more than a few mV with the other terminal at a rail
+exceeds the 1.98 V rating, and edge-rate control on two stages cannot close
+the row.
