@@ -134,9 +134,9 @@ xp1 pmid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xp2 out in pmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 out in nmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn1 nmid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* weak feedback devices keep the hysteresis near 0.1 V
-* det settles only 0.3 V below its trip point at ss_hot, and wider feedback
-* devices left the output low there.
+* weak feedback devices keep the hysteresis small
+* det settles only 0.35 to 0.45 V below half the supply at ss_hot, and
+* 0.5 um feedback devices at minimum length released the clock 3 ns late.
 xpfb pmid out vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnfb nmid out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends clock_buffer_schmitt
@@ -153,13 +153,6 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 nf=1 ad=1.088 as=1.088 p
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends clock_buffer_tap
 
-* second clock tap, P/N 4
-* Its input swings like first, about 0.1 to 1.4 V at ss_cold, and a P/N of
-* 2.5 left its output short of 1.2 V into the divider and latches.
-.subckt clock_buffer_tap_wide in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-.ends clock_buffer_tap_wide
 
 * gating latch, transparent while ck is high and ckb low, inverting
 .subckt clock_buffer_gate d open ck ckb clear_b vdd vss
@@ -288,8 +281,8 @@ xawake1 hold hold_b vdd vss clock_buffer_inverter
 xawake2 hold_b awake vdd vss clock_buffer_inverter
 
 * halved clock
-* The divider's tap hangs on s1, which swings rail to rail. With the small
-* gated stage s1 carries 19 um of gate, less than the 22 um it drove before.
+* The divider's tap hangs on s1, which swings rail to rail. With it and the
+* latches' clock inputs, s1 carries about 24 um of gate.
 xtap3 s1 divider_clock vdd vss clock_buffer_tap
 xdivider divider_clock half vdd vss clock_buffer_divider
 xhalf half half_b vdd vss clock_buffer_tap
