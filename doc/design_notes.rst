@@ -531,7 +531,8 @@ Device stress of the five-stage driver and the release logic
 ------------------------------------------------------------
 
 With the retimed release the tuning bench at ff_cold (extracted core,
-schematic clock_buffer) reads 2.282 V, up from 2.098 V. The worst device is
+schematic clock_buffer) reads 2.282 V, up from 2.098 V, and the swing bench
+2.280 V on the same device. The worst device is
 the divider's clocked pfet: the node between its two series pfets floats
 while both are off and the clock lifts it above vdd, with the other side at
 vss. The gating latch's keeper reads 2.248 V for the same reason, and every
