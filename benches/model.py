@@ -27,7 +27,9 @@ TARGET_TANK_HZ = clock_model.TARGET_DOUBLED_HZ / 2
 
 # transistor reference
 MEASURED_CODES = (0, 5, 7, 15)
-SETTLE_NS = 34
+# Code 0 is measured from 58 to 62 ns, after the precharge, which ends up to
+# 55 ns (ss_hot, enable at 1 ns).
+SETTLE_NS = 62
 HOLD_NS = 10
 HOLD_WINDOW = 4e-9
 

@@ -7,11 +7,17 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
-from clockmeas.waveform import MeasurementError, first_crossing, supply_current_ma
+from clockmeas.waveform import (MeasurementError, envelope, first_crossing, require_settled,
+                                require_steady_frequency, supply_current_ma)
 
 BENCH = "post_current"
 SOURCE = "current.txt"
 RUNNING_WINDOW = 5.0 * NANOSECOND
+
+# The precharge ends up to 54 ns after enable (ss_hot), and the running
+# window must begin after it.
+PRECHARGE_END = 54.0 * NANOSECOND
+FREQUENCY_DRIFT_LIMIT = 0.0001
 DISABLED_START = 1.0 * NANOSECOND
 DISABLED_STOP = 2.8 * NANOSECOND
 IREF_UA = 100.0
@@ -23,7 +29,7 @@ def main():
     report = Report(BENCH)
 
     try:
-        data = load(report, folder, SOURCE, ["en", "i(vdd)"])
+        data = load(report, folder, SOURCE, ["en", "i(vdd)", "tank_p", "tank_n"])
         time = data["time"]
         enable = first_crossing(time, data["en"], vdd / 2)
     except MeasurementError as error:
@@ -37,9 +43,19 @@ def main():
     # average the running draw over the last 5 ns
     try:
         start = time[-1] - RUNNING_WINDOW
-        if start < enable:
-            raise MeasurementError(f"the last 5 ns begin {(enable - start) / NANOSECOND:.3f} ns "
-                                   "before enable")
+        if start < enable + PRECHARGE_END:
+            raise MeasurementError(f"the last 5 ns begin {(start - enable) / NANOSECOND:.3f} ns "
+                                   f"after enable, before the precharge ends at "
+                                   f"{PRECHARGE_END / NANOSECOND:g} ns at the latest")
+
+        # check that the tank has settled in amplitude and frequency
+        tank = data["tank_p"] - data["tank_n"]
+        centres, amplitudes = envelope(time, tank)
+        amplitude = require_settled(centres, amplitudes, start, time[-1])
+        require_steady_frequency(time, tank, 0.0, start, time[-1], FREQUENCY_DRIFT_LIMIT,
+                                 minimum_cycles=3)
+        report.progress(f"tank amplitude {amplitude:.3f} V, amplitude and frequency settled")
+
         draw = supply_current_ma(time, data["i(vdd)"], start, time[-1])
 
         # A negative draw means the source is reversed, which would pass any limit.

@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from clockmeas.report import (NANOSECOND, STRESS_LIMIT_V, Report, bench_file, load, read_table,
                               run_folder, supply_voltage)
 from clockmeas.waveform import (MeasurementError, cycle_swings, device_stress, envelope,
-                                require_settled)
+                                require_settled, require_steady_frequency)
 
 BENCH = "post_swing"
 SOURCE = "swing.txt"
@@ -17,6 +17,7 @@ COLUMNS = ["clk2x", "tank_p", "tank_n"]
 STRESS_PAIRS = "stress_pairs.txt"
 CYCLES = 10
 SETTLE_WINDOW = 4.0 * NANOSECOND
+FREQUENCY_DRIFT_LIMIT = 0.0001
 
 
 def measure_stress(report, folder, data, start):
@@ -59,11 +60,13 @@ def main():
         report.figure("swing_f2x_ghz", CYCLES / (ends[-1] - begins[-CYCLES]) / 1e9)
         report.progress(f"smallest clk2x swing {swing:.3f} V over the last {CYCLES} cycles")
 
-    # check that the tank settles
+    # check that the tank settles in amplitude and frequency
     try:
-        centres, amplitudes = envelope(time, data["tank_p"] - data["tank_n"])
+        tank = data["tank_p"] - data["tank_n"]
+        centres, amplitudes = envelope(time, tank)
         amplitude = require_settled(centres, amplitudes, settle_start, time[-1])
-        report.progress(f"tank amplitude {amplitude:.3f} V, settled")
+        require_steady_frequency(time, tank, 0.0, settle_start, time[-1], FREQUENCY_DRIFT_LIMIT)
+        report.progress(f"tank amplitude {amplitude:.3f} V, amplitude and frequency settled")
     except MeasurementError as error:
         report.error(f"swing_v: tank not settled: {error}")
         swing = None

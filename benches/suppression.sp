@@ -18,15 +18,17 @@ option numdgt=8
 let vdd_v = $vdd_level
 let target = 4.40e9
 let code = 0
-let now = 32e-9
+let now = 60e-9
 let chosen = -1
 let previous = -1
 let f2x = 0
 let measured = vector(16) * 0 - 1
 
-save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl)
-stop when time > 32n
-tran 1p 110n 0 2p
+* The first code is measured from 57 to 60 ns, after the precharge, which
+* ends up to 55 ns (ss_hot).
+save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl) v(en) v(band0) v(band1) v(band2) v(band3)
+stop when time > 60n
+tran 1p 220n 0 2p
 
 * search for the code nearest 4.4 GHz
 * Codes 0 and 15 come first. Equal capacitance steps make 1/f^2 linear in the
@@ -34,6 +36,8 @@ tran 1p 110n 0 2p
 * steps towards 4.4 GHz until the error changes sign and keeps the nearer of
 * the last two codes. The chosen code's missing neighbour is measured last,
 * so that both neighbours' distances are printed. Ten settings at most.
+* Each code is measured over the last 3 ns of its hold, and the post script
+* checks each window for drift.
 let step = 0
 let phase = 0
 while step < 10
@@ -128,12 +132,18 @@ while step < 10
   end
 
   * step the band pins with 50 ps edges
+  * A step that turns a bank cell off is held 4 ns longer, because the cell's
+  * inner nodes recharge for several ns and pull the frequency meanwhile.
+  let hold = 8e-9
   let bit = 0
   while bit < 4
     let weight = 2 ^ bit
     let old_level = vdd_v * (floor(code / weight) - 2 * floor(code / weight / 2))
     let new_level = vdd_v * (floor(code_next / weight) - 2 * floor(code_next / weight / 2))
     let edge_at = now
+    if old_level > new_level
+      let hold = 12e-9
+    end
     if bit = 0
       alter @vband0[pulse] = [ $&old_level $&new_level $&edge_at 50e-12 50e-12 1 2 ]
     end
@@ -149,7 +159,7 @@ while step < 10
     let bit = bit + 1
   end
   let code = code_next
-  let now = now + 5e-9
+  let now = now + hold
   let step = step + 1
   delete all
   stop when time > $&now
@@ -163,8 +173,9 @@ if phase < 4
 end
 
 * hold the chosen code for the DFT window
-* A cell that turns off is charged by its clamps within a few cycles, so the
-* DFT window starts 8.5 ns after the last code change.
+* A cell that turns off is charged by its clamps within a few cycles. The
+* chosen code is held 9 ns past its search window, so the 8.5 ns DFT window
+* starts 8.5 ns after the last code change.
 if chosen >= 0
   let f_ghz = measured[chosen] / 1e9
   echo "suppression_code = $&chosen"
@@ -179,11 +190,11 @@ if chosen >= 0
     let error_mhz = (measured[chosen + 1] - target) / 1e6
     echo "code_above_error_mhz = $&error_mhz"
   end
-  let now = now + 12e-9
+  let now = now + 9e-9
   delete all
   stop when time > $&now
   resume
-  wrdata suppression.txt v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl)
+  wrdata suppression.txt v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl) v(en) v(band0) v(band1) v(band2) v(band3)
 else
   echo "suppression: no code chosen"
 end

@@ -26,16 +26,18 @@ let f_low = 0
 let f_high = 0
 let found = 0
 let tries = 0
-let now = 32e-9
+let now = 60e-9
 let phase = 0
 let previous = -1
 let f_previous = 0
 let hold = 6e-9
 
 * settle at the first guess
+* The first step is measured from 57 to 60 ns, after the precharge, which
+* ends up to 55 ns (ss_hot).
 save v(tank_p) v(tank_n) v(clk2x) all
-stop when time > 32n
-tran 1p 200n 0 2p
+stop when time > 60n
+tran 1p 230n 0 2p
 
 * tune band and vtune until the doubled output is at 4.70 GHz
 * Each step measures the tank over the last 3 ns. The band comes first, with

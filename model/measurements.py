@@ -8,8 +8,8 @@ import re
 
 import numpy
 
-from clockmeas.waveform import (MeasurementError, envelope, frequency, read_wrdata, settled,
-                                time_average)
+from clockmeas.waveform import (MeasurementError, envelope, frequency, read_wrdata,
+                                require_steady_frequency, settled, time_average)
 from model.clock_model import effective_capacitance_f
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -17,6 +17,11 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?([a-z]*)$")
 HARMONICS = 5
 DRIFT_LIMIT = 0.01
+
+# The first hold follows the precharge and takes the tuning run's frequency
+# drift limit. Later holds follow a code step and take the bands run's.
+FIRST_FREQUENCY_DRIFT_LIMIT = 0.0001
+STEP_FREQUENCY_DRIFT_LIMIT = 0.0005
 
 
 def spice_number(text):
@@ -111,7 +116,7 @@ def phasors(time, signal, fundamental, start, periods, count=HARMONICS):
     return float(samples.mean()), values
 
 
-def measure_hold(data, code, start, stop):
+def measure_hold(data, code, start, stop, frequency_limit=FIRST_FREQUENCY_DRIFT_LIMIT):
     time = data["time"]
     if time[-1] < stop - 1e-12:
         raise MeasurementError(
@@ -134,6 +139,11 @@ def measure_hold(data, code, start, stop):
         raise MeasurementError(f"code {code}: envelope drifts {100 * drift:+.2f}% over "
                                f"{first * 1e9:.4g} to {stop * 1e9:.4g} ns, "
                                f"limit {100 * DRIFT_LIMIT:g}%")
+    try:
+        require_steady_frequency(time, differential, 0.0, start, stop, frequency_limit,
+                                 minimum_cycles=3)
+    except MeasurementError as error:
+        raise MeasurementError(f"code {code}: {error}") from error
 
     # take the harmonics of each node and the averages
     harmonics = {}
@@ -155,7 +165,9 @@ TRANSISTOR_COLUMNS = ["tank_p", "tank_n", "xdut.xcore.tail", "xdut.xdoubler.gp",
 def read_transistor_run(path, holds, window):
     """Hold figures for each (code, end of hold) from the transistor run."""
     data = read_wrdata(path, required=TRANSISTOR_COLUMNS)
-    return [measure_hold(data, code, end - window, end) for code, end in holds]
+    limits = [FIRST_FREQUENCY_DRIFT_LIMIT] + [STEP_FREQUENCY_DRIFT_LIMIT] * (len(holds) - 1)
+    return [measure_hold(data, code, end - window, end, limit)
+            for (code, end), limit in zip(holds, limits)]
 
 
 def drive_lines(hold, frequency_hz=None):

@@ -143,6 +143,26 @@ def test_drifting_envelope_fails(tmp_path):
         measurements.read_transistor_run(path, [(0, 10 * NS)], 4 * NS)
 
 
+# The first hold allows 0.01% of frequency drift over its window and later
+# holds 0.05%, so a chirp of 0.03% fails the first and passes the second.
+@pytest.mark.parametrize("chirp", [3e-4, -3e-4])
+def test_drifting_frequency_fails_the_first_hold(tmp_path, chirp):
+    time = numpy.arange(0, 20 * NS + 1e-15, 2e-12)
+    ramp = numpy.clip((time - 6 * NS) / (4 * NS), 0, None)
+    frequency = 2.2e9 * (1 + chirp * (ramp - numpy.clip(ramp - 1, 0, None)))
+    frequency[time > 10 * NS] = 2.1e9 * (1 + chirp * (time[time > 10 * NS] - 16 * NS) / (4 * NS))
+    phase = 2 * math.pi * numpy.concatenate(([0.0], numpy.cumsum(frequency[1:] * numpy.diff(time))))
+    half = 0.6 * numpy.sin(phase)
+    columns = {"tank_p": 0.5 + half, "tank_n": 0.5 - half, "xdut.xcore.tail": 1.1 + 0 * time,
+               "xdut.xdoubler.gp": 1.2 + half / 3, "xdut.xdoubler.gn": 1.2 - half / 3}
+    path = tmp_path / "model_transistors.txt"
+    write_wrdata(path, time, columns)
+    with pytest.raises(MeasurementError, match="code 0: frequency drifts"):
+        measurements.read_transistor_run(path, [(0, 10 * NS), (5, 20 * NS)], 4 * NS)
+    holds = measurements.read_transistor_run(path, [(7, 6 * NS), (5, 20 * NS)], 4 * NS)
+    assert holds[1].frequency_hz == pytest.approx(2.1e9, rel=2e-4)
+
+
 # Drive replay
 
 def sine_sum(lines, time):

@@ -459,9 +459,9 @@ def test_tuning_missing_inputs(tmp_path, remove, garble):
 
 # measure the doubled output swing
 
-def write_swing(folder, common=0.9, drift=False, low_swing=1.3):
+def write_swing(folder, common=0.9, drift=False, low_swing=1.3, chirp=0.0):
     time = uneven_time(12 * NS, step=3e-12)
-    phase = phase_of(time, numpy.full_like(time, 2.35e9))
+    phase = phase_of(time, 2.35e9 * (1 + chirp * time / (12 * NS)))
     amplitude = settling(time, 0.8, start=0.0, constant=0.3 * NS)
     if drift:
         amplitude *= 1 + 0.03 * numpy.clip((time - 8 * NS) / (4 * NS), 0, 1)
@@ -497,8 +497,10 @@ def test_swing_overstress_is_its_own_figure(tmp_path):
     assert figures["measure_errors"] == 1
 
 
-def test_swing_drift_fails(tmp_path):
-    write_swing(tmp_path, drift=True)
+# 0.05% over the 4 ns window is five times the frequency drift limit.
+@pytest.mark.parametrize("options", [{"drift": True}, {"chirp": 1.5e-3}, {"chirp": -1.5e-3}])
+def test_swing_drift_fails(tmp_path, options):
+    write_swing(tmp_path, **options)
     code, figures = run_post("post_swing.py", tmp_path)
     assert code == 0
     assert figures["swing_v"] == 0
@@ -519,19 +521,35 @@ def test_swing_missing_inputs(tmp_path):
 
 # reject the fundamental
 
-def write_suppression(folder, clk2x=(0.008, 0.8), doubler=(0.02, 0.2), drift=False):
-    time = uneven_time(12 * NS, step=3e-12)
-    phase = phase_of(time, numpy.full_like(time, 2.2e9))
+SEARCH_CODES = (0, 15, 7, 6, 7)
+
+
+def write_suppression(folder, clk2x=(0.008, 0.8), doubler=(0.02, 0.2), drift=False,
+                      first_step=60 * NS, chirp_code=None, chirp=0.0):
+    # codes of a search, each held 8 ns after the first, the last for 17 ns
+    time = uneven_time(first_step + 49 * NS, step=3e-12)
+    steps = first_step + 8 * NS * numpy.arange(len(SEARCH_CODES) - 1)
+    code = numpy.array(SEARCH_CODES)[numpy.searchsorted(steps, time, side="right")]
+    tank_frequency = 2.2e9 * (1 + 0.01 * (7 - code))
+    if chirp_code is not None:
+        index = SEARCH_CODES.index(chirp_code)
+        begin = 0.0 if index == 0 else steps[index - 1]
+        inside = (code == chirp_code) & (time >= begin)
+        tank_frequency = tank_frequency * (1 + chirp * inside * (time - begin) / (8 * NS))
+    phase = phase_of(time, tank_frequency)
     amplitude = settling(time, 0.8, start=0.0, constant=0.3 * NS)
     if drift:
-        amplitude *= 1 + 0.03 * numpy.clip((time - 3 * NS) / (9 * NS), 0, 1)
+        amplitude *= 1 + 0.03 * numpy.clip((time - time[-1] + 9 * NS) / (9 * NS), 0, 1)
     columns = {
         "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
         "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
         "v(clk2x)": 0.9 + clk2x[0] * numpy.sin(phase + 0.3) + clk2x[1] * numpy.sin(2 * phase + 0.4),
         "v(xdut.dbl)": 0.6 + doubler[0] * numpy.sin(phase + 1.0)
         + doubler[1] * numpy.sin(2 * phase),
+        "v(en)": enable_ramp(time),
     }
+    for bit in range(4):
+        columns[f"v(band{bit})"] = VDD * ((code >> bit) & 1)
     write_wrdata(folder / "suppression.txt", time, columns)
 
 
@@ -566,6 +584,32 @@ def test_suppression_failures(tmp_path):
     assert code == 0
     assert figures["rejection_db"] == -999
     assert figures["f2x_ghz"] == 0
+
+
+# A first code measured inside the precharge fails, and so does a search
+# window whose frequency drifts past its limit, 0.01% for the first code and
+# 0.05% after a step.
+@pytest.mark.parametrize("options", [
+    {"first_step": 40 * NS},
+    {"chirp_code": 0, "chirp": 0.01}, {"chirp_code": 0, "chirp": -0.01},
+    {"chirp_code": 6, "chirp": 0.004}, {"chirp_code": 6, "chirp": -0.004}])
+def test_suppression_unsettled_search(tmp_path, options):
+    write_suppression(tmp_path, **options)
+    code, figures = run_post("post_suppression.py", tmp_path)
+    assert code == 0
+    assert figures["rejection_db"] == -999
+    assert figures["rejection_dbl_db"] == -999
+    assert figures["measure_errors"] >= 1
+
+
+# The same drifts below their limits pass.
+@pytest.mark.parametrize("options", [{"chirp_code": 0, "chirp": 0.0002},
+                                     {"chirp_code": 6, "chirp": 0.0008}])
+def test_suppression_small_drift_passes(tmp_path, options):
+    write_suppression(tmp_path, **options)
+    code, figures = run_post("post_suppression.py", tmp_path)
+    assert figures["rejection_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["measure_errors"] == 0
 
 
 # doubler core alone
@@ -780,11 +824,18 @@ def test_startup_still_falling_keeps_the_end(tmp_path):
 
 # draw supply current
 
-def write_current(folder, sign=1.0, stop=12 * NS):
-    time = uneven_time(stop)
+def current_columns(time, enable_at=3 * NS, disabled=-2e-6, chirp=0.0, fade=0.0):
     running = -8e-3 * (1 + 0.2 * numpy.sin(2 * math.pi * 4.4e9 * time))
-    current = numpy.where(time < 3.1 * NS, -2e-6, running)
-    columns = {"v(en)": enable_ramp(time, at=3 * NS), "i(vdd)": sign * current}
+    current = numpy.where(time < enable_at + 0.1 * NS, disabled, running)
+    tank = 0.5 * (1 - fade * time / time[-1]) * numpy.sin(phase_of(time, 2.2e9 * (1 + chirp * time / time[-1])))
+    return {"v(en)": enable_ramp(time, at=enable_at), "i(vdd)": current,
+            "v(tank_p)": 0.9 + tank, "v(tank_n)": 0.9 - tank}
+
+
+def write_current(folder, sign=1.0, stop=70 * NS, **options):
+    time = uneven_time(stop)
+    columns = current_columns(time, **options)
+    columns["i(vdd)"] = sign * columns["i(vdd)"]
     write_wrdata(folder / "current.txt", time, columns)
 
 
@@ -800,11 +851,7 @@ def test_current_running_and_disabled(tmp_path):
 
 def test_current_idle_is_the_draw_less_the_reference(tmp_path):
     # 104 uA while disabled is the 100 uA reference and 4 uA of leakage
-    time = uneven_time(12 * NS)
-    running = -8e-3 * numpy.ones_like(time)
-    current = numpy.where(time < 3.1 * NS, -104e-6, running)
-    columns = {"v(en)": enable_ramp(time, at=3 * NS), "i(vdd)": current}
-    write_wrdata(tmp_path / "current.txt", time, columns)
+    write_current(tmp_path, disabled=-104e-6)
     code, figures = run_post("post_current.py", tmp_path)
     assert code == 0
     assert figures["idd_disabled_ua"] == pytest.approx(104.0, rel=1e-4)
@@ -813,10 +860,7 @@ def test_current_idle_is_the_draw_less_the_reference(tmp_path):
 
 
 def test_current_early_enable_fails_idle(tmp_path):
-    time = uneven_time(12 * NS)
-    current = numpy.where(time < 2.1 * NS, -104e-6, -8e-3)
-    columns = {"v(en)": enable_ramp(time, at=2 * NS), "i(vdd)": current}
-    write_wrdata(tmp_path / "current.txt", time, columns)
+    write_current(tmp_path, enable_at=2 * NS, disabled=-104e-6)
     code, figures = run_post("post_current.py", tmp_path)
     assert code == 0
     assert figures["idle_ua"] == 999
@@ -824,8 +868,11 @@ def test_current_early_enable_fails_idle(tmp_path):
     assert figures["measure_errors"] >= 1
 
 
-@pytest.mark.parametrize("options", [{"sign": -1.0}, {"stop": 7 * NS}])
-def test_current_reversed_or_short(tmp_path, options):
+# A 40 ns run ends inside the precharge, and a tank drifting by 0.05% in
+# frequency or about 3% in amplitude over the last 5 ns is not settled.
+@pytest.mark.parametrize("options", [{"sign": -1.0}, {"stop": 7 * NS}, {"stop": 40 * NS},
+                                     {"chirp": 7e-3}, {"chirp": -7e-3}, {"fade": 0.3}])
+def test_current_reversed_short_or_unsettled(tmp_path, options):
     write_current(tmp_path, **options)
     code, figures = run_post("post_current.py", tmp_path)
     assert code == 0
