@@ -23,8 +23,10 @@ set wr_vecnames
 option numdgt=8
 
 * run every code once
+* A 5 ps step limit read every band 0.03% lower than 2 ps at tt, with the
+* same DNL within 0.001 LSB and the same band checks, for 0.55 times the CPU.
 save v(en) v(band0) v(band1) v(band2) v(band3) v(tank_p) v(tank_n) v(clk2x) v(clk1x_p) v(clk1x_n)
-tran 1p 180n 0 2p
+tran 1p 180n 0 5p
 wrdata bands.txt v(en) v(band0) v(band1) v(band2) v(band3) v(tank_p) v(tank_n) v(clk2x) v(clk1x_p) v(clk1x_n)
 .endc
 .end

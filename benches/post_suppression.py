@@ -24,8 +24,9 @@ SEARCH_WINDOW = 3.0 * NANOSECOND
 GLITCH = 0.5 * NANOSECOND
 
 # The precharge ends up to 54 ns after enable (ss_hot). The first code is
-# measured once it has ended, with the tuning run's drift limit, and every
-# later code a few ns after its step, with the bands run's limit.
+# measured once it has ended, with the tuning run's drift limit. Every later
+# window, the DFT window among them, follows a code step and takes the bands
+# run's limit.
 PRECHARGE_END = 54.0 * NANOSECOND
 FIRST_DRIFT_LIMIT = 0.0001
 STEP_DRIFT_LIMIT = 0.0005
@@ -107,7 +108,7 @@ def main():
             raise MeasurementError("the DFT window begins before the last code step")
         centres, amplitudes = envelope(time, tank)
         amplitude = require_settled(centres, amplitudes, dft_start, time[-1])
-        require_steady_frequency(time, tank, 0.0, dft_start, time[-1], FIRST_DRIFT_LIMIT)
+        require_steady_frequency(time, tank, 0.0, dft_start, time[-1], STEP_DRIFT_LIMIT)
         report.progress(f"tank at {fundamental / 1e9:.4f} GHz, {amplitude:.3f} V, settled")
     except MeasurementError as error:
         report.error(f"tank not settled: {error}")

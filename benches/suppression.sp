@@ -24,11 +24,14 @@ let previous = -1
 let f2x = 0
 let measured = vector(16) * 0 - 1
 
+* A 5 ps step limit costs 0.6 times the CPU of 2 ps. At tt, with two
+* mismatch samples, it chose the same codes and read the worse rejection
+* 0.09 dB lower (61.56 against 61.64 dB).
 * The first code is measured from 57 to 60 ns, after the precharge, which
 * ends up to 55 ns (ss_hot).
 save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl) v(en) v(band0) v(band1) v(band2) v(band3)
 stop when time > 60n
-tran 1p 220n 0 2p
+tran 1p 220n 0 5p
 
 * search for the code nearest 4.4 GHz
 * Codes 0 and 15 come first. Equal capacitance steps make 1/f^2 linear in the

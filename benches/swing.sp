@@ -180,12 +180,14 @@ while tries < 14
 end
 
 * hold the final setting for the drift window and ten cycles
+* The setting is held 20 ns. After a band step that turned a cell off, the
+* frequency still drifted 0.012% over the last 4 ns of a 10 ns hold at tt.
 if found = 1
   let f2x_ghz = f2x / 1e9
   echo "f2x_reached_ghz = $&f2x_ghz"
   echo "swing_code = $&code"
   echo "swing_vtune_v = $&vt"
-  let now = now + 10e-9
+  let now = now + 20e-9
   delete all
   stop when time > $&now
   resume
