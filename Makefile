@@ -63,8 +63,9 @@ calbench:
 flow:
 	$(PYTHON) benches/calflow.py build/flow
 
+# tests on every core through pytest-xdist
 test:
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -n auto tests
 
 signoff:
 	@for config in $(SIGNOFF_CONFIGS); do \

@@ -31,7 +31,7 @@ let measured = vector(16) * 0 - 1
 * ends up to 55 ns (ss_hot).
 save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl) v(en) v(band0) v(band1) v(band2) v(band3)
 stop when time > 60n
-tran 1p 220n 0 5p
+tran 1p 260n 0 5p
 
 * search for the code nearest 4.4 GHz
 * Codes 0 and 15 come first. Equal capacitance steps make 1/f^2 linear in the
@@ -135,9 +135,12 @@ while step < 10
   end
 
   * step the band pins with 50 ps edges
-  * A step that turns a bank cell off is held 4 ns longer, because the cell's
-  * inner nodes recharge for several ns and pull the frequency meanwhile.
-  let hold = 8e-9
+  * A step that turns a bank cell off is held 18 ns and any other step 10 ns.
+  * The inner nodes of a cell turned off recharge slowly, and at ss_hot the
+  * step from code 15 to 3 still drifted 0.051% in frequency 12 ns after it.
+  * After the step from 0 to 15 at ss_cold the amplitude drifted 1.3% 8 ns
+  * after it.
+  let hold = 10e-9
   let bit = 0
   while bit < 4
     let weight = 2 ^ bit
@@ -145,7 +148,7 @@ while step < 10
     let new_level = vdd_v * (floor(code_next / weight) - 2 * floor(code_next / weight / 2))
     let edge_at = now
     if old_level > new_level
-      let hold = 12e-9
+      let hold = 18e-9
     end
     if bit = 0
       alter @vband0[pulse] = [ $&old_level $&new_level $&edge_at 50e-12 50e-12 1 2 ]
@@ -178,7 +181,7 @@ end
 * hold the chosen code for the DFT window
 * A cell that turns off is charged by its clamps within a few cycles. The
 * chosen code is held 9 ns past its search window, so the 8.5 ns DFT window
-* starts 8.5 ns after the last code change.
+* starts at least 10.5 ns after the last code change.
 if chosen >= 0
   let f_ghz = measured[chosen] / 1e9
   echo "suppression_code = $&chosen"

@@ -5,15 +5,16 @@ Clock source tuning range
 * Each vtune step couples into the varactor gates, which recover through their
 * bias network. Near the varactors' threshold, at VDD/2, they recover slowly
 * and the frequency is most sensitive, so VDD/2 is measured first, settled by
-* the precharge. The step to VDD settles within 0.02% in 20 ns and holds 30 ns.
-* The step to 0 V leaves the gates in strong inversion, where the capacitance
-* is flat, and holds 40 ns.
+* the precharge. The step to VDD holds 20 ns and the step to 0 V, which leaves
+* the gates in strong inversion, holds 30 ns. In a run at tt with 30 and 40 ns
+* holds, the windows at those shorter holds drifted at most 0.0032% and
+* 0.0025% in frequency, against the 0.01% limit.
 ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 vband0 band0_src 0 0
 vband1 band1_src 0 0
 vband2 band2_src 0 0
 vband3 band3_src 0 0
-vvtune vtune_src 0 pwl(0 {vdd/2} 60n {vdd/2} 60.05n {vdd} 90n {vdd} 90.05n 0 130n 0)
+vvtune vtune_src 0 pwl(0 {vdd/2} 60n {vdd/2} 60.05n {vdd} 80n {vdd} 80.05n 0 110n 0)
 
 * replica of the VCO tail
 * The drawn core's tail cannot be probed by name, so a copy of the tail pfet
@@ -35,7 +36,7 @@ option numdgt=8
 
 * run code 0, the top of the range
 save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
-tran 1p 130n 0 2p
+tran 1p 110n 0 2p
 wrdata tuning_top.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
 
 * run code 15, the bottom of the range
@@ -44,7 +45,7 @@ alter vband1 dc = $vdd_level
 alter vband2 dc = $vdd_level
 alter vband3 dc = $vdd_level
 save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
-tran 1p 130n 0 2p
+tran 1p 110n 0 2p
 wrdata tuning_bottom.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
 .endc
 .end
