@@ -37,7 +37,7 @@ let hold = 6e-9
 * ends up to 55 ns (ss_hot).
 save v(tank_p) v(tank_n) v(clk2x) all
 stop when time > 60n
-tran 1p 230n 0 2p
+tran 1p 270n 0 2p
 
 * tune band and vtune until the doubled output is at 4.70 GHz
 * Each step measures the tank over the last 3 ns. The band comes first, with
@@ -180,14 +180,15 @@ while tries < 14
 end
 
 * hold the final setting for the drift window and ten cycles
-* The setting is held 20 ns. After a band step that turned a cell off, the
-* frequency still drifted 0.012% over the last 4 ns of a 10 ns hold at tt.
+* The setting is held 36 ns. A band step that turns a cell off leaves a slow
+* frequency tail while the cell's inner nodes recharge. At ff_cold the step
+* from code 2 to 1 still drifted 0.018% over 4 ns ending 26 ns after it.
 if found = 1
   let f2x_ghz = f2x / 1e9
   echo "f2x_reached_ghz = $&f2x_ghz"
   echo "swing_code = $&code"
   echo "swing_vtune_v = $&vt"
-  let now = now + 20e-9
+  let now = now + 36e-9
   delete all
   stop when time > $&now
   resume

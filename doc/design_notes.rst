@@ -748,7 +748,8 @@ the frequency by 0.06%, 3 ns before the tuning bench's VDD/2 window and the
 bands bench's code 0 window. The current bench measures 32 to 37 ns after
 enable, and at tt it read 9.79 mA against 9.40 mA with the earlier
 vco_control. The model bench's code 0 window (30 to 34 ns) also falls inside
-the precharge. Neither bench has been moved yet.
+the precharge. Both now measure after it (see Benches measured inside the
+precharge).
 
 Tuning and band windows before the bias settled
 -----------------------------------------------
@@ -815,3 +816,101 @@ after an enable lasts 60 ns, because the precharge ends up to 54 ns after
 enable (ss_hot) and the final 5 ns must follow it. The tank reached 90% of
 its amplitude within 26 ns of every re-enable at every corner, and the whole
 run is 376 ns long for each code.
+
+Benches measured inside the precharge
+-------------------------------------
+
+The current, suppression, swing and model benches took their first window
+30 to 37 ns after enable, while the precharge still ran (it ends up to 54 ns
+after enable, at ss_hot). At tt the current bench read 9.77 mA there and
+9.28 mA after the precharge. Each of these benches now measures after 57 ns
+and checks the tank for drift in every window it uses, with the tuning
+run's limits (1% of amplitude, 0.01% of frequency). A window that follows a
+band step takes the bands run's frequency limit of 0.05%.
+
+======================= ================================================
+Bench                   Windows
+======================= ================================================
+current                 runs 70 ns and averages the last 5 ns
+suppression             first code at 57 to 60 ns, each later code over
+                        the last 3 ns of its hold, DFT window at the end
+swing                   first step at 57 to 60 ns, final setting held
+                        36 ns
+model                   code 0 at 58 to 62 ns, then codes 5, 7 and 15
+                        every 10 ns
+======================= ================================================
+
+A band step that turns a bank cell off leaves a slow frequency tail, with a
+time constant near 18 ns, while the cell's inner nodes recharge. Three
+windows failed before the holds were set:
+
+1. Suppression with 8 ns holds at tt drifted 0.052% after the step from
+   code 15 to 5. With 12 ns holds at ss_hot it still drifted 0.051% after
+   the step from 15 to 3. A step that turns a cell off is now held 18 ns and
+   any other step 10 ns, because the step from 0 to 15 at ss_cold left the
+   amplitude 1.3% off 8 ns after it.
+2. The suppression DFT window drifted 0.029% at tt against the 0.01% limit,
+   12.8 ns after the last code step. It now takes the 0.05% limit of a
+   window after a band step.
+3. The swing search's final setting drifted 0.012% at tt with a 10 ns hold,
+   and 0.018% at ff_cold with a 20 ns hold, both after the step from code 2
+   to 1. The final setting is now held 36 ns.
+
+The figures after the move are listed below. The drawn cells were
+simulated from their merged extraction and the other blocks from their
+schematics (``signoff sim`` runs under build/runs, no mismatch samples).
+Suppression's rejection here is the nominal circuit, which lies far above
+the sampled figures that the row judges.
+
+============================== ======= ======= ======= =======
+Figure                         tt      ss_cold ss_hot  ff_cold
+============================== ======= ======= ======= =======
+supply current (mA)            9.277   8.079   8.328   10.418
+disabled current less iref (uA) 0.019  0.0001  0.125   0.027
+rejection, nominal (dB)        80.7    75.6    76.6    78.7
+code nearest 4.4 GHz           5       5       4       6
+clk2x swing at 4.70 GHz (V)    1.967   1.801   1.739   SWINGFF
+model against transistors (%)  0.263   MODELSC 0.181   MODELFF
+============================== ======= ======= ======= =======
+
+The idle bench runs 40 ns, so at tt and ss_hot its window ends before the
+precharge does, and the end of the precharge is not covered by it. That
+bench was not changed here.
+
+Sign-off time after the move
+----------------------------
+
+Each bench was run alone with ``/usr/bin/time`` around ``signoff sim`` at
+one corner, two at a time on a machine shared with other runs, so a figure
+can vary by about 20%. CPU seconds per corner:
+
+=========== ========== ======= ======= ======= =======
+Bench       before, tt tt      ss_cold ss_hot  ff_cold
+=========== ========== ======= ======= ======= =======
+current     50         56      67      51      70
+suppression 94         108     97      120     107
+swing       SWINGB     SWINGTT 155     164     SWINGFFT
+model       176        252     MODELSCT 244    MODELFFT
+bands       216        120     124     106     147
+tuning      401        TUNTT   TUNSC   TUNSH   TUNFF
+=========== ========== ======= ======= ======= =======
+
+The restart bench was not changed and takes about 380 s a corner (previous
+note). Three changes pay for the longer benches:
+
+* The bands, current and suppression benches run at a 5 ps step limit. At
+  tt the bands read every band 0.03% lower than at 2 ps, with a DNL of
+  0.1252 against 0.1259 LSB and all 16 bands valid. The current read
+  9.2773 against 9.2760 mA. Suppression, with two mismatch samples at tt,
+  chose code 5 in both and read 61.56 and 72.51 dB against 61.64 and
+  75.61 dB. The worse sample, which the row takes, moved by 0.09 dB. The
+  better one read 3.1 dB lower, where the fundamental is near the
+  simulation's numerical floor.
+* The tuning bench holds VDD for 20 ns and 0 V for 30 ns instead of 30 and
+  40 ns. In the 130 ns run at tt the windows at those holds drifted at most
+  0.0032% and 0.0025% in frequency.
+* pytest runs on every core through pytest-xdist.
+
+Over a clean-clone CI the suppression runs (40) cost about 10 CPU-minutes
+more than before, the model runs (eight with the band overlap fault) about
+9 more, and the bands and tuning benches about 9 and 5 less.
