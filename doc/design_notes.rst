@@ -860,18 +860,25 @@ The figures after the move are listed below. The drawn cells were
 simulated from their merged extraction and the other blocks from their
 schematics (``signoff sim`` runs under build/runs, no mismatch samples).
 Suppression's rejection here is the nominal circuit, which lies far above
-the sampled figures that the row judges.
+the sampled figures that the row judges. The swing at ss_cold and ss_hot
+comes from runs that held the final setting 20 ns, and every other figure
+from the benches as they now stand.
 
-============================== ======= ======= ======= =======
-Figure                         tt      ss_cold ss_hot  ff_cold
-============================== ======= ======= ======= =======
-supply current (mA)            9.277   8.079   8.328   10.418
-disabled current less iref (uA) 0.019  0.0001  0.125   0.027
-rejection, nominal (dB)        80.7    75.6    76.6    78.7
-code nearest 4.4 GHz           5       5       4       6
-clk2x swing at 4.70 GHz (V)    1.967   1.801   1.739   SWINGFF
-model against transistors (%)  0.263   MODELSC 0.181   MODELFF
-============================== ======= ======= ======= =======
+=============================== ======= ======= ======= =======
+Figure                          tt      ss_cold ss_hot  ff_cold
+=============================== ======= ======= ======= =======
+supply current (mA)             9.277   8.079   8.328   10.418
+disabled current less iref (uA) 0.019   0.0001  0.125   0.027
+rejection, nominal (dB)         80.7    75.6    76.6    78.7
+code nearest 4.4 GHz            5       5       4       6
+clk2x swing at 4.70 GHz (V)     1.967   1.801   1.739   2.147
+model against transistors (%)   0.263   0.442   0.181   0.293
+band overlap, model (%)         149.8   135.9   141.7   155.3
+=============================== ======= ======= ======= =======
+
+The swing and tuning runs at ff_cold still read 2.097 and 2.098 V of device
+stress, the overshoot of the clock buffer's last inverters that is already
+an open item.
 
 The idle bench runs 40 ns, so at tt and ss_hot its window ends before the
 precharge does, and the end of the precharge is not covered by it. That
@@ -880,23 +887,25 @@ bench was not changed here.
 Sign-off time after the move
 ----------------------------
 
-Each bench was run alone with ``/usr/bin/time`` around ``signoff sim`` at
-one corner, two at a time on a machine shared with other runs, so a figure
-can vary by about 20%. CPU seconds per corner:
+Each bench was run with ``/usr/bin/time`` around ``signoff sim`` at one
+corner, two at a time on a machine shared with other runs, so a figure can
+vary by about 20%. The column before gives the bench as it was at tt. CPU
+seconds per corner:
 
-=========== ========== ======= ======= ======= =======
-Bench       before, tt tt      ss_cold ss_hot  ff_cold
-=========== ========== ======= ======= ======= =======
-current     50         56      67      51      70
-suppression 94         108     97      120     107
-swing       SWINGB     SWINGTT 155     164     SWINGFFT
-model       176        252     MODELSCT 244    MODELFFT
-bands       216        120     124     106     147
-tuning      401        TUNTT   TUNSC   TUNSH   TUNFF
-=========== ========== ======= ======= ======= =======
+=========== ====== ======= ======= ======= =======
+Bench       before tt      ss_cold ss_hot  ff_cold
+=========== ====== ======= ======= ======= =======
+current     50     56      67      51      70
+suppression 94     108     97      120     107
+swing       123    197     155     164     288
+model       176    252     234     244     267
+bands       216    120     124     106     147
+tuning      401    304     311     287     354
+=========== ====== ======= ======= ======= =======
 
-The restart bench was not changed and takes about 380 s a corner (previous
-note). Three changes pay for the longer benches:
+The swing runs at ss_cold and ss_hot held the final setting 20 ns, 16 ns
+less than now. The restart bench was not changed and takes about 380 s a
+corner (previous note). Three changes pay for part of the longer benches:
 
 * The bands, current and suppression benches run at a 5 ps step limit. At
   tt the bands read every band 0.03% lower than at 2 ps, with a DNL of
@@ -908,9 +917,13 @@ note). Three changes pay for the longer benches:
   simulation's numerical floor.
 * The tuning bench holds VDD for 20 ns and 0 V for 30 ns instead of 30 and
   40 ns. In the 130 ns run at tt the windows at those holds drifted at most
-  0.0032% and 0.0025% in frequency.
+  0.0032% and 0.0025% in frequency, and the shorter run read 4.8612 and
+  3.7551 GHz against 4.8609 and 3.7548 GHz.
 * pytest runs on every core through pytest-xdist.
 
-Over a clean-clone CI the suppression runs (40) cost about 10 CPU-minutes
-more than before, the model runs (eight with the band overlap fault) about
-9 more, and the bands and tuning benches about 9 and 5 less.
+Counted over a clean-clone CI, the suppression runs (40) cost about 9
+CPU-minutes more than before, the model runs (eight with the band overlap
+fault) about 10 more, and the swing runs about 5 more. The bands and tuning
+benches cost about 7 and 3 less. With the 174 CPU-minutes that the settled
+benches brought, that is about 188 CPU-minutes, above the aim of 180, before
+the new drawn cells and clock buffer are counted.
