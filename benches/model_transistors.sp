@@ -23,7 +23,7 @@ option numdgt=8
 
 * run the four codes
 save v(tank_p) v(tank_n) v(xdut.xcore.tail) v(xdut.xdoubler.gp) v(xdut.xdoubler.gn)
-tran 1p @stop_ns@n 0 5p
+tran 1p @stop_ns@n 0 2p
 wrdata model_transistors.txt v(tank_p) v(tank_n) v(xdut.xcore.tail) v(xdut.xdoubler.gp) v(xdut.xdoubler.gn)
 .endc
 .end

@@ -921,6 +921,11 @@ corner (previous note). Three changes pay for part of the longer benches:
   3.7551 GHz against 4.8609 and 3.7548 GHz.
 * pytest runs on every core through pytest-xdist.
 
+The model's transistor run was tried at a 5 ps step limit and kept at 2 ps.
+At tt it cost 175 s against 252 s, but the model against the transistors
+read 0.374% against 0.263%, because the step moves the reference and not
+the model.
+
 Counted over a clean-clone CI, the suppression runs (40) cost about 9
 CPU-minutes more than before, the model runs (eight with the band overlap
 fault) about 10 more, and the swing runs about 5 more. The bands and tuning
