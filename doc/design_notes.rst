@@ -919,7 +919,10 @@ corner (previous note). Three changes pay for part of the longer benches:
   40 ns. In the 130 ns run at tt the windows at those holds drifted at most
   0.0032% and 0.0025% in frequency, and the shorter run read 4.8612 and
   3.7551 GHz against 4.8609 and 3.7548 GHz.
-* pytest runs on every core through pytest-xdist.
+* pytest runs on every core through pytest-xdist. With two workers the
+  suite took 160 s of wall time. Its longest test, the startup bench's dead
+  oscillator case, takes 124 s alone and bounds the wall time on any number
+  of cores.
 
 The model's transistor run was tried at a 5 ps step limit and kept at 2 ps.
 At tt it cost 175 s against 252 s, but the model against the transistors
