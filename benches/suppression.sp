@@ -18,15 +18,20 @@ option numdgt=8
 let vdd_v = $vdd_level
 let target = 4.40e9
 let code = 0
-let now = 32e-9
+let now = 60e-9
 let chosen = -1
 let previous = -1
 let f2x = 0
 let measured = vector(16) * 0 - 1
 
-save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl)
-stop when time > 32n
-tran 1p 110n 0 2p
+* A 5 ps step limit costs 0.6 times the CPU of 2 ps. At tt, with two
+* mismatch samples, it chose the same codes and read the worse rejection
+* 0.09 dB lower (61.56 against 61.64 dB).
+* The first code is measured from 57 to 60 ns, after the precharge, which
+* ends up to 55 ns (ss_hot).
+save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl) v(en) v(band0) v(band1) v(band2) v(band3)
+stop when time > 60n
+tran 1p 260n 0 5p
 
 * search for the code nearest 4.4 GHz
 * Codes 0 and 15 come first. Equal capacitance steps make 1/f^2 linear in the
@@ -34,6 +39,8 @@ tran 1p 110n 0 2p
 * steps towards 4.4 GHz until the error changes sign and keeps the nearer of
 * the last two codes. The chosen code's missing neighbour is measured last,
 * so that both neighbours' distances are printed. Ten settings at most.
+* Each code is measured over the last 3 ns of its hold, and the post script
+* checks each window for drift.
 let step = 0
 let phase = 0
 while step < 10
@@ -128,12 +135,21 @@ while step < 10
   end
 
   * step the band pins with 50 ps edges
+  * A step that turns a bank cell off is held 18 ns and any other step 10 ns.
+  * The inner nodes of a cell turned off recharge slowly, and at ss_hot the
+  * step from code 15 to 3 still drifted 0.051% in frequency 12 ns after it.
+  * After the step from 0 to 15 at ss_cold the amplitude drifted 1.3% 8 ns
+  * after it.
+  let hold = 10e-9
   let bit = 0
   while bit < 4
     let weight = 2 ^ bit
     let old_level = vdd_v * (floor(code / weight) - 2 * floor(code / weight / 2))
     let new_level = vdd_v * (floor(code_next / weight) - 2 * floor(code_next / weight / 2))
     let edge_at = now
+    if old_level > new_level
+      let hold = 18e-9
+    end
     if bit = 0
       alter @vband0[pulse] = [ $&old_level $&new_level $&edge_at 50e-12 50e-12 1 2 ]
     end
@@ -149,7 +165,7 @@ while step < 10
     let bit = bit + 1
   end
   let code = code_next
-  let now = now + 5e-9
+  let now = now + hold
   let step = step + 1
   delete all
   stop when time > $&now
@@ -163,8 +179,9 @@ if phase < 4
 end
 
 * hold the chosen code for the DFT window
-* A cell that turns off is charged by its clamps within a few cycles, so the
-* DFT window starts 8.5 ns after the last code change.
+* A cell that turns off is charged by its clamps within a few cycles. The
+* chosen code is held 9 ns past its search window, so the 8.5 ns DFT window
+* starts at least 10.5 ns after the last code change.
 if chosen >= 0
   let f_ghz = measured[chosen] / 1e9
   echo "suppression_code = $&chosen"
@@ -179,11 +196,11 @@ if chosen >= 0
     let error_mhz = (measured[chosen + 1] - target) / 1e6
     echo "code_above_error_mhz = $&error_mhz"
   end
-  let now = now + 12e-9
+  let now = now + 9e-9
   delete all
   stop when time > $&now
   resume
-  wrdata suppression.txt v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl)
+  wrdata suppression.txt v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl) v(en) v(band0) v(band1) v(band2) v(band3)
 else
   echo "suppression: no code chosen"
 end
