@@ -50,6 +50,7 @@ tran 1p 270n 0 2p
 * than a fifth of the bracket to either end, because the varactor's C-V is
 * steep near its midpoint. Until both sides are known, vtune moves by 0.3 V,
 * then to the rail, and a band moves when the target lies beyond the rail.
+* An end band that misses the target at VDD/2 is searched in vtune at once.
 * Fourteen steps at most.
 while tries < 14
   let tries = tries + 1
@@ -92,6 +93,12 @@ while tries < 14
         let code_next = code + 1
       else
         let code_next = code - 1
+      end
+
+      * stay in an end band, whose vtune range may still reach the target
+      if code_next < 0 | code_next > 15
+        let code_next = code
+        let phase = 1
       end
     end
     if phase = 1

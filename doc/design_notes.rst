@@ -911,9 +911,11 @@ work code 0 ran 6 MHz below 4.70 GHz at VDD/2, inside the search's 20 MHz
 tolerance, so the search never had to leave the band search. A scratch
 copy of the bench under build/scratch, whose search goes on into code 0's
 vtune steps, measured 1.738 V of swing at 4.708 GHz (code 0, vtune 1.11 V)
-and 1.690 V of device stress (r2_a2_swingfix_ss_hot). The bench is not
-changed here, so the swing row at ss_hot stays open in signoff/pending until
-its search steps vtune above code 0.
+and 1.690 V of device stress (r2_a2_swingfix_ss_hot). The search now stays
+in an end band that misses the target at VDD/2 and steps vtune there. With
+the settled swing bench it measured 1.757 V at 4.722 GHz (code 0, vtune
+1.11 V) at ss_hot and 1.973 V at tt (`signoff sim`, swing_ss_hot and
+swing_tt).
 
 The other rows on the second attempt were run once each at the corner where
 they were tightest before. All are met except the one already open.
