@@ -5,7 +5,8 @@
 * inverter at its trip point has both devices near threshold.
 .subckt clock_buffer_preamp in out en vdd vss
 * about 1.4 kohm, which drops vdd to the gate's 0.8 V at 0.6 mA
-xrload vdd out vss sky130_fd_pr__res_high_po w=1.06 l=4.4
+* Drawn at the kit's 1.41 um width, with the length scaled from 1.06 um by 4.4 um.
+xrload vdd out vss sky130_fd_pr__res_high_po w=1.41 l=5.85
 * 45 uA/um gives gm/ID 7.4 at tt and 7.7 at ss_cold (nfet tables, L 0.15)
 xn out in foot vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=1.74 as=2.32 pd=8.58 ps=12.58
 * enable footer, three times the nfet width
