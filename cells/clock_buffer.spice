@@ -80,10 +80,6 @@ xhold4 s4 open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * about 40 fF of gate against the 50 fF tree, fanout near 1.3
 xp5 out s4 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xn5 out s4 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
-cwire_s1 s1 vss 2f
-cwire_s2 s2 vss 2f
-cwire_s3 s3 vss 2f
-cwire_s4 s4 vss 3f
 .ends clock_buffer_driver
 
 * latch with clear, transparent while ck is high
@@ -308,13 +304,4 @@ xgate staged_b open s2 s1 awake vdd vss clock_buffer_gate
 xfront front_in first awake vdd vss clock_buffer_front
 xfeedback first front_in vss clock_buffer_feedback
 xdriver first out open s1 s2 vdd vss clock_buffer_driver
-
-* wire loads (estimates)
-cwire_gate gate vss 2f
-cwire_pre pre vss 2f
-cwire_amp amp vss 2f
-cwire_front_in front_in vss 2f
-cwire_first first vss 2f
-cwire_open open vss 3f
-cwire_out out vss 5f
 .ends clock_buffer

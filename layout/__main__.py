@@ -6,6 +6,7 @@ import sys
 import gdstk
 
 from layout.cap_bank import cap_bank
+from layout.clock_buffer import clock_buffer
 from layout.cml_buffer import cml_buffer
 from layout.doubler_bias import doubler_bias
 from layout.doubler_core import doubler_core
@@ -13,7 +14,7 @@ from layout.vco_core import vco_core
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = {"vco_core": vco_core, "doubler_core": doubler_core, "cap_bank": cap_bank, "cml_buffer": cml_buffer,
-         "doubler_bias": doubler_bias}
+         "doubler_bias": doubler_bias, "clock_buffer": clock_buffer}
 
 
 def main():

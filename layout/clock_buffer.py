@@ -5,10 +5,10 @@ from layout.draw import (
 )
 
 # rows, channels and rails
-GAP = 0.5
+GAP = 0.3
 RAIL_OFFSET = 2.0
 RAIL_SINGLE = 1.0
-RAIL_WIDE = 3.0
+RAIL_WIDE = 2.9
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 CHANNEL_MARGIN = 0.6
@@ -16,14 +16,14 @@ STRAP_WIDTH = 3.0
 
 # pins below the diffusion, in the row's own coordinate towards the channel
 DRAIN_BAR = (-0.80, -0.48)
-SOURCE_BAR = (-1.40, -1.08)
-PIN_REACH = 0.6
+SOURCE_BAR = (-1.45, -1.13)
+PIN_REACH = 0.45
 
 # the driver's supply and ground, against about 3 mA average for the whole buffer
 DRIVER_AVERAGE = 5.0
 
-# coupling and isolation that the release and the driver share with the stages
-SPACING = {"met2": 0.2, "met4": 0.35}
+# spacing that the routing checks keep between nets
+SPACING = {"met2": 0.2, "met3": 0.3, "met4": 0.3}
 
 
 class Facing:
@@ -68,22 +68,22 @@ SIGNAL_N = [
     capacitor("xcin", 3.5, "in", "gate"),
     resistor("xpreampfb", 0.69, 21.0, 4, "pre", "gate"),
     resistor("xpreamp.xrload", 1.41, 5.85, 1, "pre", "vdd"),
-    nfet("xpreamp.xn", 12, 0.15, 3, "pre", "gate", "preamp_foot"),
-    nfet("xpreamp.xfoot", 36, 0.15, 6, "preamp_foot", "awake", "vss"),
+    nfet("xpreamp.xn", 12, 0.15, 3, "pre", "gate", "xpreamp_foot"),
+    nfet("xpreamp.xfoot", 36, 0.15, 6, "xpreamp_foot", "awake", "vss"),
     resistor("xgain.xrload", 1.41, 4.4, 1, "amp", "vdd"),
-    nfet("xgain.xn", 16, 0.15, 4, "amp", "pre", "gain_foot"),
-    nfet("xgain.xfoot", 48, 0.15, 8, "gain_foot", "awake", "vss"),
+    nfet("xgain.xn", 16, 0.15, 4, "amp", "pre", "xgain_foot"),
+    nfet("xgain.xfoot", 48, 0.15, 8, "xgain_foot", "awake", "vss"),
     capacitor("xcamp", 5.5, "amp", "front_in"),
     resistor("xfeedback", 0.69, 21.0, 4, "first", "front_in"),
-    nfet("xfront.xn", 4, 0.15, 2, "first", "front_in", "front_foot"),
-    nfet("xfront.xfoot", 16, 0.15, 4, "front_foot", "awake", "vss"),
-    nfet("xdriver.xn1", 4, 0.15, 2, "s1", "first", "f1"),
-    nfet("xdriver.xf1", 16, 0.15, 4, "f1", "vdd", "vss"),
+    nfet("xfront.xn", 4, 0.15, 2, "first", "front_in", "xfront_foot"),
+    nfet("xfront.xfoot", 16, 0.15, 4, "xfront_foot", "awake", "vss"),
+    nfet("xdriver.xn1", 4, 0.15, 2, "s1", "first", "xdriver_f1"),
+    nfet("xdriver.xf1", 16, 0.15, 4, "xdriver_f1", "vdd", "vss"),
     nfet("xdriver.xn2", 4, 0.15, 2, "s2", "s1", "vss"),
-    nfet("xdriver.xn3", 4, 0.15, 2, "s3", "s2", "vss"),
-    nfet("xdriver.xn4", 6.4, 0.15, 2, "s4", "s3", "f4"),
-    nfet("xdriver.xf4", 25.6, 0.15, 8, "f4", "open", "vss"),
-    nfet("xdriver.xn5", 11.2, 0.15, 4, "out", "s4", "vss"),
+    nfet("xdriver.xn3", 4, 0.15, 2, "xdriver_s3", "s2", "vss"),
+    nfet("xdriver.xn4", 6.4, 0.15, 2, "xdriver_s4", "xdriver_s3", "xdriver_f4"),
+    nfet("xdriver.xf4", 25.6, 0.15, 8, "xdriver_f4", "open", "vss"),
+    nfet("xdriver.xn5", 11.2, 0.15, 4, "out", "xdriver_s4", "vss"),
 ]
 
 # signal path, pfets along the supply rail
@@ -93,20 +93,115 @@ SIGNAL_P = [
     pfet("xfront.xhold", 1, 0.15, 1, "first", "awake", "vdd"),
     pfet("xdriver.xp1", 10, 0.15, 2, "s1", "first", "vdd"),
     pfet("xdriver.xp2", 10, 0.15, 2, "s2", "s1", "vdd"),
-    pfet("xdriver.xp3", 10, 0.15, 2, "s3", "s2", "vdd"),
-    pfet("xdriver.xp4", 16, 0.15, 4, "s4", "s3", "vdd"),
-    pfet("xdriver.xhold4", 1, 0.15, 1, "s4", "open", "vdd"),
-    pfet("xdriver.xp5", 28, 0.15, 8, "out", "s4", "vdd"),
+    pfet("xdriver.xp3", 10, 0.15, 2, "xdriver_s3", "s2", "vdd"),
+    pfet("xdriver.xp4", 16, 0.15, 4, "xdriver_s4", "xdriver_s3", "vdd"),
+    pfet("xdriver.xhold4", 1, 0.15, 1, "xdriver_s4", "open", "vdd"),
+    pfet("xdriver.xp5", 28, 0.15, 8, "out", "xdriver_s4", "vdd"),
 ]
 
-SIGNAL_TRACKS = {"gate": 0, "amp": 0, "s2": 0, "f4": 0,
-                 "in": 1, "preamp_foot": 1, "gain_foot": 1, "front_foot": 1, "f1": 1,
-                 "pre": 2, "front_in": 2, "out": 2, "vdd": 3, "awake": 4, "open": 4,
-                 "first": 5, "s1": 6, "s3": 7, "s4": 8}
+SIGNAL_TRACKS = {"amp": 0, "gate": 0, "s1": 0, "xdriver_f4": 0, "front_in": 1, "in": 1, "pre": 1, "xdriver_s4": 1, "vdd": 2, "awake": 3, "xdriver_f1": 3, "first": 4, "out": 4, "xgain_foot": 4, "xpreamp_foot": 4, "s2": 5, "xdriver_s3": 6, "xfront_foot": 7, "open": 8}
 
 
-def transistor(face, x0, device, rail, pins):
+def latch(prefix, d, q, ck, ckb, clear_b):
+    """Clocked inverters in and back on one clear footer, nfets then pfets."""
+    def net(name):
+        return f"{prefix}_{name}"
+    nfets = [
+        nfet(f"{prefix}.xnfoot", 1, 0.15, 1, net("foot"), clear_b, "vss"),
+        nfet(f"{prefix}.xnin1", 1, 0.15, 1, net("nin"), d, net("foot")),
+        nfet(f"{prefix}.xnin2", 1, 0.15, 1, net("x"), ck, net("nin")),
+        nfet(f"{prefix}.xnback2", 0.42, 0.15, 1, net("x"), ckb, net("nback")),
+        nfet(f"{prefix}.xnback1", 0.42, 0.15, 1, net("nback"), q, net("foot")),
+        nfet(f"{prefix}.xnq", 0.5, 0.15, 1, q, net("x"), "vss"),
+    ]
+    pfets = [
+        pfet(f"{prefix}.xpin1", 2, 0.15, 1, net("pin"), d, "vdd"),
+        pfet(f"{prefix}.xpin2", 2, 0.15, 1, net("x"), ckb, net("pin")),
+        pfet(f"{prefix}.xpclear", 2, 0.15, 1, net("x"), clear_b, "vdd"),
+        pfet(f"{prefix}.xpback2", 0.42, 0.15, 1, net("x"), ck, net("pback")),
+        pfet(f"{prefix}.xpback1", 0.42, 0.15, 1, net("pback"), q, "vdd"),
+        pfet(f"{prefix}.xpq", 1, 0.15, 1, q, net("x"), "vdd"),
+    ]
+    return nfets, pfets
+
+
+def inverter(prefix, source, drain, pwidth=1, nwidth=0.5):
+    return ([nfet(f"{prefix}.xn", nwidth, 0.15, 1, drain, source, "vss")],
+            [pfet(f"{prefix}.xp", pwidth, 0.15, 1, drain, source, "vdd")])
+
+
+def divider(prefix, ck, q):
+    def net(name):
+        return f"{prefix}_{name}"
+    nfets = [
+        nfet(f"{prefix}.xn1", 1, 0.15, 1, net("x1"), net("qb"), "vss"),
+        nfet(f"{prefix}.xn2", 1.5, 0.15, 1, net("x2"), net("x1"), net("b")),
+        nfet(f"{prefix}.xn3", 1.5, 0.15, 1, net("b"), ck, "vss"),
+        nfet(f"{prefix}.xn4", 1.5, 0.15, 1, net("qb"), ck, net("c")),
+        nfet(f"{prefix}.xn5", 1.5, 0.15, 1, net("c"), net("x2"), "vss"),
+        nfet(f"{prefix}.xnq", 1, 0.15, 1, q, net("qb"), "vss"),
+    ]
+    pfets = [
+        pfet(f"{prefix}.xp1", 2, 0.15, 1, net("a"), net("qb"), "vdd"),
+        pfet(f"{prefix}.xp2", 2, 0.15, 1, net("x1"), ck, net("a")),
+        pfet(f"{prefix}.xp3", 1.5, 0.15, 1, net("x2"), ck, "vdd"),
+        pfet(f"{prefix}.xp4", 4, 0.15, 2, net("qb"), net("x2"), "vdd"),
+        pfet(f"{prefix}.xpq", 2.5, 0.15, 1, q, net("qb"), "vdd"),
+    ]
+    return nfets, pfets
+
+
+def gating_latch(prefix, d, gated, ck, ckb, clear_b):
+    def net(name):
+        return f"{prefix}_{name}"
+    nfets = [
+        nfet(f"{prefix}.xnin1", 4, 0.15, 1, net("nin"), d, "vss"),
+        nfet(f"{prefix}.xnin2", 4, 0.15, 1, net("x"), ck, net("nin")),
+        nfet(f"{prefix}.xnpre", 0.42, 0.15, 1, net("pin"), d, "vss"),
+        nfet(f"{prefix}.xnclear", 1, 0.15, 1, net("x"), net("clear"), "vss"),
+        nfet(f"{prefix}.xclear.xn", 0.5, 0.15, 1, net("clear"), clear_b, "vss"),
+        nfet(f"{prefix}.xnback2", 0.42, 0.5, 1, net("x"), ckb, net("nback")),
+        nfet(f"{prefix}.xnback1", 0.42, 0.5, 1, net("nback"), net("xb"), "vss"),
+        nfet(f"{prefix}.xndelay1", 1.2, 0.15, 1, net("xb"), net("x"), "vss"),
+        nfet(f"{prefix}.xnq", 8, 0.15, 2, gated, net("xb"), "vss"),
+    ]
+    pfets = [
+        pfet(f"{prefix}.xpin1", 3, 0.15, 1, net("pin"), d, "vdd"),
+        pfet(f"{prefix}.xpin2", 3, 0.15, 1, net("x"), ckb, net("pin")),
+        pfet(f"{prefix}.xppre", 0.42, 0.15, 1, net("nin"), d, "vdd"),
+        pfet(f"{prefix}.xclear.xp", 1, 0.15, 1, net("clear"), clear_b, "vdd"),
+        pfet(f"{prefix}.xpback2", 0.42, 0.5, 1, net("x"), ck, net("pback")),
+        pfet(f"{prefix}.xpback1", 0.42, 0.5, 1, net("pback"), net("xb"), "vdd"),
+        pfet(f"{prefix}.xpdelay1", 5, 0.15, 1, net("xb"), net("x"), "vdd"),
+        pfet(f"{prefix}.xpq", 10, 0.15, 2, gated, net("xb"), "vdd"),
+    ]
+    return nfets, pfets
+
+
+def schmitt(prefix, source, drain):
+    def net(name):
+        return f"{prefix}_{name}"
+    nfets = [
+        nfet(f"{prefix}.xn1", 0.5, 0.15, 1, net("nmid"), source, "vss"),
+        nfet(f"{prefix}.xn2", 0.5, 0.15, 1, drain, source, net("nmid")),
+        nfet(f"{prefix}.xnfb", 0.42, 0.6, 1, net("nmid"), drain, "vdd"),
+    ]
+    pfets = [
+        pfet(f"{prefix}.xp1", 1, 0.15, 1, net("pmid"), source, "vdd"),
+        pfet(f"{prefix}.xp2", 1, 0.15, 1, drain, source, net("pmid")),
+        pfet(f"{prefix}.xpfb", 0.42, 0.6, 1, net("pmid"), drain, "vss"),
+    ]
+    return nfets, pfets
+
+
+def joined(*groups):
+    """The nfets and the pfets of several groups, each in order."""
+    return [item for group in groups for item in group[0]], [item for group in groups for item in group[1]]
+
+
+def transistor(face, start, device, rail, pins):
     """Fingers on one diffusion, drains and sources joined below it, gates above it."""
+    x0 = start + (0.2 if device["s"] == rail else PIN_REACH + 0.3)
     width = device["w"] / device["nf"]
     length = device["l"]
     fingers = device["nf"]
@@ -136,12 +231,14 @@ def transistor(face, x0, device, rail, pins):
     face.rect("met1", drains[0] - 0.13, DRAIN_BAR[0], right + PIN_REACH + 0.2, DRAIN_BAR[1])
     pins.append((device["d"], right + PIN_REACH, face.y(sum(DRAIN_BAR) / 2), "via1"))
     if device["s"] == rail:
-        face.rect("met1", sources[0] - 0.13, -RAIL_OFFSET - 0.1, sources[-1] + 0.13, SOURCE_BAR[1])
-        left = x0 - 0.2
+        # One strap a column, so no strap and rail together reach the 3 um
+        # that the wide-metal spacing rules apply to.
+        face.rect("met1", sources[0] - 0.13, SOURCE_BAR[0], sources[-1] + 0.13, SOURCE_BAR[1])
+        for x in sources:
+            face.rect("met1", x - 0.2, -RAIL_OFFSET - 0.1, x + 0.2, SOURCE_BAR[1])
     else:
         face.rect("met1", x0 - PIN_REACH - 0.2, SOURCE_BAR[0], sources[-1] + 0.13, SOURCE_BAR[1])
         pins.append((device["s"], x0 - PIN_REACH, face.y(sum(SOURCE_BAR) / 2), "via1"))
-        left = x0 - PIN_REACH - 0.35
 
     # gates, their poly bar and contacts
     top = width
@@ -165,7 +262,7 @@ def transistor(face, x0, device, rail, pins):
     hub = contacts[len(contacts) // 2]
     face.rect("met1", hub - 0.17, top + 0.21, hub + 0.17, top + 0.80)
     pins.append((device["g"], hub, face.y(top + 0.635), "via1"))
-    return left, right + PIN_REACH + 0.35, top + 1.0
+    return right + PIN_REACH + 0.3, top + 1.0
 
 
 def resistor_bars(face, x0, item, pins):
@@ -192,7 +289,7 @@ def resistor_bars(face, x0, item, pins):
         pins.append((second_net, centres[0] - width / 2 - 0.6, face.y(lower[1] + 0.25), "via1"))
     else:
         pins.append((second_net, centres[-1], face.y(heads[-1][1][3] - 0.3), "via1"))
-    return x0, centres[-1] + width / 2 + 0.9, far
+    return centres[-1] + width / 2 + 0.9, far
 
 
 def coupling(face, x0, item, pins, plates):
@@ -202,24 +299,23 @@ def coupling(face, x0, item, pins, plates):
     bottom = capacitor_shape["bottom"]
     edge = bottom[3]
 
-    # bottom plate tab to a via2 landing
+    # bottom plate tab towards the channel
     face.rect("met3", bottom[0], edge - 0.1, bottom[0] + 0.7, edge + 0.9)
-    cuts(face, "via2", 0.2, 0.2, bottom[0] + 0.15, edge + 0.45, bottom[0] + 0.55, edge + 0.85, 0.0, 0.0)
-    pins.append((item["bottom"], bottom[0] + 0.35, face.y(edge + 0.65), "via2"))
+    pins.append((item["bottom"], bottom[0] + 0.35, face.y(edge + 0.6), "met3"))
 
     # Keep the top plate's landing 1.4 um from the capacitor, which is the
     # spacing that both decks ask of unrelated metal 3.
     top = capacitor_shape["top"]
     reach = (top[2] - 0.75, top[2])
-    face.rect("met4", reach[0], top[3] - 0.5, reach[1], edge + 2.05)
+    face.rect("met4", reach[0], top[3] - 0.5, reach[1], edge + 2.5)
     face.rect("met3", reach[0], edge + 1.4, reach[1], edge + 2.6)
     cuts(face, "via3", 0.2, 0.2, reach[0] + 0.1, edge + 1.5, reach[1] - 0.1, edge + 1.95, 0.0, 0.0)
-    pins.append((item["top"], (reach[0] + reach[1]) / 2, face.y(edge + 2.35), "via2"))
-    plates.append((item["top"], reach[0], min(face.y(top[1]), face.y(edge + 2.05)),
-                   reach[1], max(face.y(top[1]), face.y(edge + 2.05))))
+    pins.append((item["top"], (reach[0] + reach[1]) / 2, face.y(edge + 2.3), "met3"))
+    plates.append((item["top"], reach[0], min(face.y(top[1]), face.y(edge + 2.5)),
+                   reach[1], max(face.y(top[1]), face.y(edge + 2.5))))
     plates.append((item["top"], top[0], min(face.y(top[1]), face.y(top[3])), top[2],
                    max(face.y(top[1]), face.y(top[3]))))
-    return x0, x0 + side + 0.6, edge + 2.7
+    return x0 + side + 0.6, edge + 2.7
 
 
 def place(face, items, rail, x_start):
@@ -233,23 +329,29 @@ def place(face, items, rail, x_start):
             x += item["w"]
             continue
         if item["kind"] in ("nfet", "pfet"):
-            left, right, far = transistor(face, x + PIN_REACH + 0.35, item, rail, pins)
+            right, far = transistor(face, x, item, rail, pins)
         elif item["kind"] == "res":
-            left, right, far = resistor_bars(face, x, item, pins)
+            right, far = resistor_bars(face, x + 0.3, item, pins)
         else:
-            left, right, far = coupling(face, x, item, pins, plates)
+            right, far = coupling(face, x + 0.3, item, pins, plates)
         reach = max(reach, far)
         x = right + GAP
     return {"pins": pins, "plates": plates, "reach": reach, "right": right, "face": face}
 
 
-def rail(draw, y0, y1, x0, x1, kind, wide):
+def rail(draw, y0, y1, x0, x1, kind, wide, tap_end):
     """A tap strip in the middle of a rail; a wide rail stacks the first three metals."""
     middle = (y0 + y1) / 2
-    tap_strip(draw, x0, middle - TAP_WIDTH / 2, x1, middle + TAP_WIDTH / 2, kind,
-              (x0 + 0.3, middle - TAP_WIDTH / 2, x1 - 0.3, middle + TAP_WIDTH / 2))
+    tap_strip(draw, x0, middle - TAP_WIDTH / 2, tap_end, middle + TAP_WIDTH / 2, kind,
+              (x0 + 0.3, middle - TAP_WIDTH / 2, tap_end - 0.3, middle + TAP_WIDTH / 2))
     if wide:
-        via_stack(draw, x0, y0, x1, y1, "met1", "met3")
+        for metal in ("met1", "met2", "met3"):
+            draw.rect(metal, x0, y0, x1, y1)
+
+        # Keep the cuts 0.4 um inside the rail, because Magic reads a cut
+        # beside a source strap's corner as a notch in the wide metal.
+        cuts(draw, "via1", 0.15, 0.17, x0, y0 + 0.4, x1, y1 - 0.4, 0.085, 0.085)
+        cuts(draw, "via2", 0.2, 0.2, x0, y0 + 0.4, x1, y1 - 0.4, 0.085, 0.085)
     else:
         draw.rect("met1", x0, y0, x1, y1)
 
@@ -259,10 +361,20 @@ class Router:
 
     def __init__(self, draw):
         self.draw = draw
-        self.shapes = {"met2": [], "met4": []}
+        self.shapes = {"met2": [], "met3": [], "met4": []}
+        self.cuts = {"via1": [], "via2": [], "via3": []}
 
-    def keep(self, layer, net, x0, y0, x1, y1):
-        self.shapes[layer].append((net, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    def cut(self, layer, x, y):
+        """One square cut, left out where a cut of the same net already sits closer than a pitch."""
+        half = 0.075 if layer == "via1" else 0.1
+        if any(abs(x - u) < 0.4 and abs(y - v) < 0.4 for u, v in self.cuts[layer]):
+            return
+        self.cuts[layer].append((x, y))
+        self.draw.rect(layer, x - half, y - half, x + half, y + half)
+
+    def keep(self, layer, net, x0, y0, x1, y1, space=None):
+        self.shapes[layer].append((net, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1),
+                                   space or SPACING[layer]))
 
     def channel(self, bottom, tracks, pins, links=()):
         """Draw each net's track and each pin's drop to it; pins above the channel drop on metal 4."""
@@ -298,83 +410,223 @@ class Router:
 
     def drop_below(self, net, x, y, track, via):
         if via == "via1":
-            self.draw.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        elif via == "via2":
-            self.draw.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.cut("via1", x, y)
+        else:
+            self.cut("via2", x, y)
         reach = 0.16 if via == "via1" else 0.185
         self.draw.rect("met2", x - 0.15, y - reach, x + 0.15, track + 0.185)
-        self.draw.rect("via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+        self.cut("via2", x, track)
         self.keep("met2", net, x - 0.15, y - reach, x + 0.15, track + 0.185)
 
     def drop_above(self, net, x, y, track, via):
         if via == "via1":
-            self.draw.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            self.cut("via1", x, y)
             self.draw.rect("met2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
             self.keep("met2", net, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        if via in ("via1", "via2"):
-            self.draw.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.cut("via2", x, y)
             self.draw.rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        self.draw.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.keep("met3", net, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        self.cut("via3", x, y)
         self.draw.rect("met4", x - 0.2, track - 0.165, x + 0.2, y + 0.165)
-        self.draw.rect("via3", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+        self.cut("via3", x, track)
         self.keep("met4", net, x - 0.2, track - 0.165, x + 0.2, y + 0.165)
 
     def link(self, net, x, low, high):
         """Join a net's tracks in two channels on metal 4."""
         self.draw.rect("met4", x - 0.2, low - 0.165, x + 0.2, high + 0.165)
         for y in (low, high):
-            self.draw.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.cut("via3", x, y)
         self.keep("met4", net, x - 0.2, low - 0.165, x + 0.2, high + 0.165)
 
     def check(self):
+        """Shapes of two nets keep their spacing; shapes of one net touch or keep it too."""
         for layer, shapes in self.shapes.items():
-            space = SPACING[layer]
             ordered = sorted(shapes, key=lambda shape: shape[1])
-            for index, (net, x0, y0, x1, y1) in enumerate(ordered):
-                for other, u0, v0, u1, v1 in ordered[index + 1:]:
-                    if u0 >= x1 + space:
+            widest = max((shape[5] for shape in ordered), default=0.0)
+            for index, (net, x0, y0, x1, y1, space) in enumerate(ordered):
+                for other, u0, v0, u1, v1, second in ordered[index + 1:]:
+                    if u0 >= x1 + widest:
                         break
-                    if other != net and v0 < y1 + space and y0 < v1 + space:
+                    apart = max(space, second)
+                    near = u0 < x1 + apart and x0 < u1 + apart and v0 < y1 + apart and y0 < v1 + apart
+                    touching = u0 <= x1 and x0 <= u1 and v0 <= y1 and y0 <= v1
+                    if near and (other != net or not touching):
                         raise ValueError(f"layout: clock_buffer: {layer} of {net} at ({x0:.2f}, {y0:.2f}) "
                                          f"meets {other} at ({u0:.2f}, {v0:.2f})")
 
 
+
+# Rows whose drops come down on metal 4 leave corridors, at the left edge
+# and beside the second flop, for the links that climb through them.
+CORRIDOR_EDGE = ([gap(5.0)], [])
+CORRIDOR_MIDDLE = ([gap(2.4)], [])
+
+# release, fast half: the last two flops, the divider and the gating latch
+RELEASE_FAST_N, RELEASE_FAST_P = joined(
+    CORRIDOR_EDGE,
+    latch("xsync2a", "sync1", "sync2_mid", "half_b", "half", "awake"),
+    latch("xsync2b", "sync2_mid", "sync2", "half", "half_b", "awake"),
+    CORRIDOR_MIDDLE,
+    divider("xdivider", "divider_clock", "half"),
+    inverter("xhalf", "half", "half_b", 3.75, 1.5),
+    inverter("xtap3", "s1", "divider_clock", 3.75, 1.5),
+    latch("xstage", "sync2", "staged", "s1", "s2", "awake"),
+    inverter("xstaged", "staged", "staged_b", 3.75, 1.5),
+    gating_latch("xgate", "staged_b", "open", "s2", "s1", "awake"),
+)
+
+# release, slow half: the first flop, the request and the enable delays
+RELEASE_SLOW_N, RELEASE_SLOW_P = joined(
+    CORRIDOR_EDGE[::-1],
+    latch("xsync1a", "request", "sync1_mid", "half_b", "half", "awake"),
+    latch("xsync1b", "sync1_mid", "sync1", "half", "half_b", "awake"),
+    ([], [gap(5.0)]),
+    ([nfet("xnrequest3", 1.5, 0.15, 1, "nrequest2", "en", "vss"),
+      nfet("xnrequest2", 1.5, 0.15, 1, "nrequest1", "release", "nrequest2"),
+      nfet("xnrequest1", 1.5, 0.15, 1, "request_b", "swinging", "nrequest1")],
+     [pfet("xprequest1", 1, 0.15, 1, "request_b", "swinging", "vdd"),
+      pfet("xprequest2", 1, 0.15, 1, "request_b", "release", "vdd"),
+      pfet("xprequest3", 1, 0.15, 1, "request_b", "en", "vdd")]),
+    inverter("xrequest", "request_b", "request"),
+    schmitt("xschmitt", "det", "swinging"),
+    ([nfet("xnsense", 1, 0.5, 1, "det", "sense", "vss"),
+      nfet("xnref", 10, 0.5, 2, "ref", "ref", "vss"),
+      nfet("xnrefoff", 0.5, 0.15, 1, "ref", "go_b", "vss")],
+     [pfet("xpreset", 2, 0.15, 1, "det", "en_late", "vdd"),
+      pfet("xpref", 4, 0.15, 2, "ref_top", "go_b", "vdd")]),
+    ([nfet("xngo1", 0.5, 0.15, 1, "go_b", "en_slow", "vss"),
+      nfet("xngo2", 0.5, 0.15, 1, "en_late", "go_b", "vss"),
+      nfet("xnslow", 2, 0.15, 1, "en_slow", "en_b", "vss")],
+     [pfet("xpgo1", 1, 0.15, 1, "go_b", "en_slow", "vdd"),
+      pfet("xpgo2", 1, 0.15, 1, "en_late", "go_b", "vdd")]),
+    inverter("xinvert", "en", "en_b"),
+    ([nfet("xnawake", 1, 0.15, 1, "hold_drain", "en_b", "vss")],
+     [pfet("xpawake", 2, 0.15, 1, "hold", "en_b", "vdd")]),
+    inverter("xawake1", "hold", "hold_b"),
+    inverter("xawake2", "hold_b", "awake"),
+)
+
+# detector and enable passives, hung from the top rail
+PASSIVES = [
+    resistor("xrref", 0.35, 42.0, 6, "ref_top", "ref"),
+    resistor("xrbias", 0.35, 50.0, 6, "ref", "sense"),
+    capacitor("xcsense", 2.5, "amp", "sense"),
+    resistor("xrdet", 0.35, 105.0, 12, "vdd", "det"),
+    capacitor("xcdet", 4.0, "det", "vss"),
+    resistor("xrdelay", 0.69, 84.0, 10, "en", "en_slow"),
+    capacitor("xcdelay", 8.0, "en_slow", "vss"),
+    resistor("xrawake", 0.69, 84.0, 10, "hold", "hold_drain"),
+    capacitor("xcawake", 10.0, "hold", "vss"),
+]
+
+
+def numbered(nets):
+    return {net: index for index, net in enumerate(nets)}
+
+
+FAST_TRACKS = {"awake": 0, "xgate_nback": 0, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xgate_clear": 1, "xstage_foot": 1, "xstage_pback": 1, "xsync2b_nback": 1, "staged": 2, "xdivider_qb": 2, "xgate_xb": 2, "xsync2a_pin": 2, "xsync2a_x": 2, "xsync2b_pback": 2, "half_b": 3, "staged_b": 3, "half": 4, "open": 4, "xstage_nin": 4, "xdivider_b": 5, "xstage_pin": 5, "xstage_x": 5, "xsync2a_foot": 5, "xsync2b_x": 5, "s1": 6, "xdivider_x1": 6, "xsync2a_nback": 6, "xsync2a_pback": 6, "xsync2b_foot": 6, "sync2": 7, "xgate_pin": 7, "xsync2a_nin": 7, "xsync2b_pin": 7, "xdivider_a": 8, "xdivider_c": 8, "xstage_nback": 8, "xsync2b_nin": 8, "divider_clock": 9, "xgate_x": 9, "s2": 10, "xgate_nin": 11, "xgate_pback": 12}
+SLOW_TRACKS = {"go_b": 0, "hold_drain": 0, "vss": 0, "awake": 1, "en_slow": 2, "hold": 2, "ref": 2, "sync1": 2, "en_late": 3, "hold_b": 3, "release": 3, "xschmitt_pmid": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "en_b": 4, "half_b": 4, "nrequest1": 4, "nrequest2": 4, "ref_top": 4, "request_b": 4, "xsync1b_pback": 4, "en": 5, "half": 5, "request": 6, "sense": 7, "sync1_mid": 8, "vdd": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "swinging": 9, "xsync1a_x": 9, "xsync1b_pin": 9, "det": 10, "xsync1a_nback": 10, "xsync1b_foot": 10, "xschmitt_nmid": 11}
+PASSIVE_TRACKS = {"en_slow": 0, "hold_drain": 0, "ref_top": 0, "amp": 1, "det": 1, "hold": 1, "sense": 1, "ref": 2, "vss": 2, "en": 3, "vdd": 3}
+
+# supply and ground taps from each channel to its rails
+RAIL_TAPS = {0: [("vdd", 20.0)], 2: [("vss", 0.0), ("vdd", 33.7)], 3: [("vdd", 25.6), ("vss", 43.25)]}
+
+# nets carried between channels on metal 4, at these x
+LINKS = [
+    ("s1", 47.25, 0, 1), ("s2", 73.85, 0, 1), ("open", 60.85, 0, 1), ("awake", 15.0, 0, 1),
+    ("awake", 0.4, 1, 2), ("sync1", 1.15, 1, 2), ("half_b", 1.9, 1, 2), ("half", 2.65, 1, 2),
+    ("amp", 34.6, 0, 3), ("ref_top", 56.55, 2, 3), ("sense", 3.4, 2, 3), ("en", 32.1, 2, 3), ("ref", 32.85, 2, 3),
+    ("det", 36.0, 2, 3), ("en_slow", 58.09, 2, 3), ("hold", 65.05, 2, 3), ("hold_drain", 70.0, 2, 3),
+]
+
+
+def row_pair(draw, router, rail_top, first, second, tracks, probe_only=False):
+    """Two facing rows around one channel, the first above the rail below it."""
+    first_kind, first_items, first_rail = first
+    second_kind, second_items, second_rail = second
+    base = rail_top + RAIL_OFFSET
+    lower = place(Facing(draw, base, 1), first_items, first_rail, 0.0)
+    channel = base + lower["reach"]
+    height = 2 * CHANNEL_MARGIN + max(tracks.values()) * TRACK_PITCH + TRACK_WIDTH
+    probe = place(Facing(Drawing("probe"), 0.0, -1), second_items, second_rail, 0.0)
+    top_base = channel + height + probe["reach"]
+    upper = place(Facing(draw, top_base, -1), second_items, second_rail, 0.0)
+    return {"lower": lower, "upper": upper, "channel": channel, "height": height,
+            "base": base, "top_base": top_base, "kinds": (first_kind, second_kind)}
+
+
 def clock_buffer(wires=None):
-    """The signal path along the bottom, the release above it."""
+    """The signal path along the bottom, the release and its passives above it."""
     draw = Drawing("clock_buffer")
     router = Router(draw)
-    labels = []
-    left = 0.0
 
-    # signal path rows around their channel
-    ground = (0.0, RAIL_WIDE)
-    n_base = ground[1] + RAIL_OFFSET
-    signal_n = place(Facing(draw, n_base, 1), SIGNAL_N, "vss", left)
-    channel = n_base + signal_n["reach"]
-    tracks_height = 2 * CHANNEL_MARGIN + max(SIGNAL_TRACKS.values()) * TRACK_PITCH + TRACK_WIDTH
-    p_probe = place(Facing(Drawing("probe"), 0.0, -1), SIGNAL_P, "vdd", left)
-    p_base = channel + tracks_height + p_probe["reach"]
-    signal_p = place(Facing(draw, p_base, -1), SIGNAL_P, "vdd", left)
-    supply = (p_base + RAIL_OFFSET, p_base + RAIL_OFFSET + RAIL_WIDE)
-    right = max(signal_n["right"], signal_p["right"]) + 1.0
+    # four pairs of rows between alternating rails
+    rails = [("vss", 0.0, RAIL_WIDE)]
+    plan = [(("n", SIGNAL_N, "vss"), ("p", SIGNAL_P, "vdd"), SIGNAL_TRACKS, RAIL_WIDE),
+            (("p", RELEASE_FAST_P, "vdd"), ("n", RELEASE_FAST_N, "vss"), FAST_TRACKS, RAIL_SINGLE),
+            (("n", RELEASE_SLOW_N, "vss"), ("p", RELEASE_SLOW_P, "vdd"), SLOW_TRACKS, RAIL_SINGLE),
+            (("p", [], "vdd"), ("n", PASSIVES, "vss"), PASSIVE_TRACKS, RAIL_SINGLE)]
+    pairs = []
+    for first, second, tracks, next_rail in plan:
+        pair = row_pair(draw, router, rails[-1][2], first, second, tracks)
+        pair["tracks"] = tracks
+        pair["below"] = rails[-1]
+        start = pair["top_base"] + RAIL_OFFSET
+        rails.append((second[2], start, start + next_rail))
+        pair["above"] = rails[-1]
+        pairs.append(pair)
+    right = max(max(pair["lower"]["right"], pair["upper"]["right"]) for pair in pairs) + 1.0
+    ground_strap = (right + 0.5, right + 0.5 + STRAP_WIDTH)
+    supply_strap = (ground_strap[1] + 1.0, ground_strap[1] + 1.0 + STRAP_WIDTH)
 
-    # one supply tap for the gate that sits on vdd
-    pins = signal_n["pins"] + signal_p["pins"] + [("vdd", right - 0.5, supply[0] + 0.3, "met3")]
-    centre, boxes = router.channel(channel, SIGNAL_TRACKS, pins)
+    # channels with their rail taps and the links between them
+    channels = []
+    for index, pair in enumerate(pairs):
+        pins = pair["lower"]["pins"] + pair["upper"]["pins"]
+        for net, x in RAIL_TAPS.get(index, []):
+            below, above = pair["below"], pair["above"]
+            if below[0] == net:
+                pins.append((net, x, below[2] - 0.3, "met3" if below[2] - below[1] > 2 else "via1"))
+            else:
+                pins.append((net, x, above[1] + 0.3, "met3" if above[2] - above[1] > 2 else "via1"))
+        links = [(net, x) for net, x, low, high in LINKS if index in (low, high)]
+        channels.append(router.channel(pair["channel"], pair["tracks"], pins, links))
+    for net, x, low, high in LINKS:
+        router.link(net, x, channels[low][0][net], channels[high][0][net])
+    for pair in pairs:
+        for net, x0, y0, x1, y1 in pair["lower"]["plates"] + pair["upper"]["plates"]:
+            router.keep("met4", net, x0, y0, x1, y1, 0.42)
 
-    # rails and well
-    rail(draw, ground[0], ground[1], left - 1.0, right, "p", True)
-    rail(draw, supply[0], supply[1], left - 1.0, right, "n", True)
-    draw.rect("nwell", left - 1.2, p_base - max(item["w"] / item["nf"] for item in SIGNAL_P if "nf" in item) - 0.2,
-              right + 0.2, supply[1] + 0.2)
+    # rails, wells and the straps at the driver's end
+    for net, y0, y1 in rails:
+        wide = y1 - y0 > 2
+        end = ground_strap[1] if net == "vss" else supply_strap[1]
+        rail(draw, y0, y1, -1.0, end, "p" if net == "vss" else "n", wide, right)
+        strap = ground_strap if net == "vss" else supply_strap
+        via_stack(draw, strap[0], y0, strap[1], y1, "met3" if wide else "met1", "met4")
+    for pair in pairs:
+        for row, face_base, toward, kind in ((pair["lower"], pair["base"], 1, pair["kinds"][0]),
+                                             (pair["upper"], pair["top_base"], -1, pair["kinds"][1])):
+            if kind != "p":
+                continue
+            rail_span = pair["below"] if toward > 0 else pair["above"]
+            widths = [item["w"] / item["nf"] for item in (SIGNAL_P + RELEASE_FAST_P + RELEASE_SLOW_P)
+                      if item["kind"] == "pfet"]
+            far = face_base + toward * (max(widths) + 0.2)
+            near = rail_span[1] - 0.2 if toward > 0 else rail_span[2] + 0.2
+            draw.rect("nwell", -1.2, min(far, near), right + 0.2, max(far, near))
+    bottom, top = rails[0][1], rails[-1][2]
+    draw.rect("met4", ground_strap[0], bottom, ground_strap[1], top)
+    draw.rect("met4", supply_strap[0], bottom, supply_strap[1], top)
     router.check()
 
-    for net, box in boxes.items():
-        labels.append((net, "met3", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2))
-    labels.append(("vss", "met3", right - 2.0, sum(ground) / 2))
-    labels.append(("vdd", "met3", right - 2.0, sum(supply) / 2))
-    for text, metal, x, y in labels:
-        draw.label(text, metal, x, y)
+    # labels on the tracks, and the supplies on their straps
+    for centre, boxes in channels:
+        for net, box in boxes.items():
+            if not net.startswith("x") and net not in ("vdd", "vss"):
+                draw.label(net, "met3", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    draw.label("vss", "met4", sum(ground_strap) / 2, sum(rails[0][1:]) / 2)
+    draw.label("vdd", "met4", sum(supply_strap) / 2, sum(rails[1][1:]) / 2)
     if wires is not None:
         wires.extend(draw.wires)
     return draw.cell
