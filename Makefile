@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
-DRAWN := vco_core doubler_core cap_bank cml_buffer doubler_bias
+DRAWN := vco_core doubler_core cap_bank cml_buffer doubler_bias clock_buffer
 WIRED := vco_core doubler_core cap_bank cml_buffer
 
 .PHONY: all tables stress layout pictures main crossings test signoff ci pending clean

@@ -63,6 +63,10 @@ def gap(width):
     return {"kind": "gap", "w": width}
 
 
+def substrate_tap(net):
+    return {"kind": "tap", "net": net}
+
+
 # signal path, nfets and passives along the ground rail
 SIGNAL_N = [
     capacitor("xcin", 3.5, "in", "gate"),
@@ -87,8 +91,17 @@ SIGNAL_N = [
 ]
 
 # signal path, pfets along the supply rail
+# The rectifier, its bias resistor and its coupling MIM sit at the left of
+# this row, outside the well, so that amp and sense stay short. An 80 um amp
+# link to the passives' row cost the gain stage a quarter of its swing at
+# ss_cold.
 SIGNAL_P = [
-    gap(40.0),
+    gap(6.5),
+    resistor("xrbias", 0.35, 50.0, 10, "ref", "sense"),
+    substrate_tap("vss"),
+    nfet("xnsense", 1, 0.5, 1, "det", "sense", "vss"),
+    capacitor("xcsense", 2.5, "amp", "sense"),
+    gap(1.0),
     pfet("xfront.xp", 10, 0.15, 2, "first", "front_in", "vdd"),
     pfet("xfront.xhold", 1, 0.15, 1, "first", "awake", "vdd"),
     pfet("xdriver.xp1", 10, 0.15, 2, "s1", "first", "vdd"),
@@ -99,7 +112,7 @@ SIGNAL_P = [
     pfet("xdriver.xp5", 28, 0.15, 8, "out", "xdriver_s4", "vdd"),
 ]
 
-SIGNAL_TRACKS = {"amp": 0, "gate": 0, "s1": 0, "xdriver_f4": 0, "front_in": 1, "in": 1, "pre": 1, "xdriver_s4": 1, "vdd": 2, "awake": 3, "xdriver_f1": 3, "first": 4, "out": 4, "xgain_foot": 4, "xpreamp_foot": 4, "s2": 5, "xdriver_s3": 6, "xfront_foot": 7, "open": 8}
+SIGNAL_TRACKS = {"amp": 0, "gate": 0, "xdriver_s4": 0, "ref": 1, "s2": 1, "vss": 1, "xdriver_f4": 1, "xgain_foot": 1, "det": 2, "front_in": 2, "xdriver_f1": 2, "awake": 3, "in": 3, "first": 4, "pre": 4, "vdd": 5, "s1": 6, "xpreamp_foot": 6, "sense": 7, "xdriver_s3": 7, "open": 8, "out": 9, "xfront_foot": 10}
 
 
 def latch(prefix, d, q, ck, ckb, clear_b):
@@ -324,19 +337,27 @@ def place(face, items, rail, x_start):
     x = x_start
     reach = 0.0
     right = x_start
+    well = None
     for item in items:
         if item["kind"] == "gap":
             x += item["w"]
             continue
-        if item["kind"] in ("nfet", "pfet"):
+        if item["kind"] == "pfet" and well is None:
+            well = x
+        if item["kind"] == "tap":
+            tap_strip(face, x + 0.3, 0.2, x + 2.3, 0.8, "p")
+            pins.append((item["net"], x + 1.3, face.y(0.5), "via1"))
+            right, far = x + 2.6, 1.2
+        elif item["kind"] in ("nfet", "pfet"):
             right, far = transistor(face, x, item, rail, pins)
         elif item["kind"] == "res":
             right, far = resistor_bars(face, x + 0.3, item, pins)
         else:
-            right, far = coupling(face, x + 0.3, item, pins, plates)
+            right, far = coupling(face, x + 1.4, item, pins, plates)
+            right += 1.1
         reach = max(reach, far)
         x = right + GAP
-    return {"pins": pins, "plates": plates, "reach": reach, "right": right, "face": face}
+    return {"pins": pins, "plates": plates, "reach": reach, "right": right, "face": face, "well": well}
 
 
 def rail(draw, y0, y1, x0, x1, kind, wide, tap_end):
@@ -411,7 +432,7 @@ class Router:
     def drop_below(self, net, x, y, track, via):
         if via == "via1":
             self.cut("via1", x, y)
-        else:
+        elif via == "met3":
             self.cut("via2", x, y)
         reach = 0.16 if via == "via1" else 0.185
         self.draw.rect("met2", x - 0.15, y - reach, x + 0.15, track + 0.185)
@@ -456,8 +477,9 @@ class Router:
 
 
 
-# Rows whose drops come down on metal 4 leave corridors, at the left edge
-# and beside the second flop, for the links that climb through them.
+# Rows whose drops come down on metal 4 leave corridors, at the left edge,
+# beside the second flop and before the full-rate latches, for the links
+# that climb through them.
 CORRIDOR_EDGE = ([gap(5.0)], [])
 CORRIDOR_MIDDLE = ([gap(2.4)], [])
 
@@ -470,6 +492,7 @@ RELEASE_FAST_N, RELEASE_FAST_P = joined(
     divider("xdivider", "divider_clock", "half"),
     inverter("xhalf", "half", "half_b", 3.75, 1.5),
     inverter("xtap3", "s1", "divider_clock", 3.75, 1.5),
+    ([gap(6.0)], []),
     latch("xstage", "sync2", "staged", "s1", "s2", "awake"),
     inverter("xstaged", "staged", "staged_b", 3.75, 1.5),
     gating_latch("xgate", "staged_b", "open", "s2", "s1", "awake"),
@@ -489,8 +512,7 @@ RELEASE_SLOW_N, RELEASE_SLOW_P = joined(
       pfet("xprequest3", 1, 0.15, 1, "request_b", "en", "vdd")]),
     inverter("xrequest", "request_b", "request"),
     schmitt("xschmitt", "det", "swinging"),
-    ([nfet("xnsense", 1, 0.5, 1, "det", "sense", "vss"),
-      nfet("xnref", 10, 0.5, 2, "ref", "ref", "vss"),
+    ([nfet("xnref", 10, 0.5, 2, "ref", "ref", "vss"),
       nfet("xnrefoff", 0.5, 0.15, 1, "ref", "go_b", "vss")],
      [pfet("xpreset", 2, 0.15, 1, "det", "en_late", "vdd"),
       pfet("xpref", 4, 0.15, 2, "ref_top", "go_b", "vdd")]),
@@ -509,8 +531,6 @@ RELEASE_SLOW_N, RELEASE_SLOW_P = joined(
 # detector and enable passives, hung from the top rail
 PASSIVES = [
     resistor("xrref", 0.35, 42.0, 6, "ref_top", "ref"),
-    resistor("xrbias", 0.35, 50.0, 6, "ref", "sense"),
-    capacitor("xcsense", 2.5, "amp", "sense"),
     resistor("xrdet", 0.35, 105.0, 12, "vdd", "det"),
     capacitor("xcdet", 4.0, "det", "vss"),
     resistor("xrdelay", 0.69, 84.0, 10, "en", "en_slow"),
@@ -524,19 +544,19 @@ def numbered(nets):
     return {net: index for index, net in enumerate(nets)}
 
 
-FAST_TRACKS = {"awake": 0, "xgate_nback": 0, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xgate_clear": 1, "xstage_foot": 1, "xstage_pback": 1, "xsync2b_nback": 1, "staged": 2, "xdivider_qb": 2, "xgate_xb": 2, "xsync2a_pin": 2, "xsync2a_x": 2, "xsync2b_pback": 2, "half_b": 3, "staged_b": 3, "half": 4, "open": 4, "xstage_nin": 4, "xdivider_b": 5, "xstage_pin": 5, "xstage_x": 5, "xsync2a_foot": 5, "xsync2b_x": 5, "s1": 6, "xdivider_x1": 6, "xsync2a_nback": 6, "xsync2a_pback": 6, "xsync2b_foot": 6, "sync2": 7, "xgate_pin": 7, "xsync2a_nin": 7, "xsync2b_pin": 7, "xdivider_a": 8, "xdivider_c": 8, "xstage_nback": 8, "xsync2b_nin": 8, "divider_clock": 9, "xgate_x": 9, "s2": 10, "xgate_nin": 11, "xgate_pback": 12}
-SLOW_TRACKS = {"go_b": 0, "hold_drain": 0, "vss": 0, "awake": 1, "en_slow": 2, "hold": 2, "ref": 2, "sync1": 2, "en_late": 3, "hold_b": 3, "release": 3, "xschmitt_pmid": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "en_b": 4, "half_b": 4, "nrequest1": 4, "nrequest2": 4, "ref_top": 4, "request_b": 4, "xsync1b_pback": 4, "en": 5, "half": 5, "request": 6, "sense": 7, "sync1_mid": 8, "vdd": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "swinging": 9, "xsync1a_x": 9, "xsync1b_pin": 9, "det": 10, "xsync1a_nback": 10, "xsync1b_foot": 10, "xschmitt_nmid": 11}
-PASSIVE_TRACKS = {"en_slow": 0, "hold_drain": 0, "ref_top": 0, "amp": 1, "det": 1, "hold": 1, "sense": 1, "ref": 2, "vss": 2, "en": 3, "vdd": 3}
+FAST_TRACKS = {"awake": 0, "xgate_nback": 0, "staged_b": 1, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xstage_pback": 1, "xsync2b_nback": 1, "staged": 2, "xdivider_qb": 2, "xsync2a_pin": 2, "xsync2a_x": 2, "xsync2b_pback": 2, "half_b": 3, "open": 3, "half": 4, "xgate_pin": 4, "xdivider_b": 5, "xstage_pin": 5, "xstage_x": 5, "xsync2a_foot": 5, "xsync2b_x": 5, "s1": 6, "xdivider_x1": 6, "xsync2a_nback": 6, "xsync2a_pback": 6, "xsync2b_foot": 6, "sync2": 7, "xgate_clear": 7, "xsync2a_nin": 7, "xsync2b_pin": 7, "xdivider_a": 8, "xdivider_c": 8, "xstage_foot": 8, "xsync2b_nin": 8, "divider_clock": 9, "xgate_x": 9, "s2": 10, "xgate_nin": 11, "xgate_pback": 12, "xstage_nin": 12, "xstage_nback": 13, "xgate_xb": 14}
+SLOW_TRACKS = {"en_slow": 0, "hold_drain": 0, "vss": 0, "awake": 1, "en_late": 2, "hold": 2, "nrequest1": 2, "request_b": 2, "sync1": 2, "xschmitt_pmid": 2, "go_b": 3, "hold_b": 3, "release": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "en_b": 4, "half_b": 4, "nrequest2": 4, "vdd": 4, "xsync1b_pback": 4, "en": 5, "half": 5, "ref_top": 6, "request": 6, "ref": 7, "swinging": 8, "sync1_mid": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "det": 9, "xschmitt_nmid": 10, "xsync1a_x": 10, "xsync1b_pin": 10, "xsync1a_nback": 11, "xsync1b_foot": 11}
+PASSIVE_TRACKS = {"hold": 0, "ref_top": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "hold_drain": 2, "en": 3}
 
 # supply and ground taps from each channel to its rails
-RAIL_TAPS = {0: [("vdd", 20.0)], 2: [("vss", 0.0), ("vdd", 33.7)], 3: [("vdd", 25.6), ("vss", 43.25)]}
+RAIL_TAPS = {0: [("vdd", 20.0), ("vss", 10.0)], 2: [("vss", 0.0), ("vdd", 33.7)], 3: [("vdd", 25.6), ("vss", 43.25)]}
 
 # nets carried between channels on metal 4, at these x
 LINKS = [
-    ("s1", 47.25, 0, 1), ("s2", 73.85, 0, 1), ("open", 60.85, 0, 1), ("awake", 15.0, 0, 1),
+    ("s1", 57.0, 0, 1), ("s2", 57.75, 0, 1), ("open", 58.5, 0, 1), ("awake", 6.4, 0, 1),
     ("awake", 0.4, 1, 2), ("sync1", 1.15, 1, 2), ("half_b", 1.9, 1, 2), ("half", 2.65, 1, 2),
-    ("amp", 34.6, 0, 3), ("ref_top", 56.55, 2, 3), ("sense", 3.4, 2, 3), ("en", 32.1, 2, 3), ("ref", 32.85, 2, 3),
-    ("det", 36.0, 2, 3), ("en_slow", 58.09, 2, 3), ("hold", 65.05, 2, 3), ("hold_drain", 70.0, 2, 3),
+    ("ref", 3.4, 0, 2), ("ref", 3.4, 2, 3), ("det", 4.2, 0, 2), ("det", 36.0, 2, 3),
+    ("ref_top", 56.55, 2, 3), ("en", 32.1, 2, 3), ("en_slow", 58.09, 2, 3), ("hold", 65.05, 2, 3), ("hold_drain", 70.0, 2, 3),
 ]
 
 
@@ -586,9 +606,9 @@ def clock_buffer(wires=None):
         for net, x in RAIL_TAPS.get(index, []):
             below, above = pair["below"], pair["above"]
             if below[0] == net:
-                pins.append((net, x, below[2] - 0.3, "met3" if below[2] - below[1] > 2 else "via1"))
+                pins.append((net, x, below[2] - 0.3, "rail" if below[2] - below[1] > 2 else "via1"))
             else:
-                pins.append((net, x, above[1] + 0.3, "met3" if above[2] - above[1] > 2 else "via1"))
+                pins.append((net, x, above[1] + 0.3, "rail" if above[2] - above[1] > 2 else "via1"))
         links = [(net, x) for net, x, low, high in LINKS if index in (low, high)]
         channels.append(router.channel(pair["channel"], pair["tracks"], pins, links))
     for net, x, low, high in LINKS:
@@ -614,7 +634,7 @@ def clock_buffer(wires=None):
                       if item["kind"] == "pfet"]
             far = face_base + toward * (max(widths) + 0.2)
             near = rail_span[1] - 0.2 if toward > 0 else rail_span[2] + 0.2
-            draw.rect("nwell", -1.2, min(far, near), right + 0.2, max(far, near))
+            draw.rect("nwell", (row["well"] or 0.0) - 1.2, min(far, near), right + 0.2, max(far, near))
     bottom, top = rails[0][1], rails[-1][2]
     draw.rect("met4", ground_strap[0], bottom, ground_strap[1], top)
     draw.rect("met4", supply_strap[0], bottom, supply_strap[1], top)
