@@ -41,14 +41,19 @@ class Facing:
         self.draw.rect(layer, x0, self.y(u0), x1, self.y(u1))
 
 
-def nfet(name, width, length, fingers, drain, gate, source):
-    return {"kind": "nfet", "name": name, "w": width, "l": length, "nf": fingers,
+def nfet(name, width, length, fingers, drain, gate, source, drawn=None):
+    return {"kind": "nfet", "name": name, "w": width, "l": length, "nf": drawn or fingers,
             "d": drain, "g": gate, "s": source}
 
 
-def pfet(name, width, length, fingers, drain, gate, source):
-    return {"kind": "pfet", "name": name, "w": width, "l": length, "nf": fingers,
+def pfet(name, width, length, fingers, drain, gate, source, drawn=None):
+    return {"kind": "pfet", "name": name, "w": width, "l": length, "nf": drawn or fingers,
             "d": drain, "g": gate, "s": source}
+
+
+def above(name):
+    """Move on to the start of a device in the facing row."""
+    return {"kind": "above", "name": name}
 
 
 def resistor(name, width, length, bars, first, second):
@@ -68,51 +73,59 @@ def substrate_tap(net):
 
 
 # signal path, nfets and passives along the ground rail
+# Loads, feedback and footers are drawn with short bars and fingers, so the
+# row stays low and the drops to the channel stay short.
 SIGNAL_N = [
     capacitor("xcin", 3.5, "in", "gate"),
-    resistor("xpreampfb", 0.69, 21.0, 4, "pre", "gate"),
-    resistor("xpreamp.xrload", 1.41, 5.85, 1, "pre", "vdd"),
+    resistor("xpreampfb", 0.69, 21.0, 6, "pre", "gate"),
+    resistor("xpreamp.xrload", 1.41, 5.85, 2, "pre", "vdd"),
     nfet("xpreamp.xn", 12, 0.15, 3, "pre", "gate", "xpreamp_foot"),
-    nfet("xpreamp.xfoot", 36, 0.15, 6, "xpreamp_foot", "awake", "vss"),
-    resistor("xgain.xrload", 1.41, 4.4, 1, "amp", "vdd"),
+    nfet("xpreamp.xfoot", 36, 0.15, 6, "xpreamp_foot", "awake", "vss", drawn=9),
+    resistor("xgain.xrload", 1.41, 4.4, 2, "amp", "vdd"),
     nfet("xgain.xn", 16, 0.15, 4, "amp", "pre", "xgain_foot"),
-    nfet("xgain.xfoot", 48, 0.15, 8, "xgain_foot", "awake", "vss"),
+    nfet("xgain.xfoot", 48, 0.15, 8, "xgain_foot", "awake", "vss", drawn=12),
     capacitor("xcamp", 5.5, "amp", "front_in"),
-    resistor("xfeedback", 0.69, 21.0, 4, "first", "front_in"),
-    nfet("xfront.xn", 4, 0.15, 2, "first", "front_in", "xfront_foot"),
     nfet("xfront.xfoot", 16, 0.15, 4, "xfront_foot", "awake", "vss"),
-    nfet("xdriver.xn1", 4, 0.15, 2, "s1", "first", "xdriver_f1"),
+    nfet("xfront.xn", 4, 0.15, 2, "first", "front_in", "xfront_foot"),
     nfet("xdriver.xf1", 16, 0.15, 4, "xdriver_f1", "vdd", "vss"),
+    nfet("xdriver.xn1", 4, 0.15, 2, "s1", "first", "xdriver_f1"),
     nfet("xdriver.xn2", 4, 0.15, 2, "s2", "s1", "vss"),
     nfet("xdriver.xn3", 4, 0.15, 2, "xdriver_s3", "s2", "vss"),
-    nfet("xdriver.xn4", 6.4, 0.15, 2, "xdriver_s4", "xdriver_s3", "xdriver_f4"),
     nfet("xdriver.xf4", 25.6, 0.15, 8, "xdriver_f4", "open", "vss"),
+    nfet("xdriver.xn4", 6.4, 0.15, 2, "xdriver_s4", "xdriver_s3", "xdriver_f4"),
     nfet("xdriver.xn5", 11.2, 0.15, 4, "out", "xdriver_s4", "vss"),
 ]
 
-# signal path, pfets along the supply rail
+# signal path, pfets along the supply rail, each above its nfet
 # The rectifier, its bias resistor and its coupling MIM sit at the left of
 # this row, outside the well, so that amp and sense stay short. An 80 um amp
 # link to the passives' row cost the gain stage a quarter of its swing at
 # ss_cold.
 SIGNAL_P = [
-    gap(6.5),
-    resistor("xrbias", 0.35, 50.0, 10, "ref", "sense"),
+    gap(2.0),
+    resistor("xrbias", 0.35, 50.0, 16, "ref", "sense"),
     substrate_tap("vss"),
     nfet("xnsense", 1, 0.5, 1, "det", "sense", "vss"),
     capacitor("xcsense", 2.5, "amp", "sense"),
-    gap(1.0),
-    pfet("xfront.xp", 10, 0.15, 2, "first", "front_in", "vdd"),
+    above("xcamp"),
+    resistor("xfeedback", 0.69, 21.0, 8, "first", "front_in"),
+    above("xfront.xn"),
+    pfet("xfront.xp", 10, 0.15, 2, "first", "front_in", "vdd", drawn=4),
     pfet("xfront.xhold", 1, 0.15, 1, "first", "awake", "vdd"),
-    pfet("xdriver.xp1", 10, 0.15, 2, "s1", "first", "vdd"),
-    pfet("xdriver.xp2", 10, 0.15, 2, "s2", "s1", "vdd"),
-    pfet("xdriver.xp3", 10, 0.15, 2, "xdriver_s3", "s2", "vdd"),
-    pfet("xdriver.xp4", 16, 0.15, 4, "xdriver_s4", "xdriver_s3", "vdd"),
+    above("xdriver.xn1"),
+    pfet("xdriver.xp1", 10, 0.15, 2, "s1", "first", "vdd", drawn=4),
+    above("xdriver.xn2"),
+    pfet("xdriver.xp2", 10, 0.15, 2, "s2", "s1", "vdd", drawn=4),
+    above("xdriver.xn3"),
+    pfet("xdriver.xp3", 10, 0.15, 2, "xdriver_s3", "s2", "vdd", drawn=4),
     pfet("xdriver.xhold4", 1, 0.15, 1, "xdriver_s4", "open", "vdd"),
+    above("xdriver.xn4"),
+    pfet("xdriver.xp4", 16, 0.15, 4, "xdriver_s4", "xdriver_s3", "vdd"),
+    above("xdriver.xn5"),
     pfet("xdriver.xp5", 28, 0.15, 8, "out", "xdriver_s4", "vdd"),
 ]
 
-SIGNAL_TRACKS = {"amp": 0, "gate": 0, "xdriver_s4": 0, "ref": 1, "s2": 1, "vss": 1, "xdriver_f4": 1, "xgain_foot": 1, "det": 2, "front_in": 2, "xdriver_f1": 2, "awake": 3, "in": 3, "first": 4, "pre": 4, "vdd": 5, "s1": 6, "xpreamp_foot": 6, "sense": 7, "xdriver_s3": 7, "open": 8, "out": 9, "xfront_foot": 10}
+SIGNAL_TRACKS = {"amp": 0, "gate": 0, "s1": 0, "xdriver_f1": 0, "xdriver_f4": 0, "xdriver_s4": 0, "xfront_foot": 0, "awake": 1, "out": 1, "ref": 1, "s2": 1, "det": 2, "first": 2, "xdriver_s3": 2, "xgain_foot": 2, "front_in": 3, "in": 3, "open": 3, "vss": 3, "pre": 4, "vdd": 5, "sense": 6, "xpreamp_foot": 7}
 
 
 def latch(prefix, d, q, ck, ckb, clear_b):
@@ -306,42 +319,55 @@ def resistor_bars(face, x0, item, pins):
 
 
 def coupling(face, x0, item, pins, plates):
-    """A MIM with its bottom plate tabbed on the left and its top plate on the right, both towards the channel."""
+    """A MIM with its bottom plate tabbed on the left and its top plate landed on the right, both near the channel."""
     side = item["side"]
     capacitor_shape = mim(face, x0 + 0.2, 0.2, side, side)
     bottom = capacitor_shape["bottom"]
     edge = bottom[3]
 
     # bottom plate tab towards the channel
-    face.rect("met3", bottom[0], edge - 0.1, bottom[0] + 0.7, edge + 0.9)
-    pins.append((item["bottom"], bottom[0] + 0.35, face.y(edge + 0.6), "met3"))
+    face.rect("met3", bottom[0], edge - 0.1, bottom[0] + 0.7, edge + 0.6)
+    pins.append((item["bottom"], bottom[0] + 0.35, face.y(edge + 0.3), "met3"))
 
-    # Keep the top plate's landing 1.4 um from the capacitor, which is the
-    # spacing that both decks ask of unrelated metal 3.
+    # Land the top plate on an island beside the capacitor, 1.4 um from it,
+    # which is the spacing that both decks ask of unrelated metal 3.
     top = capacitor_shape["top"]
-    reach = (top[2] - 0.75, top[2])
-    face.rect("met4", reach[0], top[3] - 0.5, reach[1], edge + 2.5)
-    face.rect("met3", reach[0], edge + 1.4, reach[1], edge + 2.6)
-    cuts(face, "via3", 0.2, 0.2, reach[0] + 0.1, edge + 1.5, reach[1] - 0.1, edge + 1.95, 0.0, 0.0)
-    pins.append((item["top"], (reach[0] + reach[1]) / 2, face.y(edge + 2.3), "met3"))
-    plates.append((item["top"], reach[0], min(face.y(top[1]), face.y(edge + 2.5)),
-                   reach[1], max(face.y(top[1]), face.y(edge + 2.5))))
+    island = (bottom[2] + 1.4, bottom[2] + 2.15)
+    face.rect("met4", top[2] - 0.5, edge - 1.3, island[1], edge - 0.5)
+    face.rect("met3", island[0], edge - 1.3, island[1], edge + 0.6)
+    cuts(face, "via3", 0.2, 0.2, island[0] + 0.1, edge - 1.2, island[1] - 0.1, edge - 0.6, 0.0, 0.0)
+    pins.append((item["top"], (island[0] + island[1]) / 2, face.y(edge + 0.3), "met3"))
+    plates.append((item["top"], top[2] - 0.5, min(face.y(edge - 1.3), face.y(edge - 0.5)),
+                   island[1], max(face.y(edge - 1.3), face.y(edge - 0.5))))
     plates.append((item["top"], top[0], min(face.y(top[1]), face.y(top[3])), top[2],
                    max(face.y(top[1]), face.y(top[3]))))
-    return x0 + side + 0.6, edge + 2.7
+    return island[1], edge + 0.7
 
 
-def place(face, items, rail, x_start):
-    """Items left to right from x_start; their pins and their reach towards the channel."""
+def place(face, items, rail, x_start, facing=None, corridors=()):
+    """Items left to right from x_start; their pins and their reach towards the channel.
+
+    No item reaches into a corridor, which is kept free for links on metal 4.
+    """
     pins, plates = [], []
     x = x_start
     reach = 0.0
     right = x_start
     well = None
+    positions = {}
     for item in items:
         if item["kind"] == "gap":
             x += item["w"]
             continue
+        if item["kind"] == "above":
+            x = max(x, facing[item["name"]])
+            continue
+        if corridors:
+            trial = place(Facing(Drawing("trial"), 0.0, face.toward), [item], rail, x)["right"]
+            for low, high in corridors:
+                if x < high and trial > low:
+                    x = high
+        positions[item.get("name")] = x
         if item["kind"] == "pfet" and well is None:
             well = x
         if item["kind"] == "tap":
@@ -354,10 +380,11 @@ def place(face, items, rail, x_start):
             right, far = resistor_bars(face, x + 0.3, item, pins)
         else:
             right, far = coupling(face, x + 1.4, item, pins, plates)
-            right += 1.1
+            right += 1.4
         reach = max(reach, far)
         x = right + GAP
-    return {"pins": pins, "plates": plates, "reach": reach, "right": right, "face": face, "well": well}
+    return {"pins": pins, "plates": plates, "reach": reach, "right": right, "face": face, "well": well,
+            "positions": positions}
 
 
 def rail(draw, y0, y1, x0, x1, kind, wide, tap_end):
@@ -477,22 +504,13 @@ class Router:
 
 
 
-# Rows whose drops come down on metal 4 leave corridors, at the left edge,
-# beside the second flop and before the full-rate latches, for the links
-# that climb through them.
-CORRIDOR_EDGE = ([gap(5.0)], [])
-CORRIDOR_MIDDLE = ([gap(2.4)], [])
-
 # release, fast half: the last two flops, the divider and the gating latch
 RELEASE_FAST_N, RELEASE_FAST_P = joined(
-    CORRIDOR_EDGE,
     latch("xsync2a", "sync1", "sync2_mid", "half_b", "half", "awake"),
     latch("xsync2b", "sync2_mid", "sync2", "half", "half_b", "awake"),
-    CORRIDOR_MIDDLE,
     divider("xdivider", "divider_clock", "half"),
     inverter("xhalf", "half", "half_b", 3.75, 1.5),
     inverter("xtap3", "s1", "divider_clock", 3.75, 1.5),
-    ([gap(6.0)], []),
     latch("xstage", "sync2", "staged", "s1", "s2", "awake"),
     inverter("xstaged", "staged", "staged_b", 3.75, 1.5),
     gating_latch("xgate", "staged_b", "open", "s2", "s1", "awake"),
@@ -500,10 +518,8 @@ RELEASE_FAST_N, RELEASE_FAST_P = joined(
 
 # release, slow half: the first flop, the request and the enable delays
 RELEASE_SLOW_N, RELEASE_SLOW_P = joined(
-    CORRIDOR_EDGE[::-1],
     latch("xsync1a", "request", "sync1_mid", "half_b", "half", "awake"),
     latch("xsync1b", "sync1_mid", "sync1", "half", "half_b", "awake"),
-    ([], [gap(5.0)]),
     ([nfet("xnrequest3", 1.5, 0.15, 1, "nrequest2", "en", "vss"),
       nfet("xnrequest2", 1.5, 0.15, 1, "nrequest1", "release", "nrequest2"),
       nfet("xnrequest1", 1.5, 0.15, 1, "request_b", "swinging", "nrequest1")],
@@ -544,33 +560,40 @@ def numbered(nets):
     return {net: index for index, net in enumerate(nets)}
 
 
-FAST_TRACKS = {"awake": 0, "xgate_nback": 0, "staged_b": 1, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xstage_pback": 1, "xsync2b_nback": 1, "staged": 2, "xdivider_qb": 2, "xsync2a_pin": 2, "xsync2a_x": 2, "xsync2b_pback": 2, "half_b": 3, "open": 3, "half": 4, "xgate_pin": 4, "xdivider_b": 5, "xstage_pin": 5, "xstage_x": 5, "xsync2a_foot": 5, "xsync2b_x": 5, "s1": 6, "xdivider_x1": 6, "xsync2a_nback": 6, "xsync2a_pback": 6, "xsync2b_foot": 6, "sync2": 7, "xgate_clear": 7, "xsync2a_nin": 7, "xsync2b_pin": 7, "xdivider_a": 8, "xdivider_c": 8, "xstage_foot": 8, "xsync2b_nin": 8, "divider_clock": 9, "xgate_x": 9, "s2": 10, "xgate_nin": 11, "xgate_pback": 12, "xstage_nin": 12, "xstage_nback": 13, "xgate_xb": 14}
-SLOW_TRACKS = {"en_slow": 0, "hold_drain": 0, "vss": 0, "awake": 1, "en_late": 2, "hold": 2, "nrequest1": 2, "request_b": 2, "sync1": 2, "xschmitt_pmid": 2, "go_b": 3, "hold_b": 3, "release": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "en_b": 4, "half_b": 4, "nrequest2": 4, "vdd": 4, "xsync1b_pback": 4, "en": 5, "half": 5, "ref_top": 6, "request": 6, "ref": 7, "swinging": 8, "sync1_mid": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "det": 9, "xschmitt_nmid": 10, "xsync1a_x": 10, "xsync1b_pin": 10, "xsync1a_nback": 11, "xsync1b_foot": 11}
-PASSIVE_TRACKS = {"hold": 0, "ref_top": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "hold_drain": 2, "en": 3}
+FAST_TRACKS = {"awake": 0, "xgate_nback": 0, "s2": 1, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xsync2b_nback": 1, "xdivider_qb": 2, "xgate_clear": 2, "xstage_nback": 2, "xstage_nin": 2, "xstage_pback": 2, "xsync2a_pin": 2, "xsync2a_x": 2, "xsync2b_pback": 2, "half_b": 3, "staged": 3, "xgate_xb": 3, "half": 4, "open": 4, "xgate_nin": 4, "xstage_foot": 4, "xdivider_b": 5, "xgate_pback": 5, "xstage_pin": 5, "xstage_x": 5, "xsync2a_foot": 5, "xsync2b_x": 5, "s1": 6, "xdivider_x1": 6, "xsync2a_nback": 6, "xsync2a_pback": 6, "xsync2b_foot": 6, "staged_b": 7, "sync2": 7, "xsync2a_nin": 7, "xsync2b_pin": 7, "xdivider_a": 8, "xdivider_c": 8, "xgate_pin": 8, "xsync2b_nin": 8, "divider_clock": 9, "xgate_x": 9}
+SLOW_TRACKS = {"en_late": 0, "vss": 0, "awake": 1, "en_b": 2, "sync1": 2, "xschmitt_pmid": 2, "go_b": 3, "xschmitt_nmid": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "en_slow": 4, "half_b": 4, "nrequest1": 4, "nrequest2": 4, "request_b": 4, "xsync1b_pback": 4, "en": 5, "half": 5, "ref_top": 6, "request": 6, "hold_drain": 7, "ref": 7, "hold": 8, "release": 8, "sync1_mid": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "det": 9, "hold_b": 9, "vdd": 10, "xsync1a_x": 10, "xsync1b_pin": 10, "swinging": 11, "xsync1a_nback": 11, "xsync1b_foot": 11}
+PASSIVE_TRACKS = {"hold_drain": 0, "ref_top": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "en": 3, "hold": 3}
 
 # supply and ground taps from each channel to its rails
 RAIL_TAPS = {0: [("vdd", 20.0), ("vss", 10.0)], 2: [("vss", 0.0), ("vdd", 33.7)], 3: [("vdd", 25.6), ("vss", 43.25)]}
 
+# Rows whose drops come down on metal 4 keep corridors free for the links
+# that climb through them: the clock links beside the driver, and the slow
+# links at the left edge and in the middle.
+CORRIDORS = {"P0": [(84.6, 88.0)], "N1": [(0.0, 5.0), (84.6, 88.0)], "P2": [(0.0, 5.0), (31.3, 37.5)]}
+
 # nets carried between channels on metal 4, at these x
 LINKS = [
-    ("s1", 57.0, 0, 1), ("s2", 57.75, 0, 1), ("open", 58.5, 0, 1), ("awake", 6.4, 0, 1),
+    ("s1", 85.3, 0, 1), ("s2", 86.0, 0, 1), ("open", 86.7, 0, 1), ("awake", 6.4, 0, 1),
     ("awake", 0.4, 1, 2), ("sync1", 1.15, 1, 2), ("half_b", 1.9, 1, 2), ("half", 2.65, 1, 2),
     ("ref", 3.4, 0, 2), ("ref", 3.4, 2, 3), ("det", 4.2, 0, 2), ("det", 36.0, 2, 3),
-    ("ref_top", 56.55, 2, 3), ("en", 32.1, 2, 3), ("en_slow", 58.09, 2, 3), ("hold", 65.05, 2, 3), ("hold_drain", 70.0, 2, 3),
+    ("ref_top", 72.7, 2, 3), ("en", 32.1, 2, 3), ("en_slow", 73.5, 2, 3), ("hold", 74.3, 2, 3), ("hold_drain", 75.1, 2, 3),
 ]
 
 
-def row_pair(draw, router, rail_top, first, second, tracks, probe_only=False):
+def row_pair(draw, router, rail_top, first, second, tracks):
     """Two facing rows around one channel, the first above the rail below it."""
-    first_kind, first_items, first_rail = first
-    second_kind, second_items, second_rail = second
+    first_kind, first_items, first_rail, first_corridors = first
+    second_kind, second_items, second_rail, second_corridors = second
     base = rail_top + RAIL_OFFSET
-    lower = place(Facing(draw, base, 1), first_items, first_rail, 0.0)
+    lower = place(Facing(draw, base, 1), first_items, first_rail, 0.0, corridors=first_corridors)
     channel = base + lower["reach"]
     height = 2 * CHANNEL_MARGIN + max(tracks.values()) * TRACK_PITCH + TRACK_WIDTH
-    probe = place(Facing(Drawing("probe"), 0.0, -1), second_items, second_rail, 0.0)
+    probe = place(Facing(Drawing("probe"), 0.0, -1), second_items, second_rail, 0.0, lower["positions"],
+                  second_corridors)
     top_base = channel + height + probe["reach"]
-    upper = place(Facing(draw, top_base, -1), second_items, second_rail, 0.0)
+    upper = place(Facing(draw, top_base, -1), second_items, second_rail, 0.0, lower["positions"],
+                  second_corridors)
     return {"lower": lower, "upper": upper, "channel": channel, "height": height,
             "base": base, "top_base": top_base, "kinds": (first_kind, second_kind)}
 
@@ -582,10 +605,12 @@ def clock_buffer(wires=None):
 
     # four pairs of rows between alternating rails
     rails = [("vss", 0.0, RAIL_WIDE)]
-    plan = [(("n", SIGNAL_N, "vss"), ("p", SIGNAL_P, "vdd"), SIGNAL_TRACKS, RAIL_WIDE),
-            (("p", RELEASE_FAST_P, "vdd"), ("n", RELEASE_FAST_N, "vss"), FAST_TRACKS, RAIL_SINGLE),
-            (("n", RELEASE_SLOW_N, "vss"), ("p", RELEASE_SLOW_P, "vdd"), SLOW_TRACKS, RAIL_SINGLE),
-            (("p", [], "vdd"), ("n", PASSIVES, "vss"), PASSIVE_TRACKS, RAIL_SINGLE)]
+    plan = [(("n", SIGNAL_N, "vss", ()), ("p", SIGNAL_P, "vdd", CORRIDORS["P0"]), SIGNAL_TRACKS, RAIL_WIDE),
+            (("p", RELEASE_FAST_P, "vdd", ()), ("n", RELEASE_FAST_N, "vss", CORRIDORS["N1"]), FAST_TRACKS,
+             RAIL_SINGLE),
+            (("n", RELEASE_SLOW_N, "vss", ()), ("p", RELEASE_SLOW_P, "vdd", CORRIDORS["P2"]), SLOW_TRACKS,
+             RAIL_SINGLE),
+            (("p", [], "vdd", ()), ("n", PASSIVES, "vss", ()), PASSIVE_TRACKS, RAIL_SINGLE)]
     pairs = []
     for first, second, tracks, next_rail in plan:
         pair = row_pair(draw, router, rails[-1][2], first, second, tracks)
