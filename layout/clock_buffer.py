@@ -665,6 +665,17 @@ def clock_buffer(wires=None):
     draw.rect("met4", supply_strap[0], bottom, supply_strap[1], top)
     router.check()
 
+    # declare the driver's ground and supply from its first device to the straps
+    driver = pairs[0]["lower"]["positions"]["xdriver.xf1"]
+    for name, net, (_, y0, y1), strap in (("ground", "vss", rails[0], ground_strap),
+                                          ("supply", "vdd", rails[1], supply_strap)):
+        draw.wires.append({"name": f"driver {name} rail", "layers": ["met1", "met2", "met3"], "partial": [],
+                           "box": (driver, y0, strap[1], y1), "current": DRIVER_AVERAGE, "kind": "average",
+                           "net": net, "along": "x"})
+        for layer in ("via1", "via2"):
+            draw.vias(f"driver {name} {layer}", layer, driver, y0, right, y1, DRIVER_AVERAGE, "average", net)
+        draw.vias(f"driver {name} via3", "via3", strap[0], y0, strap[1], y1, DRIVER_AVERAGE, "average", net)
+
     # labels on the tracks, and the supplies on their straps
     for centre, boxes in channels:
         for net, box in boxes.items():

@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from layout import cap_bank, cml_buffer, doubler_bias, doubler_core, vco_core
+from layout import cap_bank, clock_buffer, cml_buffer, doubler_bias, doubler_core, vco_core
 from layout.draw import GRID, LAYERS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -29,7 +29,7 @@ SAMPLES = 25
 SLICE = 0.01
 
 DRAWINGS = {"vco_core": vco_core, "doubler_core": doubler_core, "cap_bank": cap_bank, "cml_buffer": cml_buffer,
-            "doubler_bias": doubler_bias}
+            "doubler_bias": doubler_bias, "clock_buffer": clock_buffer}
 
 
 class DensityError(Exception):

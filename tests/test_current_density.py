@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from layout import density, vco_core, wiring  # noqa: E402
 from layout.draw import LAYERS  # noqa: E402
 
-CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer", "doubler_bias"]
+CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer", "doubler_bias", "clock_buffer"]
 TANK_CELLS = ["vco_core", "doubler_core", "cap_bank", "cml_buffer"]
 
 
@@ -234,6 +234,18 @@ def test_bias_cells_declare_their_tail_tracks():
             print(f"{name}: {track} {rows[track]['current']:.1f} mA {rows[track]['kind']}")
         assert all(rows[track]["kind"] in ("average", "rms") for track in tracks)
         assert all(rows[track]["current"] >= 1.5 for track in tracks)
+
+
+def test_clock_buffer_declares_the_driver_supply_and_ground():
+    rows = {row["name"]: row for row in density.check("clock_buffer", drawn("clock_buffer"))}
+    for name in ("ground", "supply"):
+        rail = rows[f"driver {name} rail"]
+        arrays = [rows[f"driver {name} {layer}"] for layer in ("via1", "via2", "via3")]
+        print(f"clock_buffer: driver {name} rail {rail['capacity']:.1f} mA, "
+              f"cuts {[row['drawn'] for row in arrays]}")
+        assert rail["current"] == 5.0 and rail["kind"] == "average"
+        assert all(row["current"] == 5.0 for row in arrays)
+        assert rail["margin"] > 0 and all(row["margin"] > 0 for row in arrays)
 
 
 def test_core_wiring_names_the_plate_and_the_rows():
