@@ -125,7 +125,7 @@ SIGNAL_P = [
     pfet("xdriver.xp5", 28, 0.15, 8, "out", "xdriver_s4", "vdd"),
 ]
 
-SIGNAL_TRACKS = {"amp": 0, "gate": 0, "s1": 0, "xdriver_f1": 0, "xdriver_f4": 0, "xdriver_s4": 0, "xfront_foot": 0, "awake": 1, "out": 1, "ref": 1, "s2": 1, "det": 2, "first": 2, "xdriver_s3": 2, "xgain_foot": 2, "front_in": 3, "in": 3, "open": 3, "vss": 3, "pre": 4, "vdd": 5, "sense": 6, "xpreamp_foot": 7}
+SIGNAL_TRACKS = {"s1": 0, "amp": 1, "det": 1, "xdriver_f1": 1, "xdriver_s3": 1, "xfront_foot": 1, "first": 2, "gate": 2, "open": 2, "out": 2, "xgain_foot": 2, "awake": 3, "ref": 3, "xdriver_f4": 3, "xdriver_s4": 3, "front_in": 4, "in": 4, "vss": 4, "pre": 5, "vdd": 6, "sense": 7, "xpreamp_foot": 8, "s2": 9}
 
 
 def latch(prefix, d, q, ck, ckb, clear_b):
@@ -560,8 +560,8 @@ def numbered(nets):
     return {net: index for index, net in enumerate(nets)}
 
 
-FAST_TRACKS = {"awake": 0, "xgate_nback": 0, "s2": 1, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xsync2b_nback": 1, "xdivider_qb": 2, "xgate_clear": 2, "xstage_nback": 2, "xstage_nin": 2, "xstage_pback": 2, "xsync2a_pin": 2, "xsync2a_x": 2, "xsync2b_pback": 2, "half_b": 3, "staged": 3, "xgate_xb": 3, "half": 4, "open": 4, "xgate_nin": 4, "xstage_foot": 4, "xdivider_b": 5, "xgate_pback": 5, "xstage_pin": 5, "xstage_x": 5, "xsync2a_foot": 5, "xsync2b_x": 5, "s1": 6, "xdivider_x1": 6, "xsync2a_nback": 6, "xsync2a_pback": 6, "xsync2b_foot": 6, "staged_b": 7, "sync2": 7, "xsync2a_nin": 7, "xsync2b_pin": 7, "xdivider_a": 8, "xdivider_c": 8, "xgate_pin": 8, "xsync2b_nin": 8, "divider_clock": 9, "xgate_x": 9}
-SLOW_TRACKS = {"en_late": 0, "vss": 0, "awake": 1, "en_b": 2, "sync1": 2, "xschmitt_pmid": 2, "go_b": 3, "xschmitt_nmid": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "en_slow": 4, "half_b": 4, "nrequest1": 4, "nrequest2": 4, "request_b": 4, "xsync1b_pback": 4, "en": 5, "half": 5, "ref_top": 6, "request": 6, "hold_drain": 7, "ref": 7, "hold": 8, "release": 8, "sync1_mid": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "det": 9, "hold_b": 9, "vdd": 10, "xsync1a_x": 10, "xsync1b_pin": 10, "swinging": 11, "xsync1a_nback": 11, "xsync1b_foot": 11}
+FAST_TRACKS = {"s1": 0, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xgate_clear": 1, "xstage_x": 1, "xsync2b_nback": 1, "awake": 2, "xgate_nback": 2, "open": 3, "xdivider_qb": 3, "xgate_pback": 3, "xstage_nback": 3, "xstage_nin": 3, "xstage_pback": 3, "xsync2a_pin": 3, "xsync2a_x": 3, "xsync2b_pback": 3, "half_b": 4, "staged": 4, "xgate_xb": 4, "half": 5, "xgate_nin": 5, "xstage_foot": 5, "staged_b": 6, "xdivider_b": 6, "xstage_pin": 6, "xsync2a_foot": 6, "xsync2b_x": 6, "xdivider_c": 7, "xdivider_x1": 7, "xgate_pin": 7, "xsync2a_nback": 7, "xsync2a_pback": 7, "xsync2b_foot": 7, "sync2": 8, "xgate_x": 8, "xsync2a_nin": 8, "xsync2b_pin": 8, "xdivider_a": 9, "xsync2b_nin": 9, "divider_clock": 10, "s2": 11}
+SLOW_TRACKS = {"en_late": 0, "vss": 0, "det": 1, "ref_top": 1, "awake": 2, "en_b": 3, "xschmitt_nmid": 3, "xschmitt_pmid": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "go_b": 4, "sync1": 4, "en_slow": 5, "half_b": 5, "nrequest1": 5, "nrequest2": 5, "request_b": 5, "xsync1b_pback": 5, "hold_drain": 6, "request": 6, "en": 7, "half": 7, "hold": 8, "release": 8, "sync1_mid": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "hold_b": 9, "ref": 9, "vdd": 10, "xsync1a_x": 10, "xsync1b_pin": 10, "swinging": 11, "xsync1a_nback": 11, "xsync1b_foot": 11}
 PASSIVE_TRACKS = {"hold_drain": 0, "ref_top": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "en": 3, "hold": 3}
 
 # supply and ground taps from each channel to its rails
@@ -574,9 +574,9 @@ CORRIDORS = {"P0": [(84.6, 88.0)], "N1": [(0.0, 5.0), (84.6, 88.0)], "P2": [(0.0
 
 # nets carried between channels on metal 4, at these x
 LINKS = [
-    ("s1", 85.3, 0, 1), ("s2", 86.0, 0, 1), ("open", 86.7, 0, 1), ("awake", 6.4, 0, 1),
-    ("awake", 0.4, 1, 2), ("sync1", 1.15, 1, 2), ("half_b", 1.9, 1, 2), ("half", 2.65, 1, 2),
-    ("ref", 3.4, 0, 2), ("ref", 3.4, 2, 3), ("det", 4.2, 0, 2), ("det", 36.0, 2, 3),
+    ("s1", 85.3, 0, 1), ("s2", 86.7, 0, 1), ("open", 86.0, 0, 1), ("awake", 6.4, 0, 1),
+    ("awake", 1.15, 1, 2), ("sync1", 1.9, 1, 2), ("half_b", 2.65, 1, 2), ("half", 3.4, 1, 2),
+    ("ref", 4.2, 0, 2), ("ref", 4.2, 2, 3), ("det", 0.4, 0, 2), ("det", 36.0, 2, 3),
     ("ref_top", 72.7, 2, 3), ("en", 32.1, 2, 3), ("en_slow", 73.5, 2, 3), ("hold", 74.3, 2, 3), ("hold_drain", 75.1, 2, 3),
 ]
 
