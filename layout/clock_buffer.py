@@ -136,16 +136,21 @@ def latch(prefix, d, q, ck, ckb, clear_b):
         nfet(f"{prefix}.xnfoot", 1, 0.15, 1, net("foot"), clear_b, "vss"),
         nfet(f"{prefix}.xnin1", 1, 0.15, 1, net("nin"), d, net("foot")),
         nfet(f"{prefix}.xnin2", 1, 0.15, 1, net("x"), ck, net("nin")),
+        nfet(f"{prefix}.xnpre", 0.42, 0.15, 1, net("pin"), d, "vss"),
         nfet(f"{prefix}.xnback2", 0.42, 0.15, 1, net("x"), ckb, net("nback")),
         nfet(f"{prefix}.xnback1", 0.42, 0.15, 1, net("nback"), q, net("foot")),
+        nfet(f"{prefix}.xnbackpre", 0.42, 2, 1, net("pback"), q, "vss"),
         nfet(f"{prefix}.xnq", 0.5, 0.15, 1, q, net("x"), "vss"),
     ]
     pfets = [
         pfet(f"{prefix}.xpin1", 2, 0.15, 1, net("pin"), d, "vdd"),
         pfet(f"{prefix}.xpin2", 2, 0.15, 1, net("x"), ckb, net("pin")),
+        pfet(f"{prefix}.xppre", 0.42, 0.15, 1, net("nin"), d, "vdd"),
         pfet(f"{prefix}.xpclear", 2, 0.15, 1, net("x"), clear_b, "vdd"),
+        pfet(f"{prefix}.xpfoot", 0.42, 0.15, 1, net("foot"), clear_b, "vdd"),
         pfet(f"{prefix}.xpback2", 0.42, 0.15, 1, net("x"), ck, net("pback")),
         pfet(f"{prefix}.xpback1", 0.42, 0.15, 1, net("pback"), q, "vdd"),
+        pfet(f"{prefix}.xpbackpre", 0.42, 2, 1, net("nback"), q, "vdd"),
         pfet(f"{prefix}.xpq", 1, 0.15, 1, q, net("x"), "vdd"),
     ]
     return nfets, pfets
@@ -161,8 +166,9 @@ def divider(prefix, ck, q):
         return f"{prefix}_{name}"
     nfets = [
         nfet(f"{prefix}.xn1", 1, 0.15, 1, net("x1"), net("qb"), "vss"),
-        nfet(f"{prefix}.xn2", 1.5, 0.15, 1, net("x2"), net("x1"), net("b")),
-        nfet(f"{prefix}.xn3", 1.5, 0.15, 1, net("b"), ck, "vss"),
+        nfet(f"{prefix}.xna", 0.42, 0.15, 1, net("a"), net("qb"), "vss"),
+        nfet(f"{prefix}.xn2", 2, 0.15, 1, net("x2"), net("x1"), net("b")),
+        nfet(f"{prefix}.xn3", 2, 0.15, 1, net("b"), ck, "vss"),
         nfet(f"{prefix}.xn4", 1.5, 0.15, 1, net("qb"), ck, net("c")),
         nfet(f"{prefix}.xn5", 1.5, 0.15, 1, net("c"), net("x2"), "vss"),
         nfet(f"{prefix}.xnq", 1, 0.15, 1, q, net("qb"), "vss"),
@@ -170,8 +176,10 @@ def divider(prefix, ck, q):
     pfets = [
         pfet(f"{prefix}.xp1", 2, 0.15, 1, net("a"), net("qb"), "vdd"),
         pfet(f"{prefix}.xp2", 2, 0.15, 1, net("x1"), ck, net("a")),
-        pfet(f"{prefix}.xp3", 1.5, 0.15, 1, net("x2"), ck, "vdd"),
+        pfet(f"{prefix}.xp3", 2, 0.15, 1, net("x2"), ck, "vdd"),
+        pfet(f"{prefix}.xpb", 0.42, 0.15, 1, net("b"), ck, "vdd"),
         pfet(f"{prefix}.xp4", 4, 0.15, 2, net("qb"), net("x2"), "vdd"),
+        pfet(f"{prefix}.xpc", 0.42, 0.15, 1, net("c"), net("x2"), "vdd"),
         pfet(f"{prefix}.xpq", 2.5, 0.15, 1, q, net("qb"), "vdd"),
     ]
     return nfets, pfets
@@ -188,6 +196,7 @@ def gating_latch(prefix, d, gated, ck, ckb, clear_b):
         nfet(f"{prefix}.xclear.xn", 0.5, 0.15, 1, net("clear"), clear_b, "vss"),
         nfet(f"{prefix}.xnback2", 0.42, 0.5, 1, net("x"), ckb, net("nback")),
         nfet(f"{prefix}.xnback1", 0.42, 0.5, 1, net("nback"), net("xb"), "vss"),
+        nfet(f"{prefix}.xnbackpre", 0.42, 2, 1, net("pback"), net("xb"), "vss"),
         nfet(f"{prefix}.xndelay1", 1.2, 0.15, 1, net("xb"), net("x"), "vss"),
         nfet(f"{prefix}.xnq", 8, 0.15, 2, gated, net("xb"), "vss"),
     ]
@@ -198,6 +207,7 @@ def gating_latch(prefix, d, gated, ck, ckb, clear_b):
         pfet(f"{prefix}.xclear.xp", 1, 0.15, 1, net("clear"), clear_b, "vdd"),
         pfet(f"{prefix}.xpback2", 0.42, 0.5, 1, net("x"), ck, net("pback")),
         pfet(f"{prefix}.xpback1", 0.42, 0.5, 1, net("pback"), net("xb"), "vdd"),
+        pfet(f"{prefix}.xpbackpre", 0.42, 2, 1, net("nback"), net("xb"), "vdd"),
         pfet(f"{prefix}.xpdelay1", 5, 0.15, 1, net("xb"), net("x"), "vdd"),
         pfet(f"{prefix}.xpq", 10, 0.15, 2, gated, net("xb"), "vdd"),
     ]
@@ -522,12 +532,15 @@ RELEASE_SLOW_N, RELEASE_SLOW_P = joined(
     latch("xsync1b", "sync1_mid", "sync1", "half", "half_b", "awake"),
     ([nfet("xnrequest3", 1.5, 0.15, 1, "nrequest2", "en", "vss"),
       nfet("xnrequest2", 1.5, 0.15, 1, "nrequest1", "release", "nrequest2"),
-      nfet("xnrequest1", 1.5, 0.15, 1, "request_b", "swinging", "nrequest1")],
-     [pfet("xprequest1", 1, 0.15, 1, "request_b", "swinging", "vdd"),
+      nfet("xnrequest1", 1.5, 0.15, 1, "request_b", "qualified", "nrequest1")],
+     [pfet("xprequest1", 1, 0.15, 1, "request_b", "qualified", "vdd"),
       pfet("xprequest2", 1, 0.15, 1, "request_b", "release", "vdd"),
       pfet("xprequest3", 1, 0.15, 1, "request_b", "en", "vdd")]),
     inverter("xrequest", "request_b", "request"),
     schmitt("xschmitt", "det", "swinging"),
+    ([nfet("xnqualify", 1, 0.15, 1, "qualify_ramp", "en_b", "vss")], []),
+    schmitt("xqualify", "qualify_ramp", "qualified_b"),
+    inverter("xqualified", "qualified_b", "qualified"),
     ([nfet("xnref", 10, 0.5, 2, "ref", "ref", "vss"),
       nfet("xnrefoff", 0.5, 0.15, 1, "ref", "go_b", "vss")],
      [pfet("xpreset", 2, 0.15, 1, "det", "en_late", "vdd"),
@@ -553,6 +566,8 @@ PASSIVES = [
     capacitor("xcdelay", 8.0, "en_slow", "vss"),
     resistor("xrawake", 0.69, 84.0, 10, "hold", "hold_drain"),
     capacitor("xcawake", 10.0, "hold", "vss"),
+    resistor("xrqualify", 0.69, 42.0, 6, "swinging", "qualify_ramp"),
+    capacitor("xcqualify", 5.0, "qualify_ramp", "vss"),
 ]
 
 
