@@ -9,8 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy
 
 from clockmeas.report import NANOSECOND, Report, load, run_folder, supply_voltage
-from clockmeas.waveform import (MeasurementError, crossings, envelope, frequency,
-                                require_settled, runt_pulses, settled, t90, worst)
+from clockmeas.waveform import (MeasurementError, count_runts, crossings, envelope, frequency,
+                                require_settled, settled, t90, worst)
 
 BENCH = "post_restart"
 CODES = (0, 15)
@@ -18,7 +18,6 @@ DISABLES_NS = (5, 30, 100)
 DISABLE_TOLERANCE = 2.0 * NANOSECOND
 FINAL_WINDOW = 5.0 * NANOSECOND
 DRIFT_LIMIT = 0.01
-RUNT_FRACTION = 0.4
 
 # The amplitude from 15 to 10 ns before a window's end must not lie more than
 # 1% below its final amplitude, so a window cut while the tank still rises
@@ -32,8 +31,7 @@ MINIMUM_AMPLITUDE_V = 0.1
 
 def count_window_runts(time, clk2x, vdd, period, start, stop):
     keep = time <= stop
-    return runt_pulses(time[keep], clk2x[keep], vdd / 2, period, start=start,
-                       fraction=RUNT_FRACTION)
+    return count_runts(time[keep], clk2x[keep], vdd, period, start)
 
 
 def enable_windows(time, en, vdd):

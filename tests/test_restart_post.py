@@ -38,7 +38,8 @@ def enable_wave(time, rises, falls):
     return numpy.interp(time, points, levels)
 
 
-def write_restart(folder, code, constants, dead=(), runt_at=(), disables=(5, 30, 100)):
+def write_restart(folder, code, constants, dead=(), runt_at=(), disables=(5, 30, 100),
+                  partial_at=()):
     # constants: rise time constant after the first enable and after each re-enable
     print(f"writing restart_code{code}.txt: constants {constants}, dead {dead}", flush=True)
     rises, falls, stop = enable_times(disables)
@@ -70,6 +71,11 @@ def write_restart(folder, code, constants, dead=(), runt_at=(), disables=(5, 30,
     for index in runt_at:
         at = rises[index] + 0.1 * NS
         clock = numpy.where((time > at) & (time < at + 30e-12), VDD, clock)
+
+    # put a 100 ps pulse that reaches only 0.5 V into the given windows
+    for index in partial_at:
+        at = rises[index] + 0.1 * NS
+        clock = numpy.where((time > at) & (time < at + 100e-12), 0.5, clock)
     columns = {"v(en)": enable_wave(time, rises, falls),
                "v(tank_p)": 0.9 + amplitude / 2 * numpy.sin(phase),
                "v(tank_n)": 0.9 - amplitude / 2 * numpy.sin(phase),
@@ -124,6 +130,16 @@ def test_restart_runts_per_window(tmp_path):
     assert figures["restart_code15_off30_runts"] == 1
     assert figures["restart_runts"] == 1
     assert figures["restart_startup_ns"] == pytest.approx(t90(1 * NS), abs=0.05)
+
+
+def test_restart_partial_pulse_counts(tmp_path):
+    write_restart(tmp_path, 0, [1 * NS] * 4)
+    write_restart(tmp_path, 15, [1 * NS] * 4, partial_at=(2,))
+    code, figures = run_post("post_restart.py", tmp_path)
+    assert figures["restart_code15_off30_runts"] == 1
+    assert figures["restart_code15_off5_runts"] == 0
+    assert figures["restart_code0_off30_runts"] == 0
+    assert figures["restart_runts"] == 1
 
 
 def test_restart_wrong_disable_length_fails(tmp_path):
