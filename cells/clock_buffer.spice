@@ -97,32 +97,56 @@ xnin2 x ck nin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xnin1 nin d foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpq q x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnq q x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* stack holds
+* Each stack's middle node is held at the far rail while its data device is
+* off. Left floating, such a node is lifted past the rail by the clock's
+* gate-drain charge, with the other terminal of its device at a rail.
+xnpre pin d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xppre nin d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * keeper, weaker than the input path
 xpback1 pback q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback1 nback q foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* clear
+* weak holds on the keeper's middle nodes, 2 um channels as in the gating latch
+* A keeper made of a weak inverter, never switched off, slowed every flop
+* and cut the first clk2x pulse to 69 ps at ss_cold.
+xnbackpre pback q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpbackpre nback q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* clear, with the footer's node held high while cleared
 xnfoot foot clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfoot foot clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpclear x clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends clock_buffer_latch
 
 * divide-by-2, true single-phase clock
 * Dynamic nodes are fine here because the divider only runs while the chain
-* toggles, and the release latches hold their state statically. About 6.5 um
-* of clocked gate.
+* toggles, and the release latches hold their state statically. About 8 um
+* of clocked gate. A divider of two static latches divided by 7 at ss_cold.
 .subckt clock_buffer_divider ck q vdd vss
 * series pfets twice the nfet, so x1 rises within a 100 ps low phase at ss_cold
 xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 x1 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn2 x2 x1 b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 2 um, so the holds below leave it dividing by 2 at ss_cold, not by 3
+xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 x2 x1 b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * qb rises only while ck is high, so its pfet is wide enough to get there in 100 ps
 xp4 qb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* stack holds
+* Each stack's middle node is held at the far rail while its outer device is
+* off. Floating, the node between the series pfets was lifted by the clock
+* to 2.282 V at ff_cold.
+xna a qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc c x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output buffer for the flops' clocks, about 8 um of gate
 xpq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xnq q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -179,11 +203,20 @@ xpq open xb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=1
 xnq open xb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * keeper, 0.5 um channels
 * With minimum channels it pulled a half-flipped x back in the next opaque
-* phase, and x took a second period to flip.
+* phase, and x took a second period to flip. A weak inverter from xb that is
+* never switched off fought the input for the whole of s1's low phase, and x
+* never flipped at ss_cold.
 xpback1 pback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback1 nback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* weak holds on the keeper's middle nodes
+* Floating, pback was lifted to 2.248 V at ff_cold. The holds have 2 um
+* channels because each meets the input through the keeper's clocked device
+* while s1 and s2 overlap, and minimum holds left a 1.2 V partial clk2x pulse
+* at every release at ss_cold.
+xnbackpre pback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpbackpre nback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * clear pulls x low, so open goes low
 * The master clears at the same time, so d is high and the input pfets are
 * off by then.
@@ -259,10 +292,10 @@ xschmitt det swinging vdd vss clock_buffer_schmitt
 * en enters here rather than clearing the flops, so a stop passes the same
 * retiming as a release. Cleared at once by en, the flops let the gate close
 * at any phase, and 7 of 21 stops at ss_hot left a partial last pulse.
-xprequest1 request_b swinging vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprequest1 request_b qualified vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprequest2 request_b release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprequest3 request_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnrequest1 request_b swinging nrequest1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnrequest1 request_b qualified nrequest1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnrequest2 nrequest1 release nrequest2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnrequest3 nrequest2 en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrequest request_b request vdd vss clock_buffer_inverter
@@ -286,6 +319,19 @@ xawake2 hold_b awake vdd vss clock_buffer_inverter
 xtap3 s1 divider_clock vdd vss clock_buffer_tap
 xdivider divider_clock half vdd vss clock_buffer_divider
 xhalf half half_b vdd vss clock_buffer_tap
+
+* swing qualification
+* The request waits about 1.5 ns after swinging rises, on 20 kohm and 50 fF,
+* so the driver's inner stages have switched cleanly for several more
+* periods. At ss_cold the clock was released while the tank amplitude was
+* still rising, and the start-up runs carried a partial pulse. en_b clears
+* the delay at once, as it clears en_slow. A count of halved clock cycles was
+* tried first and loaded the divider until it stopped toggling at ss_cold.
+xrqualify swinging qualify_ramp vss sky130_fd_pr__res_high_po w=0.69 l=42
+xcqualify qualify_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xnqualify qualify_ramp en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqualify qualify_ramp qualified_b vdd vss clock_buffer_schmitt
+xqualified qualified_b qualified vdd vss clock_buffer_inverter
 
 * two synchronising flops on the halved clock, cleared once the stages stop
 xsync1a request sync1_mid half_b half awake vdd vss clock_buffer_latch
