@@ -505,7 +505,7 @@ class Router:
                 for other, u0, v0, u1, v1, second in ordered[index + 1:]:
                     if u0 >= x1 + widest:
                         break
-                    apart = max(space, second)
+                    apart = max(space, second) - 1e-6
                     near = u0 < x1 + apart and x0 < u1 + apart and v0 < y1 + apart and y0 < v1 + apart
                     touching = u0 <= x1 and x0 <= u1 and v0 <= y1 and y0 <= v1
                     if near and (other != net or not touching):
@@ -575,9 +575,9 @@ def numbered(nets):
     return {net: index for index, net in enumerate(nets)}
 
 
-FAST_TRACKS = {"s1": 0, "sync1": 1, "sync2_mid": 1, "xdivider_x2": 1, "xgate_clear": 1, "xstage_x": 1, "xsync2b_nback": 1, "awake": 2, "xgate_nback": 2, "open": 3, "xdivider_qb": 3, "xgate_pback": 3, "xstage_nback": 3, "xstage_nin": 3, "xstage_pback": 3, "xsync2a_pin": 3, "xsync2a_x": 3, "xsync2b_pback": 3, "half_b": 4, "staged": 4, "xgate_xb": 4, "half": 5, "xgate_nin": 5, "xstage_foot": 5, "staged_b": 6, "xdivider_b": 6, "xstage_pin": 6, "xsync2a_foot": 6, "xsync2b_x": 6, "xdivider_c": 7, "xdivider_x1": 7, "xgate_pin": 7, "xsync2a_nback": 7, "xsync2a_pback": 7, "xsync2b_foot": 7, "sync2": 8, "xgate_x": 8, "xsync2a_nin": 8, "xsync2b_pin": 8, "xdivider_a": 9, "xsync2b_nin": 9, "divider_clock": 10, "s2": 11}
-SLOW_TRACKS = {"en_late": 0, "vss": 0, "det": 1, "ref_top": 1, "awake": 2, "en_b": 3, "xschmitt_nmid": 3, "xschmitt_pmid": 3, "xsync1a_foot": 3, "xsync1a_pback": 3, "xsync1b_nin": 3, "xsync1b_x": 3, "go_b": 4, "sync1": 4, "en_slow": 5, "half_b": 5, "nrequest1": 5, "nrequest2": 5, "request_b": 5, "xsync1b_pback": 5, "hold_drain": 6, "request": 6, "en": 7, "half": 7, "hold": 8, "release": 8, "sync1_mid": 8, "xsync1a_nin": 8, "xsync1a_pin": 8, "xsync1b_nback": 8, "hold_b": 9, "ref": 9, "vdd": 10, "xsync1a_x": 10, "xsync1b_pin": 10, "swinging": 11, "xsync1a_nback": 11, "xsync1b_foot": 11}
-PASSIVE_TRACKS = {"hold_drain": 0, "ref_top": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "en": 3, "hold": 3}
+FAST_TRACKS = {"s1": 0, "staged": 1, "sync1": 1, "sync2_mid": 1, "xdivider_qb": 1, "xgate_nin": 1, "xgate_xb": 1, "xstage_pin": 1, "xsync2b_nback": 1, "awake": 2, "xgate_nback": 2, "staged_b": 3, "sync2": 3, "xstage_nback": 3, "xsync2a_pin": 3, "xsync2b_pin": 3, "half_b": 4, "xgate_x": 4, "xstage_x": 4, "half": 5, "open": 5, "xstage_foot": 5, "divider_clock": 6, "xgate_pin": 6, "xstage_nin": 6, "xstage_pback": 6, "xsync2a_x": 6, "xsync2b_x": 6, "xdivider_a": 7, "xdivider_c": 7, "xgate_clear": 7, "xsync2a_nin": 7, "xsync2a_pback": 7, "xsync2b_foot": 7, "xdivider_x1": 8, "xgate_pback": 8, "xsync2a_foot": 8, "xsync2b_nin": 8, "xsync2b_pback": 8, "xdivider_x2": 9, "xsync2a_nback": 9, "xdivider_b": 10, "s2": 11}
+SLOW_TRACKS = {"en_late": 0, "vss": 0, "det": 1, "hold": 1, "awake": 2, "en_b": 3, "release": 3, "xsync1a_foot": 3, "xsync1b_foot": 3, "qualify_ramp": 4, "sync1": 4, "half_b": 5, "hold_b": 5, "vdd": 5, "xqualify_pmid": 5, "go_b": 6, "request": 6, "xschmitt_pmid": 6, "half": 7, "qualified": 7, "nrequest1": 8, "nrequest2": 8, "qualified_b": 8, "request_b": 8, "sync1_mid": 8, "xsync1a_nin": 8, "en_slow": 9, "ref": 9, "ref_top": 10, "xsync1a_pback": 10, "xsync1a_pin": 10, "xsync1b_nin": 10, "swinging": 11, "xsync1a_x": 11, "xsync1b_x": 11, "en": 12, "xsync1a_nback": 12, "xsync1b_pin": 12, "xqualify_nmid": 13, "xsync1b_nback": 13, "hold_drain": 14, "xsync1b_pback": 14, "xschmitt_nmid": 15}
+PASSIVE_TRACKS = {"hold_drain": 0, "ref_top": 0, "swinging": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "qualify_ramp": 2, "en": 3, "hold": 3}
 
 # supply and ground taps from each channel to its rails
 RAIL_TAPS = {0: [("vdd", 20.0), ("vss", 10.0)], 2: [("vss", 0.0), ("vdd", 33.7)], 3: [("vdd", 25.6), ("vss", 43.25)]}
@@ -592,7 +592,8 @@ LINKS = [
     ("s1", 85.3, 0, 1), ("s2", 86.7, 0, 1), ("open", 86.0, 0, 1), ("awake", 6.4, 0, 1),
     ("awake", 1.15, 1, 2), ("sync1", 1.9, 1, 2), ("half_b", 2.65, 1, 2), ("half", 3.4, 1, 2),
     ("ref", 4.2, 0, 2), ("ref", 4.2, 2, 3), ("det", 0.4, 0, 2), ("det", 36.0, 2, 3),
-    ("ref_top", 72.7, 2, 3), ("en", 32.1, 2, 3), ("en_slow", 73.5, 2, 3), ("hold", 74.3, 2, 3), ("hold_drain", 75.1, 2, 3),
+    ("ref_top", 48.55, 2, 3), ("en", 32.1, 2, 3), ("en_slow", 97.25, 2, 3), ("hold", 98.05, 2, 3),
+    ("hold_drain", 50.65, 2, 3), ("swinging", 98.85, 2, 3), ("qualify_ramp", 99.65, 2, 3),
 ]
 
 
