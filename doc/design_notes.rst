@@ -1090,3 +1090,67 @@ with them. Since vdd itself reaches 1.979 V at ff_cold, any node that
 overshoots the rail by more than a few mV with the other terminal at a rail
 exceeds the 1.98 V rating, and edge-rate control on two stages cannot close
 the row.
+
+Clock buffer drawn: wiring loads stop the clock
+-----------------------------------------------
+
+The clock buffer is drawn by ``layout/clock_buffer.py`` in four pairs of
+rows. Each pair faces one routing channel, every net runs on its own metal 3
+track, and each device pin drops to its track on metal 2 from below or on
+metal 4 from above. The drawing passes DRC in KLayout and Magic and matches
+the schematic in netgen, but on its extraction the clock is never released.
+The clock buffer alone bench (``signoff/clock_buffer.toml``, buffer driven
+at 4.98 GHz with 0.474 V peak through 300 ohm) reads a clk2x swing of 1.81 V
+at ss_cold and 1.99 V at tt on the schematic, and under 10 mV at tt, ss_cold
+and ss_hot on the extraction.
+
+The cause is wiring capacitance. The schematic carried estimated loads of 2
+to 5 fF a node, and the extraction (merged netlist) gives these:
+
+========== ============= ==============
+Net        Estimate (fF) Extracted (fF)
+========== ============= ==============
+gate       2             12.3
+pre        2             16.5
+amp        2             15.7
+front_in   2             17.5
+first      2             15.5
+s1         2             31.5
+s2         2             24.1
+s3         2             11.1
+s4         3             12.7
+out        5             8.4
+sense      none          9.1
+det        none          58.2
+========== ============= ==============
+
+At tt the gain stage's output swing falls from 1.44 to 1.15 V peak-to-peak
+and front_in from 1.16 to 0.81 V, so first swings 1.06 V instead of rail to
+rail. s1 then stays between 0.44 and 1.34 V, the divide-by-2 stops, and the
+release flops never see a clock. sense couples only about 60% of amp's swing
+against 85% in the schematic, and det falls to 0.96 V in 28 ns where the
+schematic reaches 0.18 V in 15 ns. A scratch copy of the extracted netlist
+with all wiring capacitance halved still failed at ss_cold, and with none it
+worked, so the stages have less margin than the drawing costs.
+
+Three changes were made and kept. The rectifier, its bias resistor and its
+coupling MIM moved into the signal path's pfet row beside amp (amp 24.9 to
+15.7 fF, sense 21.5 to 9.1 fF). Every pfet of the front and driver now sits
+above its nfet, so first and the driver's stages run a few microns instead
+of 20. s1 and s2 take the outer tracks of their channels, with open's link
+between theirs, because their coupling counts twice. They were not enough.
+The clock path must be sized for the drawn loads (a stronger first driver
+stage and front, a tap buffer for the release logic's clocks off s1, lower
+load resistors in the gain stages), or drawn in abutting rows without a
+channel. Until then the whole-circuit benches simulate the schematic, and
+the row of the buffer alone stays open.
+
+Wide-metal notch beside a source strap
+--------------------------------------
+
+Magic reported met1.3a where a 0.4 um source strap joined a 3 um supply rail
+next to the rail's edge, though no two shapes were closer than 0.3 um. A
+wide device's source strap and the rail together formed metal that is 3 um
+wide in both directions, and the halo rule then applies to every feature
+attached within 0.28 um of it. Each source column now has its own 0.4 um
+strap to the rail, and the wide rails are 2.9 um, so no such region forms.
