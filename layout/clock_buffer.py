@@ -571,10 +571,6 @@ PASSIVES = [
 ]
 
 
-def numbered(nets):
-    return {net: index for index, net in enumerate(nets)}
-
-
 FAST_TRACKS = {"s1": 0, "staged": 1, "sync1": 1, "sync2_mid": 1, "xdivider_qb": 1, "xgate_nin": 1, "xgate_xb": 1, "xstage_pin": 1, "xsync2b_nback": 1, "awake": 2, "xgate_nback": 2, "staged_b": 3, "sync2": 3, "xstage_nback": 3, "xsync2a_pin": 3, "xsync2b_pin": 3, "half_b": 4, "xgate_x": 4, "xstage_x": 4, "half": 5, "open": 5, "xstage_foot": 5, "divider_clock": 6, "xgate_pin": 6, "xstage_nin": 6, "xstage_pback": 6, "xsync2a_x": 6, "xsync2b_x": 6, "xdivider_a": 7, "xdivider_c": 7, "xgate_clear": 7, "xsync2a_nin": 7, "xsync2a_pback": 7, "xsync2b_foot": 7, "xdivider_x1": 8, "xgate_pback": 8, "xsync2a_foot": 8, "xsync2b_nin": 8, "xsync2b_pback": 8, "xdivider_x2": 9, "xsync2a_nback": 9, "xdivider_b": 10, "s2": 11}
 SLOW_TRACKS = {"en_late": 0, "vss": 0, "det": 1, "hold": 1, "awake": 2, "en_b": 3, "release": 3, "xsync1a_foot": 3, "xsync1b_foot": 3, "qualify_ramp": 4, "sync1": 4, "half_b": 5, "hold_b": 5, "vdd": 5, "xqualify_pmid": 5, "go_b": 6, "request": 6, "xschmitt_pmid": 6, "half": 7, "qualified": 7, "nrequest1": 8, "nrequest2": 8, "qualified_b": 8, "request_b": 8, "sync1_mid": 8, "xsync1a_nin": 8, "en_slow": 9, "ref": 9, "ref_top": 10, "xsync1a_pback": 10, "xsync1a_pin": 10, "xsync1b_nin": 10, "swinging": 11, "xsync1a_x": 11, "xsync1b_x": 11, "en": 12, "xsync1a_nback": 12, "xsync1b_pin": 12, "xqualify_nmid": 13, "xsync1b_nback": 13, "hold_drain": 14, "xsync1b_pback": 14, "xschmitt_nmid": 15}
 PASSIVE_TRACKS = {"hold_drain": 0, "ref_top": 0, "swinging": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "qualify_ramp": 2, "en": 3, "hold": 3}
@@ -597,7 +593,7 @@ LINKS = [
 ]
 
 
-def row_pair(draw, router, rail_top, first, second, tracks):
+def row_pair(draw, rail_top, first, second, tracks):
     """Two facing rows around one channel, the first above the rail below it."""
     first_kind, first_items, first_rail, first_corridors = first
     second_kind, second_items, second_rail, second_corridors = second
@@ -629,7 +625,7 @@ def clock_buffer(wires=None):
             (("p", [], "vdd", ()), ("n", PASSIVES, "vss", ()), PASSIVE_TRACKS, RAIL_SINGLE)]
     pairs = []
     for first, second, tracks, next_rail in plan:
-        pair = row_pair(draw, router, rails[-1][2], first, second, tracks)
+        pair = row_pair(draw, rails[-1][2], first, second, tracks)
         pair["tracks"] = tracks
         pair["below"] = rails[-1]
         start = pair["top_base"] + RAIL_OFFSET
