@@ -1101,8 +1101,8 @@ metal 4 from above. The drawing passes DRC in KLayout and Magic and matches
 the schematic in netgen, but on its extraction the clock is never released.
 The clock buffer alone bench (``signoff/clock_buffer.toml``, buffer driven
 at 4.98 GHz with 0.474 V peak through 300 ohm) reads a clk2x swing of 1.81 V
-at ss_cold and 1.99 V at tt on the schematic, and under 10 mV at tt, ss_cold
-and ss_hot on the extraction.
+at ss_cold and 1.99 V at tt on the schematic, and at most 10.4 mV at any of
+the four corners on the extraction.
 
 The cause is wiring capacitance. The schematic carried estimated loads of 2
 to 5 fF a node, and the extraction (merged netlist) gives these:
@@ -1130,8 +1130,27 @@ rail. s1 then stays between 0.44 and 1.34 V, the divide-by-2 stops, and the
 release flops never see a clock. sense couples only about 60% of amp's swing
 against 85% in the schematic, and det falls to 0.96 V in 28 ns where the
 schematic reaches 0.18 V in 15 ns. A scratch copy of the extracted netlist
-with all wiring capacitance halved still failed at ss_cold, and with none it
-worked, so the stages have less margin than the drawing costs.
+with all wiring capacitance cut to a quarter still failed at ss_cold (s1
+between 0.23 and 1.20 V), and with none it worked, so the stages have less
+margin than any drawing of this size costs.
+
+With the drawn cell listed in a scratch copy of the models configuration,
+the whole circuit behaves the same way (signoff sim, extracted clock_buffer):
+
+============ ======== ========================================== ========
+Bench        Corner   Result                                     CPU (s)
+============ ======== ========================================== ========
+startup      tt       tank starts (t90 16.3 ns), clock_valid 999  465
+startup      ss_cold  tank starts (t90 27.5 ns), clock_valid 999  460
+release      ss_cold  21 of 21 arrivals never release             246
+stop         ss_cold  21 of 21 stops fail, nothing was released   294
+idle         tt       0 transitions                               110
+swing        ss_hot   0 V, the band search stops as on the        161
+                      schematic
+============ ======== ========================================== ========
+
+At tt the startup run also counted 72 partial clk2x pulses at code 0 while
+the gate was closed.
 
 Three changes were made and kept. The rectifier, its bias resistor and its
 coupling MIM moved into the signal path's pfet row beside amp (amp 24.9 to
