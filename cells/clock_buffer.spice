@@ -124,12 +124,13 @@ xpclear x clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 
 * divide-by-2, true single-phase clock
 * Dynamic nodes are fine here because the divider only runs while the chain
-* toggles, and the release latches hold their state statically. About 8 um
+* toggles, and the release latches hold their state statically. About 9 um
 * of clocked gate. A divider of two static latches divided by 7 at ss_cold.
 .subckt clock_buffer_divider ck q vdd vss
-* series pfets twice the nfet, so x1 rises within a 100 ps low phase at ss_cold
-xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pfets three times the nfet, so x1 rises within a 100 ps low phase
+* at ss_cold although a now starts from vss
+xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn1 x1 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 um, so the holds below leave it dividing by 2 at ss_cold, not by 3
 xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
