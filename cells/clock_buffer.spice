@@ -182,12 +182,13 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd
 * gating latch, transparent while ck is high and ckb low, inverting
 .subckt clock_buffer_gate d open ck ckb clear_b vdd vss
 * wide pfets, so x flips early in the 100 ps window at ss_cold
-* With 3 um and the holds, one first clk2x pulse in 21 came out 78.8 ps wide.
+* With 3 um and the holds, one first clk2x pulse in 21 came out 78.8 ps wide,
+* and with 4 um one enable in 21 of the stop bench left a 0.21 V partial pulse.
 * The clocked devices sit next to x. With the data devices there, the
 * stacks' middle nodes floated and were kicked past the rails by the clock,
 * 2.31 V drain to source at ff_cold.
-xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The closing path starts a stage later, from s2, so its devices are wider
 * and the inverters below are skewed to close fast.
 xnin2 x ck nin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

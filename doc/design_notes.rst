@@ -1090,3 +1090,66 @@ with them. Since vdd itself reaches 1.979 V at ff_cold, any node that
 overshoots the rail by more than a few mV with the other terminal at a rail
 exceeds the 1.98 V rating, and edge-rate control on two stages cannot close
 the row.
+
+Floating nodes of the release logic
+-----------------------------------
+
+Three nodes of the release logic floated and were lifted past the rail by
+the clock. The divide-by-2 had a node between its series pfets, each latch
+had a middle node in every clocked stack, and the gating latch's keeper had
+two. Each stack's middle node is now held at the far rail while its outer
+device is off, by a 0.42 um device gated like the outer one. The holds on
+the data stacks agree with the data, so they have minimum channels. The
+holds on the keeper stacks meet the input through the keeper's clocked
+device while s1 and s2 overlap, and they have 2 um channels.
+
+Four arrangements failed on the way (release probe deck, the clock buffer
+alone driven as in the release bench, schematic, ss_cold).
+
+1. Holds with minimum channels on the keeper stacks. The gating latch's
+   storage node was pulled back during each overlap, and every release left
+   a partial clk2x pulse of 1.19 to 1.22 V (release bench, 21 of 21).
+2. Keepers made of a weak inverter with 1 um channels and no clocked
+   device. Such a keeper fights the input for the whole of s1's low phase.
+   The gating latch never flipped, and the flops became slow enough to cut
+   one first clk2x pulse to 69 ps.
+3. A divide-by-2 made of two static latches. It divided by 7 at ss_cold.
+4. The true single-phase divider with holds and its original sizes. It
+   divided by 3 at ss_cold, because the node between the series pfets now
+   starts each rise from vss. The series pfets are now 3 um and the second
+   stage 2 um, and it divides by 2 at every corner in a block test driven
+   through two tap inverters.
+
+The gating latch's input pfets are 4 um, up from 3 um. With 3 um and the
+holds, one first clk2x pulse in 21 came out 78.8 ps wide against the
+80.3 ps limit (release bench, ss_cold). With 4 um the first pulse is 91.4 to
+91.5 ps wide (b5_release_ss_cold).
+
+The divider's three dynamic nodes (x1, x2 and qb) remain. They hold charge
+for half a clock period while the chain toggles and are not in a stack.
+
+Release delayed after the detector
+----------------------------------
+
+The request now waits for swinging to pass a 20 kohm and 50 fF delay and a
+Schmitt stage, about 3.5 ns at ss_cold (release probe deck, swinging at
+14.0 ns and qualified at 17.5 ns), so the driver's inner stages have run for
+that long before the retiming starts. en_b clears the delay at once, as it
+clears en_slow. The release bench's first release now arrives 20 ns after
+the start instead of 16 ns, and the stop bench holds en high for 22 ns in
+each window, so that both still find the clock qualified.
+
+A count of halved clock cycles was tried first, three flops on the divider's
+output. Its clock taps loaded the divider's output until the halved clock
+stopped toggling at ss_cold, and the request never rose.
+
+With the delay and the changes in "Floating nodes of the release logic",
+the start-up bench at ss_cold (b4_startup_ss_cold, extracted core,
+schematic clock_buffer, gating latch input pfets still 3 um) counts no runt
+at code 0 or code 15, against one 87.9 ps pulse at code 15 before
+(base_startup_ss_cold). In that run the tank had settled about 3 ns before
+the pulse, so the pulse did not come from the tank amplitude. In a start-up
+probe deck at code 15 the gating latch's storage node rose over two of s1's
+low phases before open rose, and open rising late in s3's high phase cuts
+the first pulse. t90 is 27.5 ns and the first valid clock comes 37.8 ns after
+enable, against 32.7 ns before.
