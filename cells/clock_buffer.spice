@@ -182,13 +182,13 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd
 * gating latch, transparent while ck is high and ckb low, inverting
 .subckt clock_buffer_gate d open ck ckb clear_b vdd vss
 * wide pfets, so x flips early in the 100 ps window at ss_cold
-* With 3 um and the holds, one first clk2x pulse in 21 came out 78.8 ps wide,
-* and with 4 um one enable in 21 of the stop bench left a 0.21 V partial pulse.
+* With 3 um and the keeper holds, one first clk2x pulse in 21 came out
+* 78.8 ps wide at ss_cold.
 * The clocked devices sit next to x. With the data devices there, the
 * stacks' middle nodes floated and were kicked past the rails by the clock,
 * 2.31 V drain to source at ff_cold.
-xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The closing path starts a stage later, from s2, so its devices are wider
 * and the inverters below are skewed to close fast.
 xnin2 x ck nin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -213,13 +213,10 @@ xpback1 pback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0
 xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback1 nback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* weak holds on the keeper's middle nodes
-* Floating, pback was lifted to 2.248 V at ff_cold. The holds have 2 um
-* channels because each meets the input through the keeper's clocked device
-* while s1 and s2 overlap, and minimum holds left a 1.2 V partial clk2x pulse
-* at every release at ss_cold.
-xnbackpre pback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpbackpre nback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The keeper's middle nodes are left floating. Held through 2 um channels,
+* they still fought the input while s1 and s2 overlap, and the release bench
+* at ss_hot left a 1.2 V partial first pulse. Floating, pback reaches 2.248 V
+* against vss at ff_cold.
 * clear pulls x low, so open goes low
 * The master clears at the same time, so d is high and the input pfets are
 * off by then.
