@@ -26,7 +26,7 @@ rdbl dbl_src dbl 300
 * up to about 3.2 ns at ss_cold.
 ven en_src 0 pulse(0 {vdd} 0.5n 50p 50p 1 2)
 ren en_src en 200
-vrelease release_src 0 pulse(0 {vdd} 16n 50p 50p 4n 9.0462n)
+vrelease release_src 0 pulse(0 {vdd} 20n 50p 50p 4n 9.0462n)
 rrelease release_src release 200
 
 xbuffer dbl clk2x en release vdd vss clock_buffer
@@ -49,13 +49,13 @@ let temperature = @rcorner[temp]
 if temperature > 50
   alter @vdbl[sin] = [ $&vdd_level 0.481 4.83e9 ]
   alter rdbl = 370
-  alter @vrelease[pulse] = [ 0 $&vdd_level 16e-9 5e-11 5e-11 4e-9 9.3267e-9 ]
+  alter @vrelease[pulse] = [ 0 $&vdd_level 20e-9 5e-11 5e-11 4e-9 9.3267e-9 ]
 end
 echo "release: temperature $&temperature C"
 
 * sweep the arrival in one run
 save v(en) v(release) v(dbl) v(clk2x)
-tran 1p 212n 0 2p
+tran 2p 216n 0 4p
 wrdata release.txt v(en) v(release) v(dbl) v(clk2x)
 .endc
 .end

@@ -20,7 +20,11 @@ vdbl dbl_src 0 sin({vdd} 0.474 4.98e9)
 rdbl dbl_src dbl 300
 
 * control pins through 200 ohm
-ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 18.5n {vdd} 18.55n 0)
+* en rises every 148 periods plus 10 ps, so its 21 falls step across one
+* period in a single run. Each enable lasts 22 ns, about 2 ns past the
+* release at ss_hot, and each disable at least 7.6 ns, over twice the stop
+* limit.
+ven en_src 0 pulse(0 {vdd} 0.5n 50p 50p 22n 29.7289n)
 ren en_src en 200
 vrelease release_src 0 {vdd}
 rrelease release_src release 200
@@ -45,26 +49,15 @@ let temperature = @rcorner[temp]
 if temperature > 50
   alter @vdbl[sin] = [ $&vdd_level 0.481 4.83e9 ]
   alter rdbl = 370
+  alter @ven[pulse] = [ 0 $&vdd_level 5e-10 5e-11 5e-11 2.2e-8 2.98237e-8 ]
 end
 echo "stop: temperature $&temperature C"
-setplot const
 
-* sweep en's fall across one period, a run each
-* Each run starts from enable, because a re-enable restarts the detector's
-* hold-off. A 4 ps step limit keeps the 21 runs to a few minutes.
-let step = 0
-while step < 21
-  let fall = 18.5e-9 + step * 1e-11
-  let fall_end = fall + 5e-11
-  alter @ven[pwl] = [ 0 0 5e-10 0 5.5e-10 $&vdd_level $&fall $&vdd_level $&fall_end 0 ]
-  save v(en) v(dbl) v(clk2x)
-  tran 2p 26n 0 4p
-  set index = "$&step"
-  set file = stop_{$index}.txt
-  wrdata $file v(en) v(dbl) v(clk2x)
-  echo "stop: en falls at $&fall s, written to $file"
-  setplot const
-  let step = step + 1
-end
+* sweep en's fall in one run
+* A step limit of 10 ps stopped the chain from toggling at all, so 4 ps is
+* kept.
+save v(en) v(dbl) v(clk2x)
+tran 2p 627n 0 4p
+wrdata stop.txt v(en) v(dbl) v(clk2x)
 .endc
 .end

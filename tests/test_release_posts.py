@@ -60,8 +60,8 @@ def clock_between(start, stop):
 
 
 def release_case(folder, latency=1.2 * NS, partial_at=None, short_at=None, skip=None):
-    time = numpy.arange(0.0, 212 * NS, 2 * PS)
-    arrivals = [16 * NS + index * (45 * PERIOD + 10 * PS) for index in range(21)]
+    time = numpy.arange(0.0, 216 * NS, 2 * PS)
+    arrivals = [20 * NS + index * (45 * PERIOD + 10 * PS) for index in range(21)]
     release_edges = [edge for arrival in arrivals for edge in (arrival, arrival + 4 * NS)]
     clock_edges = []
     for index, arrival in enumerate(arrivals):
@@ -96,7 +96,7 @@ def test_clean_releases(tmp_path):
 
 def test_partial_pulse_counts(tmp_path):
     # one before the first release, one while the clock is stopped
-    for moment in (15 * NS, 22.5 * NS):
+    for moment in (15 * NS, 27.5 * NS):
         release_case(tmp_path, partial_at=moment)
         code, figures = run_post("post_release.py", tmp_path)
         assert figures["release_runts"] == 1
@@ -104,7 +104,7 @@ def test_partial_pulse_counts(tmp_path):
 
 
 def test_short_pulse_counts(tmp_path):
-    release_case(tmp_path, short_at=40 * NS)
+    release_case(tmp_path, short_at=44 * NS)
     code, figures = run_post("post_release.py", tmp_path)
     assert figures["release_runts"] == 1
 
@@ -130,51 +130,79 @@ def test_missing_and_garbled_release_file(tmp_path):
     assert figures["release_runts"] == 999
 
 
-def stop_case(folder, step, fall, stop_delay=2.5 * NS, partial=False, keeps_running=False):
-    time = numpy.arange(0.0, 26 * NS, 2 * PS)
-    stop = fall + 20 * NS if keeps_running else fall + stop_delay
-    clock_edges = clock_between(17 * NS, stop)
+STOP_SPACING = 148 * PERIOD + 10 * PS
+
+
+def stop_run(folder, changes=None, falls=21):
+    # en high for 22 ns in each window, a window every 148 periods plus 10 ps
+    changes = changes or {}
+    time = numpy.arange(0.0, 627 * NS, 5 * PS)
+    enables = [0.5 * NS + index * STOP_SPACING for index in range(21)]
+    en_edges, clock_edges, bumps = [], [], []
+    for index, enable in enumerate(enables):
+        change = changes.get(index, {})
+        fall = enable + 22 * NS
+        if index < falls:
+            en_edges += [enable, fall]
+        else:
+            en_edges += [enable]
+            break
+        end = enable + STOP_SPACING
+        stop = end - PERIOD if change.get("keeps_running") else fall + 2.5 * NS
+        clock_edges += clock_between(enable + 17 * NS, stop)
+        if change.get("partial"):
+            bumps.append(stop + PERIOD)
     clock = steps(time, clock_edges)
-    if partial:
-        bump = (time > stop + PERIOD) & (time < stop + PERIOD + 80 * PS)
-        clock[bump] = 0.7
-    columns = {"v(en)": steps(time, [0.5 * NS, fall]),
+    for moment in bumps:
+        clock[(time > moment) & (time < moment + 80 * PS)] = 0.7
+    columns = {"v(en)": steps(time, en_edges),
                "v(dbl)": VDD + 0.47 * numpy.sin(2 * numpy.pi * FREQUENCY * time),
                "v(clk2x)": clock}
-    write_wrdata(folder / f"stop_{step}.txt", time, columns)
-
-
-def stop_cases(folder, changes=None):
-    changes = changes or {}
-    for step in range(21):
-        stop_case(folder, step, 18.5 * NS + step * 10 * PS, **changes.get(step, {}))
+    print(f"writing stop.txt: {falls} falls, changes {changes}", flush=True)
+    write_wrdata(folder / "stop.txt", time, columns)
 
 
 def test_clean_stops(tmp_path):
-    stop_cases(tmp_path)
+    stop_run(tmp_path)
     code, figures = run_post("post_stop.py", tmp_path)
     assert code == 0
     assert figures["stop_runts"] == 0
     assert figures["stop_failed_falls"] == 0
     assert figures["stop_latency_max_ns"] == pytest.approx(2.5, abs=PERIOD / NS + 0.05)
+    assert figures["measure_errors"] == 0
 
 
 def test_partial_pulse_after_a_stop_counts(tmp_path):
-    stop_cases(tmp_path, {4: {"partial": True}})
+    stop_run(tmp_path, {4: {"partial": True}})
     code, figures = run_post("post_stop.py", tmp_path)
     assert figures["stop_runts"] == 1
+    assert figures["stop_failed_falls"] == 0
 
 
 def test_clock_that_keeps_running_fails(tmp_path):
-    stop_cases(tmp_path, {12: {"keeps_running": True}})
+    stop_run(tmp_path, {12: {"keeps_running": True}})
     code, figures = run_post("post_stop.py", tmp_path)
     assert figures["stop_failed_falls"] == 1
     assert figures["stop_runts"] == 999
 
 
-def test_missing_stop_file_fails(tmp_path):
-    stop_cases(tmp_path)
-    (tmp_path / "stop_20.txt").unlink()
+def test_missing_fall_fails(tmp_path):
+    stop_run(tmp_path, falls=20)
     code, figures = run_post("post_stop.py", tmp_path)
-    assert figures["stop_failed_falls"] == 1
+    assert figures["stop_failed_falls"] == 21
+    assert figures["stop_runts"] == 999
+    assert figures["measure_errors"] >= 1
+
+
+def test_missing_and_garbled_stop_file(tmp_path):
+    code, figures = run_post("post_stop.py", tmp_path)
+    assert figures["stop_runts"] == 999
+    assert figures["measure_errors"] >= 1
+
+    stop_run(tmp_path)
+    path = tmp_path / "stop.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = " ".join(lines[500].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_post("post_stop.py", tmp_path)
     assert figures["stop_runts"] == 999
