@@ -1094,39 +1094,45 @@ the row.
 Floating nodes of the release logic
 -----------------------------------
 
-Three nodes of the release logic floated and were lifted past the rail by
-the clock. The divide-by-2 had a node between its series pfets, each latch
-had a middle node in every clocked stack, and the gating latch's keeper had
-two. Each stack's middle node is now held at the far rail while its outer
-device is off, by a 0.42 um device gated like the outer one. The holds on
-the data stacks agree with the data, so they have minimum channels. The
-holds on the keeper stacks meet the input through the keeper's clocked
-device while s1 and s2 overlap, and they have 2 um channels.
+Nodes of the release logic floated and were lifted past the rail by the
+clock. The divide-by-2 had a node between its series pfets, each latch had
+a middle node in every clocked stack, and the gating latch's keeper had two.
+In the divide-by-2 and the latches, each stack's middle node is now held at
+the far rail while its outer device is off, by a 0.42 um device gated like
+the outer one. The holds on the data stacks agree with the data, so they
+have minimum channels. The holds on the latches' keeper stacks meet the
+input through the keeper's clocked device while the clocks overlap, so they
+have 2 um channels. The latch's clear footer is held high while cleared.
 
-Four arrangements failed on the way (release probe deck, the clock buffer
-alone driven as in the release bench, schematic, ss_cold).
+The gating latch's keeper nodes are left floating. No hold was found that
+leaves its storage node free to flip within one of s1's low phases.
+
+Five arrangements failed on the way (release probe deck, the clock buffer
+alone driven as in the release bench, schematic, unless a run is named).
 
 1. Holds with minimum channels on the keeper stacks. The gating latch's
-   storage node was pulled back during each overlap, and every release left
-   a partial clk2x pulse of 1.19 to 1.22 V (release bench, 21 of 21).
-2. Keepers made of a weak inverter with 1 um channels and no clocked
+   storage node was pulled back during each overlap of s1 and s2, and every
+   release left a partial clk2x pulse of 1.19 to 1.22 V (release bench,
+   ss_cold, 21 of 21).
+2. Holds with 2 um channels on the gating latch's keeper. One first clk2x
+   pulse in 21 came out 78.8 ps wide at ss_cold with 3 um input pfets, and
+   with 4 um the release bench at ss_hot still left one 78.8 ps pulse and
+   one partial pulse of 1.2 V (b7_release_ss_hot).
+3. Keepers made of a weak inverter with 1 um channels and no clocked
    device. Such a keeper fights the input for the whole of s1's low phase.
-   The gating latch never flipped, and the flops became slow enough to cut
-   one first clk2x pulse to 69 ps.
-3. A divide-by-2 made of two static latches. It divided by 7 at ss_cold.
-4. The true single-phase divider with holds and its original sizes. It
+   The gating latch did not flip within a release, and the flops became
+   slow enough to cut one first clk2x pulse to 69 ps.
+4. A divide-by-2 made of two static latches. It divided by 7 at ss_cold.
+5. The true single-phase divider with holds and its original sizes. It
    divided by 3 at ss_cold, because the node between the series pfets now
    starts each rise from vss. The series pfets are now 3 um and the second
    stage 2 um, and it divides by 2 at every corner in a block test driven
    through two tap inverters.
 
-The gating latch's input pfets are 4 um, up from 3 um. With 3 um and the
-holds, one first clk2x pulse in 21 came out 78.8 ps wide against the
-80.3 ps limit (release bench, ss_cold). With 4 um the first pulse is 91.4 to
-91.5 ps wide (b5_release_ss_cold).
-
-The divider's three dynamic nodes (x1, x2 and qb) remain. They hold charge
-for half a clock period while the chain toggles and are not in a stack.
+The gating latch's input pfets are 4 um, up from 3 um, so its storage node
+flips early in s1's low phase. The divider's three dynamic nodes (x1, x2 and
+qb) remain. They hold charge for half a clock period while the chain
+toggles and are not in a stack.
 
 Release delayed after the detector
 ----------------------------------
@@ -1153,3 +1159,77 @@ probe deck at code 15 the gating latch's storage node rose over two of s1's
 low phases before open rose, and open rising late in s3's high phase cuts
 the first pulse. t90 is 27.5 ns and the first valid clock comes 37.8 ns after
 enable, against 32.7 ns before.
+
+Cost of the release and stop benches
+------------------------------------
+
+The release bench sweeps its 21 arrivals in one 216 ns transient, and the
+stop bench now sweeps its 21 falls of en in one 627 ns transient, with en
+high for 22 ns and low for at least 7.6 ns in each window. Both step at most
+4 ps. With a limit of 10 ps the step stayed at the limit throughout, and the
+driver's chain stopped toggling, so no release started clk2x (release bench,
+ss_cold). The costs per corner are in the table, against 3.4 to 4 CPU
+minutes for each bench before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - CPU time
+   * - release
+     - b5_release_ss_cold
+     - 107 s
+   * - release
+     - d1_release_ss_hot
+     - 117 s
+   * - stop
+     - b6_stop_ss_cold
+     - 308 s
+
+The release bench comes close to the 1.5 CPU minutes that were aimed at.
+The stop bench does not. Every window must run from enable through the
+detector's hold-off, the swing qualification and the retiming, about
+20 ns, before en can fall at the next phase, so a sweep of 21 phases costs
+at least 21 such windows. A shorter sweep would test fewer phases, which is
+not done.
+
+First clk2x pulse still cut at some phases
+------------------------------------------
+
+With the final release logic (gating latch input pfets 4 um, keeper nodes
+unheld, latch and divider holds, swing delay), three sweeps still find one
+cut pulse each, always the first pulse after the gate opens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Corner
+     - Runts
+   * - startup
+     - d5_startup_ss_cold
+     - ss_cold
+     - 1, code 15, 81.4 ps against 106 ps
+   * - release
+     - d1_release_ss_hot
+     - ss_hot
+     - 1 in 21, partial, 1.18 V
+   * - stop
+     - d2_stop_ss_cold
+     - ss_cold
+     - 1 in 21, partial, 0.166 V, at the release after enable
+
+In the release bench at ss_hot the first pulse narrows step by step as the
+arrival moves through the period (92.5, 91.7, 88.9 ps, then the partial
+pulse, then 97.0 ps after the latency jumps by one halved clock period). The
+open signal therefore does not move at a fixed point of s3's low phase. The
+full-rate master latch is transparent while s1 is high and passes sync2 as
+soon as it arrives, so when sync2 changes late in that phase the gating
+latch receives its data late in its own window, its storage node flips
+over two of s1's low phases, and open rises while s3 is high. The holds and
+the wider divider probably moved sync2 against s1, so sweeps that were
+clean before now find one such phase. A master-slave flop on s1 in place
+of the master latch would give the gating latch a whole phase of setup
+time. It was not tried, and the three rows stay open in signoff/pending.
