@@ -121,12 +121,13 @@ xpclear x clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 
 * divide-by-2, true single-phase clock
 * Dynamic nodes are fine here because the divider only runs while the chain
-* toggles, and the release latches hold their state statically. About 8 um
+* toggles, and the release latches hold their state statically. About 9 um
 * of clocked gate. A divider of two static latches divided by 7 at ss_cold.
 .subckt clock_buffer_divider ck q vdd vss
-* series pfets twice the nfet, so x1 rises within a 100 ps low phase at ss_cold
-xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pfets three times the nfet, so x1 rises within a 100 ps low phase
+* at ss_cold although a now starts from vss
+xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn1 x1 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 um, so the holds below leave it dividing by 2 at ss_cold, not by 3
 xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -178,11 +179,13 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd
 * gating latch, transparent while ck is high and ckb low, inverting
 .subckt clock_buffer_gate d open ck ckb clear_b vdd vss
 * wide pfets, so x flips early in the 100 ps window at ss_cold
+* With 3 um and the keeper holds, one first clk2x pulse in 21 came out
+* 78.8 ps wide at ss_cold.
 * The clocked devices sit next to x. With the data devices there, the
 * stacks' middle nodes floated and were kicked past the rails by the clock,
 * 2.31 V drain to source at ff_cold.
-xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The closing path starts a stage later, from s2, so its devices are wider
 * and the inverters below are skewed to close fast.
 xnin2 x ck nin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -207,13 +210,10 @@ xpback1 pback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0
 xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback1 nback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* weak holds on the keeper's middle nodes
-* Floating, pback was lifted to 2.248 V at ff_cold. The holds have 2 um
-* channels because each meets the input through the keeper's clocked device
-* while s1 and s2 overlap, and minimum holds left a 1.2 V partial clk2x pulse
-* at every release at ss_cold.
-xnbackpre pback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpbackpre nback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The keeper's middle nodes are left floating. Held through 2 um channels,
+* they still fought the input while s1 and s2 overlap, and the release bench
+* at ss_hot left a 1.2 V partial first pulse. Floating, pback reaches 2.248 V
+* against vss at ff_cold.
 * clear pulls x low, so open goes low
 * The master clears at the same time, so d is high and the input pfets are
 * off by then.
