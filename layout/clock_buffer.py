@@ -174,8 +174,8 @@ def divider(prefix, ck, q):
         nfet(f"{prefix}.xnq", 1, 0.15, 1, q, net("qb"), "vss"),
     ]
     pfets = [
-        pfet(f"{prefix}.xp1", 2, 0.15, 1, net("a"), net("qb"), "vdd"),
-        pfet(f"{prefix}.xp2", 2, 0.15, 1, net("x1"), ck, net("a")),
+        pfet(f"{prefix}.xp1", 3, 0.15, 1, net("a"), net("qb"), "vdd"),
+        pfet(f"{prefix}.xp2", 3, 0.15, 1, net("x1"), ck, net("a")),
         pfet(f"{prefix}.xp3", 2, 0.15, 1, net("x2"), ck, "vdd"),
         pfet(f"{prefix}.xpb", 0.42, 0.15, 1, net("b"), ck, "vdd"),
         pfet(f"{prefix}.xp4", 4, 0.15, 2, net("qb"), net("x2"), "vdd"),
@@ -196,18 +196,16 @@ def gating_latch(prefix, d, gated, ck, ckb, clear_b):
         nfet(f"{prefix}.xclear.xn", 0.5, 0.15, 1, net("clear"), clear_b, "vss"),
         nfet(f"{prefix}.xnback2", 0.42, 0.5, 1, net("x"), ckb, net("nback")),
         nfet(f"{prefix}.xnback1", 0.42, 0.5, 1, net("nback"), net("xb"), "vss"),
-        nfet(f"{prefix}.xnbackpre", 0.42, 2, 1, net("pback"), net("xb"), "vss"),
         nfet(f"{prefix}.xndelay1", 1.2, 0.15, 1, net("xb"), net("x"), "vss"),
         nfet(f"{prefix}.xnq", 8, 0.15, 2, gated, net("xb"), "vss"),
     ]
     pfets = [
-        pfet(f"{prefix}.xpin1", 3, 0.15, 1, net("pin"), d, "vdd"),
-        pfet(f"{prefix}.xpin2", 3, 0.15, 1, net("x"), ckb, net("pin")),
+        pfet(f"{prefix}.xpin1", 4, 0.15, 1, net("pin"), d, "vdd"),
+        pfet(f"{prefix}.xpin2", 4, 0.15, 1, net("x"), ckb, net("pin")),
         pfet(f"{prefix}.xppre", 0.42, 0.15, 1, net("nin"), d, "vdd"),
         pfet(f"{prefix}.xclear.xp", 1, 0.15, 1, net("clear"), clear_b, "vdd"),
         pfet(f"{prefix}.xpback2", 0.42, 0.5, 1, net("x"), ck, net("pback")),
         pfet(f"{prefix}.xpback1", 0.42, 0.5, 1, net("pback"), net("xb"), "vdd"),
-        pfet(f"{prefix}.xpbackpre", 0.42, 2, 1, net("nback"), net("xb"), "vdd"),
         pfet(f"{prefix}.xpdelay1", 5, 0.15, 1, net("xb"), net("x"), "vdd"),
         pfet(f"{prefix}.xpq", 10, 0.15, 2, gated, net("xb"), "vdd"),
     ]
