@@ -98,9 +98,8 @@ SIGNAL_N = [
 
 # signal path, pfets along the supply rail, each above its nfet
 # The rectifier, its bias resistor and its coupling MIM sit at the left of
-# this row, outside the well, so that amp and sense stay short. An 80 um amp
-# link to the passives' row cost the gain stage a quarter of its swing at
-# ss_cold.
+# this row, outside the well, so that amp and sense stay short. With them in
+# the passives' row, the link up to them put 25 fF on amp.
 SIGNAL_P = [
     gap(2.0),
     resistor("xrbias", 0.35, 50.0, 16, "ref", "sense"),
@@ -404,8 +403,8 @@ def rail(draw, y0, y1, x0, x1, kind, wide, tap_end):
         for metal in ("met1", "met2", "met3"):
             draw.rect(metal, x0, y0, x1, y1)
 
-        # Keep the cuts 0.4 um inside the rail, because Magic reads a cut
-        # beside a source strap's corner as a notch in the wide metal.
+        # Keep the cuts 0.4 um inside the rail, clear of the source straps
+        # that join it.
         cuts(draw, "via1", 0.15, 0.17, x0, y0 + 0.4, x1, y1 - 0.4, 0.085, 0.085)
         cuts(draw, "via2", 0.2, 0.2, x0, y0 + 0.4, x1, y1 - 0.4, 0.085, 0.085)
     else:
@@ -509,7 +508,6 @@ class Router:
                     if near and (other != net or not touching):
                         raise ValueError(f"layout: clock_buffer: {layer} of {net} at ({x0:.2f}, {y0:.2f}) "
                                          f"meets {other} at ({u0:.2f}, {v0:.2f})")
-
 
 
 # release, fast half: the last two flops, the divider and the gating latch
