@@ -5,7 +5,8 @@
 * inverter at its trip point has both devices near threshold.
 .subckt clock_buffer_preamp in out en vdd vss
 * about 1.4 kohm, which drops vdd to the gate's 0.8 V at 0.6 mA
-xrload vdd out vss sky130_fd_pr__res_high_po w=1.06 l=4.4
+* Drawn at the kit's 1.41 um width, with the length scaled from 1.06 um by 4.4 um.
+xrload vdd out vss sky130_fd_pr__res_high_po w=1.41 l=5.85
 * 45 uA/um gives gm/ID 7.4 at tt and 7.7 at ss_cold (nfet tables, L 0.15)
 xn out in foot vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=1.74 as=2.32 pd=8.58 ps=12.58
 * enable footer, three times the nfet width
@@ -79,10 +80,6 @@ xhold4 s4 open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * about 40 fF of gate against the 50 fF tree, fanout near 1.3
 xp5 out s4 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 xn5 out s4 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
-cwire_s1 s1 vss 2f
-cwire_s2 s2 vss 2f
-cwire_s3 s3 vss 2f
-cwire_s4 s4 vss 3f
 .ends clock_buffer_driver
 
 * latch with clear, transparent while ck is high
@@ -97,32 +94,57 @@ xnin2 x ck nin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xnin1 nin d foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpq q x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnq q x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* stack holds
+* Each stack's middle node is held at the far rail while its data device is
+* off. Left floating, such a node is lifted past the rail by the clock's
+* gate-drain charge, with the other terminal of its device at a rail.
+xnpre pin d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xppre nin d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * keeper, weaker than the input path
 xpback1 pback q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback1 nback q foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* clear
+* weak holds on the keeper's middle nodes, 2 um channels as in the gating latch
+* A keeper made of a weak inverter, never switched off, slowed every flop
+* and cut the first clk2x pulse to 69 ps at ss_cold.
+xnbackpre pback q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpbackpre nback q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* clear, with the footer's node held high while cleared
 xnfoot foot clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfoot foot clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpclear x clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends clock_buffer_latch
 
 * divide-by-2, true single-phase clock
 * Dynamic nodes are fine here because the divider only runs while the chain
-* toggles, and the release latches hold their state statically. About 6.5 um
-* of clocked gate.
+* toggles, and the release latches hold their state statically. About 9 um
+* of clocked gate. A divider of two static latches divided by 7 at ss_cold.
 .subckt clock_buffer_divider ck q vdd vss
-* series pfets twice the nfet, so x1 rises within a 100 ps low phase at ss_cold
-xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pfets three times the nfet, so x1 rises within a 100 ps low phase
+* at ss_cold although a now starts from vss
+xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2 x1 ck a vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn1 x1 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn2 x2 x1 b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 2 um, so the holds below leave it dividing by 2 at ss_cold, not by 3
+xp3 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 x2 x1 b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * qb rises only while ck is high, so its pfet is wide enough to get there in 100 ps
 xp4 qb x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xn4 qb ck c vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn5 c x2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* stack holds
+* Each stack's middle node is held at the far rail while its outer device is
+* off. Floating, the node between the series pfets was lifted by the clock
+* to 2.282 V at ff_cold.
+xna a qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc c x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output buffer for the flops' clocks, about 8 um of gate
 xpq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xnq q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -157,11 +179,13 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd
 * gating latch, transparent while ck is high and ckb low, inverting
 .subckt clock_buffer_gate d open ck ckb clear_b vdd vss
 * wide pfets, so x flips early in the 100 ps window at ss_cold
+* With 3 um and the keeper holds, one first clk2x pulse in 21 came out
+* 78.8 ps wide at ss_cold.
 * The clocked devices sit next to x. With the data devices there, the
 * stacks' middle nodes floated and were kicked past the rails by the clock,
 * 2.31 V drain to source at ff_cold.
-xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpin1 pin d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin2 x ckb pin vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The closing path starts a stage later, from s2, so its devices are wider
 * and the inverters below are skewed to close fast.
 xnin2 x ck nin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -179,11 +203,17 @@ xpq open xb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=1
 xnq open xb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * keeper, 0.5 um channels
 * With minimum channels it pulled a half-flipped x back in the next opaque
-* phase, and x took a second period to flip.
+* phase, and x took a second period to flip. A weak inverter from xb that is
+* never switched off fought the input for the whole of s1's low phase, and x
+* never flipped at ss_cold.
 xpback1 pback xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpback2 x ck pback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback2 x ckb nback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnback1 nback xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The keeper's middle nodes are left floating. Held through 2 um channels,
+* they still fought the input while s1 and s2 overlap, and the release bench
+* at ss_hot left a 1.2 V partial first pulse. Floating, pback reaches 2.248 V
+* against vss at ff_cold.
 * clear pulls x low, so open goes low
 * The master clears at the same time, so d is high and the input pfets are
 * off by then.
@@ -259,10 +289,10 @@ xschmitt det swinging vdd vss clock_buffer_schmitt
 * en enters here rather than clearing the flops, so a stop passes the same
 * retiming as a release. Cleared at once by en, the flops let the gate close
 * at any phase, and 7 of 21 stops at ss_hot left a partial last pulse.
-xprequest1 request_b swinging vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprequest1 request_b qualified vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprequest2 request_b release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprequest3 request_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnrequest1 request_b swinging nrequest1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnrequest1 request_b qualified nrequest1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnrequest2 nrequest1 release nrequest2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnrequest3 nrequest2 en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrequest request_b request vdd vss clock_buffer_inverter
@@ -287,6 +317,19 @@ xtap3 s1 divider_clock vdd vss clock_buffer_tap
 xdivider divider_clock half vdd vss clock_buffer_divider
 xhalf half half_b vdd vss clock_buffer_tap
 
+* swing qualification
+* The request waits about 1.5 ns after swinging rises, on 20 kohm and 50 fF,
+* so the driver's inner stages have switched cleanly for several more
+* periods. At ss_cold the clock was released while the tank amplitude was
+* still rising, and the start-up runs carried a partial pulse. en_b clears
+* the delay at once, as it clears en_slow. A count of halved clock cycles was
+* tried first and loaded the divider until it stopped toggling at ss_cold.
+xrqualify swinging qualify_ramp vss sky130_fd_pr__res_high_po w=0.69 l=42
+xcqualify qualify_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xnqualify qualify_ramp en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqualify qualify_ramp qualified_b vdd vss clock_buffer_schmitt
+xqualified qualified_b qualified vdd vss clock_buffer_inverter
+
 * two synchronising flops on the halved clock, cleared once the stages stop
 xsync1a request sync1_mid half_b half awake vdd vss clock_buffer_latch
 xsync1b sync1_mid sync1 half half_b awake vdd vss clock_buffer_latch
@@ -307,13 +350,4 @@ xgate staged_b open s2 s1 awake vdd vss clock_buffer_gate
 xfront front_in first awake vdd vss clock_buffer_front
 xfeedback first front_in vss clock_buffer_feedback
 xdriver first out open s1 s2 vdd vss clock_buffer_driver
-
-* wire loads (estimates)
-cwire_gate gate vss 2f
-cwire_pre pre vss 2f
-cwire_amp amp vss 2f
-cwire_front_in front_in vss 2f
-cwire_first first vss 2f
-cwire_open open vss 3f
-cwire_out out vss 5f
 .ends clock_buffer

@@ -1212,3 +1212,229 @@ fault) about 10 more, and the swing runs about 5 more. The bands and tuning
 benches cost about 7 and 3 less. With the 174 CPU-minutes that the settled
 benches brought, that is about 188 CPU-minutes, above the aim of 180, before
 the new drawn cells and clock buffer are counted.
+
+Clock buffer drawn: wiring loads stop the clock
+-----------------------------------------------
+
+The clock buffer is drawn by ``layout/clock_buffer.py`` in four pairs of
+rows. Each pair faces one routing channel, every net runs on its own metal 3
+track, and each device pin drops to its track on metal 2 from below or on
+metal 4 from above. The drawing passes DRC in KLayout and Magic and matches
+the schematic in netgen, but on its extraction the clock is never released.
+The clock buffer alone bench (``signoff/clock_buffer.toml``, buffer driven
+at 4.98 GHz with 0.474 V peak through 300 ohm) reads a clk2x swing of 1.81 V
+at ss_cold and 1.99 V at tt on the schematic, and at most 10.4 mV at any of
+the four corners on the extraction.
+
+The cause is wiring capacitance. The schematic carried estimated loads of 2
+to 5 fF a node, and the extraction (merged netlist) gives these:
+
+========== ============= ==============
+Net        Estimate (fF) Extracted (fF)
+========== ============= ==============
+gate       2             12.3
+pre        2             16.5
+amp        2             15.7
+front_in   2             17.5
+first      2             15.5
+s1         2             31.5
+s2         2             24.1
+s3         2             11.1
+s4         3             12.7
+out        5             8.4
+sense      none          9.1
+det        none          58.2
+========== ============= ==============
+
+At tt the gain stage's output swing falls from 1.44 to 1.15 V peak-to-peak
+and front_in from 1.16 to 0.81 V, so first swings 1.06 V instead of rail to
+rail. s1 then stays between 0.44 and 1.34 V, the divide-by-2 stops, and the
+release flops never see a clock. sense couples only about 60% of amp's swing
+against 85% in the schematic, and det falls to 0.96 V in 28 ns where the
+schematic reaches 0.18 V in 15 ns. A scratch copy of the extracted netlist
+with all wiring capacitance cut to a quarter still failed at ss_cold (s1
+between 0.23 and 1.20 V), and with none it worked, so the stages have less
+margin than any drawing of this size costs.
+
+With the drawn cell listed in a scratch copy of the models configuration,
+the whole circuit behaves the same way (signoff sim, extracted clock_buffer):
+
+============ ======== ========================================== ========
+Bench        Corner   Result                                     CPU (s)
+============ ======== ========================================== ========
+startup      tt       tank starts (t90 16.3 ns), clock_valid 999  465
+startup      ss_cold  tank starts (t90 27.5 ns), clock_valid 999  460
+release      ss_cold  21 of 21 arrivals never release             246
+stop         ss_cold  21 of 21 stops fail, nothing was released   294
+idle         tt       0 transitions                               110
+swing        ss_hot   0 V, the band search stops as on the        161
+                      schematic
+============ ======== ========================================== ========
+
+At tt the startup run also counted 72 partial clk2x pulses at code 0 while
+the gate was closed.
+
+Three changes were made and kept. The rectifier, its bias resistor and its
+coupling MIM moved into the signal path's pfet row beside amp (amp 24.9 to
+15.7 fF, sense 21.5 to 9.1 fF). Every pfet of the front and driver now sits
+above its nfet, so first and the driver's stages run a few microns instead
+of 20. s1 and s2 take the outer tracks of their channels, with open's link
+between theirs, because their coupling counts twice. They were not enough.
+The clock path must be sized for the drawn loads (a stronger first driver
+stage and front, a tap buffer for the release logic's clocks off s1, lower
+load resistors in the gain stages), or drawn in abutting rows without a
+channel. Until then the whole-circuit benches simulate the schematic, and
+the row of the buffer alone stays open.
+
+Wide-metal notch beside a source strap
+--------------------------------------
+
+Magic reported met1.3a where a 0.4 um source strap joined a 3 um supply rail
+next to the rail's edge, though no two shapes were closer than 0.3 um. A
+wide device's source strap and the rail together formed metal that is 3 um
+wide in both directions, and the halo rule then applies to every feature
+attached within 0.28 um of it. Each source column now has its own 0.4 um
+strap to the rail, and the wide rails are 2.9 um, so no such region forms.
+
+Floating nodes of the release logic
+-----------------------------------
+
+Nodes of the release logic floated and were lifted past the rail by the
+clock. The divide-by-2 had a node between its series pfets, each latch had
+a middle node in every clocked stack, and the gating latch's keeper had two.
+In the divide-by-2 and the latches, each stack's middle node is now held at
+the far rail while its outer device is off, by a 0.42 um device gated like
+the outer one. The holds on the data stacks agree with the data, so they
+have minimum channels. The holds on the latches' keeper stacks meet the
+input through the keeper's clocked device while the clocks overlap, so they
+have 2 um channels. The latch's clear footer is held high while cleared.
+
+The gating latch's keeper nodes are left floating. No hold was found that
+leaves its storage node free to flip within one of s1's low phases.
+
+Five arrangements failed on the way (release probe deck, the clock buffer
+alone driven as in the release bench, schematic, unless a run is named).
+
+1. Holds with minimum channels on the keeper stacks. The gating latch's
+   storage node was pulled back during each overlap of s1 and s2, and every
+   release left a partial clk2x pulse of 1.19 to 1.22 V (release bench,
+   ss_cold, 21 of 21).
+2. Holds with 2 um channels on the gating latch's keeper. One first clk2x
+   pulse in 21 came out 78.8 ps wide at ss_cold with 3 um input pfets, and
+   with 4 um the release bench at ss_hot still left one 78.8 ps pulse and
+   one partial pulse of 1.2 V (b7_release_ss_hot).
+3. Keepers made of a weak inverter with 1 um channels and no clocked
+   device. Such a keeper fights the input for the whole of s1's low phase.
+   The gating latch did not flip within a release, and the flops became
+   slow enough to cut one first clk2x pulse to 69 ps.
+4. A divide-by-2 made of two static latches. It divided by 7 at ss_cold.
+5. The true single-phase divider with holds and its original sizes. It
+   divided by 3 at ss_cold, because the node between the series pfets now
+   starts each rise from vss. The series pfets are now 3 um and the second
+   stage 2 um, and it divides by 2 at every corner in a block test driven
+   through two tap inverters.
+
+The gating latch's input pfets are 4 um, up from 3 um, so its storage node
+flips early in s1's low phase. The divider's three dynamic nodes (x1, x2 and
+qb) remain. They hold charge for half a clock period while the chain
+toggles and are not in a stack.
+
+Release delayed after the detector
+----------------------------------
+
+The request now waits for swinging to pass a 20 kohm and 50 fF delay and a
+Schmitt stage, about 3.5 ns at ss_cold (release probe deck, swinging at
+14.0 ns and qualified at 17.5 ns), so the driver's inner stages have run for
+that long before the retiming starts. en_b clears the delay at once, as it
+clears en_slow. The release bench's first release now arrives 20 ns after
+the start instead of 16 ns, and the stop bench holds en high for 22 ns in
+each window, so that both still find the clock qualified.
+
+A count of halved clock cycles was tried first, three flops on the divider's
+output. Its clock taps loaded the divider's output until the halved clock
+stopped toggling at ss_cold, and the request never rose.
+
+With the delay and the changes in "Floating nodes of the release logic",
+the start-up bench at ss_cold (b4_startup_ss_cold, extracted core,
+schematic clock_buffer, gating latch input pfets still 3 um) counts no runt
+at code 0 or code 15, against one 87.9 ps pulse at code 15 before
+(base_startup_ss_cold). In that run the tank had settled about 3 ns before
+the pulse, so the pulse did not come from the tank amplitude. In a start-up
+probe deck at code 15 the gating latch's storage node rose over two of s1's
+low phases before open rose, and open rising late in s3's high phase cuts
+the first pulse. t90 is 27.5 ns and the first valid clock comes 37.8 ns after
+enable, against 32.7 ns before.
+
+Cost of the release and stop benches
+------------------------------------
+
+The release bench sweeps its 21 arrivals in one 216 ns transient, and the
+stop bench now sweeps its 21 falls of en in one 627 ns transient, with en
+high for 22 ns and low for at least 7.6 ns in each window. Both step at most
+4 ps. With a limit of 10 ps the step stayed at the limit throughout, and the
+driver's chain stopped toggling, so no release started clk2x (release bench,
+ss_cold). The costs per corner are in the table, against 3.4 to 4 CPU
+minutes for each bench before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - CPU time
+   * - release
+     - b5_release_ss_cold
+     - 107 s
+   * - release
+     - d1_release_ss_hot
+     - 117 s
+   * - stop
+     - b6_stop_ss_cold
+     - 308 s
+
+The release bench comes close to the 1.5 CPU minutes that were aimed at.
+The stop bench does not. Every window must run from enable through the
+detector's hold-off, the swing qualification and the retiming, about
+20 ns, before en can fall at the next phase, so a sweep of 21 phases costs
+at least 21 such windows. A shorter sweep would test fewer phases, which is
+not done.
+
+First clk2x pulse still cut at some phases
+------------------------------------------
+
+With the final release logic (gating latch input pfets 4 um, keeper nodes
+unheld, latch and divider holds, swing delay), three sweeps still find one
+cut pulse each, always the first pulse after the gate opens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Corner
+     - Runts
+   * - startup
+     - d5_startup_ss_cold
+     - ss_cold
+     - 1, code 15, 81.4 ps against 106 ps
+   * - release
+     - d1_release_ss_hot
+     - ss_hot
+     - 1 in 21, partial, 1.18 V
+   * - stop
+     - d2_stop_ss_cold
+     - ss_cold
+     - 1 in 21, partial, 0.166 V, at the release after enable
+
+In the release bench at ss_hot the first pulse narrows step by step as the
+arrival moves through the period (92.5, 91.7, 88.9 ps, then the partial
+pulse, then 97.0 ps after the latency jumps by one halved clock period). The
+open signal therefore does not move at a fixed point of s3's low phase. The
+full-rate master latch is transparent while s1 is high and passes sync2 as
+soon as it arrives, so when sync2 changes late in that phase the gating
+latch receives its data late in its own window, its storage node flips
+over two of s1's low phases, and open rises while s3 is high. The holds and
+the wider divider probably moved sync2 against s1, so sweeps that were
+clean before now find one such phase. A master-slave flop on s1 in place
+of the master latch would give the gating latch a whole phase of setup
+time. It was not tried, and the three rows stay open in signoff/pending.
