@@ -1,7 +1,7 @@
 """CML buffer."""
 from layout.draw import (
     CONTACTED, POLY_ENDCAP, TAP_WIDTH, Drawing, cuts, interleaved, mim, mos_row,
-    poly_resistor, strap, tap_ring, tap_strip, via2_on, via_stack,
+    poly_resistor, strap, tail_mirror, tap_ring, tap_strip, via2_on, via_stack,
 )
 
 EDGE = 19.0
@@ -40,26 +40,11 @@ def cml_buffer(wires=None):
     ring = TAP_WIDTH
 
     # tail mirror, twenty fingers between dummies
-    columns = ["vss"] + ["vss" if k % 2 == 0 else "tail" for k in range(21)] + ["vss"]
-    gates = ["vss"] + ["nbias"] * 20 + ["vss"]
-    length = len(columns) * CONTACTED + len(gates) * 0.5
-    tail = mos_row(draw, -length / 2, 1.6, "nfet", 4.0, 0.5, columns, gates,
-                   {"vss": (0.05, 1.4), "tail": (2.55, 3.95)}, {"nbias": (0.8, 1.2)})
-
-    # Stack metal 3 on the mirror's source and drain tracks, because metal 2
-    # alone carries 1.3 mA at 105 C against the stage's 1.5 mA design current.
-    for net in ("vss", "tail"):
-        box = tail["tracks"][net]
-        via_stack(draw, box[0], box[1], box[2], box[3], "met2", "met3")
-        draw.wire(f"mirror {net} track", ["met2", "met3"], *box, TAIL_AVERAGE, "average", net)
-        draw.vias(f"mirror {net} track via2", "via2", *box, TAIL_AVERAGE, "average", net)
-
-    # Tie the source track to the ring at both ends. The vss port sits on the
-    # track itself, so the ring carries none of the stage's current.
+    # The vss port sits on the source track, so the ring carries none of the
+    # stage's current.
+    tail = tail_mirror(draw, 20, TAIL_AVERAGE, EDGE)
+    length = tail["length"]
     vss_track = tail["tracks"]["vss"]
-    draw.rect("met2", -EDGE, vss_track[1], EDGE, vss_track[3])
-    for x in (-EDGE, EDGE - ring):
-        cuts(draw, "via1", 0.15, 0.17, x, vss_track[1], x + ring, vss_track[3], 0.055, 0.085)
 
     # substrate strip between the rows, tied down the dummy columns
     strip = (tail["top"] + 0.6, tail["top"] + 0.6 + ring)

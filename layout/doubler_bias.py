@@ -1,7 +1,7 @@
 """Doubler bias."""
 from layout.draw import (
-    CONTACTED, POLY_ENDCAP, TAP_WIDTH, Drawing, cuts, mim, mos_row, strap, tap_ring,
-    tap_strip, via2_on, via_stack,
+    CONTACTED, POLY_ENDCAP, TAP_WIDTH, Drawing, mim, mos_row, strap, tail_mirror, tap_ring,
+    tap_strip, via2_on,
 )
 
 EDGE = 22.4
@@ -20,23 +20,9 @@ def doubler_bias(wires=None):
     # tail mirror, forty fingers between dummies
     # The mirror's reference diode is in the bias block, a schematic, so the
     # fingers run along the lower edge that faces it.
-    columns = ["vss"] + ["vss" if k % 2 == 0 else "tail" for k in range(41)] + ["vss"]
-    gates = ["vss"] + ["nbias"] * 40 + ["vss"]
-    length = len(columns) * CONTACTED + len(gates) * 0.5
-    mirror = mos_row(draw, -length / 2, 1.6, "nfet", 4.0, 0.5, columns, gates,
-                     {"vss": (0.05, 1.4), "tail": (2.55, 3.95)}, {"nbias": (0.8, 1.2)})
-
-    # Stack metal 3 on both source and drain tracks, because metal 2 alone
-    # carries 1.3 mA at 105 C against the tail's 3 mA design current.
-    for net in ("vss", "tail"):
-        box = mirror["tracks"][net]
-        via_stack(draw, box[0], box[1], box[2], box[3], "met2", "met3")
-        draw.wire(f"mirror {net} track", ["met2", "met3"], *box, TAIL_AVERAGE, "average", net)
-        draw.vias(f"mirror {net} track via2", "via2", *box, TAIL_AVERAGE, "average", net)
+    mirror = tail_mirror(draw, 40, TAIL_AVERAGE, EDGE)
+    length = mirror["length"]
     vss_track = mirror["tracks"]["vss"]
-    draw.rect("met2", -EDGE, vss_track[1], EDGE, vss_track[3])
-    for x in (-EDGE, EDGE - ring):
-        cuts(draw, "via1", 0.15, 0.17, x, vss_track[1], x + ring, vss_track[3], 0.055, 0.085)
     labels.append(("vss", "met3", 0.0, (vss_track[1] + vss_track[3]) / 2))
     tail_track = mirror["tracks"]["tail"]
     labels.append(("tail", "met3", 0.0, (tail_track[1] + tail_track[3]) / 2))

@@ -304,6 +304,31 @@ def interleaved(units, drains, gate_nets, source):
     return columns, gates
 
 
+def tail_mirror(draw, fingers, current, edge):
+    """A row of 4 um by 0.5 um mirror fingers on the axis between dummies, its source tied to the ring."""
+    columns = ["vss"] + ["vss" if k % 2 == 0 else "tail" for k in range(fingers + 1)] + ["vss"]
+    gates = ["vss"] + ["nbias"] * fingers + ["vss"]
+    length = len(columns) * CONTACTED + len(gates) * 0.5
+    row = mos_row(draw, -length / 2, 1.6, "nfet", 4.0, 0.5, columns, gates,
+                  {"vss": (0.05, 1.4), "tail": (2.55, 3.95)}, {"nbias": (0.8, 1.2)})
+    row["length"] = length
+
+    # Stack metal 3 on the source and drain tracks, because metal 2 alone
+    # carries 1.3 mA at 105 C.
+    for net in ("vss", "tail"):
+        box = row["tracks"][net]
+        via_stack(draw, box[0], box[1], box[2], box[3], "met2", "met3")
+        draw.wire(f"mirror {net} track", ["met2", "met3"], *box, current, "average", net)
+        draw.vias(f"mirror {net} track via2", "via2", *box, current, "average", net)
+
+    # tie the source track to the ring at both ends
+    vss_track = row["tracks"]["vss"]
+    draw.rect("met2", -edge, vss_track[1], edge, vss_track[3])
+    for x in (-edge, edge - TAP_WIDTH):
+        cuts(draw, "via1", 0.15, 0.17, x, vss_track[1], x + TAP_WIDTH, vss_track[3], 0.055, 0.085)
+    return row
+
+
 def strap(draw, x, y0, y1, width=0.6):
     draw.rect("met3", x - width / 2, y0, x + width / 2, y1)
 
