@@ -170,7 +170,8 @@ def _window_text(start, stop):
     return f"between {begin} and {end}"
 
 
-def frequency(time, signal, level, start=None, stop=None, minimum_cycles=3):
+def rising_edges(time, signal, level, start, stop, minimum_cycles):
+    """Rising crossings of level inside the window, which must span minimum_cycles whole cycles."""
     edges = crossings(time, signal, level, "rise")
     edges = edges[_within(edges, start, stop)]
     periods = len(edges) - 1
@@ -178,6 +179,12 @@ def frequency(time, signal, level, start=None, stop=None, minimum_cycles=3):
         raise MeasurementError(
             f"{max(periods, 0)} whole cycles {_window_text(start, stop)}, "
             f"need {minimum_cycles}")
+    return edges
+
+
+def frequency(time, signal, level, start=None, stop=None, minimum_cycles=3):
+    edges = rising_edges(time, signal, level, start, stop, minimum_cycles)
+    periods = len(edges) - 1
     return periods / (edges[-1] - edges[0])
 
 
@@ -477,13 +484,8 @@ def frequency_drift(time, signal, level, start, stop, minimum_cycles=4):
         raise MeasurementError("time or signal holds a value that is not a number")
     if not stop > start:
         raise MeasurementError(f"empty window {_window_text(start, stop)}")
-    edges = crossings(time, signal, level, "rise")
-    edges = edges[_within(edges, start, stop)]
+    edges = rising_edges(time, signal, level, start, stop, minimum_cycles)
     periods = len(edges) - 1
-    if periods < minimum_cycles:
-        raise MeasurementError(
-            f"{max(periods, 0)} whole cycles {_window_text(start, stop)}, "
-            f"need {minimum_cycles}")
 
     # fit the cycle frequency against time, relative to the mean frequency
     mean = periods / (edges[-1] - edges[0])
