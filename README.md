@@ -208,7 +208,7 @@ You need these on the machine:
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS means signed off |
 | ngspice 45 | every bench, the sizing tables and the tests |
 | sky130A under `$PDK_ROOT` | the kit's continuous models |
-| Python 3.11 with numpy, scipy, pygmid, pytest, matplotlib and gdstk | measurements, tables, layout and tests (`requirements.txt`) |
+| Python 3.11 with numpy, scipy, pygmid, pytest, pytest-xdist, matplotlib and gdstk | measurements, tables, layout and tests on every core (`requirements.txt`) |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the drawn cells, run through `signoff` |
 | Icarus Verilog 13 | band_cal's self-checking bench, reset test and the model's calibration run |
 | Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` | band_cal through the stock sky130hd flow |
@@ -219,8 +219,9 @@ format, and pygmid's `Lookup` reads them.
 
 ## Running
 
-Draw the three drawn cells into `build/gds`, extract them and merge their
-fingers into the netlists that the benches simulate:
+Draw the cells into `build/gds`, extract them and merge their fingers into
+the netlists that the benches simulate, with the tank wiring resistance that
+`layout/wiring.py` computes from the drawing:
 
     make layout
 
@@ -332,7 +333,10 @@ envelope drifts more than 1% over its window.
 | stability | loop gain of the clock buffer's self-biased stages, broken at their feedback resistors |
 | idle | en high with iref removed, so the tank stays still, and seeded noise at the clock buffer's input sized from buffer_noise |
 | buffer_noise | .noise of the clock buffer at its idle point, which sizes the idle bench's noise |
-| alone (per drawn cell) | vco_core with its coil, doubler_core with its load, and cap_bank driven from a source, each in its own configuration |
+| restart | codes 0 and 15, en falling after the oscillation has settled and rising again after 5, 30 and 100 ns; start-up after each re-enable and clk2x runts |
+| release | the clock buffer alone, driven as dbl drives it at code 0, with the release arriving 21 times in 10 ps steps across one doubled period; clk2x runts |
+| stop | the clock buffer alone, driven the same way, with en falling 21 times in 10 ps steps across one doubled period; clk2x runts |
+| alone (per drawn cell) | vco_core with its coil, doubler_core with its load, cap_bank driven from a source, the CML buffer into its loads, the doubler's tail mirror at 0.3 V and the clock buffer driven as dbl drives it, each in its own configuration |
 | model | command bench, once a corner: the whole circuit at codes 0, 5, 7 and 15 (vtune VDD/2), the nonlinear loads driven with the recorded tank waveform, .ac of the bank and .noise of the core at the running bias, then band_cal in Icarus against the model's table |
 | calbench | command bench, no corners: band_cal's self-checking bench (17 cases) and its reset test in Icarus |
 | calflow | command bench, no corners: band_cal through the stock sky130hd flow at the slow and fast corners with a 5% derate, then its slack and violations |
@@ -341,8 +345,15 @@ The project adds rows of its own to the specification's. Every transistor
 keeps each terminal pair within 1.98 V in the tuning and swing runs. The
 bank's largest DNL is at most 0.5 LSB. The disabled current less the
 reference is at most 10 uA. With the tank still, clk2x makes no transition
-and stays under 0.18 V, in five mismatch samples at every corner. No clk2x
-pulse after enable is shorter than 40% of the doubled period. Planted faults
+and stays under 0.18 V, in five mismatch samples at every corner. clk2x
+carries no runt from enable to the end of the start-up run, and none in the
+release and stop sweeps at ss_cold and ss_hot. A runt is any clk2x
+excursion above 10% of VDD that does not reach 90% of VDD, or any pulse
+shorter than 40% of the doubled period (`count_runts` in
+`clockmeas/waveform.py`). After each re-enable of the restart bench the tank
+reaches 90% of its amplitude within 50 ns. The coil's rms current at the top
+band, the VCO tail's and the doubler tail's average currents stay at most
+the 30, 4 and 3 mA that the drawn wiring is sized for. Planted faults
 under `tests/faults/` are applied by the sign-off to a copy of the project: a
 reference diode written at a tenth of its width must fail the supply current
 row, a doubler pair unit whose drains are drawn onto the tail must fail
