@@ -1438,3 +1438,25 @@ the wider divider probably moved sync2 against s1, so sweeps that were
 clean before now find one such phase. A master-slave flop on s1 in place
 of the master latch would give the gating latch a whole phase of setup
 time. It was not tried, and the three rows stay open in signoff/pending.
+
+Disabled current through the divide-by-2
+----------------------------------------
+
+With the retimed release, the current bench read 52.8 uA of disabled
+current at tt against the 10 uA row (run old_current_tt, on the circuit
+before the floating-node holds, and 54.8 uA in cpu_current_tt after them).
+An operating point of the whole circuit with en low put 58 uA through the
+divide-by-2's xp4, xn4 and xn5. The chain stops with the divider's clock
+high, where x2 is a dynamic node, and at DC it settles at mid-rail, which
+leaves every device of the qb stack on. The divider now holds x2 high and
+x1 low while the stages are stopped (awake low), through 0.42 um devices, so
+qb settles low and no stack conducts. The current bench reads 0.027 uA at
+tt and 0.17 uA at ss_hot (runs dis_current_tt and dis_current_ss_hot).
+
+Solver
+------
+
+signoff's decks ran on ngspice's Sparse 1.3 solver. With ``options = "klu"``
+in each configuration, the current bench at tt took 137 s of CPU against
+222 s (runs klu_current_tt and dis_current_tt) and printed the same supply
+and disabled currents to five digits.
