@@ -123,7 +123,7 @@ xpclear x clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 * Dynamic nodes are fine here because the divider only runs while the chain
 * toggles, and the release latches hold their state statically. About 9 um
 * of clocked gate. A divider of two static latches divided by 7 at ss_cold.
-.subckt clock_buffer_divider ck q run stop vdd vss
+.subckt clock_buffer_divider ck q run vdd vss
 * series pfets three times the nfet, so x1 rises within a 100 ps low phase
 * at ss_cold although a now starts from vss
 xp1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -152,6 +152,8 @@ xpc c x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd
 * stack conducts.
 xpstop x2 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnstop x1 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpstopinv stop run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnstopinv stop run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output buffer for the flops' clocks, about 8 um of gate
 xpq q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xnq q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -321,7 +323,7 @@ xawake2 hold_b awake vdd vss clock_buffer_inverter
 * The divider's tap hangs on s1, which swings rail to rail. With it and the
 * latches' clock inputs, s1 carries about 24 um of gate.
 xtap3 s1 divider_clock vdd vss clock_buffer_tap
-xdivider divider_clock half awake hold_b vdd vss clock_buffer_divider
+xdivider divider_clock half awake vdd vss clock_buffer_divider
 xhalf half half_b vdd vss clock_buffer_tap
 
 * swing qualification

@@ -160,7 +160,7 @@ def inverter(prefix, source, drain, pwidth=1, nwidth=0.5):
             [pfet(f"{prefix}.xp", pwidth, 0.15, 1, drain, source, "vdd")])
 
 
-def divider(prefix, ck, q):
+def divider(prefix, ck, q, run):
     def net(name):
         return f"{prefix}_{name}"
     nfets = [
@@ -171,6 +171,8 @@ def divider(prefix, ck, q):
         nfet(f"{prefix}.xn4", 1.5, 0.15, 1, net("qb"), ck, net("c")),
         nfet(f"{prefix}.xn5", 1.5, 0.15, 1, net("c"), net("x2"), "vss"),
         nfet(f"{prefix}.xnq", 1, 0.15, 1, q, net("qb"), "vss"),
+        nfet(f"{prefix}.xnstop", 0.42, 0.15, 1, net("x1"), net("stop"), "vss"),
+        nfet(f"{prefix}.xnstopinv", 0.42, 0.15, 1, net("stop"), run, "vss"),
     ]
     pfets = [
         pfet(f"{prefix}.xp1", 3, 0.15, 1, net("a"), net("qb"), "vdd"),
@@ -180,6 +182,8 @@ def divider(prefix, ck, q):
         pfet(f"{prefix}.xp4", 4, 0.15, 2, net("qb"), net("x2"), "vdd"),
         pfet(f"{prefix}.xpc", 0.42, 0.15, 1, net("c"), net("x2"), "vdd"),
         pfet(f"{prefix}.xpq", 2.5, 0.15, 1, q, net("qb"), "vdd"),
+        pfet(f"{prefix}.xpstop", 0.42, 0.15, 1, net("x2"), run, "vdd"),
+        pfet(f"{prefix}.xpstopinv", 0.42, 0.15, 1, net("stop"), run, "vdd"),
     ]
     return nfets, pfets
 
@@ -514,7 +518,7 @@ class Router:
 RELEASE_FAST_N, RELEASE_FAST_P = joined(
     latch("xsync2a", "sync1", "sync2_mid", "half_b", "half", "awake"),
     latch("xsync2b", "sync2_mid", "sync2", "half", "half_b", "awake"),
-    divider("xdivider", "divider_clock", "half"),
+    divider("xdivider", "divider_clock", "half", "awake"),
     inverter("xhalf", "half", "half_b", 3.75, 1.5),
     inverter("xtap3", "s1", "divider_clock", 3.75, 1.5),
     latch("xstage", "sync2", "staged", "s1", "s2", "awake"),
@@ -567,7 +571,7 @@ PASSIVES = [
 ]
 
 
-FAST_TRACKS = {"s1": 0, "staged": 1, "sync1": 1, "sync2_mid": 1, "xdivider_qb": 1, "xgate_nin": 1, "xgate_xb": 1, "xstage_pin": 1, "xsync2b_nback": 1, "awake": 2, "xgate_nback": 2, "staged_b": 3, "sync2": 3, "xstage_nback": 3, "xsync2a_pin": 3, "xsync2b_pin": 3, "half_b": 4, "xgate_x": 4, "xstage_x": 4, "half": 5, "open": 5, "xstage_foot": 5, "divider_clock": 6, "xgate_pin": 6, "xstage_nin": 6, "xstage_pback": 6, "xsync2a_x": 6, "xsync2b_x": 6, "xdivider_a": 7, "xdivider_c": 7, "xgate_clear": 7, "xsync2a_nin": 7, "xsync2a_pback": 7, "xsync2b_foot": 7, "xdivider_x1": 8, "xgate_pback": 8, "xsync2a_foot": 8, "xsync2b_nin": 8, "xsync2b_pback": 8, "xdivider_x2": 9, "xsync2a_nback": 9, "xdivider_b": 10, "s2": 11}
+FAST_TRACKS = {"s1": 0, "staged": 1, "sync1": 1, "sync2_mid": 1, "xdivider_qb": 1, "xdivider_stop": 1, "xgate_nin": 1, "xgate_xb": 1, "xstage_pin": 1, "xsync2b_nback": 1, "awake": 2, "xgate_nback": 2, "staged_b": 3, "sync2": 3, "xstage_nback": 3, "xsync2a_pin": 3, "xsync2b_pin": 3, "half_b": 4, "xgate_x": 4, "xstage_x": 4, "half": 5, "open": 5, "xstage_foot": 5, "divider_clock": 6, "xgate_clear": 6, "xstage_nin": 6, "xstage_pback": 6, "xsync2a_x": 6, "xsync2b_x": 6, "xdivider_a": 7, "xdivider_c": 7, "xgate_pin": 7, "xsync2a_nin": 7, "xsync2a_pback": 7, "xsync2b_foot": 7, "xdivider_x1": 8, "xgate_pback": 8, "xsync2a_foot": 8, "xsync2b_nin": 8, "xsync2b_pback": 8, "xdivider_x2": 9, "xsync2a_nback": 9, "xdivider_b": 10, "s2": 11}
 SLOW_TRACKS = {"en_late": 0, "vss": 0, "det": 1, "hold": 1, "awake": 2, "en_b": 3, "release": 3, "xsync1a_foot": 3, "xsync1b_foot": 3, "qualify_ramp": 4, "sync1": 4, "half_b": 5, "hold_b": 5, "vdd": 5, "xqualify_pmid": 5, "go_b": 6, "request": 6, "xschmitt_pmid": 6, "half": 7, "qualified": 7, "nrequest1": 8, "nrequest2": 8, "qualified_b": 8, "request_b": 8, "sync1_mid": 8, "xsync1a_nin": 8, "en_slow": 9, "ref": 9, "ref_top": 10, "xsync1a_pback": 10, "xsync1a_pin": 10, "xsync1b_nin": 10, "swinging": 11, "xsync1a_x": 11, "xsync1b_x": 11, "en": 12, "xsync1a_nback": 12, "xsync1b_pin": 12, "xqualify_nmid": 13, "xsync1b_nback": 13, "hold_drain": 14, "xsync1b_pback": 14, "xschmitt_nmid": 15}
 PASSIVE_TRACKS = {"hold_drain": 0, "ref_top": 0, "swinging": 0, "ref": 1, "vdd": 1, "vss": 1, "det": 2, "en_slow": 2, "qualify_ramp": 2, "en": 3, "hold": 3}
 
