@@ -17,8 +17,11 @@ set wr_vecnames
 option numdgt=8
 
 * start code 0 from enable
+* A 5 ps step limit costs 2.2 times less CPU than 2 ps. At ss_cold, t90 read
+* 27.498 against 27.507 ns, clock_valid 37.22 against 37.48 ns, and neither
+* code had a runt at either step.
 save v(en) v(tank_p) v(tank_n) v(clk2x)
-tran 1p 90n 0 2p
+tran 1p 90n 0 5p
 wrdata startup_code0.txt v(en) v(tank_p) v(tank_n) v(clk2x)
 
 * start code 15 from enable
@@ -27,7 +30,7 @@ alter vband1 dc = $vdd_level
 alter vband2 dc = $vdd_level
 alter vband3 dc = $vdd_level
 save v(en) v(tank_p) v(tank_n) v(clk2x)
-tran 1p 90n 0 2p
+tran 1p 90n 0 5p
 wrdata startup_code15.txt v(en) v(tank_p) v(tank_n) v(clk2x)
 .endc
 .end
