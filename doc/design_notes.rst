@@ -1438,3 +1438,98 @@ the wider divider probably moved sync2 against s1, so sweeps that were
 clean before now find one such phase. A master-slave flop on s1 in place
 of the master latch would give the gating latch a whole phase of setup
 time. It was not tried, and the three rows stay open in signoff/pending.
+
+Retiming the release at full rate, not kept
+-------------------------------------------
+
+The runt of the release bench at ss_hot was traced in the release probe
+deck, which is the release bench's deck with the release logic's nodes
+saved (clock buffer alone, schematic). Release 8 (a0_release_ss_hot, one
+partial pulse of 0.664 V) arrives while sync1's first latch is closing.
+The latches have weak keepers and pass the half-settled level on, so sync2
+rises over 400 ps, the master latch takes three of s1's high phases to flip
+and the gating latch two of s1's low phases, and open crosses half the
+supply 22 ps after s3 has risen. Even for a clean release (release 7) the
+gating latch's storage node flips over two windows, and open crosses 41 ps
+into s3's low phase. The retiming into the full-rate clock only works by
+luck of phase.
+
+Seven arrangements were tried. Each keeps the halved clock and the two
+synchronising flops. Runs named with a letter and a corner are
+``signoff sim`` runs of the whole bench. The others are probe decks, either
+the whole sweep or the first 60 ns (five releases, or two stop windows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Corner
+     - Result
+   * - A second latch, open while s1 is low, ahead of the master, making a
+       flop on the rise of s1
+     - release probe, whole sweep
+     - ss_hot
+     - 18 of 21 releases start more than 3.5 ns late, 18 runts
+   * - Faster latches (data and clocked nfets and clear footer 2 um, output
+       inverter 2 and 1 um), single master
+     - release probe, whole sweep
+     - ss_hot
+     - 20 runts, partial pulses of 0.29 to 0.44 V
+   * - Both of the above
+     - release probe, whole sweep
+     - ss_hot, ss_cold
+     - 0 runts at ss_hot. 5 runts at ss_cold, where the divide-by-2 divided
+       by 3
+   * - Flop, faster latches with the clocked nfet at 1 um, gating latch
+       data devices 8 um, its first inverter's nfet 2.5 um, divider series
+       pfets 2.5 um
+     - f1_release and f1_stop at ss_cold and ss_hot
+     - ss_cold, ss_hot
+     - release 0 at ss_hot and 3 at ss_cold (partial pulses of 1.12 to
+       1.44 V as the gate closes). Stop 0 at ss_hot. At ss_cold clk2x still
+       moved 3.5 ns after en fell in 6 of 21 windows
+   * - The same with 4 um data pfets in the latches, a 1 um clear pfet,
+       the gating latch's clocked nfet 6 um and its first inverter's pfet
+       6 um
+     - h4_release at ss_cold and ss_hot
+     - ss_cold, ss_hot
+     - 0 at ss_hot, 2 at ss_cold (first pulses of 78.1 and 78.5 ps against
+       80.3 ps). The stop at ss_cold took 2.1 ns instead of 3.1 ns (stop
+       probe)
+   * - The flop's first latch as a cell of its own with 3 um nfets on s2
+     - release probe, 60 ns
+     - ss_cold
+     - 2 partial pulses of 1.32 and 1.38 V in 5 releases
+   * - Present logic, the gating latch's first inverter with an 8 um pfet,
+       so a half-flipped storage node leaves open alone
+     - m1_release at ss_cold and ss_hot
+     - ss_cold, ss_hot
+     - 0 at ss_hot. At ss_cold 7 of 21 releases start more than 3.5 ns
+       late, and 3 runts
+
+The faster latches make the timing repeatable. sync2 then changes at a
+fixed point of s1, within 40 ps of s1's fall at both ss corners, because
+the divider runs from s1. What fails is the time that a latch of these
+sizes needs, 100 to 170 ps from its clock edge to its output at ss_cold,
+against a 100 ps phase. With the flop, the second latch and the tap deliver
+staged_b 110 to 145 ps after s1 rises at ss_hot, 10 to 45 ps into the
+gating latch's window, so open moves within 30 ps of s3's edges and a sweep
+passes or fails on a few ps. With the single master, staged_b is as late
+whenever sync2 arrives while s1 is high. A fixed delay cannot place sync2
+in the gating latch's setup slot either, because the logic's delays shrink
+by about 40% at the fast corners while the period does not.
+
+The divide-by-2 also limits what can be added on s1. With the flop's first
+latch on s1, it counted by 2 at ss_cold only with its series pfets at 2 or
+2.5 um (release probe, 60 ns). At 1.5, 4 and 5 um it divided by 3, and at
+3 um it skipped counts. A 1 um wider clocked nfet in the latches, which
+adds 1 um on s1, made it divide by 3 again.
+
+A working retiming needs one of two things. Either the full-rate latches
+settle within about 60 ps at ss, which needs a clock buffer for the release
+logic off s1 so that their clock inputs no longer load s1, or the gating
+latch opens only in every other window, in the half of the halved clock in
+which sync2 stays still, which gives sync2 about 270 ps of slot instead of
+about 60 ps. Neither was built. The clock buffer stays as it was, and the
+three runt rows stay open with the figures above.
