@@ -1533,3 +1533,15 @@ latch opens only in every other window, in the half of the halved clock in
 which sync2 stays still, which gives sync2 about 270 ps of slot instead of
 about 60 ps. Neither was built. The clock buffer stays as it was, and the
 three runt rows stay open with the figures above.
+
+Device stress with the held divider
+-----------------------------------
+
+With the stack holds of "Floating nodes of the release logic", the tuning
+bench at ff_cold (base_tuning_ff_cold, extracted core, schematic
+clock_buffer) reads 2.277 V, against 2.282 V before. The node between the
+divider's series pfets is now held, and its pfet reads 2.218 V. The worst
+device is the divider's xn2, gate to drain, between the dynamic nodes x1
+and x2, which the clock lifts past the rail while they float. The divider's
+xn4 reads 2.221 V for the same reason, and the gating latch's keeper pfet
+2.263 V on its unheld middle node. The row stays open.
