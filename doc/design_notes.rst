@@ -1534,6 +1534,11 @@ which sync2 stays still, which gives sync2 about 270 ps of slot instead of
 about 60 ps. Neither was built. The clock buffer stays as it was, and the
 three runt rows stay open with the figures above.
 
+The restart bench at ss_cold (base_restart_ss_cold) shows the same cut
+first pulse. At code 15 each of the three re-enables is followed by one
+short pulse, 88.1 to 97.1 ps wide against 106.7 ps, and at code 0 there is
+none. Its start-up after a re-enable is at most 26.5 ns.
+
 Device stress with the held divider
 -----------------------------------
 
