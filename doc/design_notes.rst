@@ -1539,6 +1539,14 @@ first pulse. At code 15 each of the three re-enables is followed by one
 short pulse, 88.1 to 97.1 ps wide against 106.7 ps, and at code 0 there is
 none. Its start-up after a re-enable is at most 26.5 ns.
 
+The stop bench at ss_hot on the present logic (base_stop_ss_hot) reads 999.
+The clock is released 21.9 to 22.1 ns after each enable, as en falls at
+22 ns, so no window has a running clock to stop. The retiming with the
+flop released it by 21.5 ns there (f1_stop_ss_hot), and the release has
+slowed by about 2 ns at ss_hot since the bench's windows were set. Either
+the release at ss_hot must come sooner or each window must be longer, which
+would lengthen the bench.
+
 Device stress with the held divider
 -----------------------------------
 
