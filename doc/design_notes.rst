@@ -1539,6 +1539,11 @@ first pulse. At code 15 each of the three re-enables is followed by one
 short pulse, 88.1 to 97.1 ps wide against 106.7 ps, and at code 0 there is
 none. Its start-up after a re-enable is at most 26.5 ns.
 
+The start-up bench on the present logic counts no runt at tt
+(base_startup_tt, clock valid 21.8 ns after enable) and one at ss_hot
+(base_startup_ss_hot), a first pulse of 67.0 ps at code 0 with the clock
+valid 34.0 ns after enable.
+
 The stop bench at ss_hot on the present logic (base_stop_ss_hot) reads 999.
 The clock is released 21.9 to 22.1 ns after each enable, as en falls at
 22 ns, so no window has a running clock to stop. The retiming with the
