@@ -1280,11 +1280,82 @@ coupling MIM moved into the signal path's pfet row beside amp (amp 24.9 to
 above its nfet, so first and the driver's stages run a few microns instead
 of 20. s1 and s2 take the outer tracks of their channels, with open's link
 between theirs, because their coupling counts twice. They were not enough.
-The clock path must be sized for the drawn loads (a stronger first driver
-stage and front, a tap buffer for the release logic's clocks off s1, lower
-load resistors in the gain stages), or drawn in abutting rows without a
-channel. Until then the whole-circuit benches simulate the schematic, and
-the row of the buffer alone stays open.
+
+Sizing for the drawn loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No sizing of the present stages was found that meets the swing row on the
+drawn wiring within the current row. The study used a probe deck of the
+signal path alone, from the coupling MIM to the 50 fF tree, with the release
+logic's clock inputs as gate loads on s1 and s2 and each node's extracted
+wiring capacitance (table above) lumped to ground. At ss_cold it gives the
+extraction's swings within 0.05 V at every node (first 0.39 V against
+0.43 V, amp 0.98 V against 0.99 V), and without the wiring it gives the
+schematic's. The swing row of the buffer alone reads 5.8 mV at tt, 0.04 mV
+at ss_cold and 0.8 mV at ss_hot on today's extraction (alone bench, runs
+base_tt, base_ss_cold and base_ss_hot, about 60 s of CPU each).
+
+The cause lies in the front. At its trip point at ss_cold the nfet and pfet
+thresholds (0.68 and 0.89 V in the plan's headroom table) take the whole
+1.62 V supply, and the front's nfet carries 9.7 uA with a gm of 0.19 mS,
+against 114 uA and 1.05 mS at tt. The front therefore switches only on a
+large input, about 1.1 V peak-to-peak at front_in, which the schematic gave
+with 1.3 V at amp. A resistor-loaded stage with 0.6 to 0.8 mA reaches about
+1 V peak-to-peak at 5 GHz into amp's drawn load, and the coupling MIM passes
+0.7 of that. With less than a full swing, each inverter after the front
+loses more, and s1 ends between 0.66 and 0.81 V.
+
+These were tried on the probe deck unless a run is named. Swings are
+peak-to-peak, and "passes" means s2 above 1.3 V and clk2x above 1.4 V.
+
++------------------------------------------------------+--------------------------------+
+| Change                                               | Result at ss_cold              |
++======================================================+================================+
+| extracted netlist with the resistor bars kept apart  | first 0.42 V, as with joined   |
+| instead of joined (run nojoin_ss_cold)               | bars                           |
++------------------------------------------------------+--------------------------------+
+| wiring a quarter of the extraction's, sizes as drawn | s2 0.97 V, clk2x 0.11 V        |
++------------------------------------------------------+--------------------------------+
+| 70 random sizings of the gain stages, their loads,   | none passes, amp at most 1.08  |
+| the coupling MIM, the front and stages 1 to 3,       | V, s2 at most 0.49 V           |
+| wiring 1.15 times the extraction's                   |                                |
++------------------------------------------------------+--------------------------------+
+| 90 more in a wider range, footers up to twice,       | none passes, front_in at most  |
+| wiring 1.1 times                                     | 0.98 V                         |
++------------------------------------------------------+--------------------------------+
+| 40 with low-threshold devices in the front and       | none passes, s2 at most 1.10 V |
+| stages 1 to 3                                        |                                |
++------------------------------------------------------+--------------------------------+
+| wiring half on the gain stages, front_in and first,  | none of the sizings below      |
+| s1 and s2 as drawn                                   | passes, s3 at most 1.17 V      |
++------------------------------------------------------+--------------------------------+
+| wiring half on every node, 60 random sizings         | 3 pass at ss_cold and ss_hot   |
+|                                                      | (clk2x 1.73 V or more),        |
+|                                                      | drawing 5.5 to 5.8 mA at tt    |
+|                                                      | against 3.9 mA                 |
++------------------------------------------------------+--------------------------------+
+| extracted netlist with the large sizes below (runs   | divider runs, det stays at     |
+| x2_ss_cold and x2_tt)                                | 1.15 V, no release             |
++------------------------------------------------------+--------------------------------+
+
+The large sizes were a 24 um preamplifier on 1.0 kohm, a 40 um gain stage
+on 0.6 kohm, a 16 um coupling MIM, the front and the first driver stage five
+times and stages 2 and 3 four and three times as drawn. The buffer then drew
+7.2 mA at tt before any release, against 2.5 mA as drawn. sense follows amp
+through the 2.5 um MIM, and amp swings less than in the schematic at every
+sizing that feeds a larger front, so det never falls.
+
+The whole circuit draws 9.40 mA at tt against the 12 mA row, so the buffer
+may grow by about 2 mA. A drawing with half of today's wiring on every node
+from gate to s2, including the runs of s1 and s2 into the release logic,
+together with a front and driver stages two to three times as drawn, is the
+nearest design that the study found within that. In today's drawing the
+feedback and load resistors lie between the stages they join, so gate, pre,
+amp and first each span 20 to 33 um of their channel, and s1 spans 43 um of
+the release channel besides its own. The detector also needs a coupling
+point that keeps its swing. Until then the whole-circuit benches simulate
+the schematic, the drawn cell stays out of the models configuration, and the
+swing row of the buffer alone stays open.
 
 Wide-metal notch beside a source strap
 --------------------------------------
