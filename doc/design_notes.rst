@@ -1292,8 +1292,8 @@ wiring capacitance (table above) lumped to ground. At ss_cold it gives the
 extraction's swings within 0.05 V at every node (first 0.39 V against
 0.43 V, amp 0.98 V against 0.99 V), and without the wiring it gives the
 schematic's. The swing row of the buffer alone reads 5.8 mV at tt, 0.04 mV
-at ss_cold and 0.8 mV at ss_hot on today's extraction (alone bench, runs
-base_tt, base_ss_cold and base_ss_hot, about 60 s of CPU each).
+at ss_cold, 0.8 mV at ss_hot and 10.4 mV at ff_cold on today's extraction
+(run cb_signoff, about 60 s of CPU a corner).
 
 The cause lies in the front. At its trip point at ss_cold the nfet and pfet
 thresholds (0.68 and 0.89 V in the plan's headroom table) take the whole
@@ -1353,9 +1353,19 @@ nearest design that the study found within that. In today's drawing the
 feedback and load resistors lie between the stages they join, so gate, pre,
 amp and first each span 20 to 33 um of their channel, and s1 spans 43 um of
 the release channel besides its own. The detector also needs a coupling
-point that keeps its swing. Until then the whole-circuit benches simulate
-the schematic, the drawn cell stays out of the models configuration, and the
-swing row of the buffer alone stays open.
+point that keeps its swing.
+
+Two changes of the channel drawing were measured on the extraction and not
+kept. Feedback resistors of 0.35 um width in two bars, with the same
+resistance, took front_in from 17.5 to 13.0 fF and gate from 12.3 to 9.4 fF,
+but the taller row put first at 17.3 fF and s1 at 33.9 fF. A track pitch of
+1.2 um instead of 0.8 um lengthened every drop as much as it saved in
+coupling (first 18.3 fF, s1 32.9 fF). Half the wiring therefore needs the
+stages abutted with short direct links rather than a shared channel.
+
+Until then the whole-circuit benches simulate the schematic, the drawn cell
+stays out of the models configuration, and the swing row of the buffer alone
+stays open.
 
 Wide-metal notch beside a source strap
 --------------------------------------
