@@ -1306,7 +1306,8 @@ with 1.3 V at amp. A resistor-loaded stage with 0.6 to 0.8 mA reaches about
 loses more, and s1 ends between 0.66 and 0.81 V.
 
 These were tried on the probe deck unless a run is named. Swings are
-peak-to-peak, and "passes" means s2 above 1.3 V and clk2x above 1.4 V.
+peak-to-peak, "passes" means s2 above 1.3 V and clk2x above 1.4 V, and the
+currents are the buffer's in the probe deck at 4.98 GHz.
 
 +------------------------------------------------------+--------------------------------+
 | Change                                               | Result at ss_cold              |
@@ -1326,13 +1327,15 @@ peak-to-peak, and "passes" means s2 above 1.3 V and clk2x above 1.4 V.
 | 40 with low-threshold devices in the front and       | none passes, s2 at most 1.10 V |
 | stages 1 to 3                                        |                                |
 +------------------------------------------------------+--------------------------------+
-| wiring half on the gain stages, front_in and first,  | none of the sizings below      |
-| s1 and s2 as drawn                                   | passes, s3 at most 1.17 V      |
+| wiring 0.65 times on every node, 60 random sizings   | 1 passes, drawing 5.8 mA at tt |
+|                                                      | against 3.9 mA                 |
 +------------------------------------------------------+--------------------------------+
 | wiring half on every node, 60 random sizings         | 3 pass at ss_cold and ss_hot   |
 |                                                      | (clk2x 1.73 V or more),        |
 |                                                      | drawing 5.5 to 5.8 mA at tt    |
-|                                                      | against 3.9 mA                 |
++------------------------------------------------------+--------------------------------+
+| the same 3 sizings with s1 and s2 wired as drawn and | none passes, s3 at most 1.17 V |
+| half the wiring elsewhere                            |                                |
 +------------------------------------------------------+--------------------------------+
 | extracted netlist with the large sizes below (runs   | divider runs, det stays at     |
 | x2_ss_cold and x2_tt)                                | 1.15 V, no release             |
