@@ -1363,7 +1363,7 @@ kept. Feedback resistors of 0.35 um width in two bars, with the same
 resistance, took front_in from 17.5 to 13.0 fF and gate from 12.3 to 9.4 fF,
 but the taller row put first at 17.3 fF and s1 at 33.9 fF. A track pitch of
 1.2 um instead of 0.8 um lengthened every drop as much as it saved in
-coupling (first 18.3 fF, s1 32.9 fF). Half the wiring therefore needs the
+coupling (first 18.3 fF, s1 32.9 fF). Half the wiring would need the
 stages abutted with short direct links rather than a shared channel.
 
 Until then the whole-circuit benches simulate the schematic, the drawn cell
