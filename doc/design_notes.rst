@@ -1337,6 +1337,9 @@ currents are the buffer's in the probe deck at 4.98 GHz.
 | the same 3 sizings with s1 and s2 wired as drawn and | none passes, s3 at most 1.17 V |
 | half the wiring elsewhere                            |                                |
 +------------------------------------------------------+--------------------------------+
+| wiring 0.3 times on the signal path's own nodes and  | 1 passes, drawing 5.8 mA at tt |
+| 0.8 times on s1 and s2, 40 random sizings            |                                |
++------------------------------------------------------+--------------------------------+
 | extracted netlist with the large sizes below (runs   | divider runs, det stays at     |
 | x2_ss_cold and x2_tt)                                | 1.15 V, no release             |
 +------------------------------------------------------+--------------------------------+
