@@ -1356,9 +1356,9 @@ may grow by about 2 mA. A drawing with half of today's wiring on every node
 from gate to s2, including the runs of s1 and s2 into the release logic,
 together with a front and driver stages two to three times as drawn, is the
 nearest design that the study found within that. In today's drawing the
-feedback and load resistors lie between the stages they join, so gate, pre,
-amp and first each span 20 to 33 um of their channel, and s1 spans 43 um of
-the release channel besides its own. The detector also needs a coupling
+feedback resistors, loads and footers lie between the stages they join, so
+gate, pre, amp and first each span 20 to 33 um of their channel, and s1
+spans 43 um of the release channel besides its own. The detector also needs a coupling
 point that keeps its swing.
 
 Two changes of the channel drawing were measured on the extraction and not
