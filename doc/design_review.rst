@@ -284,10 +284,12 @@ finding marked open has no fix in the design yet, and nothing covers it.
        could clip its first pulse.
      - serious
      - A runt is any clk2x excursion above 10% of VDD that does not reach
-       90%, or any pulse shorter than 40% of the doubled period. The release
-       is retimed and glitch-free (V1, V2).
-     - tests of count_runts on known waveforms; row clock_buffer_runts at
-       every corner; release and stop benches
+       90%, or any pulse shorter than 40% of the doubled period
+       (count_runts). The release is retimed (V1, V2), but its first pulse
+       is still cut at some phases at ss, so the runt rows stay open in
+       signoff/pending with their figures.
+     - tests/test_runts.py on known waveforms; rows clock_buffer_runts,
+       release_runts, stop_runts and restart_runts of the project's own
    * - U4
      - The phase-noise estimate uses .noise at the cycle's average bias and
        the coil's Q, at least 5 dB optimistic.
@@ -331,25 +333,36 @@ finding marked open has no fix in the design yet, and nothing covers it.
      - Two driver stages overshoot the rails at ff_cold, and on bank switches
        see 2.02 V gate-source.
      - moderate
-     - see doc/design_notes.rst for the attempts
-     - rows device_stress_tuning and device_stress_swing
+     - open after the recorded attempts (design notes): the bank's switch
+       gates and bit drivers were moved off the rails, the divide-by-2's
+       stack nodes are held, and the clock buffer's dynamic nodes, keeper
+       and driver overshoot remain
+     - rows device_stress_tuning and device_stress_swing, open in
+       signoff/pending with their best figures
    * - V1
      - One latch in front of the driver's footer cannot release a 5 GHz
        clock glitch-free at ss.
      - serious
-     - The release is retimed through two flops clocked from a divide-by-2
-       of the ungated chain, and a latch clocked from a tap ahead of it gates
-       a small early stage.
+     - The release passes a Schmitt stage and a swing qualification delay,
+       then two flops clocked from a divide-by-2 of the ungated chain, a
+       full-rate latch and a gating latch clocked from s1 and s2, which
+       gates the driver's fourth stage. At ss the latches need 100 to
+       170 ps against a 100 ps phase, so the first pulse is still cut at
+       some phases. Open.
      - release bench, the release's arrival swept across one period in 10 ps
-       steps at ss_cold and ss_hot, row release_runts
+       steps at ss_cold and ss_hot, row release_runts, open in
+       signoff/pending
    * - V2
      - If en falling cuts the stages at once, the pulse in flight is
        truncated.
      - serious
-     - en falling first closes the gate at a clock low, and a short delay
-       then cuts the currents.
+     - en falling enters the same retiming as a release and closes the gate
+       at a clock low, and a delay of a few ns then cuts the stage
+       currents. The stop sweep at ss_cold still finds a partial pulse at
+       the release that follows an enable, and at ss_hot the release comes
+       as en falls. Open.
      - stop bench, en's fall swept across one period at ss_cold and ss_hot,
-       row stop_runts
+       row stop_runts, open in signoff/pending
    * - V3
      - After calibration at vtune VDD/2 the loop may not reach the target
        within its vtune range.
