@@ -126,8 +126,8 @@ The plot is made by `scripts/plot_bands.py` from the same run.
 
 ## Drawn core
 
-The VCO core, the capacitor bank, the doubler's core and bias, and the CML
-buffer are drawn by short gdstk scripts under `layout/`, one file a cell,
+The VCO core, the capacitor bank, the doubler's core and bias, the CML
+buffer and the clock buffer are drawn by short gdstk scripts under `layout/`, one file a cell,
 with the primitives that they share in `layout/draw.py`. `make layout` draws
 them into `build/gds/` and extracts them, and `make pictures` writes the PNGs
 below. Each has a configuration of its own in `signoff/`, with DRC in KLayout
@@ -144,15 +144,27 @@ become one device, series resistor bars one resistor, and capacitors under
 | cap_bank | 36365 | unit cells 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with end dummies, tank buses mirrored | step per LSB, at least 50 fF | 69.1 | 79.1 | 78.5 | 60.1 |
 | cml_buffer | 1355 | pair A A B B B B A A with end dummies, loads and isolation mirrored | differential output swing peak-to-peak, at least 0.4 V | 1.39 | 1.47 | 1.56 | 1.21 |
 | doubler_bias | 2121 | tail mirror of 40 fingers between dummies | tail current at 0.3 V, 1.5 to 3 mA | 1.79 | 1.68 | 1.76 | 1.83 |
+| clock_buffer | 14266 | none; signal path, release logic and passives in four pairs of rows around routing channels | clk2x swing alone into 50 fF, at least 1.0 V | 0.006 | 0.00004 | 0.0008 | 0.010 |
 
 The cell rows come from `signoff run` on each cell's configuration, on the
-extracted layout with its wiring resistance.
+extracted layout with its wiring resistance. The clock buffer's row is open.
+Its drawing passes DRC and LVS, but the drawn wiring adds 8 to 34 fF to each
+node of the signal path against the 2 to 5 fF that the schematic was sized
+for, the front no longer switches at ss_cold, and the clock is never
+released (1.99 V at tt and 1.83 V at ss_cold on the schematic). The
+whole-circuit benches therefore simulate the clock buffer from its schematic,
+and the five other drawn cells from their extraction. A drawing with half of
+today's wiring, with abutted stages two to three times larger, is the
+nearest design that the sizing study in the design notes found within the
+current row.
 
 ![VCO core](doc/vco_core.png) ![Doubler core](doc/doubler_core.png)
 
 ![Capacitor bank](doc/cap_bank.png)
 
 ![CML buffer](doc/cml_buffer.png) ![Doubler bias](doc/doubler_bias.png)
+
+![Clock buffer](doc/clock_buffer.png)
 
 ### Tank wiring
 
