@@ -35,8 +35,10 @@ set wr_vecnames
 option numdgt=8
 
 * run code 0, the top of the range
+* A 5 ps step limit costs half the CPU of 2 ps. At ss_hot the top and bottom
+* bands read 0.036% and 0.02% lower, and the stress figure 0.2 mV lower.
 save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
-tran 1p 110n 0 2p
+tran 1p 110n 0 5p
 wrdata tuning_top.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
 
 * run code 15, the bottom of the range
@@ -45,7 +47,7 @@ alter vband1 dc = $vdd_level
 alter vband2 dc = $vdd_level
 alter vband3 dc = $vdd_level
 save v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
-tran 1p 110n 0 2p
+tran 1p 110n 0 5p
 wrdata tuning_bottom.txt v(en) v(vtune_src) v(vtune) v(tank_p) v(tank_n) v(clk2x) l.xdut.xload.lload#branch l.xdut.xtank.ltank#branch vtail_meter#branch $stress_nodes
 .endc
 .end
