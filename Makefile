@@ -67,11 +67,24 @@ flow:
 test:
 	$(PYTHON) -m pytest -v -n auto tests
 
+# Every configuration runs at once, because a drawn cell's run keeps only a few
+# cores busy. Each log is printed once its run has ended, in the order of the list.
 signoff:
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "make: signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; \
+	pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "make: signoff run $$config, log in build/logs/$$name.log"; \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  if wait $$pid; then result=passed; else result=failed; status=1; fi; \
+	  echo "make: signoff run of $$name $$result"; \
+	  cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

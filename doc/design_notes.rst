@@ -1672,3 +1672,52 @@ signoff's decks ran on ngspice's Sparse 1.3 solver. With ``options = "klu"``
 in each configuration, the current bench at tt took 137 s of CPU against
 222 s (runs klu_current_tt and dis_current_tt) and printed the same supply
 and disabled currents to five digits.
+
+Step limits of the startup and tuning benches
+---------------------------------------------
+
+The startup and tuning benches now run at a 5 ps step limit, as the bands,
+current, suppression and restart benches already did. Each pair of runs
+below holds everything else equal (``signoff sim``, extracted core,
+schematic clock buffer, KLU solver).
+
+============================= =============== ===============
+Figure                        2 ps            5 ps
+============================= =============== ===============
+startup ss_cold, t90 (ns)     27.507          27.498
+startup ss_cold, clock valid  37.48           37.22
+(ns)
+startup ss_cold, runts        0 and 0         0 and 0
+tuning ss_hot, top (GHz)      4.7369          4.7352
+tuning ss_hot, bottom (GHz)   3.6136          3.6128
+tuning ss_hot, stress (V)     1.8302          1.8300
+tuning ss_hot, doubler        1.934           1.984
+current, largest (mA)
+CPU per run (s)               763 and 1097    351 and 552
+============================= =============== ===============
+
+The runs are hold_startup_ss_cold, s5_startup_ss_cold, s2_tuning_ss_hot and
+s5_tuning_ss_hot. tuning_top keeps 35 MHz of margin at ss_hot. The doubler's
+largest window current moves 2.6%, against its 3 mA row.
+
+Sign-off time on a slower machine
+---------------------------------
+
+The machine that ran the figures above is slower than the one that ran the
+earlier timing notes. The current bench at tt, on the circuit as it was
+before the figures of "Disabled current through the divide-by-2", took
+193 s of CPU (run old_current_tt) against 56 s in "Sign-off time after the
+move", about 3.4 times as long. Counted from the runs here, a whole sign-off
+would cost about 3.4 times the 188 CPU-minutes estimated there, beyond the
+120 minutes that CI may take on 8 cores. Three changes answer this:
+
+* Every configuration names the KLU solver (``options = "klu"``), 1.6 times
+  faster than Sparse 1.3 (see "Solver").
+* The startup and tuning benches run at a 5 ps step limit (table above).
+* ``make signoff`` starts every configuration at once. A drawn cell's run
+  holds four short simulations and single-threaded DRC and LVS, and run one
+  after another they left most cores idle for several minutes each.
+
+The tuning, swing, model, stop and restart benches are allowed 60 minutes a
+run, since the restart run at ss_cold took 27 minutes on Sparse 1.3 with the
+machine busy (base_restart_ss_cold).
