@@ -57,14 +57,15 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 
 * supply the bit inverters 5 % below vdd while enabled
 * An on cell's inner nodes follow the tank's common-mode ripple at twice
-* the tank frequency and dip about 70 mV below vss, so a switch gate at vdd
-* would see more than the 1.98 V rating at ff_cold. Both inverters of each
-* bit run from gate_supply, so a switch gate sits near 0.95 VDD and no
-* inverter gate sits at vdd while its drain is low. The divider carries no
-* load but the bit lines' gate charge, and its 2.6 kohm source lets the bit
-* lines follow part of the ripple.
-xrgatetop vdd gate_supply vss sky130_fd_pr__res_high_po w=0.35 l=2
-xrgatebot gate_supply gate_foot vss sky130_fd_pr__res_high_po w=0.35 l=56
+* the tank frequency and dip 40 to 70 mV below vss, so a switch gate at vdd
+* exceeds the 1.98 V rating at ff_cold. Both inverters of each bit run from
+* gate_supply, so a switch gate sits near 0.95 VDD and no inverter gate sits
+* at vdd while its drain is low. The divider feeds only gate charge, but a
+* bit turning on must reach its level within a nanosecond or the tank
+* drifts through the bands bench's window, hence its 0.6 kohm source and
+* about 0.15 mA.
+xrgatetop vdd gate_supply vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrgatebot gate_supply gate_foot vss sky130_fd_pr__res_high_po w=0.35 l=12
 xgateon gate_foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 0, 1 cell

@@ -273,27 +273,32 @@ def bit_rows(bit):
             ("pfet", 1.0 * scale, nor, ["band"] * 4, 0.7)]
 
 
-GATE_DIVIDER = [2.0] + [7.0] * 8
+GATE_DIVIDER = [(2.0, 1.41), (6.0, 0.35), (6.0, 0.35)]
 
 
 def gate_divider(draw, x0, y0):
     """Bars of the gate supply's divider, upright from y0.
 
-    The first bar runs from vdd to gate_supply, and the other eight from
+    The first, wide bar runs from vdd to gate_supply, and the others from
     gate_supply to gate_foot as a serpentine that ends at the top. Returns
     the heads of vdd, gate_supply and gate_foot.
     """
     heads = []
-    for index, length in enumerate(GATE_DIVIDER):
-        x = x0 + BAR_PITCH * index
-        heads.append(poly_resistor(draw, x, y0, length))
+    places = []
+    x = x0
+    for index, (length, width) in enumerate(GATE_DIVIDER):
+        if index:
+            x += BAR_PITCH + (width - 0.35) / 2 + (GATE_DIVIDER[index - 1][1] - 0.35) / 2
+        places.append(x)
+        heads.append(poly_resistor(draw, x, y0, length, width))
 
     # fill implants between the bars
     for index in range(len(GATE_DIVIDER) - 1):
-        x = x0 + BAR_PITCH * index
-        top = y0 + 2 * 2.08 + min(GATE_DIVIDER[index], GATE_DIVIDER[index + 1])
-        draw.rect("psdm", x, y0 - 0.11, x + BAR_PITCH, top + 0.11)
-        draw.rect("npc", x, y0 - 0.095, x + BAR_PITCH, top + 0.095)
+        top = y0 + 2 * 2.08 + min(GATE_DIVIDER[index][0], GATE_DIVIDER[index + 1][0])
+        left = places[index] + GATE_DIVIDER[index][1] / 2 - 0.175
+        right = places[index + 1] - GATE_DIVIDER[index + 1][1] / 2 + 0.175
+        draw.rect("psdm", left, y0 - 0.11, right, top + 0.11)
+        draw.rect("npc", left, y0 - 0.095, right, top + 0.095)
 
     # join the long bars, near ends first
     for index in range(1, len(GATE_DIVIDER) - 1):
@@ -398,8 +403,8 @@ def cap_bank(wires=None):
     enable_block = gate_block(drivers, block_x, y, enable, ["en"], ["enb", "vss", "vdd", "gate_foot"])
 
     # gate supply divider below the enable inverter
-    divider_y = y - 2.0 - (2 * 2.08 + max(GATE_DIVIDER))
-    vdd_head, supply_head, foot_head = gate_divider(drivers, block_x + 1.0, divider_y)
+    divider_y = y - 2.0 - (2 * 2.08 + max(length for length, _ in GATE_DIVIDER))
+    vdd_head, supply_head, foot_head = gate_divider(drivers, block_x + 5.5, divider_y)
     bottom_edge = divider_y - 0.2
     foot = enable_block["tracks"]["gate_foot"]
     drivers.rect("met1", foot_head[0], foot_head[1], foot_head[2], foot[3])
