@@ -1438,3 +1438,74 @@ the wider divider probably moved sync2 against s1, so sweeps that were
 clean before now find one such phase. A master-slave flop on s1 in place
 of the master latch would give the gating latch a whole phase of setup
 time. It was not tried, and the three rows stay open in signoff/pending.
+
+Bank switch gates below vdd
+---------------------------
+
+Before this change the tuning bench at ff_cold read 2.277 V and the swing
+bench 2.268 V (runs base_tuning_ff_cold and base_swing_ff_cold, extracted
+core, schematic clock_buffer). The ten worst terminals of both runs belong
+to the clock buffer's divide-by-2 and gating latch, led by the divider's
+xn2 (gate-drain, 2.277 V), so the holds added to the divider did not bring
+its floating node inside the rating. In the bank the on switches of bit 3
+and their pull-downs read 2.012 V, the second bit inverters 1.990 V (their
+drain rides about 10 mV above vdd at code 15 and below vss at code 0), and
+the enable inverter 1.981 V.
+
+Lifting an on cell's inner nodes (see "On bank switches lifted off vss,
+three attempts") moves two MIM plates' charge through the lift each time a
+bit turns on. Lowering the switch gate instead moves only gate charge, a
+few hundred fF per bit. Both inverters of each bit now run from
+gate_supply, a divider of res_high_po at about 0.94 VDD, so a bit line and
+the bandb node that drives it stay below the rail. The bit lines follow
+part of the inner nodes' ripple through the divider's source resistance,
+which helps the switch further.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Divider
+     - Largest switch voltage, ff_cold (V)
+     - Largest bank voltage, ff_cold (V)
+     - Bands and DNL, tt
+   * - none
+     - 
+     - 2.012
+     - 2.012
+     - 16 (datasheet)
+   * - 1 (a1)
+     - 2 um over 56 um, 0.35 um wide, 2.6 kohm source, 38 uA
+     - 1.908
+     - 1.988, xnorpb_0 and xnornb_0
+     - 14, 0.079 LSB
+   * - 2 (a2)
+     - 1.41 by 2 um over 12 um, 0.6 kohm source, 0.15 mA
+     - not run
+     - not run
+     - 16, 0.125 LSB
+   * - 3 (a3)
+     - as 2, with a foot of 1.41 by 1.2 um and an enb pfet at the top
+     - 1.877
+     - 1.965, xnorpb_0 (tuning), 1.963 (swing)
+     - see below
+
+The first attempt fed the divider through 2.6 kohm and failed the bands
+bench at tt: codes 4 and 8 drifted by -0.067% and -0.205% across their
+window, because the bit line that turns on there charged the gates of four
+or eight switches through that resistance, and the tank's amplitude and
+frequency followed for several ns. The second kept the ratio with a 0.6
+kohm source and passed at tt. In both, the bank's worst devices moved to
+the first inverter and the NOR (1.983 to 1.988 V): their gates sit on a
+band pin at 1.98 V while the node they pull low ripples 4 to 8 mV below
+vss. The enable inverter and the divider's nfet switch saw the same from en.
+The third attempt returns every nfet of the bit drivers and of the enable
+inverter through gate_foot, the divider's bottom, which sits 60 to 100 mV
+above vss at ff_cold, and moves the divider's switch to a pfet at its top
+that enb turns off, so that the divider and both its ends fall to vss
+while disabled. Every bank device is then inside the rating at ff_cold in
+both benches (runs a3_tuning_ff_cold and a3_swing_ff_cold), with
+tuning_top at 4.816 GHz, tuning_bottom at 3.845 GHz and the swing at
+2.162 V. The stress rows stay open on the clock buffer (2.277 and 2.268 V)
+and, by a few tenths of a mV, on the enable inverters of vco_control,
+doubler_gate_bias, cml_bias and bias, whose gate sits on en at 1.98 V.
