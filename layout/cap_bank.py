@@ -258,17 +258,19 @@ def gate_block(draw, x0, bottom, rows, gate_nets, track_nets):
 def bit_rows(bit):
     """Inverters and NOR of one bit: nfet fingers of half the pfet width, scaled with the bit's cell count.
 
-    The inverters' pfets sit on gate_supply and the NOR's on vdd, so they take rows of their own.
+    The inverters' pfets sit on gate_supply and the NOR's on vdd, and the second inverter's nfets on vss
+    while the rest return through gate_foot, so each group takes a row of its own.
     """
     scale = 2 ** bit
-    nfet = ["bandb", "gate_foot", "bit", "gate_foot", "bit", "gate_foot", "supply", "gate_foot", "supply",
-            "gate_foot"]
-    nfet_gates = ["band"] + ["bandb"] * 4 + ["enb"] * 2 + ["band"] * 2
+    second = ["bit", "vss", "bit", "vss", "bit"]
+    first = ["bandb", "gate_foot", "supply", "gate_foot", "supply", "gate_foot"]
+    first_gates = ["band", "enb", "enb", "band", "band"]
     inverters = ["bandb", "gate_supply", "bit", "gate_supply", "bit", "gate_supply"]
     inverter_gates = ["band"] + ["bandb"] * 4
     nor_top = ["vdd", "norm", "vdd", "norm", "vdd"]
     nor = ["norm", "supply", "norm", "supply", "norm"]
-    return [("nfet", 0.5 * scale, nfet, nfet_gates, 0.0),
+    return [("nfet", 0.5 * scale, second, ["bandb"] * 4, 0.0),
+            ("nfet", 0.5 * scale, first, first_gates, 0.7),
             ("pfet", 1.0 * scale, inverters, inverter_gates, 1.2),
             ("pfet", 1.0 * scale, nor_top, ["enb"] * 4, 0.7),
             ("pfet", 1.0 * scale, nor, ["band"] * 4, 0.7)]
@@ -380,7 +382,7 @@ def cap_bank(wires=None):
     driver_right = spine_left - 0.6
     blocks = {bit: bit_rows(bit) for bit in range(4)}
     enable = [("nfet", 2.0, ["enb", "gate_foot"], ["en"], 0.0),
-              ("pfet", 4.0, ["enb", "vdd", "gate_top", "vdd"], ["en", "enb", "enb"], 1.2)]
+              ("pfet", 4.0, ["enb", "vdd", "gate_top", "vdd", "gate_top", "vdd"], ["en"] + ["enb"] * 4, 1.2)]
     block_width = max(
         sum(row[4] + len(row[2]) * CONTACTED + len(row[3]) * 0.15 for row in rows) + 1.6
         for rows in list(blocks.values()) + [enable])
@@ -388,16 +390,16 @@ def cap_bank(wires=None):
               "enb": driver_right - block_width - 1.2, "bandb": driver_right - block_width - 0.6}
     block_x = driver_right - block_width
     drivers = Drawing("drivers")
-    bit_tracks = ["bit", "bandb", "supply", "norm", "gate_foot", "vdd", "gate_supply"]
+    bit_tracks = ["bit", "bandb", "supply", "norm", "gate_foot", "vdd", "gate_supply", "vss"]
     placed = []
-    y = BUS[1] - driver_height(blocks[3], 3, 7) - driver_height(blocks[2], 3, 7) - 1.8
+    y = BUS[1] - driver_height(blocks[3], 3, 8) - driver_height(blocks[2], 3, 8) - 1.8
     for bit in (2, 3):
         block = gate_block(drivers, block_x, y, blocks[bit], ["band", "bandb", "enb"], bit_tracks)
         placed.append((bit, block))
         y = block["top"] + 1.8
     y = -LINE_FIRST - LINE_PITCH * len(BANK_LINES) - 1.0
     for bit in (1, 0):
-        y -= driver_height(blocks[bit], 3, 7)
+        y -= driver_height(blocks[bit], 3, 8)
         block = gate_block(drivers, block_x, y, blocks[bit], ["band", "bandb", "enb"], bit_tracks)
         placed.append((bit, block))
         y -= 1.8
@@ -428,7 +430,7 @@ def cap_bank(wires=None):
     # driver outputs to the spine, the spine along the lines
     reach = {net: [-line_box(net)[1], line_box(net)[1]] for net in BANK_LINES}
     for bit, block in placed:
-        for local, net in (("bit", f"bit{bit}"), ("supply", f"supply{bit}")):
+        for local, net in (("bit", f"bit{bit}"), ("supply", f"supply{bit}"), ("vss", "vss")):
             track = block["tracks"][local]
             drivers.rect("met2", track[0], track[1], spine_x[net] + 0.15, track[3])
             via1_on(drivers, spine_x[net] - 0.15, spine_x[net] + 0.15, track[1], track[3])
