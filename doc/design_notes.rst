@@ -1456,10 +1456,8 @@ Lifting an on cell's inner nodes (see "On bank switches lifted off vss,
 three attempts") moves two MIM plates' charge through the lift each time a
 bit turns on. Lowering the switch gate instead moves only gate charge, a
 few hundred fF per bit. Both inverters of each bit now run from
-gate_supply, a divider of res_high_po at about 0.94 VDD, so a bit line and
-the bandb node that drives it stay below the rail. The bit lines follow
-part of the inner nodes' ripple through the divider's source resistance,
-which helps the switch further.
+gate_supply, a divider of res_high_po at about 0.95 VDD, so a bit line and
+the bandb node that drives it stay below the rail.
 
 .. list-table::
    :header-rows: 1
@@ -1468,44 +1466,68 @@ which helps the switch further.
      - Divider
      - Largest switch voltage, ff_cold (V)
      - Largest bank voltage, ff_cold (V)
-     - Bands and DNL, tt
+     - Bands, tt / ff_cold / ss_hot
    * - none
      - 
      - 2.012
      - 2.012
-     - 16 (datasheet)
+     - 16 (datasheet) / 16 (datasheet) / 16 (base_bands_ss_hot)
    * - 1 (a1)
-     - 2 um over 56 um, 0.35 um wide, 2.6 kohm source, 38 uA
+     - 2 um over 56 um, 0.35 um wide, 2.6 kohm source, 38 uA, nfet switch
+       at the foot
      - 1.908
      - 1.988, xnorpb_0 and xnornb_0
-     - 14, 0.079 LSB
-   * - 2 (a2)
+     - 14 / not run / not run
+   * - 2 (a2), kept
      - 1.41 by 2 um over 12 um, 0.6 kohm source, 0.15 mA
-     - not run
-     - not run
-     - 16, 0.125 LSB
+     - 1.903
+     - 1.988, xnorpb_0 and xnornb_0
+     - 16 / not run / 16
    * - 3 (a3)
-     - as 2, with a foot of 1.41 by 1.2 um and an enb pfet at the top
+     - as 2, every bit driver nfet and the enable inverter returning
+       through a foot of 1.41 by 1.2 um, pfet switch at the top
      - 1.877
-     - 1.965, xnorpb_0 (tuning), 1.963 (swing)
-     - see below
+     - 1.965, xnorpb_0
+     - not run / 16 / 13
+   * - 3 revised (a4)
+     - as 3, second inverters back on vss, pfet 16 um
+     - not run
+     - not run
+     - not run / not run / 15
 
 The first attempt fed the divider through 2.6 kohm and failed the bands
 bench at tt: codes 4 and 8 drifted by -0.067% and -0.205% across their
 window, because the bit line that turns on there charged the gates of four
 or eight switches through that resistance, and the tank's amplitude and
 frequency followed for several ns. The second kept the ratio with a 0.6
-kohm source and passed at tt. In both, the bank's worst devices moved to
-the first inverter and the NOR (1.983 to 1.988 V): their gates sit on a
+kohm source and passed. In both, the bank's worst devices moved to the
+first inverter and the NOR (1.983 to 1.988 V at a1): their gates sit on a
 band pin at 1.98 V while the node they pull low ripples 4 to 8 mV below
-vss. The enable inverter and the divider's nfet switch saw the same from en.
-The third attempt returns every nfet of the bit drivers and of the enable
-inverter through gate_foot, the divider's bottom, which sits 60 to 100 mV
-above vss at ff_cold, and moves the divider's switch to a pfet at its top
-that enb turns off, so that the divider and both its ends fall to vss
-while disabled. Every bank device is then inside the rating at ff_cold in
-both benches (runs a3_tuning_ff_cold and a3_swing_ff_cold), with
-tuning_top at 4.816 GHz, tuning_bottom at 3.845 GHz and the swing at
-2.162 V. The stress rows stay open on the clock buffer (2.277 and 2.268 V)
-and, by a few tenths of a mV, on the enable inverters of vco_control,
-doubler_gate_bias, cml_bias and bias, whose gate sits on en at 1.98 V.
+vss, and the enable inverter and the divider's nfet switch see the same
+from en.
+
+The third attempt returned those nfets through gate_foot, the divider's
+bottom, 60 to 100 mV above vss at ff_cold, with the divider switched at
+its top by a pfet that enb turns off. Every bank device was then inside
+the rating in both benches at ff_cold (runs a3_tuning_ff_cold and
+a3_swing_ff_cold, tuning_top 4.816 GHz, tuning_bottom 3.845 GHz, swing
+2.162 V) and the bands bench passed at ff_cold, but at ss_hot it lost codes
+2, 4 and 8 to drift (-0.053, -0.117 and -0.269%, a3_bands_ss_hot). Its
+bit lines fell only to gate_foot, so a cell turning off kept its switch
+gate above vss while the tank drove its inner nodes below vss. With the
+second inverters back on vss (a4_bands_ss_hot) only code 8 still drifted
+(-0.080%): the tank ran about 2 ns late into bit 3's band, because the NOR
+of bit 3 dumps its supply line's charge into gate_foot through 0.45 kohm,
+which lifts the foot for that time and holds bandb3, and with it the bit 3
+drivers, off. A foot for the first inverters alone, with the NOR's return
+joined to it through a resistor of some tens of kohm, would keep the lift
+without the bounce. It was not drawn, and the bank keeps the second
+attempt: at ff_cold its switches read 1.903 V (a2_tuning_ff_cold, with
+tuning_top 4.815 GHz and tuning_bottom 3.845 GHz), and its largest DNL is
+0.125 LSB at tt (a2_bands_tt) and 0.134 LSB at ss_hot (a2_bands_ss_hot).
+The divider adds about 0.15 mA while enabled.
+
+The stress rows stay open on the clock buffer (2.277 and 2.268 V), on the
+bank's first inverters and NOR gates (1.988 V), and, by a few tenths of a mV,
+on the enable inverters of vco_control, doubler_gate_bias, cml_bias and
+bias, whose gate sits on en at 1.98 V.
