@@ -1525,6 +1525,8 @@ without the bounce. It was not drawn, and the bank keeps the second
 attempt: at ff_cold its switches read 1.903 V (a2_tuning_ff_cold, with
 tuning_top 4.815 GHz and tuning_bottom 3.845 GHz), and its largest DNL is
 0.125 LSB at tt (a2_bands_tt) and 0.134 LSB at ss_hot (a2_bands_ss_hot).
+At ss_hot tuning_top reads 4.737 GHz and tuning_bottom 3.616 GHz
+(a2_tuning_ss_hot).
 The divider adds about 0.15 mA while enabled.
 
 The stress rows stay open on the clock buffer (2.277 and 2.268 V), on the
