@@ -1482,7 +1482,7 @@ the bandb node that drives it stay below the rail.
      - 1.41 by 2 um over 12 um, 0.6 kohm source, 0.15 mA
      - 1.903
      - 1.988, xnorpb_0 and xnornb_0
-     - 16 / not run / 16
+     - 16 / 16 / 16
    * - 3 (a3)
      - as 2, every bit driver nfet and the enable inverter returning
        through a foot of 1.41 by 1.2 um, pfet switch at the top
@@ -1524,7 +1524,8 @@ joined to it through a resistor of some tens of kohm, would keep the lift
 without the bounce. It was not drawn, and the bank keeps the second
 attempt: at ff_cold its switches read 1.903 V (a2_tuning_ff_cold, with
 tuning_top 4.815 GHz and tuning_bottom 3.845 GHz), and its largest DNL is
-0.125 LSB at tt (a2_bands_tt) and 0.134 LSB at ss_hot (a2_bands_ss_hot).
+0.125 LSB at tt (a2_bands_tt), 0.124 LSB at ff_cold (a2_bands_ff_cold) and
+0.134 LSB at ss_hot (a2_bands_ss_hot).
 At ss_hot tuning_top reads 4.737 GHz and tuning_bottom 3.616 GHz
 (a2_tuning_ss_hot).
 The divider adds about 0.15 mA while enabled.
