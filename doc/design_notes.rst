@@ -1546,6 +1546,26 @@ synchronising flops. Runs named with a letter and a corner are
 ``signoff sim`` runs of the whole bench. The others are probe decks, either
 the whole sweep or the first 60 ns (five releases, or two stop windows).
 
+Bank switch gates below vdd
+---------------------------
+
+Before this change the tuning bench at ff_cold read 2.277 V and the swing
+bench 2.268 V (runs base_tuning_ff_cold and base_swing_ff_cold, extracted
+core, schematic clock_buffer). The ten worst terminals of both runs belong
+to the clock buffer's divide-by-2 and gating latch, led by the divider's
+xn2 (gate-drain, 2.277 V), so the holds added to the divider did not bring
+its floating node inside the rating. In the bank the on switches of bit 3
+and their pull-downs read 2.012 V, the second bit inverters 1.990 V (their
+drain rides about 10 mV above vdd at code 15 and below vss at code 0), and
+the enable inverter 1.981 V.
+
+Lifting an on cell's inner nodes (see "On bank switches lifted off vss,
+three attempts") moves two MIM plates' charge through the lift each time a
+bit turns on. Lowering the switch gate instead moves only gate charge, a
+few hundred fF per bit. Both inverters of each bit now run from
+gate_supply, a divider of res_high_po at about 0.95 VDD, so a bit line and
+the bandb node that drives it stay below the rail.
+
 .. list-table::
    :header-rows: 1
 
@@ -1721,3 +1741,76 @@ would cost about 3.4 times the 188 CPU-minutes estimated there, beyond the
 The tuning, swing, model, stop and restart benches are allowed 60 minutes a
 run, since the restart run at ss_cold took 27 minutes on Sparse 1.3 with the
 machine busy (base_restart_ss_cold).
+
+   * - Attempt
+     - Divider
+     - Largest switch voltage, ff_cold (V)
+     - Largest bank voltage, ff_cold (V)
+     - Bands, tt / ff_cold / ss_hot
+   * - none
+     - 
+     - 2.012
+     - 2.012
+     - 16 (datasheet) / 16 (datasheet) / 16 (base_bands_ss_hot)
+   * - 1 (a1)
+     - 2 um over 56 um, 0.35 um wide, 2.6 kohm source, 38 uA, nfet switch
+       at the foot
+     - 1.908
+     - 1.988, xnorpb_0 and xnornb_0
+     - 14 / not run / not run
+   * - 2 (a2), kept
+     - 1.41 by 2 um over 12 um, 0.6 kohm source, 0.15 mA
+     - 1.903
+     - 1.988, xnorpb_0 and xnornb_0
+     - 16 / 16 / 16
+   * - 3 (a3)
+     - as 2, every bit driver nfet and the enable inverter returning
+       through a foot of 1.41 by 1.2 um, pfet switch at the top
+     - 1.877
+     - 1.965, xnorpb_0
+     - not run / 16 / 13
+   * - 3 revised (a4)
+     - as 3, second inverters back on vss, pfet 16 um
+     - not run
+     - not run
+     - not run / not run / 15
+
+The first attempt fed the divider through 2.6 kohm and failed the bands
+bench at tt: codes 4 and 8 drifted by -0.067% and -0.205% across their
+window, because the bit line that turns on there charged the gates of four
+or eight switches through that resistance, and the tank's amplitude and
+frequency followed for several ns. The second kept the ratio with a 0.6
+kohm source and passed. In both, the bank's worst devices moved to the
+first inverter and the NOR (1.983 to 1.988 V at a1): their gates sit on a
+band pin at 1.98 V while the node they pull low ripples 4 to 8 mV below
+vss, and the enable inverter and the divider's nfet switch see the same
+from en.
+
+The third attempt returned those nfets through gate_foot, the divider's
+bottom, 60 to 100 mV above vss at ff_cold, with the divider switched at
+its top by a pfet that enb turns off. Every bank device was then inside
+the rating in both benches at ff_cold (runs a3_tuning_ff_cold and
+a3_swing_ff_cold, tuning_top 4.816 GHz, tuning_bottom 3.845 GHz, swing
+2.162 V) and the bands bench passed at ff_cold, but at ss_hot it lost codes
+2, 4 and 8 to drift (-0.053, -0.117 and -0.269%, a3_bands_ss_hot). Its
+bit lines fell only to gate_foot, so a cell turning off kept its switch
+gate above vss while the tank drove its inner nodes below vss. With the
+second inverters back on vss (a4_bands_ss_hot) only code 8 still drifted
+(-0.080%): the tank ran about 2 ns late into bit 3's band, because the NOR
+of bit 3 dumps its supply line's charge into gate_foot through 0.45 kohm,
+which lifts the foot for that time and holds bandb3, and with it the bit 3
+drivers, off. A foot for the first inverters alone, with the NOR's return
+joined to it through a resistor of some tens of kohm, would keep the lift
+without the bounce. It was not drawn, and the bank keeps the second
+attempt: at ff_cold its switches read 1.903 V (a2_tuning_ff_cold, with
+tuning_top 4.815 GHz and tuning_bottom 3.845 GHz), and its largest DNL is
+0.125 LSB at tt (a2_bands_tt), 0.124 LSB at ff_cold (a2_bands_ff_cold) and
+0.134 LSB at ss_hot (a2_bands_ss_hot).
+At ss_hot tuning_top reads 4.737 GHz and tuning_bottom 3.616 GHz
+(a2_tuning_ss_hot).
+The divider adds about 0.15 mA while enabled.
+
+The stress rows stay open on the clock buffer (2.277 and 2.268 V), on the
+bank's first inverters and NOR gates (1.988 V), and, by a few tenths of a mV,
+on the enable inverters of vco_control, doubler_gate_bias, cml_bias and
+bias, whose gate sits on en at 1.98 V.
