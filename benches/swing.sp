@@ -35,9 +35,12 @@ let hold = 6e-9
 * settle at the first guess
 * The first step is measured from 57 to 60 ns, after the precharge, which
 * ends up to 55 ns (ss_hot).
+* A 5 ps step limit costs half the CPU of 2 ps. At ss_hot both settled on
+* code 0 at vtune 1.11 V and read 1.7746 V at 4.7202 GHz against 1.7783 V at
+* 4.7219 GHz.
 save v(tank_p) v(tank_n) v(clk2x) all
 stop when time > 60n
-tran 1p 270n 0 2p
+tran 1p 270n 0 5p
 
 * tune band and vtune until the doubled output is at 4.70 GHz
 * Each step measures the tank over the last 3 ns. The band comes first, with

@@ -1693,10 +1693,10 @@ in each configuration, the current bench at tt took 137 s of CPU against
 222 s (runs klu_current_tt and dis_current_tt) and printed the same supply
 and disabled currents to five digits.
 
-Step limits of the startup and tuning benches
----------------------------------------------
+Step limits of the startup, tuning and swing benches
+----------------------------------------------------
 
-The startup and tuning benches now run at a 5 ps step limit, as the bands,
+The startup, tuning and swing benches now run at a 5 ps step limit, as the bands,
 current, suppression and restart benches already did. Each pair of runs
 below holds everything else equal (``signoff sim``, extracted core,
 schematic clock buffer, KLU solver).
@@ -1713,11 +1713,14 @@ tuning ss_hot, bottom (GHz)   3.6136          3.6128
 tuning ss_hot, stress (V)     1.8302          1.8300
 tuning ss_hot, doubler        1.934           1.984
 current, largest (mA)
-CPU per run (s)               763 and 1097    351 and 552
+swing ss_hot, swing (V)       1.7783          1.7746
+swing ss_hot, frequency (GHz) 4.7219          4.7202
+CPU per run (s)               763, 1097, 748  351, 552, 366
 ============================= =============== ===============
 
-The runs are hold_startup_ss_cold, s5_startup_ss_cold, s2_tuning_ss_hot and
-s5_tuning_ss_hot. tuning_top keeps 35 MHz of margin at ss_hot. The doubler's
+The runs are hold_startup_ss_cold, s5_startup_ss_cold, s2_tuning_ss_hot,
+s5_tuning_ss_hot, s2_swing_ss_hot and s5_swing_ss_hot. Both swing runs
+settled on code 0 at vtune 1.11 V. tuning_top keeps 35 MHz of margin at ss_hot. The doubler's
 largest window current moves 2.6%, against its 3 mA row.
 
 Sign-off time on a slower machine
@@ -1733,7 +1736,8 @@ would cost about 3.4 times the 188 CPU-minutes estimated there, beyond the
 
 * Every configuration names the KLU solver (``options = "klu"``), 1.6 times
   faster than Sparse 1.3 (see "Solver").
-* The startup and tuning benches run at a 5 ps step limit (table above).
+* The startup, tuning and swing benches run at a 5 ps step limit (table
+  above).
 * ``make signoff`` starts every configuration at once. A drawn cell's run
   holds four short simulations and single-threaded DRC and LVS, and run one
   after another they left most cores idle for several minutes each.
