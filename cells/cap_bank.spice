@@ -55,23 +55,10 @@ xclampn supply tap inner_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* supply the bit inverters 5 % below vdd while enabled
-* An on cell's inner nodes follow the tank's common-mode ripple at twice
-* the tank frequency and dip 40 to 70 mV below vss, so a switch gate at vdd
-* exceeds the 1.98 V rating at ff_cold. Both inverters of each bit run from
-* gate_supply, so a switch gate sits near 0.95 VDD and no inverter gate sits
-* at vdd while its drain is low. The divider feeds only gate charge, but a
-* bit turning on must reach its level within a nanosecond or the tank
-* drifts through the bands bench's window, hence its 0.6 kohm source and
-* about 0.15 mA.
-xrgatetop vdd gate_supply vss sky130_fd_pr__res_high_po w=1.41 l=2
-xrgatebot gate_supply gate_foot vss sky130_fd_pr__res_high_po w=0.35 l=12
-xgateon gate_foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * bit 0, 1 cell
-xinv1p_0 bandb0 band0 gate_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1p_0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1n_0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv2p_0 bit0 bandb0 gate_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv2p_0 bit0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv2n_0 bit0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * supply the dividers while enabled and the bit is off
 xnorpa_0 norm0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,9 +67,9 @@ xnorna_0 supply0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xnornb_0 supply0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 cells
-xinv1p_1 bandb1 band1 gate_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1p_1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv1n_1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv2p_1 bit1 bandb1 gate_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv2p_1 bit1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinv2n_1 bit1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * supply the dividers while enabled and the bit is off
 xnorpa_1 norm1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -91,9 +78,9 @@ xnorna_1 supply1 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=
 xnornb_1 supply1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2, 4 cells
-xinv1p_2 bandb2 band2 gate_supply vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv1p_2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv1n_2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv2p_2 bit2 bandb2 gate_supply vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinv2p_2 bit2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinv2n_2 bit2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * supply the dividers while enabled and the bit is off
 xnorpa_2 norm2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -102,9 +89,9 @@ xnorna_2 supply2 enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 xnornb_2 supply2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 3, 8 cells
-xinv1p_3 bandb3 band3 gate_supply vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv1p_3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinv1n_3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinv2p_3 bit3 bandb3 gate_supply vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xinv2p_3 bit3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xinv2n_3 bit3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * supply the dividers while enabled and the bit is off
 xnorpa_3 norm3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -1818,3 +1818,14 @@ The stress rows stay open on the clock buffer (2.277 and 2.268 V), on the
 bank's first inverters and NOR gates (1.988 V), and, by a few tenths of a mV,
 on the enable inverters of vco_control, doubler_gate_bias, cml_bias and
 bias, whose gate sits on en at 1.98 V.
+
+Gate supply taken back
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bank's bit drivers on the gate supply near 0.95 VDD (attempt a2 above)
+were checked at ss_cold only after they had been kept. The bands run there
+counted 15 bands, because code 8 drifted 0.064% across its window against
+the 0.05% limit after a band step (pre_bands_ss_cold). Code 8 is the step
+that turns bit 3 on, whose eight cells charge their switch gates through the
+gate supply's 0.6 kohm source. The bit drivers are back on vdd, and the on
+switches read 2.012 V again at ff_cold.

@@ -333,10 +333,10 @@ finding marked open has no fix in the design yet, and nothing covers it.
      - Two driver stages overshoot the rails at ff_cold, and on bank switches
        see 2.02 V gate-source.
      - moderate
-     - open after the recorded attempts (design notes): the bank's switch
-       gates and bit drivers were moved off the rails, the divide-by-2's
-       stack nodes are held, and the clock buffer's dynamic nodes, keeper
-       and driver overshoot remain
+     - open after the recorded attempts (design notes): the divide-by-2's
+       stack nodes are held, while the clock buffer's dynamic nodes, keeper
+       and driver overshoot remain, and lowering the bank's switch gates
+       broke the band settling at ss_cold
      - rows device_stress_tuning and device_stress_swing, open in
        signoff/pending with their best figures
    * - V1

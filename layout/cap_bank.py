@@ -256,63 +256,15 @@ def gate_block(draw, x0, bottom, rows, gate_nets, track_nets):
 
 
 def bit_rows(bit):
-    """Inverters and NOR of one bit: nfet fingers of half the pfet width, scaled with the bit's cell count.
-
-    The inverters' pfets sit on gate_supply and the NOR's on vdd, so they take rows of their own.
-    """
+    """Inverters and NOR of one bit: nfet fingers of half the pfet width, scaled with the bit's cell count."""
     scale = 2 ** bit
     nfet = ["bandb", "vss", "bit", "vss", "bit", "vss", "supply", "vss", "supply", "vss"]
     nfet_gates = ["band"] + ["bandb"] * 4 + ["enb"] * 2 + ["band"] * 2
-    inverters = ["bandb", "gate_supply", "bit", "gate_supply", "bit", "gate_supply"]
-    inverter_gates = ["band"] + ["bandb"] * 4
-    nor_top = ["vdd", "norm", "vdd", "norm", "vdd"]
+    pfet = ["bandb", "vdd", "bit", "vdd", "bit", "vdd", "norm", "vdd", "norm", "vdd"]
+    pfet_gates = ["band"] + ["bandb"] * 4 + ["enb"] * 4
     nor = ["norm", "supply", "norm", "supply", "norm"]
-    return [("nfet", 0.5 * scale, nfet, nfet_gates, 0.0),
-            ("pfet", 1.0 * scale, inverters, inverter_gates, 1.2),
-            ("pfet", 1.0 * scale, nor_top, ["enb"] * 4, 0.7),
+    return [("nfet", 0.5 * scale, nfet, nfet_gates, 0.0), ("pfet", 1.0 * scale, pfet, pfet_gates, 1.2),
             ("pfet", 1.0 * scale, nor, ["band"] * 4, 0.7)]
-
-
-GATE_DIVIDER = [(2.0, 1.41), (6.0, 0.35), (6.0, 0.35)]
-
-
-def gate_divider(draw, x0, y0):
-    """Bars of the gate supply's divider, upright from y0.
-
-    The first, wide bar runs from vdd to gate_supply, and the others from
-    gate_supply to gate_foot as a serpentine that ends at the top. Returns
-    the heads of vdd, gate_supply and gate_foot.
-    """
-    heads = []
-    places = []
-    x = x0
-    for index, (length, width) in enumerate(GATE_DIVIDER):
-        if index:
-            x += BAR_PITCH + (width - 0.35) / 2 + (GATE_DIVIDER[index - 1][1] - 0.35) / 2
-        places.append(x)
-        heads.append(poly_resistor(draw, x, y0, length, width))
-
-    # fill implants between the bars
-    for index in range(len(GATE_DIVIDER) - 1):
-        top = y0 + 2 * 2.08 + min(GATE_DIVIDER[index][0], GATE_DIVIDER[index + 1][0])
-        left = places[index] + GATE_DIVIDER[index][1] / 2 - 0.175
-        right = places[index + 1] - GATE_DIVIDER[index + 1][1] / 2 + 0.175
-        draw.rect("psdm", left, y0 - 0.11, right, top + 0.11)
-        draw.rect("npc", left, y0 - 0.095, right, top + 0.095)
-
-    # join the long bars, near ends first
-    for index in range(1, len(GATE_DIVIDER) - 1):
-        (near, far), (next_near, next_far) = heads[index], heads[index + 1]
-        if index % 2 == 1:
-            draw.rect("met1", near[0], near[1], next_near[2], near[3])
-        else:
-            draw.rect("met1", far[0], far[1], next_far[2], far[3])
-
-    # short bar's far end up to the first long bar's far end
-    short_far, long_far = heads[0][1], heads[1][1]
-    draw.rect("met1", short_far[0], short_far[1], short_far[2], long_far[3])
-    draw.rect("met1", short_far[0], long_far[1], long_far[2], long_far[3])
-    return heads[0][0], long_far, heads[-1][1]
 
 
 def driver_height(rows, gate_count, track_count):
@@ -377,44 +329,30 @@ def cap_bank(wires=None):
     # bit drivers and enable inverter beyond the spine
     driver_right = spine_left - 0.6
     blocks = {bit: bit_rows(bit) for bit in range(4)}
-    enable = [("nfet", 2.0, ["enb", "vss", "gate_foot"], ["en", "en"], 0.0),
-              ("pfet", 4.0, ["enb", "vdd"], ["en"], 1.2)]
+    enable = [("nfet", 2.0, ["enb", "vss"], ["en"], 0.0), ("pfet", 4.0, ["enb", "vdd"], ["en"], 1.2)]
     block_width = max(
         sum(row[4] + len(row[2]) * CONTACTED + len(row[3]) * 0.15 for row in rows) + 1.6
         for rows in list(blocks.values()) + [enable])
-    rail_x = {"gate_supply": driver_right - block_width - 2.4, "vdd": driver_right - block_width - 1.8,
-              "enb": driver_right - block_width - 1.2, "bandb": driver_right - block_width - 0.6}
+    rail_x = {"vdd": driver_right - block_width - 1.8, "enb": driver_right - block_width - 1.2,
+              "bandb": driver_right - block_width - 0.6}
     block_x = driver_right - block_width
     drivers = Drawing("drivers")
-    bit_tracks = ["bit", "bandb", "supply", "norm", "vss", "vdd", "gate_supply"]
+    bit_tracks = ["bit", "bandb", "supply", "norm", "vss", "vdd"]
     placed = []
-    y = BUS[1] - driver_height(blocks[3], 3, 7) - driver_height(blocks[2], 3, 7) - 1.8
+    y = BUS[1] - driver_height(blocks[3], 3, 6) - driver_height(blocks[2], 3, 6) - 1.8
     for bit in (2, 3):
         block = gate_block(drivers, block_x, y, blocks[bit], ["band", "bandb", "enb"], bit_tracks)
         placed.append((bit, block))
         y = block["top"] + 1.8
     y = -LINE_FIRST - LINE_PITCH * len(BANK_LINES) - 1.0
     for bit in (1, 0):
-        y -= driver_height(blocks[bit], 3, 7)
+        y -= driver_height(blocks[bit], 3, 6)
         block = gate_block(drivers, block_x, y, blocks[bit], ["band", "bandb", "enb"], bit_tracks)
         placed.append((bit, block))
         y -= 1.8
-    y -= driver_height(enable, 1, 4)
-    enable_block = gate_block(drivers, block_x, y, enable, ["en"], ["enb", "vss", "vdd", "gate_foot"])
-
-    # gate supply divider below the enable inverter
-    divider_y = y - 2.0 - (2 * 2.08 + max(length for length, _ in GATE_DIVIDER))
-    vdd_head, supply_head, foot_head = gate_divider(drivers, block_x + 5.5, divider_y)
-    bottom_edge = divider_y - 0.2
-    foot = enable_block["tracks"]["gate_foot"]
-    drivers.rect("met1", foot_head[0], foot_head[1], foot_head[2], foot[3])
-    drivers.rect("met2", min(foot[0], foot_head[0] - 0.1), foot[1], max(foot[2], foot_head[2] + 0.1), foot[3])
-    via1_on(drivers, foot_head[0], foot_head[2], foot[1], foot[3])
-    for net, head in (("vdd", vdd_head), ("gate_supply", supply_head)):
-        drivers.rect("met2", rail_x[net] - 0.15, head[1], head[2], head[3])
-        via1_on(drivers, head[0], head[2], head[1], head[3])
-        via1_on(drivers, rail_x[net] - 0.15, rail_x[net] + 0.15, head[1], head[3])
-    labels.label("gate_foot", "met2", foot[0] + 0.1, (foot[1] + foot[3]) / 2)
+    y -= driver_height(enable, 1, 3)
+    enable_block = gate_block(drivers, block_x, y, enable, ["en"], ["enb", "vss", "vdd"])
+    bottom_edge = y
 
     # driver outputs to the spine, the spine along the lines
     reach = {net: [-line_box(net)[1], line_box(net)[1]] for net in BANK_LINES}
@@ -437,8 +375,7 @@ def cap_bank(wires=None):
         drivers.rect("met1", rail_x["bandb"] - 0.15, bandb[1], rail_x["bandb"] + 0.15, gate[3])
         via1_on(drivers, rail_x["bandb"] - 0.15, rail_x["bandb"] + 0.15, bandb[1], bandb[3])
         via1_on(drivers, rail_x["bandb"] - 0.15, rail_x["bandb"] + 0.15, gate[1], gate[3])
-        for net, box in (("enb", block["gates"]["enb"]), ("vdd", block["tracks"]["vdd"]),
-                         ("gate_supply", block["tracks"]["gate_supply"])):
+        for net, box in (("enb", block["gates"]["enb"]), ("vdd", block["tracks"]["vdd"])):
             drivers.rect("met2", rail_x[net] - 0.15, box[1], box[0], box[3])
             via1_on(drivers, rail_x[net] - 0.15, rail_x[net] + 0.15, box[1], box[3])
     for net in ("enb", "vdd"):
@@ -451,16 +388,15 @@ def cap_bank(wires=None):
     en = enable_block["gates"]["en"]
     labels.label("en", "met2", en[0] + 0.2, (en[1] + en[3]) / 2)
     tops = [block["top"] for _, block in placed]
-    drivers.rect("met1", rail_x["enb"] - 0.15, enable_block["tracks"]["enb"][1], rail_x["enb"] + 0.15, max(tops))
-    for net, head in (("vdd", vdd_head), ("gate_supply", supply_head)):
-        drivers.rect("met1", rail_x[net] - 0.15, head[1], rail_x[net] + 0.15, max(tops))
-    for net in ("enb", "vdd", "gate_supply"):
-        labels.label(net, "met1", rail_x[net], 0.0)
+    for net in ("enb", "vdd"):
+        drivers.rect("met1", rail_x[net] - 0.15, enable_block["tracks"][net][1], rail_x[net] + 0.15, max(tops))
+    labels.label("enb", "met1", rail_x["enb"], 0.0)
+    labels.label("vdd", "met1", rail_x["vdd"], 0.0)
 
     # substrate ring
     ring_top = max(BUS_TOP, max(tops)) + 1.0
     ring_bottom = min(-BUS_TOP, bottom_edge - 0.4) - 1.0
-    ring_left = min(rail_x.values()) - 1.2
+    ring_left = rail_x["vdd"] - 1.2
     reach["vss"] = [ring_bottom, ring_top]
     for net in BANK_LINES:
         spine.rect("met1", spine_x[net] - 0.15, reach[net][0] - 0.3 * (net == "vss"), spine_x[net] + 0.15,

@@ -295,20 +295,6 @@ def test_bank_bars_sum_to_the_schematic_lengths():
     assert sum(bodies[:4]) == pytest.approx(72.0)
 
 
-def test_gate_divider_bars_sum_to_the_schematic_lengths():
-    lengths = {}
-    for line in (ROOT / "cells" / "cap_bank.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0] in ("xrgatetop", "xrgatebot"):
-            lengths[words[0]] = float(next(word for word in words if word.startswith("l="))[2:])
-    drawing = draw.Drawing("divider")
-    cap_bank.gate_divider(drawing, 0.0, 0.0)
-    bodies = sorted(round(box[3] - box[1], 3) for box in boxes(drawing.cell, "polyres"))
-    print(f"divider bodies {bodies}, schematic {lengths}")
-    assert bodies[0] == pytest.approx(lengths["xrgatetop"])
-    assert sum(bodies[1:]) == pytest.approx(lengths["xrgatebot"])
-
-
 # plot a drawn cell
 def test_plot_follows_the_cell_shape():
     import plot_layout
