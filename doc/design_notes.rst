@@ -1696,8 +1696,8 @@ and disabled currents to five digits.
 Step limits of the startup, tuning and swing benches
 ----------------------------------------------------
 
-The startup, tuning and swing benches now run at a 5 ps step limit, as the bands,
-current, suppression and restart benches already did. Each pair of runs
+The startup, tuning and swing benches now run at a 5 ps step limit, as the
+bands, current, suppression and restart benches already did. Each pair of runs
 below holds everything else equal (``signoff sim``, extracted core,
 schematic clock buffer, KLU solver).
 
@@ -1720,8 +1720,9 @@ CPU per run (s)               763, 1097, 748  351, 552, 366
 
 The runs are hold_startup_ss_cold, s5_startup_ss_cold, s2_tuning_ss_hot,
 s5_tuning_ss_hot, s2_swing_ss_hot and s5_swing_ss_hot. Both swing runs
-settled on code 0 at vtune 1.11 V. tuning_top keeps 35 MHz of margin at ss_hot. The doubler's
-largest window current moves 2.6%, against its 3 mA row.
+settled on code 0 at vtune 1.11 V. tuning_top keeps 35 MHz of margin at
+ss_hot. The doubler's largest window current moves 2.6%, against its 3 mA
+row.
 
 Sign-off time on a slower machine
 ---------------------------------
