@@ -18,7 +18,7 @@ option numdgt=8
 let vdd_v = $vdd_level
 let target = 4.40e9
 let code = 0
-let now = 60e-9
+let now = 75e-9
 let chosen = -1
 let previous = -1
 let f2x = 0
@@ -27,11 +27,13 @@ let measured = vector(16) * 0 - 1
 * A 5 ps step limit costs 0.6 times the CPU of 2 ps. At tt, with two
 * mismatch samples, it chose the same codes and read the worse rejection
 * 0.09 dB lower (61.56 against 61.64 dB).
-* The first code is measured from 57 to 60 ns, after the precharge, which
-* ends up to 55 ns (ss_hot).
+* The first code is measured from 72 to 75 ns. The precharge ends up to
+* 55 ns after enable (ss_hot, nominal), and the tank frequency then recovers
+* over some 20 ns. From 57 ns three of the ten mismatch samples at ss_hot
+* drifted 0.066% in frequency, and from 63 ns one still drifted 0.010%.
 save v(tank_p) v(tank_n) v(clk2x) v(xdut.dbl) v(en) v(band0) v(band1) v(band2) v(band3)
-stop when time > 60n
-tran 1p 260n 0 5p
+stop when time > 75n
+tran 1p 275n 0 5p
 
 * search for the code nearest 4.4 GHz
 * Codes 0 and 15 come first. Equal capacitance steps make 1/f^2 linear in the

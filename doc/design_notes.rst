@@ -1830,3 +1830,18 @@ the 0.05% limit after a band step (pre_bands_ss_cold). Code 8 is the step
 that turns bit 3 on, whose eight cells charge their switch gates through the
 gate supply's 0.6 kohm source. The bit drivers are back on vdd, and the on
 switches read 2.012 V again at ff_cold.
+
+Suppression's first window after the precharge
+----------------------------------------------
+
+In the clean-clone CI run of commit 909ca4d, three of the ten mismatch
+samples of the suppression bench at ss_hot (samples 1, 7 and 9) printed
+-999, because code 0 drifted up to 0.066% in frequency across its first
+window, 57 to 60 ns, against the 0.01% limit. The timing had been chosen on
+the nominal circuit alone. After the precharge ends, about 54 ns after
+enable at ss_hot, the tank frequency dips and recovers over some 20 ns
+(sample 7: 4.6505 GHz at 53 ns, 4.6522 GHz at 65 ns). With the first
+window at 63 to 66 ns, sample 7 still drifted 0.010%
+(late_suppression_ss_hot). It now lies at 72 to 75 ns, where all ten
+samples settle (later_suppression_ss_hot) and the smallest rejection at
+ss_hot is 51.0 dB (sample 6). Each suppression run simulates 15 ns more.

@@ -62,17 +62,21 @@ clock tree.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` in a clean clone
-of commit f78e7e6 (`signoff run` on each configuration in `signoff/`), each
-at the corner of its column. In the whole-circuit rows the three drawn cells (vco_core,
-doubler_core and cap_bank) are simulated from their extracted layouts, with
-merged fingers and Magic's capacitance, and the other blocks from their
-schematics with estimated wire loads. That is the extracted core that the
-specification names for the tuning and rejection rows. The stability row is
-the clock buffer alone, on its schematic. The rejection columns give the
-smallest of the ten mismatch samples. The model rows come from the model
+of commit 909ca4d (`signoff run` on each configuration in `signoff/`), each
+at the corner of its column. In the whole-circuit rows five drawn cells
+(vco_core, cap_bank, doubler_core, doubler_bias and cml_buffer) are
+simulated from their extracted layouts, with merged fingers, Magic's
+capacitance and the tank wiring resistance computed from the drawing. That
+is the extracted core that the specification names for the tuning and
+rejection rows. The clock buffer and the other blocks are simulated from
+their schematics. The clock buffer's schematic carries no wire loads, and
+its drawn wiring stops the clock (see Drawn core), so every clk2x figure
+below is a schematic figure for the clock buffer. The stability row is the
+clock buffer's stages alone, on their schematic. The rejection columns give
+the smallest of the ten mismatch samples. The model rows come from the model
 bench, whose parameters come from block runs of the same netlists at the
-same corner. Where a row fails, its open item in
-`signoff/pending` gives the reason and the best figure.
+same corner. Where a row fails, its open item in `signoff/pending` gives the
+reason and the best figure.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -139,15 +143,16 @@ become one device, series resistor bars one resistor, and capacitors under
 
 | Cell | Area (um2) | Matching | Row on the cell alone | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| vco_core | 9512 | pairs A B B A with end dummies, mirror image about the tank axis | tank swing with its coil, at least 1.5 V | 2.52 | 2.63 | 2.40 | 2.63 |
-| doubler_core | 1414 | pair A B B A in mirrored halves with end dummies, cascode on the axis | second harmonic at dbl, at least 0.4 V peak | 0.79 | 0.87 | 0.74 | 0.67 |
+| vco_core | 9512 | pairs A B B A with end dummies, mirror image about the tank axis | tank swing with its coil, at least 1.5 V | 2.49 | 2.53 | 2.37 | 2.59 |
+| doubler_core | 1414 | pair A B B A in mirrored halves with end dummies, cascode on the axis | second harmonic at dbl, at least 0.4 V peak | 0.72 | 0.87 | 0.74 | 0.62 |
 | cap_bank | 36365 | unit cells 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with end dummies, tank buses mirrored | step per LSB, at least 50 fF | 69.1 | 79.1 | 78.5 | 60.1 |
 | cml_buffer | 1355 | pair A A B B B B A A with end dummies, loads and isolation mirrored | differential output swing peak-to-peak, at least 0.4 V | 1.39 | 1.47 | 1.56 | 1.21 |
 | doubler_bias | 2121 | tail mirror of 40 fingers between dummies | tail current at 0.3 V, 1.5 to 3 mA | 1.79 | 1.68 | 1.76 | 1.83 |
-| clock_buffer | 14266 | none; signal path, release logic and passives in four pairs of rows around routing channels | clk2x swing alone into 50 fF, at least 1.0 V | 0.006 | 0.00004 | 0.0008 | 0.010 |
+| clock_buffer | 14266 | none; signal path, release logic and passives in four pairs of rows around routing channels | clk2x swing alone into 50 fF, at least 1.0 V | 0.006 | 0.00004 | 0.001 | 0.010 |
 
-The cell rows come from `signoff run` on each cell's configuration, on the
-extracted layout with its wiring resistance. The clock buffer's row is open.
+The cell rows come from `signoff run` on each cell's configuration in the
+clean-clone CI run of commit 909ca4d, on the extracted layout with its
+wiring resistance. The clock buffer's row is open.
 Its drawing passes DRC and LVS, but the drawn wiring adds 8 to 34 fF to each
 node of the signal path against the 2 to 5 fF that the schematic was sized
 for, the front no longer switches at ss_cold, and the clock is never
