@@ -184,16 +184,19 @@ and iref before you start band_cal again.
 Results
 -------
 
-Every figure below comes from one sign-off run: ``.ci/run`` in a clean clone
-of commit f78e7e6, which runs ``signoff run`` on each configuration in
-``signoff/``. "Extracted core" means the whole circuit with vco_core,
-cap_bank and doubler_core simulated from their extracted layouts (merged
-fingers, Magic's capacitance) and the other blocks from their schematics with
-estimated wire loads. "Model" rows come from the model bench, whose
-parameters come from block simulations of the same netlists at the same
-corner. The worst figure is the worst over tt, ss_cold, ss_hot and ff_cold
-unless the row names fewer corners, and over the ten mismatch samples where
-the row has samples.
+Every figure below comes from one sign-off run, ``.ci/run`` in a clean clone
+of commit 909ca4d, which runs ``signoff run`` on each configuration in
+``signoff/``, unless the row names another run. "Extracted core" means the
+whole circuit with vco_core, cap_bank, doubler_core, doubler_bias and
+cml_buffer simulated from their extracted layouts (merged fingers, Magic's
+capacitance and the tank wiring resistance computed from the drawing) and
+the other blocks, the clock buffer among them, from their schematics. The
+clock buffer's schematic carries no wire loads, so every clk2x figure is a
+schematic figure for the clock buffer. "Model" rows come from the model
+bench, whose parameters come from block simulations of the same netlists at
+the same corner. The worst figure is the worst over tt, ss_cold, ss_hot and
+ff_cold unless the row names fewer corners, and over the ten mismatch
+samples where the row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -206,37 +209,37 @@ the row has samples.
      - From
    * - clk2x at code 0, vtune VDD (GHz)
      - at least 4.7
-     - 4.841
+     - 4.735
      - ss_hot
      - extracted core
    * - clk2x at code 15, vtune 0 (GHz)
      - at most 4.1
-     - 3.901
+     - 3.845
      - ff_cold
      - extracted core
    * - Fundamental rejection at clk2x, code nearest 4.4 GHz, untrimmed (dB)
      - at least 30 (stretch 40)
-     - 52.9
-     - ss_hot, sample 8
-     - extracted core, 10 mismatch samples
+     - 51.0
+     - ss_hot, sample 6
+     - extracted core, 10 mismatch samples (run later_suppression_ss_hot)
    * - clk2x swing into 50 fF at 4.70 GHz (V peak-to-peak)
      - at least 1.0
-     - 1.74
+     - 1.77
      - ss_hot
      - extracted core
    * - Enable to 90% of the final amplitude, worse of codes 0 and 15 (ns)
      - at most 50
-     - 24.0
+     - 27.5
      - ss_cold
      - extracted core
    * - Enable to the first clk2x cycle of 1.0 V, worse of codes 0 and 15 (ns)
      - at most 50
-     - 26.6
+     - 37.2
      - ss_cold
      - extracted core
    * - Supply current, code 7, vtune VDD/2 (mA)
      - at most 12, tt
-     - 9.40
+     - 10.12
      - tt
      - extracted core
    * - Bands with a valid clk2x and clk1x
@@ -246,7 +249,7 @@ the row has samples.
      - extracted core
    * - Clock buffer phase margin, worse loop (deg)
      - at least 45
-     - 71.5
+     - 71.0
      - ss_hot
      - clock buffer schematic
    * - Band overlap over the vtune range (% of the band step)
@@ -297,12 +300,12 @@ the row has samples.
      - routed on sky130hd
    * - Bank DNL in capacitance (LSB)
      - at most 0.5
-     - 0.28
+     - 0.14
      - ss_hot
      - extracted core
    * - Supply current with en low, less iref (uA)
      - at most 10
-     - 0.12
+     - 0.17
      - ss_hot
      - extracted core
    * - clk2x transitions with en high and the tank still
@@ -315,27 +318,32 @@ the row has samples.
      - 3.4
      - ff_cold, sample 3
      - extracted core, 5 mismatch samples
-   * - clk2x pulses shorter than 40% of the period after enable
+   * - clk2x runts from enable (partial pulses, and pulses shorter than 40%
+       of the period), worse of codes 0 and 15
      - 0
      - 1 (missed)
-     - tt and ss_hot
+     - ss_hot
      - extracted core
    * - Largest terminal voltage of any transistor, tuning and swing runs (V)
      - at most 1.98
-     - 2.098 (missed)
+     - 2.26 (missed)
      - ff_cold
      - extracted core
 
 The first nine rows and the model and band_cal rows are the
 specification's. The last six are the design's own. Two of them are missed
-and stand open after three recorded attempts each. At ff_cold the last
-inverters of the clock buffer overshoot the rails by about 0.1 V through
-their gate-drain capacitance, so a device sees 2.098 V for a short time. At
-tt and ss_hot the output can be released part way through a clock cycle, so
-the first clk2x pulse after enable can be short. Wait for the start-up time
-before your clock tree acts on clk2x.
+and stand open after their recorded attempts. At ff_cold the clock buffer's
+divide-by-2 and gating latch have dynamic nodes that their clock lifts past
+the rail, and its driver stages overshoot the rails through their gate-drain
+capacitance, so a device sees up to 2.26 V for a short time. At ss the
+retimed release can still cut the first clk2x pulse after enable, and the
+release and stop sweeps of the clock buffer alone find a cut pulse at some
+phases. Wait for the start-up time before your clock tree acts on clk2x.
 
-The drawn cells also meet their own rows, each on its extraction alone.
+Five of the six drawn cells meet their own rows, each on its extraction
+alone. The clock buffer's drawing passes DRC and LVS, but on its extraction
+the clock is never released, so the whole circuit simulates it from its
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -347,16 +355,28 @@ The drawn cells also meet their own rows, each on its extraction alone.
      - Corner
    * - vco_core, tank swing with its coil (V peak-to-peak)
      - at least 1.5
-     - 2.46
+     - 2.37
      - ss_hot
    * - doubler_core, second harmonic at dbl (V peak)
      - at least 0.4
-     - 0.67
+     - 0.62
      - ff_cold
    * - cap_bank, capacitance step per LSB (fF)
      - at least 50
-     - 60.3
+     - 60.1
      - ff_cold
+   * - cml_buffer, differential output swing (V peak-to-peak)
+     - at least 0.4
+     - 1.21
+     - ff_cold
+   * - doubler_bias, tail current at 0.3 V (mA)
+     - 1.5 to 3
+     - 1.68
+     - ss_cold
+   * - clock_buffer, clk2x swing alone into 50 fF (V peak-to-peak)
+     - at least 1.0
+     - 0.00004 (missed)
+     - ss_cold
 
 The model's frequency per code agrees with the transistors within 0.13% at
 tt. Its doubled output at the ends of the range is 4.668 to 4.899 GHz at
