@@ -118,11 +118,20 @@ a die about 131 um square), it has 6.12 ns of setup slack at the slow corner,
 0.112 ns of hold slack at the fast corner, and no routing or antenna
 violation.
 
-The supply current row is judged at tt alone. The transistor terminal
-voltage at ff_cold and the short first clk2x pulse at tt and ss_hot are the
-figures that miss. The last clock buffer inverters overshoot the rails by
-about 0.1 V through their gate-drain capacitance, and the amplitude-qualified
-output can be released part way through a clock cycle.
+The supply current row is judged at tt alone. The rows that miss are the
+project's own and stand open in `signoff/pending`. At ff_cold the clock
+buffer's divide-by-2 and gating latch have dynamic nodes that the clock lifts
+past the rail, and its driver stages overshoot the rails through their
+gate-drain capacitance, so the largest terminal voltage reaches 2.26 V. At ss
+the retimed release can still cut the first clk2x pulse after an enable, a
+re-enable or a release, because its latches need 100 to 170 ps against a
+100 ps phase. The release and stop sweeps run on the clock buffer alone at
+ss_cold and ss_hot only.
+
+The rejection at ss_hot comes from a rerun with the first search window at
+72 to 75 ns (run later_suppression_ss_hot, ten samples). In the CI run the
+window lay at 57 to 60 ns, and three samples printed -999 because the tank
+frequency was still settling after the precharge.
 
 ![Doubled output per band at the four corners](doc/bands.png)
 
