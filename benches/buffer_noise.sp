@@ -15,6 +15,8 @@ itest 0 xbuffer.gate dc 0 ac 1
 ishift 0 xbuffer.sense dc 0
 
 .control
+* return to Sparse 1.3, as ngspice runs no noise analysis on the KLU solver
+option sparse
 op
 
 * integrated noise at the front output and at the rectifier's gate, 1 MHz to 50 GHz

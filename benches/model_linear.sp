@@ -62,6 +62,9 @@ echo "dbl_z 1 $&z"
 
 * noise current of the core
 * The spectrum is the plot before the integrated noise that ends up current.
+* ngspice runs no noise analysis on the KLU solver, so this one returns to
+* Sparse 1.3.
+option sparse
 noise v(sense) vnoise_in dec 10 1k 1g
 setplot previous
 wrdata model_noise.txt onoise_spectrum

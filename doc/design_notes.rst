@@ -1693,6 +1693,13 @@ in each configuration, the current bench at tt took 137 s of CPU against
 222 s (runs klu_current_tt and dis_current_tt) and printed the same supply
 and disabled currents to five digits.
 
+ngspice runs no noise analysis on KLU. In the clean-clone CI run of commit
+909ca4d the model bench failed at every corner when its linear deck reached
+``.noise`` ("Noise simulation is not (yet) supported with 'option KLU'").
+That deck and the buffer_noise deck now switch to Sparse 1.3 with ``option
+sparse`` in their control sections. The linear deck of the CI run at tt,
+rerun by hand with that line, completed its noise analysis in 71 s.
+
 Step limits of the startup, tuning and swing benches
 ----------------------------------------------------
 
