@@ -81,29 +81,34 @@ reason and the best figure.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | bands with a valid clk2x and clk1x (bands_ok) | at least 16 | 16 | 16 | 16 | 16 |
-| doubled output, code 0, vtune VDD (GHz) | at least 4.7 | 4.904 | 4.990 | 4.841 | 4.917 |
-| doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.800 | 3.679 | 3.676 | 3.901 |
-| doubled output, code 0, vtune 0 / VDD/2 (GHz) | | 4.676 / 4.815 | 4.734 / 4.929 | 4.610 / 4.748 | 4.703 / 4.826 |
-| doubled output, code 15, vtune VDD/2 / VDD (GHz) | | 3.879 / 3.919 | 3.771 / 3.798 | 3.753 / 3.792 | 3.973 / 4.018 |
-| fundamental rejection at clk2x, code nearest 4.4 GHz (dB) | at least 30 (stretch 40) | 58.9 | 55.3 | 52.9 | 60.5 |
-| code nearest 4.4 GHz over the samples | | 5 to 6 | 6 | 4 | 6 to 7 |
-| clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.97 | 1.80 | 1.74 | 2.15 |
-| start-up to 90% amplitude, worse code (ns) | at most 50 | 13.6 | 24.0 | 15.8 | 12.3 |
-| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 15.5 | 26.6 | 20.7 | 13.0 |
-| clk2x pulses shorter than 40% of the period after enable | at most 0 | 1 | 0 | 1 | 0 |
-| clock buffer phase margin, worse loop (deg) | at least 45 | 73.0 | 83.6 | 71.5 | 78.6 |
+| doubled output, code 0, vtune VDD (GHz) | at least 4.7 | 4.800 | 4.878 | 4.735 | 4.813 |
+| doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.739 | 3.654 | 3.613 | 3.845 |
+| doubled output, code 0, vtune 0 / VDD/2 (GHz) |  | 4.588 / 4.716 | 4.637 / 4.818 | 4.515 / 4.640 | 4.619 / 4.732 |
+| doubled output, code 15, vtune VDD/2 / VDD (GHz) |  | 3.812 / 3.852 | 3.750 / 3.770 | 3.682 / 3.726 | 3.912 / 3.953 |
+| fundamental rejection at clk2x, code nearest 4.4 GHz (dB) | at least 30 (stretch 40) | 57.4 | 52.5 | 51.0 | 57.9 |
+| code nearest 4.4 GHz over the samples |  | 4 to 5 | 5 | 3 | 5 |
+| clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.98 | 1.83 | 1.77 | 2.15 |
+| start-up to 90% amplitude, worse code (ns) | at most 50 | 16.3 | 27.5 | 22.1 | 13.5 |
+| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 22.3 | 37.2 | 34.0 | 16.9 |
+| clk2x runts from enable, worse code | at most 0 | 0 | 0 | 1 | 0 |
+| start-up after a re-enable, worst of 5, 30 and 100 ns disables (ns) | at most 50 | - | 26.4 | 21.5 | - |
+| clk2x runts after the re-enables | at most 0 | - | 1 | 1 | - |
+| clk2x runts over 21 release arrivals, clock buffer alone | at most 0 | - | 999 | 1 | - |
+| clk2x runts over 21 falls of en, clock buffer alone | at most 0 | - | 0 | 999 | - |
+| clock buffer phase margin, worse loop (deg) | at least 45 | 72.1 | 85.3 | 71.0 | 77.5 |
 | clk2x transitions with the tank still | at most 0 | 0 | 0 | 0 | 0 |
-| highest clk2x level with the tank still, six runs (mV) | at most 180 | 3.2 | 2.4 | 3.1 | 3.4 |
-| supply current, code 7 (mA) | at most 12 | 9.40 | 8.25 | 8.43 | 10.55 |
-| supply current, disabled, less iref (uA) | at most 10 | 0.02 | 0.0001 | 0.12 | 0.03 |
-| largest DNL of the bank's capacitance (LSB) | at most 0.5 | 0.21 | 0.19 | 0.28 | 0.16 |
-| largest transistor terminal voltage, tuning / swing runs (V) | at most 1.98 | 1.92 / 1.91 | 1.75 / 1.71 | 1.72 / 1.69 | 2.10 / 2.10 |
-| largest bank switch or varactor gate voltage (V) | | 1.84 | 1.67 | 1.66 | 2.02 |
-| VCO tail drain-source voltage, running (V) | | 0.62 | 0.35 | 0.49 | 0.77 |
-| doubler tail drain-source voltage, running (V) | | 0.52 | 0.38 | 0.32 | 0.73 |
-| doubler current, running (mA) | | 1.65 to 2.06 | 1.63 to 1.82 | 1.70 to 1.99 | 1.92 to 2.19 |
-| clk1x differential swing, smallest band (V peak-to-peak) | at least 0.4 | 1.26 | 1.28 | 1.36 | 1.14 |
-| clk1x common mode (V) | 0.8 to VDD - 0.1 | 1.51 | 1.33 | 1.30 | 1.72 |
+| highest clk2x level with the tank still, six runs (mV) | at most 180 | 4.2 | 3.1 | 4.2 | 4.3 |
+| supply current, code 7 (mA) | at most 12 | 10.12 | 8.81 | 9.07 | 11.35 |
+| supply current, disabled, less iref (uA) | at most 10 | 0.0267 | 0.0003 | 0.1724 | 0.0354 |
+| largest DNL of the bank's capacitance (LSB) | at most 0.5 | 0.13 | 0.12 | 0.14 | 0.13 |
+| largest transistor terminal voltage, tuning / swing runs (V) | at most 1.98 | 2.05 / 2.04 | 1.89 / 1.81 | 1.83 / 1.82 | 2.26 / 2.26 |
+| largest bank switch or varactor gate voltage (V) |  | 1.83 | 1.65 | 1.66 | 2.01 |
+| coil rms current at the top band (mA) | at most 30 | 22.9 | 22.9 | 21.9 | 23.9 |
+| VCO tail average current (mA) | at most 4 | 2.81 | 2.56 | 2.76 | 2.98 |
+| doubler tail average current, largest window (mA) | at most 3 | 1.99 | 1.85 | 1.98 | 2.09 |
+| VCO tail drain-source voltage, running (V) |  | 0.65 | 0.40 | 0.52 | 0.80 |
+| doubler tail drain-source voltage, running (V) |  | 0.52 | 0.35 | 0.34 | 0.72 |
+| doubler current, running (mA) |  | 1.73 to 1.99 | 1.58 to 1.85 | 1.72 to 1.98 | 1.86 to 2.09 |
 | band overlap over the vtune range, model (% of the band step) | at least 0 | 155.7 | 143.9 | 147.8 | 162.4 |
 | calibration error, band_cal in Icarus on the model's table (band steps) | at most 1 | 0.30 | 0.05 | 0.27 | 0.40 |
 | band chosen by band_cal | | 6 | 6 | 4 | 7 |
@@ -127,6 +132,13 @@ the retimed release can still cut the first clk2x pulse after an enable, a
 re-enable or a release, because its latches need 100 to 170 ps against a
 100 ps phase. The release and stop sweeps run on the clock buffer alone at
 ss_cold and ss_hot only.
+
+The restart figures at tt and ff_cold were still running when this table
+was written, and the model rows come from the earlier run of commit f78e7e6,
+because the model bench of this run stopped at its .noise analysis, which
+ngspice does not run on the KLU solver (fixed since, see the design notes).
+The supply current row is judged at tt alone. A value of 999 is a failing
+value, printed where a sweep finds nothing to measure.
 
 The rejection at ss_hot comes from a rerun with the first search window at
 72 to 75 ns (run later_suppression_ss_hot, ten samples). In the CI run the
