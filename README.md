@@ -296,19 +296,27 @@ the stress figures use, which you must do after any change to a cell.
 
 ## Simulation cost
 
-On this machine (8 cores), `signoff sim signoff/clock_source.toml
-suppression --corner tt --samples 0` took 89 s of CPU with the three drawn
-cells extracted and 64 s with every block on its schematic (`--schematic`),
-the two run side by side. Magic extracts every finger as a device of its own
-(624 in vco_core alone), and the merged netlists keep that ratio near 1.4.
-The model bench costs 2.2 to 3.3 minutes of CPU per corner, the band_cal
-flow about 3 minutes of wall time on two cores, and the calibration bench
-about a second. One whole `.ci/run` in a clean clone of commit f78e7e6
-(sizing tables, drawing and extraction, 267 tests, and the sign-off of the
-four configurations with 40 suppression runs, 24 idle runs, four model runs,
-the flow and the four planted faults) took 22 min 52 s of wall time and
-126 minutes of CPU (user and system time of the whole run, from
-`/usr/bin/time`). On a 2-core machine expect well over an hour.
+Every configuration runs on the KLU solver (`options = "klu"`), which
+took 1.6 times less CPU than Sparse 1.3 for the same figures. The noise decks
+switch back to Sparse 1.3, because ngspice runs no .noise on KLU. The
+startup, tuning, swing, bands, current, suppression and restart benches run
+at a 5 ps step limit and the model's transistor runs at 2 ps. `make signoff`
+starts every configuration at once.
+
+The machine that ran the last CI (8 cores of a 2.0 GHz Xeon) was about 3.4
+times slower than the one that ran the earlier timing notes: the current
+bench at tt took 193 s of CPU on the same circuit against 56 s. On it, one
+`.ci/run` in a clean clone of commit 909ca4d with an empty HOME started at
+12:19. It finished the tables, drawing and extraction, the 410 tests (5 min
+8 s on 8 workers) and the six drawn cells' configurations within 20 minutes,
+and the clock source's benches were still running, in their last two
+restart runs, 100 minutes after the start, with other simulations sharing
+the machine for about 40 of those minutes. The whole run did not end before
+this was written, so its total wall and CPU time are not recorded here. On
+that machine a whole run costs roughly 600 CPU minutes and may take more than
+the 120 minutes that CI allows. On the machine of the earlier notes, the
+same run costs about 190 CPU minutes and near 30 minutes of wall time on 8
+cores.
 
 ## Model
 
