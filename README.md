@@ -315,7 +315,7 @@ the machine for about 40 of those minutes. The whole run did not end before
 this was written, so its total wall and CPU time are not recorded here. On
 that machine a whole run costs roughly 600 CPU minutes and may take more than
 the 120 minutes that CI allows. On the machine of the earlier notes, the
-same run costs about 190 CPU minutes and near 30 minutes of wall time on 8
+same run would cost about 180 CPU minutes by the same ratio, near 30 minutes on 8
 cores.
 
 ## Model
