@@ -378,6 +378,11 @@ schematic.
      - 0.00004 (missed)
      - ss_cold
 
+The model rows of the table above, this paragraph and the next, and the
+phase noise table below come from the run of commit f78e7e6. In the run of
+909ca4d the model bench stopped at its .noise analysis, which ngspice does
+not run on the KLU solver, and it was not rerun after the fix.
+
 The model's frequency per code agrees with the transistors within 0.13% at
 tt. Its doubled output at the ends of the range is 4.668 to 4.899 GHz at
 code 0 and 3.786 to 3.907 GHz at code 15 (tt, vtune 0 to VDD). The model
