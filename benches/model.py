@@ -170,8 +170,21 @@ def transistor_run(setting):
         progress(f"transistors, code {hold.code}: {hold.frequency_hz / 1e9:.5f} GHz, "
                  f"{hold.amplitude_v:.4f} V fundamental ({hold.peak_v:.4f} V peak), "
                  f"common mode {hold.common_mode_v:.4f} V, tail {hold.tail_v:.4f} V, "
-                 f"drift {100 * hold.drift:+.2f}%")
+                 f"envelope drift {100 * hold.envelope_drift:+.3f}%, "
+                 f"frequency drift {100 * hold.frequency_drift:+.4f}%")
     return measured
+
+
+def drift_figures(holds):
+    """Drift across each hold's window, as magnitudes in percent.
+
+    The first hold follows the precharge and later holds follow a code step,
+    so their frequency drifts are printed apart, each for its own row.
+    """
+    figure("hold_envelope_drift_pct", 100 * max(abs(hold.envelope_drift) for hold in holds))
+    figure("first_hold_frequency_drift_pct", 100 * abs(holds[0].frequency_drift))
+    figure("step_hold_frequency_drift_pct",
+           100 * max(abs(hold.frequency_drift) for hold in holds[1:]))
 
 
 def load_runs(setting, fixture, holds):
@@ -370,6 +383,7 @@ def main():
           "common_mode_v": hold.common_mode_v} for hold in holds], indent=1) + "\n")
 
     # print the figures
+    drift_figures(holds)
     frequency_figures(parameters, holds)
     figure("overlap_min_pct", clock_model.overlap_percent(parameters))
     calibration_figures(parameters, folder)

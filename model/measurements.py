@@ -8,20 +8,15 @@ import re
 
 import numpy
 
-from clockmeas.waveform import (MeasurementError, envelope, frequency, read_wrdata,
-                                require_steady_frequency, settled, time_average)
+from clockmeas.waveform import (MeasurementError, envelope, frequency, frequency_drift,
+                                read_wrdata, settled, time_average)
 from model.clock_model import effective_capacitance_f
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?([a-z]*)$")
 HARMONICS = 5
-DRIFT_LIMIT = 0.01
 
-# The first hold follows the precharge and takes the tuning run's frequency
-# drift limit. Later holds follow a code step and take the bands run's.
-FIRST_FREQUENCY_DRIFT_LIMIT = 0.0001
-STEP_FREQUENCY_DRIFT_LIMIT = 0.0005
 
 
 def spice_number(text):
@@ -99,7 +94,8 @@ class Hold:
     common_mode_v: float
     tail_v: float
     gate_amplitude_v: float
-    drift: float
+    envelope_drift: float
+    frequency_drift: float
     harmonics: dict
 
 
@@ -116,7 +112,7 @@ def phasors(time, signal, fundamental, start, periods, count=HARMONICS):
     return float(samples.mean()), values
 
 
-def measure_hold(data, code, start, stop, frequency_limit=FIRST_FREQUENCY_DRIFT_LIMIT):
+def measure_hold(data, code, start, stop):
     time = data["time"]
     if time[-1] < stop - 1e-12:
         raise MeasurementError(
@@ -129,19 +125,15 @@ def measure_hold(data, code, start, stop, frequency_limit=FIRST_FREQUENCY_DRIFT_
     periods = int(math.floor((stop - start) * fundamental * (1 + 1e-9)))
     first = stop - periods / fundamental
 
-    # check the envelope for drift
+    # measure the envelope's and the frequency's drift across the window
+    # An unsettled hold is not an error here: the bench prints each drift as a
+    # figure with its limit, so that a drifting circuit fails its rows and the
+    # model's other figures are still printed.
     centres, amplitudes = envelope(time, differential)
     try:
-        peak, drift = settled(centres, amplitudes, first, stop)
-    except MeasurementError as error:
-        raise MeasurementError(f"code {code}: {error}") from error
-    if abs(drift) > DRIFT_LIMIT:
-        raise MeasurementError(f"code {code}: envelope drifts {100 * drift:+.2f}% over "
-                               f"{first * 1e9:.4g} to {stop * 1e9:.4g} ns, "
-                               f"limit {100 * DRIFT_LIMIT:g}%")
-    try:
-        require_steady_frequency(time, differential, 0.0, start, stop, frequency_limit,
-                                 minimum_cycles=3)
+        peak, envelope_drift = settled(centres, amplitudes, first, stop)
+        _, f_drift = frequency_drift(time, differential, 0.0, start, stop,
+                                     minimum_cycles=3)
     except MeasurementError as error:
         raise MeasurementError(f"code {code}: {error}") from error
 
@@ -156,7 +148,8 @@ def measure_hold(data, code, start, stop, frequency_limit=FIRST_FREQUENCY_DRIFT_
     tail = time_average(time, data["xdut.xcore.tail"], first, stop)
     return Hold(code=code, frequency_hz=fundamental, amplitude_v=abs(differential_phasors[0]),
                 peak_v=peak, common_mode_v=common, tail_v=tail,
-                gate_amplitude_v=abs(gate_phasors[0]), drift=drift, harmonics=harmonics)
+                gate_amplitude_v=abs(gate_phasors[0]), envelope_drift=envelope_drift,
+                frequency_drift=f_drift, harmonics=harmonics)
 
 
 TRANSISTOR_COLUMNS = ["tank_p", "tank_n", "xdut.xcore.tail", "xdut.xdoubler.gp", "xdut.xdoubler.gn"]
@@ -165,9 +158,7 @@ TRANSISTOR_COLUMNS = ["tank_p", "tank_n", "xdut.xcore.tail", "xdut.xdoubler.gp",
 def read_transistor_run(path, holds, window):
     """Hold figures for each (code, end of hold) from the transistor run."""
     data = read_wrdata(path, required=TRANSISTOR_COLUMNS)
-    limits = [FIRST_FREQUENCY_DRIFT_LIMIT] + [STEP_FREQUENCY_DRIFT_LIMIT] * (len(holds) - 1)
-    return [measure_hold(data, code, end - window, end, limit)
-            for (code, end), limit in zip(holds, limits)]
+    return [measure_hold(data, code, end - window, end) for code, end in holds]
 
 
 def drive_lines(hold, frequency_hz=None):

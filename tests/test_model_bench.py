@@ -110,7 +110,8 @@ def test_transistor_run_of_known_waveforms(tmp_path):
         assert hold.common_mode_v == pytest.approx(common, abs=1e-3)
         assert hold.tail_v == pytest.approx(1.1, abs=1e-3)
         assert hold.gate_amplitude_v == pytest.approx(0.25, rel=1e-3)
-        assert abs(hold.drift) < 1e-3
+        assert abs(hold.envelope_drift) < 1e-3
+        assert abs(hold.frequency_drift) < 1e-5
 
         # the third harmonic lowers the peak below the fundamental
         assert hold.peak_v == pytest.approx(amplitude - 0.1, abs=0.01)
@@ -132,21 +133,27 @@ def test_short_transistor_run_fails(tmp_path):
         measurements.read_transistor_run(path, [(code, end) for code, end, *_ in HOLDS], 4 * NS)
 
 
-def test_drifting_envelope_fails(tmp_path):
+def test_drifting_envelope_is_measured(tmp_path):
+    # The amplitude grows 0.006 V a ns. The envelope is read over the eight
+    # whole periods before 10 ns, 3.64 ns, whose mean amplitude is 0.649 V:
+    # a drift of +3.4%.
     time = numpy.arange(0, 10 * NS + 1e-15, 2e-12)
     half = 0.6 * (1 + 0.01 * time / NS) * numpy.sin(2 * math.pi * 2.2e9 * time)
     columns = {"tank_p": 0.5 + half, "tank_n": 0.5 - half, "xdut.xcore.tail": 1.1 + 0 * time,
                "xdut.xdoubler.gp": 1.2 + half / 3, "xdut.xdoubler.gn": 1.2 - half / 3}
     path = tmp_path / "model_transistors.txt"
     write_wrdata(path, time, columns)
-    with pytest.raises(MeasurementError, match="drifts"):
-        measurements.read_transistor_run(path, [(0, 10 * NS)], 4 * NS)
+    hold = measurements.read_transistor_run(path, [(0, 10 * NS)], 4 * NS)[0]
+    window = 8 / 2.2e9
+    mean = 0.6 * (1 + 0.01 * (10 * NS - window / 2) / NS)
+    assert hold.envelope_drift == pytest.approx(0.006 * window / NS / mean, rel=0.02)
+    assert abs(hold.frequency_drift) < 1e-5
 
 
-# The first hold allows 0.01% of frequency drift over its window and later
-# holds 0.05%, so a chirp of 0.03% fails the first and passes the second.
+# A chirp of CHIRP across each 4 ns window reads as a frequency drift of CHIRP,
+# with its sign.
 @pytest.mark.parametrize("chirp", [3e-4, -3e-4])
-def test_drifting_frequency_fails_the_first_hold(tmp_path, chirp):
+def test_drifting_frequency_is_measured(tmp_path, chirp):
     time = numpy.arange(0, 20 * NS + 1e-15, 2e-12)
     ramp = numpy.clip((time - 6 * NS) / (4 * NS), 0, None)
     frequency = 2.2e9 * (1 + chirp * (ramp - numpy.clip(ramp - 1, 0, None)))
@@ -157,10 +164,31 @@ def test_drifting_frequency_fails_the_first_hold(tmp_path, chirp):
                "xdut.xdoubler.gp": 1.2 + half / 3, "xdut.xdoubler.gn": 1.2 - half / 3}
     path = tmp_path / "model_transistors.txt"
     write_wrdata(path, time, columns)
-    with pytest.raises(MeasurementError, match="code 0: frequency drifts"):
-        measurements.read_transistor_run(path, [(0, 10 * NS), (5, 20 * NS)], 4 * NS)
-    holds = measurements.read_transistor_run(path, [(7, 6 * NS), (5, 20 * NS)], 4 * NS)
-    assert holds[1].frequency_hz == pytest.approx(2.1e9, rel=2e-4)
+    holds = measurements.read_transistor_run(path, [(0, 10 * NS), (5, 20 * NS)], 4 * NS)
+    for hold in holds:
+        assert hold.frequency_drift == pytest.approx(chirp, rel=0.1)
+        assert abs(hold.envelope_drift) < 1e-3
+    assert holds[0].frequency_hz == pytest.approx(2.2e9 * (1 + chirp / 2), rel=2e-5)
+    assert holds[1].frequency_hz == pytest.approx(2.1e9 * (1 + chirp / 2), rel=2e-5)
+
+
+# The first hold's frequency drift is printed apart from the later holds'
+# worst, and the envelope's worst over every hold, in both orders.
+@pytest.mark.parametrize("drifts, expected", [
+    ([(0.002, 2e-5), (-0.004, -3e-4), (0.001, 1e-4)], (0.4, 0.002, 0.03)),
+    ([(-0.004, -3e-4), (0.002, 2e-5), (0.001, -1e-4)], (0.4, 0.03, 0.01)),
+])
+def test_drift_figures(capsys, drifts, expected):
+    bench = load_bench()
+    holds = [measurements.Hold(code=code, frequency_hz=2.2e9, amplitude_v=0.6, peak_v=0.6,
+                               common_mode_v=1.0, tail_v=1.1, gate_amplitude_v=0.25,
+                               envelope_drift=envelope, frequency_drift=tone, harmonics={})
+             for code, (envelope, tone) in zip((0, 5, 15), drifts)]
+    bench.drift_figures(holds)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["hold_envelope_drift_pct"]) == pytest.approx(expected[0])
+    assert float(printed["first_hold_frequency_drift_pct"]) == pytest.approx(expected[1])
+    assert float(printed["step_hold_frequency_drift_pct"]) == pytest.approx(expected[2])
 
 
 # Drive replay
