@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench."""
+import concurrent.futures
 import dataclasses
 import json
 import math
@@ -187,27 +188,35 @@ def drift_figures(holds):
            100 * max(abs(hold.frequency_drift) for hold in holds[1:]))
 
 
-def load_runs(setting, fixture, holds):
-    """Effective capacitance of the nonlinear loads, one row per drive amplitude."""
+def load_decks(setting, fixture, holds):
+    """One deck per drive amplitude and tuning voltage, with its output."""
     vtunes = [0.0, setting.vdd / 2, setting.vdd]
-    rows = []
+    decks = []
     for hold in holds:
-        row = []
         for index, vtune in enumerate(vtunes):
             name = f"model_loads_code{hold.code}_vtune{index}"
             deck = render("model_loads.sp", setting.folder, f"{name}.sp", {
                 "header": setting.header, "netlist": setting.netlist, "fixture": fixture,
                 "vtune": f"{vtune:.6g}", "drive": "\n".join(measurements.drive_lines(hold)),
                 "stop_ns": LOAD_STOP_NS, "output": f"{name}.txt"})
-            run_spice(deck, [f"{name}.txt"])
+            decks.append((hold, vtune, deck, f"{name}.txt"))
+    return vtunes, decks
+
+
+def read_loads(setting, vtunes, decks):
+    """Effective capacitance of the nonlinear loads, one row per drive amplitude."""
+    rows = []
+    for start in range(0, len(decks), len(vtunes)):
+        row = []
+        for hold, vtune, _, output in decks[start:start + len(vtunes)]:
             capacitance = measurements.read_load_run(
-                setting.folder / f"{name}.txt", hold.frequency_hz, LOAD_STOP_NS * 1e-9,
+                setting.folder / output, hold.frequency_hz, LOAD_STOP_NS * 1e-9,
                 LOAD_WINDOW, LOAD_TOLERANCE)
             progress(f"loads at the amplitude of code {hold.code}, vtune {vtune:.3g} V: "
                      f"{capacitance * 1e12:.5f} pF")
             row.append(capacitance)
         rows.append(row)
-    return vtunes, rows
+    return rows
 
 
 def bank_lines(vdd, common_modes, frequencies):
@@ -230,19 +239,21 @@ def bank_lines(vdd, common_modes, frequencies):
     return lines
 
 
-def linear_run(setting, top, holds, noise_hold):
+def linear_deck(setting, top, holds, noise_hold):
     codes = [hold.code for hold in holds]
     common_modes = measurements.over_codes(codes, [hold.common_mode_v for hold in holds], CODES)
     frequencies = measurements.codes_by_capacitance(
         codes, [hold.frequency_hz for hold in holds], CODES)
     lines = bank_lines(setting.vdd, common_modes, frequencies)
-    deck = render("model_linear.sp", setting.folder, "model_linear.sp", {
+    return render("model_linear.sp", setting.folder, "model_linear.sp", {
         "header": setting.header, "netlist": setting.netlist, "root": ROOT, "top": top,
         "noise_cm": f"{noise_hold.common_mode_v:.6g}", "noise_tail": f"{noise_hold.tail_v:.6g}",
         "doubler_cm": f"{noise_hold.common_mode_v:.6g}",
         "dbl_f0": f"{noise_hold.frequency_hz:.9g}", "dbl_f2": f"{2 * noise_hold.frequency_hz:.9g}",
         "bank_runs": "\n".join(lines)})
-    text = run_spice(deck, ["model_noise.txt"])
+
+
+def read_linear(setting, text):
     with_code = measurements.read_echoes(text, "bank_code", CODES)
     at_zero = measurements.read_echoes(text, "bank_zero", CODES)
     bank = [value - zero for value, zero in zip(with_code, at_zero)]
@@ -250,6 +261,19 @@ def linear_run(setting, top, holds, noise_hold):
     noise = measurements.read_columns(setting.folder / "model_noise.txt",
                                       ["frequency", "onoise_spectrum"])
     return bank, impedance, noise
+
+
+def run_together(runs):
+    """Run (deck, outputs) pairs at once, one single-threaded ngspice each.
+
+    They depend only on the transistor run, so the bench's time after it is
+    that of the longest of them. Every run is waited for, and the first
+    failure is raised.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(run_spice, deck, outputs) for deck, outputs in runs]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
 
 
 # Figures
@@ -356,9 +380,13 @@ def main():
     holds = transistor_run(setting)
     top, fixture = open_top(folder)
     ends = [holds[0], holds[-1]]
-    vtunes, loads = load_runs(setting, fixture, ends)
+    vtunes, decks = load_decks(setting, fixture, ends)
     noise_hold = min(holds, key=lambda hold: abs(hold.frequency_hz - TARGET_TANK_HZ))
-    bank, impedance, noise = linear_run(setting, top, holds, noise_hold)
+    linear = linear_deck(setting, top, holds, noise_hold)
+    texts = run_together([(deck, [output]) for _, _, deck, output in decks]
+                         + [(linear, ["model_noise.txt"])])
+    loads = read_loads(setting, vtunes, decks)
+    bank, impedance, noise = read_linear(setting, texts[-1])
 
     # fit the model
     cells = extracted_cells(setting.netlist)

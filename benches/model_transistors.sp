@@ -22,8 +22,12 @@ set wr_vecnames
 option numdgt=8
 
 * run the four codes
+* A 5 ps step limit, as the startup, tuning and swing benches, costs about
+* 0.6 times the CPU of 2 ps. It moves the transistors' frequencies by about
+* 0.1% against the model, whose loads are replayed at 2 ps (design notes,
+* "Model transistor run at 5 ps").
 save v(tank_p) v(tank_n) v(xdut.xcore.tail) v(xdut.xdoubler.gp) v(xdut.xdoubler.gn)
-tran 1p @stop_ns@n 0 2p
+tran 1p @stop_ns@n 0 5p
 wrdata model_transistors.txt v(tank_p) v(tank_n) v(xdut.xcore.tail) v(xdut.xdoubler.gp) v(xdut.xdoubler.gn)
 .endc
 .end

@@ -13,7 +13,8 @@ from clockmeas.waveform import (MeasurementError, count_runts, crossings, envelo
                                 require_settled, settled, t90, worst)
 
 BENCH = "post_restart"
-CODES = (0, 15)
+SOURCE = "restart.txt"
+BAND_PINS = ("band0", "band1", "band2", "band3")
 DISABLES_NS = (5, 30, 100)
 DISABLE_TOLERANCE = 2.0 * NANOSECOND
 FINAL_WINDOW = 5.0 * NANOSECOND
@@ -95,21 +96,33 @@ def measure_restart(report, data, vdd, code, nominal, enable, stop):
     return rise, runts
 
 
-def measure_code(report, folder, code, vdd):
-    source = f"restart_code{code}.txt"
-    data = load(report, folder, source, ["en", "tank_p", "tank_n", "clk2x"])
+def read_code(data, vdd):
+    """The band code from the band pins, each held at a rail for the whole run."""
+    code = 0
+    for bit, pin in enumerate(BAND_PINS):
+        level = data[pin]
+        if numpy.ptp(level) > 0.1 * vdd:
+            raise MeasurementError(f"{pin} moves by {numpy.ptp(level):.3f} V during the run")
+        mean = float(numpy.mean(level))
+        if 0.1 * vdd < mean < 0.9 * vdd:
+            raise MeasurementError(f"{pin} sits at {mean:.3f} V, between the rails")
+        code += (mean > vdd / 2) << bit
+    return code
+
+
+def measure_code(report, data, code, vdd):
     time = data["time"]
     (first_on, first_off), windows = enable_windows(time, data["en"], vdd)
-    report.progress(f"{source}: first enable at {first_on / NANOSECOND:.3f} ns, "
+    report.progress(f"{SOURCE}: code {code}, first enable at {first_on / NANOSECOND:.3f} ns, "
                     f"first disable at {first_off / NANOSECOND:.3f} ns")
 
     # check that the first enable settled before the first disable
     try:
         _, _, final = window_amplitude(time, data["tank_p"] - data["tank_n"], first_on,
                                        first_off)
-        report.progress(f"{source}: settled at {final:.4f} V before the first disable")
+        report.progress(f"{SOURCE}: settled at {final:.4f} V before the first disable")
     except MeasurementError as error:
-        report.error(f"{source}: not settled before the first disable: {error}")
+        report.error(f"{SOURCE}: not settled before the first disable: {error}")
 
     results = {}
     for nominal, enable, stop in windows:
@@ -122,22 +135,26 @@ def main():
     vdd = supply_voltage(BENCH)
     report = Report(BENCH)
 
+    # read the run and its code
+    results = {}
+    try:
+        data = load(report, folder, SOURCE, ["en", "tank_p", "tank_n", "clk2x", *BAND_PINS])
+        code = read_code(data, vdd)
+        results = measure_code(report, data, code, vdd)
+    except MeasurementError as error:
+        report.error(f"{SOURCE}: {error}")
+
+    # measure each re-enable
     rises, runt_counts = [], []
-    for code in CODES:
-        # measure each re-enable of this code
-        try:
-            results = measure_code(report, folder, code, vdd)
-        except MeasurementError as error:
-            report.error(f"restart_code{code}.txt: {error}")
-            results = {}
-        for nominal in DISABLES_NS:
-            rise, runts = results.get(nominal, (None, None))
-            rise = 999.0 if rise is None else rise / NANOSECOND
-            runts = 999 if runts is None else runts
+    for nominal in DISABLES_NS:
+        rise, runts = results.get(nominal, (None, None))
+        rise = 999.0 if rise is None else rise / NANOSECOND
+        runts = 999 if runts is None else runts
+        if results:
             report.figure(f"restart_code{code}_off{nominal}_t90_ns", rise)
             report.figure(f"restart_code{code}_off{nominal}_runts", runts)
-            rises.append(rise)
-            runt_counts.append(runts)
+        rises.append(rise)
+        runt_counts.append(runts)
 
     report.figure("restart_startup_ns", worst(rises, "max"))
     report.figure("restart_runts", int(worst(runt_counts, "max")))

@@ -1,14 +1,17 @@
 Clock source restart
 .include fixture.spice
 
-* enable at 1 ns, codes 0 and 15, vtune at VDD/2
+* enable at 1 ns, at the code that the sign-off sets, vtune at VDD/2
+* The rows run the bench at codes 0 and 15, one run each (at = {code = ...}),
+* so the two codes run side by side. The post script reads the code back
+* from the band pins.
 * The control section rewrites en with the disables and later enables.
 ven en_src 0 pwl(0 0 1n 0 1.05n {vdd} 1 {vdd} 2 {vdd} 3 {vdd} 4 {vdd} 5 {vdd}
 + 6 {vdd} 7 {vdd} 8 {vdd} 9 {vdd} 10 {vdd} 11 {vdd} 12 {vdd} 13 {vdd})
-vband0 band0_src 0 0
-vband1 band1_src 0 0
-vband2 band2_src 0 0
-vband3 band3_src 0 0
+vband0 band0_src 0 {vdd * (code - 2 * floor(code / 2))}
+vband1 band1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vband2 band2_src 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vband3 band3_src 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vvtune vtune_src 0 {vdd/2}
 
 * kick after each re-enable
@@ -62,21 +65,12 @@ if kick_delay > 0
 end
 set stop_at = $&stop
 
-* run code 0
+* run the code
 * A 5 ps step limit costs 2.4 times less CPU than the 2 ps of the other
 * benches. At ss_cold, code 15, the start-up times agreed within 0.02 ns, and
 * the first clk2x pulse after the last re-enable was 5 ps wider.
-save v(en) v(tank_p) v(tank_n) v(clk2x)
+save v(en) v(tank_p) v(tank_n) v(clk2x) v(band0) v(band1) v(band2) v(band3)
 tran 1p $stop_at 0 5p
-wrdata restart_code0.txt v(en) v(tank_p) v(tank_n) v(clk2x)
-
-* run code 15
-alter vband0 dc = $vdd_level
-alter vband1 dc = $vdd_level
-alter vband2 dc = $vdd_level
-alter vband3 dc = $vdd_level
-save v(en) v(tank_p) v(tank_n) v(clk2x)
-tran 1p $stop_at 0 5p
-wrdata restart_code15.txt v(en) v(tank_p) v(tank_n) v(clk2x)
+wrdata restart.txt v(en) v(tank_p) v(tank_n) v(clk2x) v(band0) v(band1) v(band2) v(band3)
 .endc
 .end

@@ -1,11 +1,14 @@
 Clock source fundamental suppression
 .include fixture.spice
 
-* enable at 1 ns at code 0, vtune at VDD/2
+* enable at 1 ns at code 4, vtune at VDD/2
+* The search starts at code 4 because the code nearest 4.4 GHz lay between 3
+* and 5 at every corner and sample of the earlier runs, which searched from
+* codes 0 and 15 (design notes, "Suppression search from code 4").
 ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 vband0 band0_src 0 pulse(0 0 0 50p 50p 1 2)
 vband1 band1_src 0 pulse(0 0 0 50p 50p 1 2)
-vband2 band2_src 0 pulse(0 0 0 50p 50p 1 2)
+vband2 band2_src 0 pulse({vdd} {vdd} 0 50p 50p 1 2)
 vband3 band3_src 0 pulse(0 0 0 50p 50p 1 2)
 vvtune vtune_src 0 {vdd/2}
 
@@ -17,7 +20,7 @@ set wr_vecnames
 option numdgt=8
 let vdd_v = $vdd_level
 let target = 4.40e9
-let code = 0
+let code = 4
 let now = 75e-9
 let chosen = -1
 let previous = -1
@@ -36,15 +39,15 @@ stop when time > 75n
 tran 1p 275n 0 5p
 
 * search for the code nearest 4.4 GHz
-* Codes 0 and 15 come first. Equal capacitance steps make 1/f^2 linear in the
-* code, so the next code is interpolated in 1/f^2. From there the search
-* steps towards 4.4 GHz until the error changes sign and keeps the nearer of
-* the last two codes. The chosen code's missing neighbour is measured last,
-* so that both neighbours' distances are printed. Ten settings at most.
+* The frequency falls as the code rises. From code 4 the search steps towards
+* 4.4 GHz until the error changes sign and keeps the nearer of the last two
+* codes. The chosen code's missing neighbour is measured last, so that both
+* neighbours' distances are printed. Ten settings at most, so the nearest
+* code must lie within about five codes of code 4, or no code is chosen.
 * Each code is measured over the last 3 ns of its hold, and the post script
 * checks each window for drift.
 let step = 0
-let phase = 0
+let phase = 2
 while step < 10
   let vdiff = v(tank_p) - v(tank_n)
   let from_time = now - 3e-9
@@ -61,73 +64,54 @@ while step < 10
   let measured[code] = f2x
   let code_next = -1
 
-  * end codes, then the interpolated code
-  if phase = 0
-    let code_next = 15
-    let phase = 1
-  else
-    if phase = 1
-      let x_top = 1 / measured[0] ^ 2
-      let x_bottom = 1 / measured[15] ^ 2
-      let code_next = floor(15 * (1 / target ^ 2 - x_top) / (x_bottom - x_top) + 0.5)
+  if phase = 2
+    * step towards the target until the error changes sign
+    let bracketed = 0
+    if previous >= 0
+      if abs(previous - code) = 1
+        if (measured[previous] - target) * (f2x - target) <= 0
+          let bracketed = 1
+        end
+      end
+    end
+    if bracketed = 1
+      let chosen = code
+      if abs(measured[previous] - target) < abs(f2x - target)
+        let chosen = previous
+      end
+    else
+      let previous = code
+      if f2x > target
+        let code_next = code + 1
+      else
+        let code_next = code - 1
+      end
       if code_next < 0
-        let code_next = 0
+        let chosen = code
       end
       if code_next > 15
-        let code_next = 15
+        let chosen = code
       end
-      let phase = 2
-    else
-      if phase = 2
-        * step towards the target until the error changes sign
-        let bracketed = 0
-        if previous >= 0
-          if abs(previous - code) = 1
-            if (measured[previous] - target) * (f2x - target) <= 0
-              let bracketed = 1
-            end
-          end
-        end
-        if bracketed = 1
-          let chosen = code
-          if abs(measured[previous] - target) < abs(f2x - target)
-            let chosen = previous
-          end
-        else
-          let previous = code
-          if f2x > target
-            let code_next = code + 1
-          else
-            let code_next = code - 1
-          end
-          if code_next < 0
-            let chosen = code
-          end
-          if code_next > 15
-            let chosen = code
-          end
-        end
-        if chosen >= 0
-          let phase = 3
-        end
+    end
+    if chosen >= 0
+      let phase = 3
+    end
+  end
+  if phase = 3
+    * measure a missing neighbour, then return to the chosen code
+    let code_next = chosen
+    if chosen > 0
+      if measured[chosen - 1] < 0
+        let code_next = chosen - 1
       end
-      if phase = 3
-        * measure a missing neighbour, then return to the chosen code
-        let code_next = chosen
-        if chosen > 0
-          if measured[chosen - 1] < 0
-            let code_next = chosen - 1
-          end
-        end
-        if chosen < 15
-          if measured[chosen + 1] < 0
-            let code_next = chosen + 1
-          end
-        end
-        if code_next = chosen
-          let phase = 4
-        end
+    end
+    if chosen < 15
+      if measured[chosen + 1] < 0
+        let code_next = chosen + 1
       end
+    end
+    if code_next = chosen
+      let phase = 4
     end
   end
   if code_next = code

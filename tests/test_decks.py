@@ -58,8 +58,8 @@ def table_doubled(code, bump):
 
 @pytest.mark.parametrize("bump, code", [(0.0, 6), (0.075, 8), (-0.075, 4)])
 def test_suppression_steps_to_the_nearest_code(tmp_path, bump, code):
-    # interpolation in 1/f^2 gives code 6; the bumps move the nearest code
-    # two above it (search stepping up) or two below it (stepping down)
+    # the search starts at code 4 and the nearest code is 6; the bumps move it
+    # to code 8 (four steps up) or to code 4 itself (the start)
     def set_bump(folder):
         path = folder / "cells" / "clock_source.spice"
         path.write_text(path.read_text().replace("table_bump=0", f"table_bump={bump * 1e9:g}"))
