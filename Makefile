@@ -91,7 +91,18 @@ pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # what CI runs
-ci: tables layout test signoff pending
+# The tests run beside the sign-off, so that their few minutes on every core
+# overlap its simulations. Each log is printed in full, and both must pass.
+ci: tables layout
+	@mkdir -p build/logs; \
+	$(MAKE) --no-print-directory test > build/logs/test.log 2>&1 & test_pid=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
+	wait $$test_pid; test_status=$$?; \
+	echo "make: tests, log in build/logs/test.log"; cat build/logs/test.log; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$test_status -ne 0 ]; then echo "make: the tests failed"; fi; \
+	if [ $$signoff_status -ne 0 ]; then echo "make: the sign-off failed"; fi; \
+	[ $$test_status -eq 0 ] && [ $$signoff_status -eq 0 ]
 
 clean:
 	rm -rf build

@@ -23,10 +23,13 @@ set wr_vecnames
 option numdgt=8
 
 * run every code once
-* A 5 ps step limit read every band 0.03% lower than 2 ps at tt, with the
-* same DNL within 0.001 LSB and the same band checks, for 0.55 times the CPU.
+* A 10 ps step limit writes half the points of 5 ps. At tt it read every
+* band about 0.1% lower than 5 ps (code 0: 4.7106 against 4.7155 GHz), a DNL
+* of 0.1305 against 0.1290 LSB and the same 16 bands. 5 ps read 0.03% lower
+* than 2 ps. The bands run judges each code against its own tank frequency
+* and the DNL in ratios, so a uniform shift leaves its rows unchanged.
 save v(en) v(band0) v(band1) v(band2) v(band3) v(tank_p) v(tank_n) v(clk2x) v(clk1x_p) v(clk1x_n)
-tran 1p 180n 0 5p
+tran 1p 180n 0 10p
 wrdata bands.txt v(en) v(band0) v(band1) v(band2) v(band3) v(tank_p) v(tank_n) v(clk2x) v(clk1x_p) v(clk1x_n)
 .endc
 .end

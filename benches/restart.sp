@@ -66,11 +66,11 @@ end
 set stop_at = $&stop
 
 * run the code
-* A 5 ps step limit costs 2.4 times less CPU than the 2 ps of the other
-* benches. At ss_cold, code 15, the start-up times agreed within 0.02 ns, and
-* the first clk2x pulse after the last re-enable was 5 ps wider.
+* A 10 ps step limit writes half the points of 5 ps. At ss_cold, code 15,
+* the three start-up times read 25.52, 26.23 and 26.36 ns against 25.49,
+* 26.19 and 26.32 ns at 5 ps, with one runt in each window at both steps.
 save v(en) v(tank_p) v(tank_n) v(clk2x) v(band0) v(band1) v(band2) v(band3)
-tran 1p $stop_at 0 5p
+tran 1p $stop_at 0 10p
 wrdata restart.txt v(en) v(tank_p) v(tank_n) v(clk2x) v(band0) v(band1) v(band2) v(band3)
 .endc
 .end

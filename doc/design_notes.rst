@@ -1852,3 +1852,123 @@ window at 63 to 66 ns, sample 7 still drifted 0.010%
 (late_suppression_ss_hot). It now lies at 72 to 75 ns, where all ten
 samples settle (later_suppression_ss_hot) and the smallest rejection at
 ss_hot is 51.0 dB (sample 6). Each suppression run simulates 15 ns more.
+
+Varactor bias fault stopped the model bench
+-------------------------------------------
+
+The clean-clone CI run of commit 9e09812 failed its faults check: with the
+planted varactor bias return, the model bench stopped at its first hold,
+whose tank frequency drifted -0.074% across 58 to 62 ns against the 0.01%
+that the hold required, so band_overlap gave no value at any corner and the
+fault counted as not caught. The drift check had been added for U6 as an
+error that ended the bench. The bench now measures each hold's envelope and
+frequency drift and prints them as three rows of the project's own
+(model_hold_envelope_drift, model_first_hold_drift and
+model_step_hold_drift, with the start-up, tuning and bands benches' limits
+of 1%, 0.01% and 0.05%), and goes on to fit and print the model. An
+unsettled hold still fails the sign-off, through its row. Under the fault
+at tt the bench printed a band overlap of -93.3% against 152.7% without it,
+and the first hold drifted 0.073% (runs fault_model_tt and p5_model_tt).
+
+Model transistor run at 5 ps
+----------------------------
+
+The model's transistor run now runs at a 5 ps step limit, which the earlier
+note "Sign-off time after the move" had tried and not kept. At tt the model
+against the transistors reads 0.316% against 0.263% at 2 ps, within the 2%
+row (p5_model_tt); the larger step lowers the transistors' frequencies and
+not the model's, whose loads are still replayed at 2 ps. The six load runs
+and the linear run depend only on the transistor run, so the bench now runs
+them side by side, one single-threaded ngspice each. At tt the whole bench
+took 851 s of CPU.
+
+Suppression search from code 4
+------------------------------
+
+Each suppression run measured codes 0 and 15 before it interpolated the
+code nearest 4.4 GHz, about 28 ns of simulation that never held the chosen
+code. In the clean-clone run of 909ca4d the chosen code lay between 3 and 5
+at every corner and sample. The search now holds code 4 from the start and
+steps towards 4.4 GHz from there, with the same bracketing, neighbours and
+drift checks. A nearest code more than about five codes away would exhaust
+the ten settings and print no code. At ss_hot the ten samples chose code 3,
+as before, and the smallest rejection read 50.90 dB against 51.01 dB
+(s4_suppression_ss_hot against later_suppression_ss_hot).
+
+Restart codes as separate runs
+------------------------------
+
+The restart bench ran codes 0 and 15 one after the other in a run of some
+28 minutes with the machine busy, the longest of the sign-off. Its rows now
+set the code (``at = {code = [0, 15]}``), so each code is its own run and the
+two run side by side; the post script reads the code back from the band
+pins. At ss_cold the split runs gave the figures of the clean-clone run of
+909ca4d, which ran both codes in one transient: 26.32 ns and one runt in
+each window at code 15, 15.29 ns and no runt at code 0
+(split_restart_ss_cold).
+
+Sign-off cost, bench by bench
+-----------------------------
+
+One run of each bench at tt, seven at a time on the 8-core machine
+(``signoff sim``, extracted core, ``/usr/bin/time``), before the changes of
+the last four notes:
+
+=============== ===================== =====================
+Bench           CPU a run (s)         Runs in a sign-off
+=============== ===================== =====================
+suppression     412                   40
+restart         about 1700            4
+idle            about 165             24
+model           890                   4, and 4 more under the fault
+tuning          564                   4
+startup         474                   4
+bands           470                   4
+stop            410 (ss_hot)          2
+swing           373                   4
+current         185                   4
+release         152 (ss_hot)          2
+=============== ===================== =====================
+
+The suppression runs are 40% of the clock source's simulation. Every run
+steps at its 5 ps limit almost everywhere: the restart run at tt wrote 200
+points a ns in every window, quiet or not, so the step limit and not the
+truncation error sets the cost.
+
+Step limits of 10 ps
+--------------------
+
+Because every run steps at its limit, a 10 ps limit halves the points of a
+run. Each pair below holds everything else equal (``signoff sim``,
+extracted core, schematic clock buffer, KLU solver):
+
+=================================== =============== ===============
+Figure                              5 ps            10 ps
+=================================== =============== ===============
+restart ss_cold code 15, t90 after  25.49, 26.19,   25.52, 26.23,
+5, 30 and 100 ns off (ns)           26.32           26.36
+restart ss_cold code 15, runts      1, 1, 1         1, 1, 1
+startup tt, t90 (ns)                16.275          16.286
+startup tt, clock valid (ns)        22.293          21.781
+startup tt, runts                   0 and 0         0 and 0
+bands tt, code 0 (GHz)              4.7155          4.7106
+bands tt, DNL (LSB)                 0.1290          0.1305
+bands tt, bands                     16              16
+suppression ss_hot, smallest        50.90           50.77
+rejection (dB)
+suppression ss_hot, samples that    10              9
+settled in their first window
+=================================== =============== ===============
+
+The runs are split_restart_ss_cold, s10_restart_ss_cold, prof_startup_tt,
+s10_startup_tt, prof_bands_tt, s10_bands_tt, s4_suppression_ss_hot and
+s10_suppression_ss_hot. The restart, startup and bands benches now run at
+10 ps. The bands run reads every frequency about 0.1% lower, as the
+trapezoidal rule lowers an LC tank's frequency by about (w h)^2 / 12, but it
+judges each code against its own tank and the DNL in ratios. The
+suppression bench stays at 5 ps: at 10 ps sample 4 read a frequency drift of
+0.011% across its first window against the 0.01% limit, where 5 ps read it
+settled, because the coarser step adds timing noise to the zero crossings
+that the drift fit uses. The tuning, swing and model runs stay at 5 ps,
+since their frequencies are held to rows within 1% of their limits and
+their device stress is read from node peaks that a coarser step would clip.

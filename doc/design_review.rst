@@ -207,11 +207,12 @@ finding marked open has no fix in the design yet, and nothing covers it.
      - The suppression bench interpolated the code linearly in frequency and
        moved once, so it took code 7 at tt where code 6 is nearer.
      - serious
-     - The code is interpolated in 1/f^2, stepped until the error changes
-       sign, and the nearer of the last two codes is kept. The bench prints
-       the chosen code and the distance of both neighbours.
+     - The search steps from code 4 until the error changes sign and keeps
+       the nearer of the last two codes. The bench prints the chosen code
+       and the distance of both neighbours.
      - tests/test_decks.py, an ideal source with equal capacitance steps
-       whose nearest code lies at, above and below the interpolated one
+       whose nearest code lies at the start, two codes above it and four
+       codes above it
    * - T5
      - The 0.5 nH supply lead and the 200 pF decap resonate near 500 MHz,
        and the clock buffer's AC-coupled stages close a loop through vdd.
@@ -309,7 +310,10 @@ finding marked open has no fix in the design yet, and nothing covers it.
        is held until the varactor gates settle, every window is checked for
        frequency as well as amplitude drift, and a band counts only when
        clk2x is within 0.2% of twice the tank frequency.
-     - tuning and bands benches with their drift checks (tests/test_settling.py)
+     - tuning and bands benches with their drift checks (tests/test_settling.py);
+       the model bench's holds through rows model_hold_envelope_drift,
+       model_first_hold_drift and model_step_hold_drift
+       (tests/test_model_bench.py)
    * - U7
      - The datasheet lacks Kvco per band and corner, the band step, the
        calibration time and the drawn cells' size and pins.

@@ -299,9 +299,12 @@ the stress figures use, which you must do after any change to a cell.
 Every configuration runs on the KLU solver (`options = "klu"`), which
 took 1.6 times less CPU than Sparse 1.3 for the same figures. The noise decks
 switch back to Sparse 1.3, because ngspice runs no .noise on KLU. The
-startup, tuning, swing, bands, current, suppression and restart benches run
-at a 5 ps step limit and the model's transistor runs at 2 ps. `make signoff`
-starts every configuration at once.
+startup, bands and restart benches run at a 10 ps step limit; the tuning,
+swing, current and suppression benches and the model's transistor run at
+5 ps; the model's load runs at 2 ps. `make signoff` starts every
+configuration at once, and `make ci` runs the tests beside it. The restart
+rows run each code as a run of its own, and the model bench runs its load
+and linear decks side by side.
 
 The machine that ran the last CI (8 cores of a 2.0 GHz Xeon) was about 3.4
 times slower than the one that ran the earlier timing notes: the current
@@ -373,17 +376,17 @@ envelope drifts more than 1% over its window.
 | bands | codes 0 to 15 in one transient, 4 ns each, vtune at VDD/2; also the largest DNL of the tank capacitance |
 | tuning | codes 0 and 15, vtune at VDD/2, 0 and VDD; also device stress, the VCO tail's and the doubler tail's headroom, and the doubler's current |
 | swing | a search in the deck for the band and then the vtune that give 4.70 GHz within 20 MHz, then ten cycles of clk2x |
-| suppression | codes 0 and 15, then the code nearest 4.4 GHz (interpolated in 1/f^2, stepped until the error changes sign), its two neighbours, and a DFT over whole fundamental periods of clk2x and dbl |
+| suppression | code 4 from enable, then steps towards 4.4 GHz until the error changes sign, the nearer of the last two codes, its two neighbours, and a DFT over whole fundamental periods of clk2x and dbl |
 | startup | codes 0 and 15 from enable for 90 ns, with the final amplitude from the end of the run; also short clk2x pulses |
 | current | disabled, then running at code 7 with vtune at VDD/2 |
 | stability | loop gain of the clock buffer's self-biased stages, broken at their feedback resistors |
 | idle | en high with iref removed, so the tank stays still, and seeded noise at the clock buffer's input sized from buffer_noise |
 | buffer_noise | .noise of the clock buffer at its idle point, which sizes the idle bench's noise |
-| restart | codes 0 and 15, en falling after the oscillation has settled and rising again after 5, 30 and 100 ns; start-up after each re-enable and clk2x runts |
+| restart | code 0 or 15 (one run each, set by the rows), en falling after the oscillation has settled and rising again after 5, 30 and 100 ns; start-up after each re-enable and clk2x runts |
 | release | the clock buffer alone, driven as dbl drives it at code 0, with the release arriving 21 times in 10 ps steps across one doubled period; clk2x runts |
 | stop | the clock buffer alone, driven the same way, with en falling 21 times in 10 ps steps across one doubled period; clk2x runts |
 | alone (per drawn cell) | vco_core with its coil, doubler_core with its load, cap_bank driven from a source, the CML buffer into its loads, the doubler's tail mirror at 0.3 V and the clock buffer driven as dbl drives it, each in its own configuration |
-| model | command bench, once a corner: the whole circuit at codes 0, 5, 7 and 15 (vtune VDD/2), the nonlinear loads driven with the recorded tank waveform, .ac of the bank and .noise of the core at the running bias, then band_cal in Icarus against the model's table |
+| model | command bench, once a corner: the whole circuit at codes 0, 5, 7 and 15 (vtune VDD/2) with each hold's envelope and frequency drift, then side by side the nonlinear loads driven with the recorded tank waveform and .ac of the bank and .noise of the core at the running bias, then band_cal in Icarus against the model's table |
 | calbench | command bench, no corners: band_cal's self-checking bench (17 cases) and its reset test in Icarus |
 | calflow | command bench, no corners: band_cal through the stock sky130hd flow at the slow and fast corners with a 5% derate, then its slack and violations |
 
