@@ -7,14 +7,10 @@ module band_cal_tb;
     localparam real REF_PERIOD_NS = 20.0;
     localparam real WINDOW_NS = 256 * REF_PERIOD_NS;
     localparam real DIVIDE = 32.0;
-    localparam real TARGET_COUNT = 352.0;
+    localparam int TARGET_COUNT = 352;
+    localparam int MIN_COUNT = 176;
     localparam int SEARCH_LIMIT_CYCLES = 4000;
     localparam int HOLD_CYCLES = 50;
-
-    // Each of the two counts at the final decision can be one count off, so
-    // the difference of their distances from the target is known to within
-    // two counts.
-    localparam real TOLERANCE_COUNTS = 2.0;
 
     logic       clk_ref = 1'b0;
     logic       rst_n = 1'b0;
@@ -27,6 +23,10 @@ module band_cal_tb;
     integer failures = 0;
     string  tables_dir;
     string  cases_dir;
+    string  case_name = "setup";
+    bit     band_flagged = 1'b0;
+    integer gate_edges = 0;
+    integer counts [0:15];
 
     band_cal dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .clk_div(clk_div),
@@ -49,43 +49,71 @@ module band_cal_tb;
         $display("FAIL %s: %s", name, message);
     endtask
 
-    // Counts that the played table gives in one window
-    function automatic real played_count(input integer code);
-        if (vco.forced_count[code] > 0)
-            return vco.forced_count[code];
-        return vco.tank_hz[code] / DIVIDE * WINDOW_NS * 1.0e-9;
-    endfunction
+    // Count divided edges inside the window gate
+    always @(posedge dut.gate)
+        gate_edges = 0;
 
-    function automatic real distance(input integer code);
-        real count;
-        count = played_count(code);
+    always @(posedge clk_div)
+        if (dut.gate === 1'b1)
+            gate_edges++;
+
+    // compare each window of a running VCO with its known count
+    always @(negedge dut.gate)
+        if (rst_n === 1'b1 && !vco.stopped && gate_edges != vco.forced_count[band])
+            fail(case_name, $sformatf("window at band %0d holds %0d divided edges, not %0d",
+                                      band, gate_edges, vco.forced_count[band]));
+
+    // check that band reads 0 whenever error is high
+    always @(posedge clk_ref)
+        if (error === 1'b1 && band !== 4'd0 && !band_flagged) begin
+            band_flagged = 1'b1;
+            fail(case_name, $sformatf("band %0d while error is high", band));
+        end
+
+    // The VCO plays a whole number of divided periods in each window, and no
+    // divided edge lands on a reference edge, so the synchronised counter
+    // reads exactly that number and the bench needs no tolerance.
+    task automatic play_whole_counts();
+        for (int code = 0; code < 16; code++)
+            vco.force_count(code, $rtoi(vco.tank_hz[code] / DIVIDE * WINDOW_NS * 1.0e-9 + 0.5));
+    endtask
+
+    function automatic integer distance(input integer count);
         return (count > TARGET_COUNT) ? count - TARGET_COUNT : TARGET_COUNT - count;
     endfunction
 
-    // nearest code, ties to the lower code
-    function automatic integer nearest_code();
-        integer best;
-        best = 0;
-        for (int code = 1; code < 16; code++)
-            if (distance(code) < distance(best))
-                best = code;
-        return best;
-    endfunction
+    // Expected {band, done, error} of a search over the sixteen counts
+    function automatic logic [5:0] reference_search();
+        integer code;
+        integer trial;
+        code = 0;
 
-    // Accept the nearest code, or a neighbour within the tolerance
-    function automatic bit accepted(input integer code, input real tolerance);
-        integer best;
-        best = nearest_code();
-        if (code == best)
-            return 1'b1;
-        if (code != best - 1 && code != best + 1)
-            return 1'b0;
-        return distance(code) - distance(best) < tolerance;
+        // set trial bits from the MSB, keeping those whose count is above the target
+        for (int bit_index = 3; bit_index >= 0; bit_index--) begin
+            trial = code | (1 << bit_index);
+            if (counts[trial] < MIN_COUNT)
+                return {4'd0, 1'b1, 1'b1};
+            if (counts[trial] > TARGET_COUNT)
+                code = trial;
+        end
+
+        // count c again, then keep c + 1 only where it is strictly nearer
+        if (counts[code] < MIN_COUNT)
+            return {4'd0, 1'b1, 1'b1};
+        if (code == 15)
+            return {4'(code), 1'b1, 1'b0};
+        if (counts[code + 1] < MIN_COUNT)
+            return {4'd0, 1'b1, 1'b1};
+        if (distance(counts[code + 1]) < distance(counts[code]))
+            code = code + 1;
+        return {4'(code), 1'b1, 1'b0};
     endfunction
 
     // Reset, start a search and wait for done
     task automatic search(input string name, output bit finished);
         integer cycles;
+        case_name = name;
+        band_flagged = 1'b0;
         rst_n = 1'b0;
         start = 1'b0;
         repeat (4) @(posedge clk_ref);
@@ -124,49 +152,43 @@ module band_cal_tb;
         vco.load_table(path, read_count);
         if (read_count != 16)
             fail(name, $sformatf("table %s holds %0d frequencies", path, read_count));
+        play_whole_counts();
     endtask
 
-    // Run one search that must end on the nearest code
-    task automatic expect_code(input string name, input real tolerance);
+    // Run one search and compare its outputs with the reference
+    task automatic expect_outcome(input string name, input logic [5:0] expected);
         bit finished;
         search(name, finished);
         if (!finished)
             return;
-        $display("case %s: band %0d, nearest %0d, error %b", name, band, nearest_code(), error);
-        if (^{band, error} === 1'bx)
-            fail(name, $sformatf("unknown output, band %b error %b", band, error));
-        else if (error)
-            fail(name, "error raised on a working VCO");
-        else if (!accepted(band, tolerance))
-            fail(name, $sformatf("band %0d, %.2f counts from the target, nearest is %0d at %.2f",
-                                 band, distance(band), nearest_code(), distance(nearest_code())));
+        $display("case %s: band %0d done %b error %b, expected band %0d done %b error %b",
+                 name, band, done, error, expected[5:2], expected[1], expected[0]);
+        if (^{band, done, error} === 1'bx)
+            fail(name, $sformatf("unknown output, band %b done %b error %b", band, done, error));
+        else if ({band, done, error} !== expected)
+            fail(name, $sformatf("band %0d done %b error %b, expected band %0d done %b error %b",
+                                 band, done, error, expected[5:2], expected[1], expected[0]));
         check_hold(name);
     endtask
 
-    // Run one search that must end with error and done
-    task automatic expect_error(input string name);
-        bit finished;
-        search(name, finished);
-        if (!finished)
-            return;
-        $display("case %s: band %0d, error %b", name, band, error);
-        if (error !== 1'b1)
-            fail(name, $sformatf("no error, band %0d", band));
-        check_hold(name);
+    // Search the counts the VCO now plays
+    task automatic expect_played(input string name);
+        for (int code = 0; code < 16; code++)
+            counts[code] = vco.forced_count[code];
+        vco.stop_at(-1);
+        expect_outcome(name, reference_search());
     endtask
 
     task automatic corner_case(input string corner);
         string name;
         name = {"corner_", corner};
         load(name, {tables_dir, "/", corner, ".txt"});
-        vco.stop_at(-1);
-        expect_code(name, TOLERANCE_COUNTS);
+        expect_played(name);
     endtask
 
     task automatic table_case(input string table_name);
         load(table_name, {cases_dir, "/", table_name, ".txt"});
-        vco.stop_at(-1);
-        expect_code(table_name, TOLERANCE_COUNTS);
+        expect_played(table_name);
     endtask
 
     // Counts at codes 5 and 6 of the even table, which are c and c + 1
@@ -176,14 +198,31 @@ module band_cal_tb;
         load(name, {cases_dir, "/even_steps.txt"});
         vco.force_count(5, low);
         vco.force_count(6, high);
-        vco.stop_at(-1);
-        expect_code(name, 0.0);
+        expect_played(name);
     endtask
 
+    // Every code at one count
+    task automatic level_case(input string name, input integer count);
+        load(name, {cases_dir, "/even_steps.txt"});
+        for (int code = 0; code < 16; code++)
+            vco.force_count(code, count);
+        expect_played(name);
+    endtask
+
+    // One count at code 8, which the search reads first
+    task automatic first_read_case(input string name, input integer count);
+        load(name, {cases_dir, "/even_steps.txt"});
+        vco.force_count(8, count);
+        expect_played(name);
+    endtask
+
+    // Judge a stop against counts of 0, since each stop comes before the last window
     task automatic stop_case(input string name, input integer cycles);
         load(name, {cases_dir, "/even_steps.txt"});
+        for (int code = 0; code < 16; code++)
+            counts[code] = 0;
         vco.stop_at(cycles);
-        expect_error(name);
+        expect_outcome(name, reference_search());
     endtask
 
     initial begin
@@ -211,13 +250,17 @@ module band_cal_tb;
         final_case(354, 351);
         final_case(353, 351);
 
+        // counts at the minimum
+        level_case("level_175", 175);
+        level_case("level_176", 176);
+        first_read_case("first_read_175", 175);
+        first_read_case("first_read_176", 176);
+
         // stopped and slow VCOs
         stop_case("stopped", 0);
         stop_case("stops_in_search", 700);
         stop_case("stops_in_final", 1350);
-        load("too_slow", {cases_dir, "/too_slow.txt"});
-        vco.stop_at(-1);
-        expect_error("too_slow");
+        table_case("too_slow");
 
         $display("failures = %0d", failures);
         $finish;

@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 # Put the project root on the path because signoff runs this file by its path.
@@ -17,6 +18,7 @@ PARAMETERS = ROOT / "tests" / "cases" / "model"
 CASES = ROOT / "tests" / "cases" / "band_cal"
 SEARCH_BENCH = ROOT / "benches" / "band_cal_tb.sv"
 RESET_BENCH = ROOT / "benches" / "band_cal_reset_tb.sv"
+FAIL_LINE = re.compile(r"FAIL ([a-z0-9_]+): (\S.*)")
 
 
 def progress(text):
@@ -35,24 +37,43 @@ def write_corner_tables(folder):
     return tables
 
 
+def failed_cases(text):
+    """Case names of the FAIL lines, one entry a line, in order."""
+    names = []
+    for line in text.splitlines():
+        if not line.startswith("FAIL"):
+            continue
+        match = FAIL_LINE.fullmatch(line.strip())
+        if not match:
+            raise CalibrationError(f"unreadable FAIL line {line!r}")
+        names.append(match.group(1))
+    return names
+
+
 def search_failures(text):
     """failures = N, which must agree with the FAIL lines above it."""
     failures = read_figures(text, ["failures"])["failures"]
-    listed = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
+    listed = len(failed_cases(text))
     if listed != failures:
         raise CalibrationError(f"failures = {failures} but {listed} FAIL lines")
     return failures
 
 
-def run_search_bench(folder, rtl=RTL):
+def search_output(folder, rtl=RTL):
+    """Run the self-checking bench on RTL and return its output."""
+    folder = pathlib.Path(folder).resolve()
     tables = write_corner_tables(folder)
     progress("running the self-checking bench")
     text = simulate([VCO, rtl, SEARCH_BENCH], folder, "band_cal_tb",
                     [f"+tables={tables}", f"+cases={CASES}"])
     for line in text.splitlines():
-        if line.startswith(("case ", "FAIL ")):
+        if line.startswith(("case ", "FAIL")):
             progress(line)
-    return search_failures(text)
+    return text
+
+
+def run_search_bench(folder, rtl=RTL):
+    return search_failures(search_output(folder, rtl))
 
 
 def run_reset_test(folder, rtl=RTL):

@@ -1972,3 +1972,20 @@ settled, because the coarser step adds timing noise to the zero crossings
 that the drift fit uses. The tuning, swing and model runs stay at 5 ps,
 since their frequencies are held to rows within 1% of their limits and
 their device stress is read from node peaks that a coarser step would clip.
+
+Calibration bench tolerance on the final code
+---------------------------------------------
+
+The calibration bench played each table's fractional count per window and
+accepted either the nearest code or a neighbour within 2 counts of its
+distance from the target, since a fractional count can read one count either
+way. Two neighbours that straddle the target often differ in distance by
+less than that. At ff_cold codes 6 and 7 count 354.80 and 350.14, and the
+old bench, run against the farther-code fault, passed corner_ff_cold on
+code 6. The VCO now plays each code's count rounded to a whole number of
+divided periods per window, so band_cal reads it exactly, and the bench
+compares band, done and error with its own search over the sixteen counts
+with no tolerance. A monitor counts the divided edges inside band_cal's
+window gate and fails any window that differs from the played count. Against
+the fault, the bench now fails all four corner cases and every table case
+except all_above, which ends on code 15 without a final decision.

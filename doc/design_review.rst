@@ -329,10 +329,19 @@ finding marked open has no fix in the design yet, and nothing covers it.
      - tests/test_finger_order.py, which fails on copies drawn A A B B and
        on a bank drawn in bit order
    * - U9
-     - The band_cal bench accepts a wrong final code within 2 counts.
+     - The band_cal bench accepts a wrong final code within 2 counts. At
+       ff_cold a band_cal that keeps the farther of c and c + 1 ends on
+       code 6 and passes.
      - moderate
-     - open
-     - none yet
+     - The bench's VCO plays a whole number of divided edges per window at
+       every code, so each count is known exactly. The bench compares band,
+       done and error with its own search over the sixteen counts, with no
+       tolerance, and checks each window's edge count and that band reads 0
+       while error is high.
+     - calbench (row calibration_bench), with cases at counts 175 and 176;
+       tests/test_calbench.py, which applies the farther-code fault to a
+       copy of band_cal and requires all four corner cases and four table
+       cases to fail
    * - U10
      - Two driver stages overshoot the rails at ff_cold, and on bank switches
        see 2.02 V gate-source.

@@ -11,7 +11,16 @@ from model.calibration import CalibrationError, RTL, read_figures, run_band_cal
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CALBENCH = ROOT / "benches" / "calbench.py"
 CASES = ROOT / "tests" / "cases" / "band_cal"
+FAULT = ROOT / "tests" / "faults" / "band_cal_farther_code.patch"
 FINISH = "benches/band_cal_tb.sv:222: $finish called at 499470000000 (1fs)"
+GOOD_CASE = "case corner_tt: band 6 done 1 error 0, expected band 6 done 1 error 0"
+CASE_NAMES = [
+    "corner_tt", "corner_ss_cold", "corner_ss_hot", "corner_ff_cold",
+    "even_steps", "uneven_steps", "reversed_step", "all_above", "all_below",
+    "final_353_350", "final_353_352", "final_354_351", "final_353_351",
+    "level_175", "level_176", "first_read_175", "first_read_176",
+    "stopped", "stops_in_search", "stops_in_final", "too_slow",
+]
 
 sys.path.insert(0, str(ROOT / "benches"))
 import calbench  # noqa: E402
@@ -24,7 +33,7 @@ def bench_output(*lines):
 # Output parsing
 
 def test_good_output_is_read():
-    text = bench_output("case corner_tt: band 6, nearest 6, error 0", "failures = 0")
+    text = bench_output(GOOD_CASE, "failures = 0")
     assert calbench.search_failures(text) == 0
 
 
@@ -43,13 +52,29 @@ def test_failures_that_disagree_with_fail_lines_fail():
                                   "failures = ", "failures = 1 2", "fail ures = 0"])
 def test_garbled_final_line_fails(line):
     with pytest.raises(CalibrationError):
-        calbench.search_failures(bench_output("case even_steps: band 6, nearest 6, error 0", line))
+        calbench.search_failures(bench_output(GOOD_CASE, line))
 
 
 def test_missing_final_line_fails():
-    text = bench_output("case corner_tt: band 6, nearest 6, error 0")
+    text = bench_output(GOOD_CASE)
     with pytest.raises(CalibrationError):
         calbench.search_failures(text)
+
+
+def test_failed_cases_are_read_in_order():
+    text = bench_output(GOOD_CASE,
+                        "FAIL even_steps: band 5 done 1 error 0, expected band 6 done 1 error 0",
+                        "FAIL level_175: band 8 while error is high",
+                        "FAIL even_steps: outputs changed after done", "failures = 3")
+    assert calbench.failed_cases(text) == ["even_steps", "level_175", "even_steps"]
+    assert calbench.search_failures(text) == 3
+
+
+@pytest.mark.parametrize("line", ["FAIL", "FAIL even_steps", "FAIL even_steps:", "FAILED even_steps: band 5",
+                                  "FAIL : band 5", "FAIL even steps: band 5"])
+def test_garbled_fail_line_fails(line):
+    with pytest.raises(CalibrationError):
+        calbench.search_failures(bench_output(line, "failures = 1"))
 
 
 def test_empty_output_fails():
@@ -64,7 +89,7 @@ def test_watchdog_fails_even_with_a_figure():
 
 
 def test_figure_must_be_last():
-    text = bench_output("failures = 0", "case stopped: band 0, error 1")
+    text = bench_output("failures = 0", "case stopped: band 0 done 1 error 1, expected band 0 done 1 error 1")
     with pytest.raises(CalibrationError):
         calbench.search_failures(text)
 
@@ -115,6 +140,38 @@ def test_compile_error_fails(tmp_path):
     broken.write_text(RTL.read_text().replace("endmodule", ""))
     with pytest.raises(CalibrationError):
         calbench.run_reset_test(tmp_path / "run", broken)
+
+
+# Self-checking bench on the design and on the farther-code fault
+
+def case_names(text):
+    return [line.split(":")[0].split()[1] for line in text.splitlines() if line.startswith("case ")]
+
+
+def test_bench_runs_every_case(tmp_path):
+    text = calbench.search_output(tmp_path)
+    assert case_names(text) == CASE_NAMES
+    assert calbench.search_failures(text) == 0
+
+
+def test_farther_code_fault_fails_tables_and_corners(tmp_path):
+    # patch a copy of the design, never rtl/ itself
+    design = RTL.read_text()
+    copy = tmp_path / "copy" / "rtl" / "band_cal.sv"
+    copy.parent.mkdir(parents=True)
+    copy.write_text(design)
+    result = subprocess.run(["patch", "-p1", "-d", str(tmp_path / "copy"), "-i", str(FAULT)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert copy.read_text() != design
+
+    text = calbench.search_output(tmp_path / "run", copy)
+    failed = set(calbench.failed_cases(text))
+    print(sorted(failed))
+    assert calbench.search_failures(text) > 0
+    assert {"corner_tt", "corner_ss_cold", "corner_ss_hot", "corner_ff_cold",
+            "even_steps", "uneven_steps", "reversed_step", "all_below"} <= failed
+    assert RTL.read_text() == design
 
 
 # Reset test against copies with a register left out of the reset

@@ -117,7 +117,7 @@ reason and the best figure.
 | doubler rejection, model's 3-sigma estimate (dB) | | 49.2 | 49.3 | 49.1 | 46.0 |
 
 band_cal's own rows are judged once. Its self-checking bench
-(17 cases) reports 0 failures and its reset test 0 unknown outputs, both in
+(21 cases) reports 0 failures and its reset test 0 unknown outputs, both in
 Icarus. Routed by the stock flow on sky130hd (651 cells, 5024 um2 of cells on
 a die about 131 um square), it has 6.12 ns of setup slack at the slow corner,
 0.112 ns of hold slack at the fast corner, and no routing or antenna
@@ -354,6 +354,28 @@ capture within 64 reference cycles, sets error with done. The flow
 sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), clk_ref at
 20 ns and clk_div at 12.5 ns as asynchronous groups, and a 5% derate.
 
+The self-checking bench (`benches/band_cal_tb.sv`) drives band_cal from a
+behavioural VCO (`benches/band_cal_vco.sv`) that plays each code's count per
+window rounded to a whole number of divided periods, with no divided edge on
+a reference edge. Every count that band_cal reads is then known exactly, so
+the bench runs the same search over the sixteen counts and compares band,
+done and error with it, with no tolerance. It also fails a case when a
+window's divided edges differ from the played count, when band is not 0
+while error is high, or when an output changes in the 50 reference cycles
+after done.
+
+| Cases | Counts played | Outcome |
+| --- | --- | --- |
+| corner_tt, corner_ss_cold, corner_ss_hot, corner_ff_cold | the model's band table at vtune VDD/2 at each corner | bands 6, 6, 4 and 7 |
+| even_steps, uneven_steps, reversed_step, all_above, all_below | band steps of other shapes from `tests/cases/band_cal/` | bands 6, 5, 9, 15 and 0 |
+| final_353_350, final_353_352, final_354_351, final_353_351 | even_steps with codes 5 and 6 (c and c + 1) at the two counts named | bands 5, 6, 6 and 5 |
+| level_175, level_176 | every code at 175 or at 176 | error, then band 0 without error |
+| first_read_175, first_read_176 | even_steps with code 8, the first code read, at 175 or at 176 | error, then band 6 without error |
+| stopped, stops_in_search, stops_in_final | even_steps, stopped at once, after 700 and after 1350 reference cycles | error |
+| too_slow | 140 to 170 counts | error |
+
+An error always leaves band at 0 with done high.
+
 ![band_cal routed on sky130hd](doc/band_cal.png)
 
 ## Verification
@@ -387,7 +409,7 @@ envelope drifts more than 1% over its window.
 | stop | the clock buffer alone, driven the same way, with en falling 21 times in 10 ps steps across one doubled period; clk2x runts |
 | alone (per drawn cell) | vco_core with its coil, doubler_core with its load, cap_bank driven from a source, the CML buffer into its loads, the doubler's tail mirror at 0.3 V and the clock buffer driven as dbl drives it, each in its own configuration |
 | model | command bench, once a corner: the whole circuit at codes 0, 5, 7 and 15 (vtune VDD/2) with each hold's envelope and frequency drift, then side by side the nonlinear loads driven with the recorded tank waveform and .ac of the bank and .noise of the core at the running bias, then band_cal in Icarus against the model's table |
-| calbench | command bench, no corners: band_cal's self-checking bench (17 cases) and its reset test in Icarus |
+| calbench | command bench, no corners: band_cal's self-checking bench (21 cases) and its reset test in Icarus |
 | calflow | command bench, no corners: band_cal through the stock sky130hd flow at the slow and fast corners with a 5% derate, then its slack and violations |
 
 The project adds rows of its own to the specification's. Every transistor
