@@ -5,6 +5,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 DRAWN := vco_core doubler_core cap_bank cml_buffer doubler_bias clock_buffer
 WIRED := vco_core doubler_core cap_bank cml_buffer
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all tables stress layout pictures main crossings test signoff ci pending clean
 
@@ -18,7 +19,8 @@ tables:
 stress:
 	$(PYTHON) scripts/stress_list.py
 
-# drawn cells, their extraction, and their netlists with merged fingers and tank wiring resistance
+# drawn cells, their extraction, their netlists with merged fingers and tank wiring
+# resistance, and their LEF abstracts
 layout:
 	$(PYTHON) -m layout
 	for cell in $(DRAWN); do \
@@ -31,6 +33,13 @@ layout:
 	done
 	for cell in $(filter-out $(WIRED),$(DRAWN)); do \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+	mkdir -p build/lef
+	for cell in $(DRAWN); do \
+	  LEF_CELL=$$cell LEF_GDS=build/gds/$$cell.gds LEF_SCHEMATIC=cells/$$cell.spice \
+	  LEF_OUT=build/lef/$$cell.lef magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    scripts/write_lef.tcl > build/lef/$$cell.log 2>&1 || { cat build/lef/$$cell.log; exit 1; }; \
+	  [ -s build/lef/$$cell.lef ] || { cat build/lef/$$cell.log; echo "make: no LEF for $$cell"; exit 1; }; \
 	done
 
 # pictures of the drawn cells in doc/

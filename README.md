@@ -161,6 +161,11 @@ same run. The benches simulate each drawn cell from a netlist that
 `scripts/merge_fingers.py` makes from Magic's extraction: parallel fingers
 become one device, series resistor bars one resistor, and capacitors under
 0.1 fF are dropped (95.8% of the bank's extracted capacitance is kept).
+`make layout` also writes each cell's LEF abstract into `build/lef/` with
+Magic (`scripts/write_lef.tcl`): the pins in the schematic's order on their
+labelled metal, and all other metal as obstruction. Each cell's
+configuration names its LEF, so the sign-off's lef check judges it against
+the layout.
 
 | Cell | Area (um2) | Matching | Row on the cell alone | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
