@@ -252,7 +252,8 @@ You need these on the machine:
 | ngspice 45 | every bench, the sizing tables and the tests |
 | sky130A under `$PDK_ROOT` | the kit's continuous models |
 | Python 3.11 with numpy, scipy, pygmid, pytest, pytest-xdist, matplotlib and gdstk | measurements, tables, layout and tests on every core (`requirements.txt`) |
-| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn cells, run through `signoff` |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn cells, run through `signoff`; Magic also writes their LEF abstracts |
+| GNU patch | the calibration bench's test of the planted farther-code fault, on a copy |
 | Icarus Verilog 13 | band_cal's self-checking bench, reset test and the model's calibration run |
 | Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` | band_cal through the stock sky130hd flow |
 
