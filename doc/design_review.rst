@@ -318,8 +318,10 @@ finding marked open has no fix in the design yet, and nothing covers it.
      - The datasheet lacks Kvco per band and corner, the band step, the
        calibration time and the drawn cells' size and pins.
      - moderate
-     - open
-     - none yet
+     - Each drawn cell has a LEF abstract that Magic writes from its layout,
+       named in the cell's configuration. The Kvco and band-step tables, the
+       calibration time and the current of each block are still open.
+     - lef check of each drawn cell's configuration
    * - U8
      - The common-centroid tests built their own order, so a cell drawn
        A A B B passed.
