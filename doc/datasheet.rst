@@ -185,7 +185,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` in a clean clone
-of commit 909ca4d, which runs ``signoff run`` on each configuration in
+of commit 71cac38, which runs ``signoff run`` on each configuration in
 ``signoff/``, unless the row names another run. "Extracted core" means the
 whole circuit with vco_core, cap_bank, doubler_core, doubler_bias and
 cml_buffer simulated from their extracted layouts (merged fingers, Magic's
@@ -219,9 +219,9 @@ samples where the row has samples.
      - extracted core
    * - Fundamental rejection at clk2x, code nearest 4.4 GHz, untrimmed (dB)
      - at least 30 (stretch 40)
-     - 51.0
+     - 50.9
      - ss_hot, sample 6
-     - extracted core, 10 mismatch samples (run later_suppression_ss_hot)
+     - extracted core, 10 mismatch samples
    * - clk2x swing into 50 fF at 4.70 GHz (V peak-to-peak)
      - at least 1.0
      - 1.77
@@ -234,7 +234,7 @@ samples where the row has samples.
      - extracted core
    * - Enable to the first clk2x cycle of 1.0 V, worse of codes 0 and 15 (ns)
      - at most 50
-     - 37.2
+     - 37.5
      - ss_cold
      - extracted core
    * - Supply current, code 7, vtune VDD/2 (mA)
@@ -254,23 +254,23 @@ samples where the row has samples.
      - clock buffer schematic
    * - Band overlap over the vtune range (% of the band step)
      - at least 0
-     - 143.9
+     - 139.1
      - ss_cold
      - model
    * - Calibration error, band_cal in Icarus against the model's table
        (band steps)
      - at most 1
-     - 0.40
-     - ff_cold
+     - 0.48
+     - tt
      - model
    * - Model against transistors, frequency at codes 0, 5, 7 and 15 (%)
      - at most 2
-     - 0.30
-     - ss_cold
+     - 0.53
+     - ff_cold
      - model and extracted core
    * - Phase noise of clk2x at 1 MHz (dBc/Hz)
      - at most -105 (stretch)
-     - -121.3
+     - -121.6
      - ss_hot
      - model, estimate from .noise
    * - band_cal bench failures
@@ -315,14 +315,25 @@ samples where the row has samples.
      - extracted core
    * - Highest clk2x level with the tank still (mV)
      - at most 180
-     - 3.4
-     - ff_cold, sample 3
+     - 4.3
+     - ff_cold, sample 1
      - extracted core, 5 mismatch samples
    * - clk2x runts from enable (partial pulses, and pulses shorter than 40%
        of the period), worse of codes 0 and 15
      - 0
      - 1 (missed)
      - ss_hot
+     - extracted core
+   * - Re-enable to 90% of the final amplitude after a disable of 5, 30 or
+       100 ns, worse of codes 0 and 15 (ns)
+     - at most 50
+     - 26.4
+     - ss_cold
+     - extracted core
+   * - clk2x runts after each re-enable, worse of codes 0 and 15
+     - 0
+     - 1 (missed)
+     - ss_cold
      - extracted core
    * - Largest terminal voltage of any transistor, tuning and swing runs (V)
      - at most 1.98
@@ -331,12 +342,13 @@ samples where the row has samples.
      - extracted core
 
 The first nine rows and the model and band_cal rows are the
-specification's. The last six are the design's own. Two of them are missed
+specification's. The last eight are the design's own. Three of them are missed
 and stand open after their recorded attempts. At ff_cold the clock buffer's
 divide-by-2 and gating latch have dynamic nodes that their clock lifts past
 the rail, and its driver stages overshoot the rails through their gate-drain
 capacitance, so a device sees up to 2.26 V for a short time. At ss the
-retimed release can still cut the first clk2x pulse after enable, and the
+retimed release can still cut the first clk2x pulse after enable or after a
+re-enable, and the
 release and stop sweeps of the clock buffer alone find a cut pulse at some
 phases. Wait for the start-up time before your clock tree acts on clk2x.
 
@@ -378,24 +390,20 @@ schematic.
      - 0.00004 (missed)
      - ss_cold
 
-The model rows of the table above, this paragraph and the next, and the
-phase noise table below come from the run of commit f78e7e6. In the run of
-909ca4d the model bench stopped at its .noise analysis, which ngspice does
-not run on the KLU solver, and it was not rerun after the fix.
-
-The model's frequency per code agrees with the transistors within 0.13% at
-tt. Its doubled output at the ends of the range is 4.668 to 4.899 GHz at
-code 0 and 3.786 to 3.907 GHz at code 15 (tt, vtune 0 to VDD). The model
-takes its load capacitance at vtune 0, VDD/2 and VDD and is linear between
-them, so the curves in the tuning plot are straight between those points.
-band_cal chose codes 6, 6, 4 and 7 at tt, ss_cold, ss_hot and ff_cold.
+The model's frequency per code agrees with the transistors within 0.32% at
+tt and 0.53% at ff_cold. Its doubled output at the ends of the range is
+4.588 to 4.806 GHz at code 0 and 3.731 to 3.846 GHz at code 15 (tt, vtune 0
+to VDD). The model takes its load capacitance at vtune 0, VDD/2 and VDD and
+is linear between them, so the curves in the tuning plot are straight
+between those points. band_cal chose codes 4, 5, 3 and 5 at tt, ss_cold,
+ss_hot and ff_cold.
 
 The model's doubler imbalance, a 3-sigma estimate from the kit's threshold
 mismatch of the pair (9.4 mV between the two devices) through the load's
-selectivity, gives 46.0 dB of rejection at ff_cold and 49.1 to 49.3 dB at the
+selectivity, gives 46.5 dB of rejection at ff_cold and 48.1 to 49.0 dB at the
 other corners. The ten mismatch samples of the extracted core in the same run
-give 52.9 dB at worst (ss_hot), so the estimate is the more pessimistic of
-the two by 3 to 14 dB.
+give 50.9 dB at worst (ss_hot), so the estimate is the more pessimistic of
+the two by 2.5 to 11.5 dB.
 
 Phase noise
 -----------
@@ -420,34 +428,34 @@ the doubling, then gives the clk2x phase noise.
      - Flicker corner (kHz)
      - At 1 MHz (dBc/Hz)
    * - tt
-     - 10.1
-     - 1.96
-     - 1.38
-     - 444
-     - -123.9
+     - 9.9
+     - 1.83
+     - 1.30
+     - 273
+     - -124.4
    * - ss_cold
-     - 9.8
-     - 1.84
+     - 10.0
+     - 1.75
      - 1.09
-     - 13
-     - -126.9
+     - 10
+     - -126.7
    * - ss_hot
-     - 9.9
-     - 1.67
-     - 1.65
-     - 486
-     - -121.3
+     - 9.7
+     - 1.59
+     - 1.56
+     - 386
+     - -121.6
    * - ff_cold
-     - 9.9
-     - 2.22
-     - 1.48
-     - 926
-     - -123.6
+     - 10.1
+     - 2.06
+     - 1.41
+     - 617
+     - -124.3
 
 Treat these figures as optimistic. At the average bias the pfet pair is
 nearly off (a source-gate voltage near 0.61 V at tt), while in the running
 circuit both pairs conduct for part of each cycle, so the noise factor of 1.1
-to 1.7 is low for a complementary core. The tail's noise is taken up by the
+to 1.6 is low for a complementary core. The tail's noise is taken up by the
 source that holds the tail node and does not reach the estimate.
 
 Plots

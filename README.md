@@ -62,8 +62,8 @@ clock tree.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` in a clean clone
-of commit 909ca4d (`signoff run` on each configuration in `signoff/`), each
-at the corner of its column. In the whole-circuit rows five drawn cells
+of commit 71cac38 with an empty HOME (`signoff run` on each configuration in
+`signoff/`), each at the corner of its column. In the whole-circuit rows five drawn cells
 (vco_core, cap_bank, doubler_core, doubler_bias and cml_buffer) are
 simulated from their extracted layouts, with merged fingers, Magic's
 capacitance and the tank wiring resistance computed from the drawing. That
@@ -85,14 +85,14 @@ reason and the best figure.
 | doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.739 | 3.654 | 3.613 | 3.845 |
 | doubled output, code 0, vtune 0 / VDD/2 (GHz) |  | 4.588 / 4.716 | 4.637 / 4.818 | 4.515 / 4.640 | 4.619 / 4.732 |
 | doubled output, code 15, vtune VDD/2 / VDD (GHz) |  | 3.812 / 3.852 | 3.750 / 3.770 | 3.682 / 3.726 | 3.912 / 3.953 |
-| fundamental rejection at clk2x, code nearest 4.4 GHz (dB) | at least 30 (stretch 40) | 57.4 | 52.5 | 51.0 | 57.9 |
-| code nearest 4.4 GHz over the samples |  | 4 to 5 | 5 | 3 | 5 |
+| fundamental rejection at clk2x, code nearest 4.4 GHz (dB) | at least 30 (stretch 40) | 58.5 | 52.3 | 50.9 | 58.0 |
+| code nearest 4.4 GHz over the samples |  | 4 to 5 | 5 | 3 | 5 to 6 |
 | clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.98 | 1.83 | 1.77 | 2.15 |
-| start-up to 90% amplitude, worse code (ns) | at most 50 | 16.3 | 27.5 | 22.1 | 13.5 |
-| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 22.3 | 37.2 | 34.0 | 16.9 |
+| start-up to 90% amplitude, worse code (ns) | at most 50 | 16.3 | 27.5 | 22.1 | 13.6 |
+| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 21.8 | 37.5 | 33.8 | 16.9 |
 | clk2x runts from enable, worse code | at most 0 | 0 | 0 | 1 | 0 |
-| start-up after a re-enable, worst of 5, 30 and 100 ns disables (ns) | at most 50 | - | 26.4 | 21.5 | - |
-| clk2x runts after the re-enables | at most 0 | - | 1 | 1 | - |
+| start-up after a re-enable, worst of 5, 30 and 100 ns disables (ns) | at most 50 | 15.9 | 26.4 | 21.3 | 13.5 |
+| clk2x runts after the re-enables | at most 0 | 0 | 1 | 0 | 0 |
 | clk2x runts over 21 release arrivals, clock buffer alone | at most 0 | - | 999 | 1 | - |
 | clk2x runts over 21 falls of en, clock buffer alone | at most 0 | - | 0 | 999 | - |
 | clock buffer phase margin, worse loop (deg) | at least 45 | 72.1 | 85.3 | 71.0 | 77.5 |
@@ -109,16 +109,19 @@ reason and the best figure.
 | VCO tail drain-source voltage, running (V) |  | 0.65 | 0.40 | 0.52 | 0.80 |
 | doubler tail drain-source voltage, running (V) |  | 0.52 | 0.35 | 0.34 | 0.72 |
 | doubler current, running (mA) |  | 1.73 to 1.99 | 1.58 to 1.85 | 1.72 to 1.98 | 1.86 to 2.09 |
-| band overlap over the vtune range, model (% of the band step) | at least 0 | 155.7 | 143.9 | 147.8 | 162.4 |
-| calibration error, band_cal in Icarus on the model's table (band steps) | at most 1 | 0.30 | 0.05 | 0.27 | 0.40 |
-| band chosen by band_cal | | 6 | 6 | 4 | 7 |
-| model against transistors, codes 0, 5, 7 and 15 (%) | at most 2 | 0.13 | 0.30 | 0.28 | 0.13 |
-| clk2x phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | at most -105 (stretch) | -123.9 | -126.9 | -121.3 | -123.6 |
-| doubler rejection, model's 3-sigma estimate (dB) | | 49.2 | 49.3 | 49.1 | 46.0 |
+| band overlap over the vtune range, model (% of the band step) | at least 0 | 152.7 | 139.1 | 144.6 | 158.3 |
+| calibration error, band_cal in Icarus on the model's table (band steps) | at most 1 | 0.48 | 0.16 | 0.13 | 0.45 |
+| band chosen by band_cal | | 4 | 5 | 3 | 5 |
+| model against transistors, codes 0, 5, 7 and 15 (%) | at most 2 | 0.32 | 0.33 | 0.30 | 0.53 |
+| largest drift across a hold of the model's transistor run, envelope / first hold / later holds (%) | at most 1 / 0.01 / 0.05 | 0.023 / 0.0061 / 0.0078 | 0.137 / 0.0062 / 0.0076 | 0.027 / 0.0063 / 0.0034 | 0.028 / 0.0038 / 0.0046 |
+| clk2x phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | at most -105 (stretch) | -124.4 | -126.7 | -121.6 | -124.3 |
+| doubler rejection, model's 3-sigma estimate (dB) | | 48.1 | 49.0 | 48.4 | 46.5 |
 
-band_cal's own rows are judged once. Its self-checking bench
-(21 cases) reports 0 failures and its reset test 0 unknown outputs, both in
-Icarus. Routed by the stock flow on sky130hd (651 cells, 5024 um2 of cells on
+band_cal's own rows are judged once. In the same run its self-checking
+bench reported 0 failures and its reset test 0 unknown outputs, both in
+Icarus. The bench now holds 21 cases with exact expected outputs (see Band
+calibration), and `benches/calbench.py` run on commit b188572 reported 0
+failures on them. Routed by the stock flow on sky130hd (651 cells, 5024 um2 of cells on
 a die about 131 um square), it has 6.12 ns of setup slack at the slow corner,
 0.112 ns of hold slack at the fast corner, and no routing or antenna
 violation.
@@ -133,21 +136,14 @@ re-enable or a release, because its latches need 100 to 170 ps against a
 100 ps phase. The release and stop sweeps run on the clock buffer alone at
 ss_cold and ss_hot only.
 
-The restart figures at tt and ff_cold were still running when this table
-was written, and the model rows come from the earlier run of commit f78e7e6,
-because the model bench of this run stopped at its .noise analysis, which
-ngspice does not run on the KLU solver (fixed since, see the design notes).
-The supply current row is judged at tt alone. A value of 999 is a failing
-value, printed where a sweep finds nothing to measure.
-
-The rejection at ss_hot comes from a rerun with the first search window at
-72 to 75 ns (run later_suppression_ss_hot, ten samples). In the CI run the
-window lay at 57 to 60 ns, and three samples printed -999 because the tank
-frequency was still settling after the precharge.
+A value of 999 is a failing value, printed where a sweep finds nothing to
+measure. The restart rows take the worse of codes 0 and 15, each a run of its
+own.
 
 ![Doubled output per band at the four corners](doc/bands.png)
 
-The plot is made by `scripts/plot_bands.py` from the same run.
+The plot is made by `scripts/plot_bands.py` from the same run, whose bands
+bench steps at 10 ps and reads every band about 0.1% lower than at 5 ps.
 
 ## Drawn core
 
@@ -312,20 +308,16 @@ configuration at once, and `make ci` runs the tests beside it. The restart
 rows run each code as a run of its own, and the model bench runs its load
 and linear decks side by side.
 
-The machine that ran the last CI (8 cores of a 2.0 GHz Xeon) was about 3.4
-times slower than the one that ran the earlier timing notes: the current
-bench at tt took 193 s of CPU on the same circuit against 56 s. On it, one
-`.ci/run` in a clean clone of commit 909ca4d with an empty HOME started at
-12:19. It finished the tables, drawing and extraction, the 410 tests (5 min
-8 s on 8 workers) and the six drawn cells' configurations within 20 minutes,
-and the clock source's benches were still running, in their last two
-restart runs, 100 minutes after the start, with other simulations sharing
-the machine for about 40 of those minutes. The whole run did not end before
-this was written, so its total wall and CPU time are not recorded here. On
-that machine a whole run costs roughly 600 CPU minutes and may take more than
-the 120 minutes that CI allows. On the machine of the earlier notes, the
-same run would cost about 180 CPU minutes by the same ratio, near 30 minutes on 8
-cores.
+One `.ci/run` in a clean clone of commit 71cac38, with an empty HOME, on 8
+cores of a 2.0 GHz Xeon, took 81.7 minutes of wall time (4900 s) and 565
+CPU-minutes (33711 s user and 220 s system). The clock source's spec check
+took 4257 s of it and its three planted faults 546 s; the six drawn cells'
+configurations ended within 10 minutes of the start, and the 414 tests (446 s
+on 8 workers) ran beside the sign-off. This is within the 120 minutes that CI
+allows, but not within the aim of 30 minutes and 180 CPU-minutes: on this
+machine the clock source's simulations alone cost about 500 CPU-minutes. The
+suppression bench's forty mismatch runs are the largest share, about 40% of
+them (design notes, "Sign-off cost, bench by bench").
 
 ## Model
 
