@@ -63,7 +63,8 @@ clock tree.
 
 Every figure below comes from the sign-off run of `.ci/run` in a clean clone
 of commit 71cac38 with an empty HOME (`signoff run` on each configuration in
-`signoff/`), each at the corner of its column. In the whole-circuit rows five drawn cells
+`signoff/`), each at the corner of its column. The same run of commit ec003ea
+printed every one of the clock source's 1347 bench figures unchanged. In the whole-circuit rows five drawn cells
 (vco_core, cap_bank, doubler_core, doubler_bias and cml_buffer) are
 simulated from their extracted layouts, with merged fingers, Magic's
 capacitance and the tank wiring resistance computed from the drawing. That
@@ -117,11 +118,9 @@ reason and the best figure.
 | clk2x phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | at most -105 (stretch) | -124.4 | -126.7 | -121.6 | -124.3 |
 | doubler rejection, model's 3-sigma estimate (dB) | | 48.1 | 49.0 | 48.4 | 46.5 |
 
-band_cal's own rows are judged once. In the same run its self-checking
-bench reported 0 failures and its reset test 0 unknown outputs, both in
-Icarus. The bench now holds 21 cases with exact expected outputs (see Band
-calibration), and `benches/calbench.py` run on commit b188572 reported 0
-failures on them. Routed by the stock flow on sky130hd (651 cells, 5024 um2 of cells on
+band_cal's own rows are judged once. Its self-checking bench (21 cases, each
+compared exactly with a reference of the search) reported 0 failures and its
+reset test 0 unknown outputs, both in Icarus, in the run of ec003ea. Routed by the stock flow on sky130hd (651 cells, 5024 um2 of cells on
 a die about 131 um square), it has 6.12 ns of setup slack at the slow corner,
 0.112 ns of hold slack at the fast corner, and no routing or antenna
 violation.
@@ -308,12 +307,13 @@ configuration at once, and `make ci` runs the tests beside it. The restart
 rows run each code as a run of its own, and the model bench runs its load
 and linear decks side by side.
 
-One `.ci/run` in a clean clone of commit 71cac38, with an empty HOME, on 8
-cores of a 2.0 GHz Xeon, took 81.7 minutes of wall time (4900 s) and 565
-CPU-minutes (33711 s user and 220 s system). The clock source's spec check
-took 4257 s of it and its three planted faults 546 s; the six drawn cells'
-configurations ended within 10 minutes of the start, and the 414 tests (446 s
-on 8 workers) ran beside the sign-off. This is within the 120 minutes that CI
+One `.ci/run` in a clean clone of commit ec003ea, with an empty HOME, on 8
+cores of a 2.0 GHz Xeon, took 80.2 minutes of wall time (4812 s) and 578
+CPU-minutes (34458 s user and 229 s system). The clock source's spec check
+took 4095 s of it and its three planted faults 640 s; the six drawn cells'
+configurations ended within 10 minutes of the start, and the 423 tests (415 s
+on 8 workers) ran beside the sign-off. The run of commit 71cac38 took 81.7
+minutes and 565 CPU-minutes. This is within the 120 minutes that CI
 allows, but not within the aim of 30 minutes and 180 CPU-minutes: on this
 machine the clock source's simulations alone cost about 500 CPU-minutes. The
 suppression bench's forty mismatch runs are the largest share, about 40% of
