@@ -390,6 +390,49 @@ schematic.
      - 0.00004 (missed)
      - ss_cold
 
+Each drawn cell has a LEF abstract, which ``make layout`` writes with Magic
+into ``build/lef/``: its pins on the metal that they are labelled on, and
+every other shape as obstruction. The sizes and pins below are read from
+the abstracts of commit ec003ea, whose lef checks passed in its clean-clone
+run, and the areas are the sign-off's figures of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 54
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Pins (metal)
+   * - vco_core
+     - 63.46 by 149.93
+     - 9512
+     - tank_p, tank_n (met5); vtune, vss (met3); tail_gate, vbias, vdd
+       (met2)
+   * - cap_bank
+     - 349.51 by 104.06
+     - 36365
+     - tank_p, tank_n (met4, met5); band0 to band3, en (met2); vdd, vss
+       (met1)
+   * - doubler_core
+     - 37.46 by 37.77
+     - 1414
+     - inp, inn (met4); dbl, vbias, tail (met2); vdd (met1, met2); vss
+       (met1)
+   * - doubler_bias
+     - 45.06 by 47.09
+     - 2121
+     - dbl (met4); tail, vss (met2, met3); nbias (met1, met2); vdd (met2)
+   * - cml_buffer
+     - 38.26 by 35.44
+     - 1355
+     - inp, inn (met4); outp, outn, vbias, vdd (met2); nbias (met1, met2);
+       vss (met2, met3)
+   * - clock_buffer
+     - 130.34 by 109.46
+     - 14266
+     - in (met2, met3); out, en, release (met3); vdd, vss (met3, met4)
+
 The model's frequency per code agrees with the transistors within 0.32% at
 tt and 0.53% at ff_cold. Its doubled output at the ends of the range is
 4.588 to 4.806 GHz at code 0 and 3.731 to 3.846 GHz at code 15 (tt, vtune 0

@@ -319,7 +319,8 @@ finding marked open has no fix in the design yet, and nothing covers it.
        calibration time and the drawn cells' size and pins.
      - moderate
      - Each drawn cell has a LEF abstract that Magic writes from its layout,
-       named in the cell's configuration. The Kvco and band-step tables, the
+       named in the cell's configuration, and the datasheet gives each
+       cell's size and pins from it. The Kvco and band-step tables, the
        calibration time and the current of each block are still open.
      - lef check of each drawn cell's configuration
    * - U8
