@@ -422,7 +422,11 @@ shorter than 40% of the doubled period (`count_runts` in
 `clockmeas/waveform.py`). After each re-enable of the restart bench the tank
 reaches 90% of its amplitude within 50 ns. The coil's rms current at the top
 band, the VCO tail's and the doubler tail's average currents stay at most
-the 30, 4 and 3 mA that the drawn wiring is sized for. Planted faults
+the 30, 4 and 3 mA that the drawn wiring is sized for. Each hold of the
+model's transistor run settles across its window within 1% in envelope,
+0.01% in frequency after the precharge and 0.05% after a code step, each a
+row, so an unsettled hold fails its row while the model is still fitted and
+printed. Planted faults
 under `tests/faults/` are applied by the sign-off to a copy of the project: a
 reference diode written at a tenth of its width must fail the supply current
 row, a doubler pair unit whose drains are drawn onto the tail must fail
