@@ -12,7 +12,7 @@ import corner  # noqa: E402
 
 
 def leaf_cells():
-    with open(ROOT / "signoff" / "clock_source.toml", "rb") as handle:
+    with open(ROOT / "signoff" / "include" / "clock_source_netlists.toml", "rb") as handle:
         return tomllib.load(handle)["library"]["cells"]
 
 
