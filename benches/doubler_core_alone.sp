@@ -19,12 +19,12 @@ ren en_src en 200
 
 * tank drive, 2.2 GHz, 0.6 V peak a side around 0.55 V
 * The amplitude and common mode are those of the tank in the suppression run
-* at tt. 190 ohm a side stands for the tank's parallel resistance at
-* resonance, about 370 ohm differential with Q 10 and 2.7 nH.
+* at tt. 183 ohm a side stands for the tank's parallel resistance at
+* resonance, about 366 ohm differential with Q 10 and 2.65 nH.
 vdrive_p drive_p 0 sin(0.55 0.6 2.2g 0 0 0)
 vdrive_n drive_n 0 sin(0.55 0.6 2.2g 0 0 180)
-rdrive_p drive_p inp 190
-rdrive_n drive_n inn 190
+rdrive_p drive_p inp 183
+rdrive_n drive_n inn 183
 
 xbias iref en pbias nbias vdd 0 bias
 xdoubler inp inn dbl doubler_vbias doubler_tail vdd 0 doubler_core

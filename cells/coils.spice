@@ -2,13 +2,13 @@
 * Lumped models of the two coils, which lie outside the drawn core. Each is
 * an inductance with the series resistance that gives the coil its Q.
 
-* tank coil, 2.7 nH differential, Q 10 at 2.2 GHz: R = 2 pi 2.2G 2.7n / 10
-* The drawn core's wiring adds about 75 fF between the tank nodes and 90 fF
-* from each to the tail, which took the top band at ss_hot to within 1% of
-* 4.7 GHz with 3.0 nH. 2.7 nH moves every band up by 5.4%.
+* tank coil, 2.65 nH differential, Q 10 at 2.2 GHz: R = 2 pi 2.2G 2.65n / 10
+* The top of the range is lowest hot at the high supply. 2.65 nH keeps code 0
+* at vtune VDD above 4.7 GHz at every crossing of the supply and temperature
+* ranges, and code 15 at vtune 0 well under 4.1 GHz.
 .subckt tank_coil a b
-ltank a mid 2.7n
-rtank mid b 3.732
+ltank a mid 2.65n
+rtank mid b 3.663
 .ends tank_coil
 
 * load coil, 3.0 nH from vdd to dbl, Q 8 at 4.4 GHz: R = 2 pi 4.4G 3.0n / 8

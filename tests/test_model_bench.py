@@ -39,8 +39,8 @@ def write_wrdata(path, time, columns):
 def test_coil_of_the_project():
     print("reading cells/coils.spice")
     inductance, resistance = measurements.read_coil(ROOT / "cells" / "coils.spice")
-    assert inductance == pytest.approx(2.7e-9)
-    assert resistance == pytest.approx(3.732)
+    assert inductance == pytest.approx(2.65e-9)
+    assert resistance == pytest.approx(3.663)
     inductance, resistance = measurements.read_coil(ROOT / "cells" / "coils.spice", "load_coil")
     assert inductance == pytest.approx(3.0e-9)
     assert resistance == pytest.approx(10.367)
