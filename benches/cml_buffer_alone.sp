@@ -16,11 +16,11 @@ ren en_src en 200
 
 * tank drive at the top band's 2.5 GHz, 0.6 V peak a side around 0.55 V
 * The amplitude and common mode are the tank's in the suppression run at tt,
-* and 190 ohm a side stands for the tank's parallel resistance at resonance.
+* and 183 ohm a side stands for the tank's parallel resistance at resonance.
 vdrive_p drive_p 0 sin(0.55 0.6 2.5g 0 0 0)
 vdrive_n drive_n 0 sin(0.55 0.6 2.5g 0 0 180)
-rdrive_p drive_p inp 190
-rdrive_n drive_n inn 190
+rdrive_p drive_p inp 183
+rdrive_n drive_n inn 183
 
 xbias iref en pbias nbias vdd 0 bias
 xcml inp inn outp outn cml_vbias nbias vdd 0 cml_buffer
