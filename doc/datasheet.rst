@@ -26,7 +26,7 @@ Block diagram
      +-------------+          | varactor pair |  +----+-----+
           | nbias             +-------+-------+       |
           |          tank_p ==========+===============+=== tank_n
-          |                    tank coil 2.7 nH, Q 10
+          |                    tank coil 2.65 nH, Q 10
           |        +------------------+     +------------------+
           +------->| doubler          |     | cml_buffer       |---> clk1x_p/n
           |        | push-push pair   |     +------------------+       |
@@ -40,7 +40,7 @@ Block diagram
 
 The coils are not part of the drawn IP. They are lumped models of coils
 placed outside the core (``cells/coils.spice``), and your floorplan must
-provide a tank coil of 2.7 nH differential with Q 10 at 2.2 GHz and a load
+provide a tank coil of 2.65 nH differential with Q 10 at 2.2 GHz and a load
 coil of 3.0 nH from vdd to dbl with Q 8 at 4.4 GHz.
 
 Ports
@@ -185,7 +185,7 @@ Results
 -------
 
 Every figure below comes from one sign-off run, ``.ci/run`` in a clean clone
-of commit 71cac38, which runs ``signoff run`` on each configuration in
+of commit 6d38a66, which runs ``signoff run`` on each configuration in
 ``signoff/``, unless the row names another run. "Extracted core" means the
 whole circuit with vco_core, cap_bank, doubler_core, doubler_bias and
 cml_buffer simulated from their extracted layouts (merged fingers, Magic's
@@ -209,27 +209,27 @@ samples where the row has samples.
      - From
    * - clk2x at code 0, vtune VDD (GHz)
      - at least 4.7
-     - 4.735
+     - 4.782
      - ss_hot
      - extracted core
    * - clk2x at code 15, vtune 0 (GHz)
      - at most 4.1
-     - 3.845
+     - 3.881
      - ff_cold
      - extracted core
    * - Fundamental rejection at clk2x, code nearest 4.4 GHz, untrimmed (dB)
      - at least 30 (stretch 40)
-     - 50.9
+     - 51.1
      - ss_hot, sample 6
      - extracted core, 10 mismatch samples
    * - clk2x swing into 50 fF at 4.70 GHz (V peak-to-peak)
      - at least 1.0
-     - 1.77
+     - 1.78
      - ss_hot
      - extracted core
    * - Enable to 90% of the final amplitude, worse of codes 0 and 15 (ns)
      - at most 50
-     - 27.5
+     - 27.7
      - ss_cold
      - extracted core
    * - Enable to the first clk2x cycle of 1.0 V, worse of codes 0 and 15 (ns)
@@ -239,7 +239,7 @@ samples where the row has samples.
      - extracted core
    * - Supply current, code 7, vtune VDD/2 (mA)
      - at most 12, tt
-     - 10.12
+     - 10.15
      - tt
      - extracted core
    * - Bands with a valid clk2x and clk1x
@@ -254,18 +254,18 @@ samples where the row has samples.
      - clock buffer schematic
    * - Band overlap over the vtune range (% of the band step)
      - at least 0
-     - 139.1
+     - 138.4
      - ss_cold
      - model
    * - Calibration error, band_cal in Icarus against the model's table
        (band steps)
      - at most 1
-     - 0.48
-     - tt
+     - 0.66
+     - ss_hot
      - model
    * - Model against transistors, frequency at codes 0, 5, 7 and 15 (%)
      - at most 2
-     - 0.53
+     - 0.44
      - ff_cold
      - model and extracted core
    * - Phase noise of clk2x at 1 MHz (dBc/Hz)
@@ -333,13 +333,20 @@ samples where the row has samples.
    * - clk2x runts after each re-enable, worse of codes 0 and 15
      - 0
      - 1 (missed)
-     - ss_cold
+     - ss_cold and ss_hot
      - extracted core
    * - Largest terminal voltage of any transistor, tuning and swing runs (V)
      - at most 1.98
      - 2.26 (missed)
      - ff_cold
      - extracted core
+
+The tuning rows are also held at tt and ff with a 1.98 V supply at 105 C,
+where the top of the range is lowest. In the same run code 0 at vtune VDD
+reads 4.740 GHz at tt and 4.734 GHz at ff there, extracted core. With ff
+transistors and the passives at their high corner, 1.98 V and 105 C, it
+reads 4.693 GHz (``signoff sim``, tuning bench alone), under the 4.7 GHz
+limit, and that case stands open.
 
 The first nine rows and the model and band_cal rows are the
 specification's. The last eight are the design's own. Three of them are missed
@@ -433,20 +440,20 @@ run, and the areas are the sign-off's figures of the same run.
      - 14266
      - in (met2, met3); out, en, release (met3); vdd, vss (met3, met4)
 
-The model's frequency per code agrees with the transistors within 0.32% at
-tt and 0.53% at ff_cold. Its doubled output at the ends of the range is
-4.588 to 4.806 GHz at code 0 and 3.731 to 3.846 GHz at code 15 (tt, vtune 0
+The model's frequency per code agrees with the transistors within 0.40% at
+tt and 0.44% at ff_cold. Its doubled output at the ends of the range is
+4.632 to 4.852 GHz at code 0 and 3.767 to 3.883 GHz at code 15 (tt, vtune 0
 to VDD). The model takes its load capacitance at vtune 0, VDD/2 and VDD and
 is linear between them, so the curves in the tuning plot are straight
-between those points. band_cal chose codes 4, 5, 3 and 5 at tt, ss_cold,
+between those points. band_cal chose codes 5, 5, 3 and 6 at tt, ss_cold,
 ss_hot and ff_cold.
 
 The model's doubler imbalance, a 3-sigma estimate from the kit's threshold
 mismatch of the pair (9.4 mV between the two devices) through the load's
-selectivity, gives 46.5 dB of rejection at ff_cold and 48.1 to 49.0 dB at the
+selectivity, gives 46.9 dB of rejection at ff_cold and 48.5 to 48.6 dB at the
 other corners. The ten mismatch samples of the extracted core in the same run
-give 50.9 dB at worst (ss_hot), so the estimate is the more pessimistic of
-the two by 2.5 to 11.5 dB.
+give 51.1 dB at worst (ss_hot), so the estimate is the more pessimistic of
+the two by 2.5 to 10.9 dB.
 
 Phase noise
 -----------
@@ -471,28 +478,28 @@ the doubling, then gives the clk2x phase noise.
      - Flicker corner (kHz)
      - At 1 MHz (dBc/Hz)
    * - tt
-     - 9.9
+     - 10.0
      - 1.83
      - 1.30
-     - 273
+     - 271
      - -124.4
    * - ss_cold
-     - 10.0
+     - 10.1
      - 1.75
      - 1.09
      - 10
      - -126.7
    * - ss_hot
-     - 9.7
-     - 1.59
-     - 1.56
-     - 386
+     - 9.8
+     - 1.58
+     - 1.55
+     - 383
      - -121.6
    * - ff_cold
-     - 10.1
-     - 2.06
-     - 1.41
-     - 617
+     - 10.2
+     - 2.05
+     - 1.40
+     - 604
      - -124.3
 
 Treat these figures as optimistic. At the average bias the pfet pair is

@@ -315,35 +315,64 @@ core then read 4.835 GHz at ss_hot against 5.340 GHz on the schematic
 Crossings
 ---------
 
-Each block's short benches were run once at the crossings of the
+Each block's short benches are run once at the crossings of the
 specification's ranges with ``make crossings`` (``scripts/crossings.py`` on
 the configurations in ``crossings/``, one run each without mismatch, on the
-three drawn cells' extraction and the other blocks' schematics): ff at 105 C
-and 1.62 V with res and cap low (ff_hot_low), ss at 105 C and 1.98 V with res
-and cap high (ss_hot_high), ss at -20 C and 1.62 V with res and cap low
-(ss_cold_rclow), and ff at -20 C and 1.98 V with res and cap high
-(ff_cold_rchigh). The benches were tuning, swing, startup, current,
-stability and idle of the whole circuit, and the alone bench of each drawn
-cell. The bands and suppression benches were not run there.
+drawn cells' extraction and the other blocks' schematics). The corners are
+every crossing of tt, ss and ff with 1.62 and 1.98 V and -20 and 105 C that
+the sign-off corners leave out, with res and cap high at ss, low at ff and
+nominal at tt, and four where the passives go against the transistors. The
+benches are tuning, swing, startup, current, stability and idle of the
+whole circuit, and the alone bench of vco_core, doubler_core and cap_bank.
+The bands and suppression benches are not run there.
 
-Every simulation converged. These rows were met at all four crossings:
-tuning_top (4.805 GHz at worst, ss_hot_high), tuning_bottom (3.908 GHz at
-worst, ss_cold_rclow), swing (1.75 V at worst, ff_hot_low), startup (19.5 ns
-at worst, ss_cold_rclow), clock_buffer_startup (21.9 ns), supply_current
-(9.99 mA at worst, ff_cold_rchigh), disabled_current (6.5 uA at worst,
-ff_hot_low, from leakage), clock_buffer_stability (72.3 degrees at worst),
-clock_buffer_idle (no transition), core_swing (2.35 V at worst), doubler_h2
-(0.50 V at worst, ff_hot_low) and bank_step (58.9 fF at worst).
+The figures below come from ``make crossings`` with the 2.65 nH tank coil,
+except at ff_hot_high_rchigh and tt_hot_high_rchigh, which were added after
+it and have only the tuning bench (``signoff sim``, runs
+l265_tuning_ff_hot_high_rchigh and l265_tuning_tt_hot_high_rchigh). The
+tuning figures at the sign-off corners are in the README.
 
-Three rows were missed there, all of them rows already open at the corners.
-clock_buffer_runts counted one short first pulse at ff_hot_low, ss_hot_high
-and ss_cold_rclow. The device stress rows read 2.087 to 2.098 V at the two
-crossings with a 1.98 V supply (ss_hot_high and ff_cold_rchigh), the same
-overshoot of the clock buffer's last inverters as at ff_cold.
+==================== ======= ======== ====== ===== ============ ============
+Corner               Process Passives Supply Temp  Code 0, VDD  Code 15, 0 V
+                                      (V)    (C)   (GHz)        (GHz)
+==================== ======= ======== ====== ===== ============ ============
+tt_cold_low          tt      nominal  1.62   -20   4.926        3.804
+tt_cold_high         tt      nominal  1.98   -20   4.881        3.788
+tt_hot_low           tt      nominal  1.62   105   4.773        3.744
+tt_hot_high          tt      nominal  1.98   105   4.740        3.724
+ss_cold_high         ss      high     1.98   -20   4.888        3.680
+ss_hot_high          ss      high     1.98   105   4.754        3.632
+ff_cold_low          ff      low      1.62   -20   4.919        3.907
+ff_hot_low           ff      low      1.62   105   4.775        3.838
+ff_hot_high          ff      low      1.98   105   4.734        3.814
+ss_cold_rclow        ss      low      1.62   -20   4.975        3.939
+ff_cold_rchigh       ff      high     1.98   -20   4.815        3.653
+tt_hot_high_rchigh   tt      high     1.98   105   4.720        3.615
+ff_hot_high_rchigh   ff      high     1.98   105   4.693        3.597
+==================== ======= ======== ====== ===== ============ ============
 
-At ss_cold_rclow the disabled current less the reference was 0.0001 uA, and
-the sign-off took so small a figure for one printed in the wrong unit. The
-current bench now lists idle_ua as printed in uA.
+These rows were met at every crossing that ran them: tuning_bottom (3.939
+GHz at worst, ss_cold_rclow), swing (1.77 V at worst, ff_hot_low), startup
+(22.3 ns at worst, ss_cold_rclow), clock_buffer_startup (31.2 ns),
+supply_current (11.59 mA at worst, ff_hot_high), clock_buffer_stability
+(69.5 degrees at worst, ss_cold_high), clock_buffer_idle (no transition),
+coil_current_rms (24.4 mA at worst, ss_cold_high), vco_tail_current (3.11
+mA), doubler_tail_current (2.31 mA), core_swing (2.27 V at worst,
+ff_hot_low), doubler_h2 (0.46 V at worst, ff_hot_low) and bank_step (58.9 fF
+at worst, ss_cold_rclow).
+
+Four rows were missed. tuning_top read 4.693 GHz at ff_hot_high_rchigh,
+where high passives cost about 1% at the top against the low passives of
+ff_hot_high. disabled_current read 17.2 uA at ff_hot_high, against 8.5 uA at
+ff_hot_low and 0.28 uA at ss_hot_high, and where it leaks has not been
+looked at. Both stand open in ``signoff/pending``. clock_buffer_runts
+counted one cut first pulse at ff_hot_low and ss_hot_high, and the device
+stress rows read 2.246 to 2.262 V at every crossing with a 1.98 V supply,
+both rows already open at the sign-off corners.
+
+At ss_cold_rclow the disabled current less the reference reads under 0.001
+uA, which the sign-off would take for a figure printed in the wrong unit, so
+the current bench lists idle_ua as printed in uA.
 
 Sign-off time with the drawn bank
 ---------------------------------
@@ -1989,3 +2018,59 @@ with no tolerance. A monitor counts the divided edges inside band_cal's
 window gate and fails any window that differs from the played count. Against
 the fault, the bench now fails all four corner cases and every table case
 except all_above, which ends on code 15 without a final decision.
+
+Top of the range hot at the high supply
+---------------------------------------
+
+No run had put tt or ff at 1.98 V and 105 C. There code 0 at vtune VDD read
+4.688 GHz at ff and 4.693 GHz at tt (tuning bench, extracted core, 2.7 nH
+tank coil, runs present_tuning_ff_hot_high and present_tuning_tt_hot_high),
+against 4.735 GHz at ss_hot and 4.800 GHz at tt. The top of the range falls
+with temperature and with supply, and the frequency plan had left 35 MHz at
+ss_hot and nothing at the high supply. ``signoff/clock_source_hot.toml`` now
+holds both tuning rows at tt and ff, 1.98 V and 105 C.
+
+The fix is a smaller tank coil with the same Q of 10, which moves every band
+up by the same ratio. It also moves the phase at which the clock buffer's
+retimed release meets the clock, so the cut first pulses of the open runt
+rows move between corners and codes. Five values were tried, each with the
+startup runs at the four corners and, for the last three, the restart runs
+at ss_cold and ss_hot (``signoff sim``, extracted core):
+
+====== =============== ======================== ===============================
+Coil   Code 0 at       Startup runts            Restart runts (corner, code:
+(nH)   ff_hot_high                              windows of three)
+       (GHz)
+====== =============== ======================== ===============================
+2.70   4.688           ss_hot 0                 ss_cold 15: 3
+2.60   4.782           tt 0, ss_cold 15,        ss_cold 15: 3 (ss_cold 15
+                       ss_hot 0                 alone was run)
+2.62   4.763           tt 0, ss_hot 0,          not run
+                       ss_hot 15
+2.64   4.744           ss_hot 0                 tt 0: 2, ss_hot 0: 3,
+                                                ss_hot 15: 3
+2.65   4.734           ss_hot 0                 ss_cold 0: 1, ss_hot 0: 3,
+                                                ss_hot 15: 1
+2.66   not run         ss_cold 15               ss_cold 15: 1, ss_hot 0: 3
+====== =============== ======================== ===============================
+
+The runts of the 2.70 nH row come from the clean-clone run of 71cac38. The
+other runs are l26_*, l262_*, l264_*, l265_* and l266_* of the startup,
+restart and tuning benches. With 2.65 nH the restart runs at tt and ff_cold
+found no runt.
+2.60 and 2.62 nH were left out because their startup runs cut first pulses
+at corners that had none, tt among them. 2.65 nH was kept. It leaves the
+startup runs as they were, and each runt row's figure at 1, but its restart
+runs cut the first pulse at ss_hot after every re-enable at code 0 and after
+the 30 ns disable at code 15, where 2.7 nH cut none at ss_hot in the run of
+71cac38 and one in that of 909ca4d. Every coil under 2.7 nH cut first pulses
+in the restart runs at ss_hot, so the faster clock there makes the cut more
+frequent. Its cure is the retiming of the release, which stays open
+(restart_runts in ``signoff/pending``). The release and stop sweeps drive
+the clock buffer at 4.98 GHz, which stays above code 0 at ss_cold with the
+new coil, so they are unchanged.
+
+In the clean-clone run of 6d38a66 the hot rows read 4.740 GHz at tt and
+4.734 GHz at ff, and code 0 reads 4.782 GHz at ss_hot. With ff transistors
+and high passives at 1.98 V and 105 C the top still reads 4.693 GHz (see
+Crossings), which stays open.

@@ -7,7 +7,8 @@ case that fails, the fix that was taken into the design, and the bench or
 test that covers it. Findings R1 to R15 come from the first review, S1 to S3
 from the second, T1 to T9 from the review of the first circuit and of the
 plan for the drawn core, U1 to U10 from the review of the drawn core, the
-model and band_cal, and V1 to V5 from the review of the revised plan. A
+model and band_cal, V1 to V5 from the review of the revised plan, and W1
+from a run at the crossings of the supply and temperature ranges. A
 finding marked open has no fix in the design yet, and nothing covers it.
 
 .. list-table::
@@ -395,3 +396,9 @@ finding marked open has no fix in the design yet, and nothing covers it.
      - moderate
      - open; belongs to the phase-locked loop
      - none yet
+   * - W1
+     - At tt and ff, 1.98 V and 105 C, code 0 at vtune VDD reached 4.688 GHz.
+     - moderate
+     - tank coil 2.65 nH instead of 2.7 nH
+     - tuning rows of signoff/clock_source_hot.toml at tt_hot_high and
+       ff_hot_high

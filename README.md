@@ -33,7 +33,7 @@ clock tree.
      +-------------+          | varactor pair |  +----+-----+
           | nbias             +-------+-------+       |
           |          tank_p ==========+===============+=== tank_n
-          |                    tank coil 2.7 nH, Q 10
+          |                    tank coil 2.65 nH, Q 10
           |        +------------------+     +------------------+
           +------->| doubler          |     | cml_buffer       |---> clk1x_p/n
           |        | push-push pair   |     +------------------+
@@ -62,9 +62,8 @@ clock tree.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` in a clean clone
-of commit 71cac38 with an empty HOME (`signoff run` on each configuration in
-`signoff/`), each at the corner of its column. The same run of commit ec003ea
-printed every one of the clock source's 1347 bench figures unchanged. In the whole-circuit rows five drawn cells
+of commit 6d38a66 with an empty HOME (`signoff run` on each configuration in
+`signoff/`), each at the corner of its column, with the 2.65 nH tank coil. In the whole-circuit rows five drawn cells
 (vco_core, cap_bank, doubler_core, doubler_bias and cml_buffer) are
 simulated from their extracted layouts, with merged fingers, Magic's
 capacitance and the tank wiring resistance computed from the drawing. That
@@ -82,46 +81,47 @@ reason and the best figure.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | bands with a valid clk2x and clk1x (bands_ok) | at least 16 | 16 | 16 | 16 | 16 |
-| doubled output, code 0, vtune VDD (GHz) | at least 4.7 | 4.800 | 4.878 | 4.735 | 4.813 |
-| doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.739 | 3.654 | 3.613 | 3.845 |
-| doubled output, code 0, vtune 0 / VDD/2 (GHz) |  | 4.588 / 4.716 | 4.637 / 4.818 | 4.515 / 4.640 | 4.619 / 4.732 |
-| doubled output, code 15, vtune VDD/2 / VDD (GHz) |  | 3.812 / 3.852 | 3.750 / 3.770 | 3.682 / 3.726 | 3.912 / 3.953 |
-| fundamental rejection at clk2x, code nearest 4.4 GHz (dB) | at least 30 (stretch 40) | 58.5 | 52.3 | 50.9 | 58.0 |
-| code nearest 4.4 GHz over the samples |  | 4 to 5 | 5 | 3 | 5 to 6 |
-| clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.98 | 1.83 | 1.77 | 2.15 |
-| start-up to 90% amplitude, worse code (ns) | at most 50 | 16.3 | 27.5 | 22.1 | 13.6 |
-| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 21.8 | 37.5 | 33.8 | 16.9 |
+| doubled output, code 0, vtune VDD (GHz) | at least 4.7 | 4.846 | 4.926 | 4.782 | 4.861 |
+| doubled output, code 15, vtune 0 (GHz) | at most 4.1 | 3.775 | 3.688 | 3.647 | 3.881 |
+| doubled output, code 0, vtune 0 / VDD/2 (GHz) |  | 4.633 / 4.761 | 4.682 / 4.865 | 4.559 / 4.686 | 4.665 / 4.780 |
+| doubled output, code 15, vtune VDD/2 / VDD (GHz) |  | 3.849 / 3.889 | 3.786 / 3.806 | 3.717 / 3.761 | 3.949 / 3.990 |
+| fundamental rejection at clk2x, code nearest 4.4 GHz (dB) | at least 30 (stretch 40) | 56.9 | 52.3 | 51.1 | 57.8 |
+| code nearest 4.4 GHz over the samples |  | 5 | 5 to 6 | 4 | 6 |
+| clk2x swing at 4.70 GHz (V peak-to-peak) | at least 1.0 | 1.98 | 1.83 | 1.78 | 2.15 |
+| start-up to 90% amplitude, worse code (ns) | at most 50 | 16.3 | 27.7 | 22.1 | 13.5 |
+| first valid clk2x cycle after enable, worse code (ns) | at most 50 | 21.9 | 37.5 | 33.8 | 16.9 |
 | clk2x runts from enable, worse code | at most 0 | 0 | 0 | 1 | 0 |
-| start-up after a re-enable, worst of 5, 30 and 100 ns disables (ns) | at most 50 | 15.9 | 26.4 | 21.3 | 13.5 |
-| clk2x runts after the re-enables | at most 0 | 0 | 1 | 0 | 0 |
+| start-up after a re-enable, worst of 5, 30 and 100 ns disables (ns) | at most 50 | 15.9 | 26.4 | 21.3 | 13.4 |
+| clk2x runts after the re-enables | at most 0 | 0 | 1 | 1 | 0 |
 | clk2x runts over 21 release arrivals, clock buffer alone | at most 0 | - | 999 | 1 | - |
 | clk2x runts over 21 falls of en, clock buffer alone | at most 0 | - | 0 | 999 | - |
 | clock buffer phase margin, worse loop (deg) | at least 45 | 72.1 | 85.3 | 71.0 | 77.5 |
 | clk2x transitions with the tank still | at most 0 | 0 | 0 | 0 | 0 |
 | highest clk2x level with the tank still, six runs (mV) | at most 180 | 4.2 | 3.1 | 4.2 | 4.3 |
-| supply current, code 7 (mA) | at most 12 | 10.12 | 8.81 | 9.07 | 11.35 |
+| supply current, code 7 (mA) | at most 12 | 10.15 | 8.82 | 9.08 | 11.38 |
 | supply current, disabled, less iref (uA) | at most 10 | 0.0267 | 0.0003 | 0.1724 | 0.0354 |
 | largest DNL of the bank's capacitance (LSB) | at most 0.5 | 0.13 | 0.12 | 0.14 | 0.13 |
 | largest transistor terminal voltage, tuning / swing runs (V) | at most 1.98 | 2.05 / 2.04 | 1.89 / 1.81 | 1.83 / 1.82 | 2.26 / 2.26 |
 | largest bank switch or varactor gate voltage (V) |  | 1.83 | 1.65 | 1.66 | 2.01 |
-| coil rms current at the top band (mA) | at most 30 | 22.9 | 22.9 | 21.9 | 23.9 |
+| coil rms current at the top band (mA) | at most 30 | 23.1 | 23.1 | 22.1 | 24.1 |
 | VCO tail average current (mA) | at most 4 | 2.81 | 2.56 | 2.76 | 2.98 |
-| doubler tail average current, largest window (mA) | at most 3 | 1.99 | 1.85 | 1.98 | 2.09 |
+| doubler tail average current, largest window (mA) | at most 3 | 1.99 | 1.74 | 1.87 | 2.09 |
 | VCO tail drain-source voltage, running (V) |  | 0.65 | 0.40 | 0.52 | 0.80 |
-| doubler tail drain-source voltage, running (V) |  | 0.52 | 0.35 | 0.34 | 0.72 |
-| doubler current, running (mA) |  | 1.73 to 1.99 | 1.58 to 1.85 | 1.72 to 1.98 | 1.86 to 2.09 |
-| band overlap over the vtune range, model (% of the band step) | at least 0 | 152.7 | 139.1 | 144.6 | 158.3 |
-| calibration error, band_cal in Icarus on the model's table (band steps) | at most 1 | 0.48 | 0.16 | 0.13 | 0.45 |
-| band chosen by band_cal | | 4 | 5 | 3 | 5 |
-| model against transistors, codes 0, 5, 7 and 15 (%) | at most 2 | 0.32 | 0.33 | 0.30 | 0.53 |
-| largest drift across a hold of the model's transistor run, envelope / first hold / later holds (%) | at most 1 / 0.01 / 0.05 | 0.023 / 0.0061 / 0.0078 | 0.137 / 0.0062 / 0.0076 | 0.027 / 0.0063 / 0.0034 | 0.028 / 0.0038 / 0.0046 |
+| doubler tail drain-source voltage, running (V) |  | 0.52 | 0.34 | 0.34 | 0.72 |
+| doubler current, running (mA) |  | 1.68 to 1.99 | 1.62 to 1.74 | 1.69 to 1.87 | 1.82 to 2.09 |
+| band overlap over the vtune range, model (% of the band step) | at least 0 | 151.9 | 138.4 | 144.7 | 158.2 |
+| calibration error, band_cal in Icarus on the model's table (band steps) | at most 1 | 0.15 | 0.33 | 0.66 | 0.12 |
+| band chosen by band_cal | | 5 | 5 | 3 | 6 |
+| model against transistors, codes 0, 5, 7 and 15 (%) | at most 2 | 0.40 | 0.38 | 0.19 | 0.44 |
+| largest drift across a hold of the model's transistor run, envelope / first hold / later holds (%) | at most 1 / 0.01 / 0.05 | 0.020 / 0.0057 / 0.0091 | 0.134 / 0.0066 / 0.0070 | 0.037 / 0.0066 / 0.0030 | 0.036 / 0.0033 / 0.0036 |
 | clk2x phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | at most -105 (stretch) | -124.4 | -126.7 | -121.6 | -124.3 |
-| doubler rejection, model's 3-sigma estimate (dB) | | 48.1 | 49.0 | 48.4 | 46.5 |
+| doubler rejection, model's 3-sigma estimate (dB) | | 48.5 | 48.6 | 48.6 | 46.9 |
 
 band_cal's own rows are judged once. Its self-checking bench (21 cases, each
 compared exactly with a reference of the search) reported 0 failures and its
-reset test 0 unknown outputs, both in Icarus, in the run of ec003ea. Routed by the stock flow on sky130hd (651 cells, 5024 um2 of cells on
-a die about 131 um square), it has 6.12 ns of setup slack at the slow corner,
+reset test 0 unknown outputs, both in Icarus, in the same run. Routed by the
+stock flow on sky130hd (651 cells, 5024 um2 of cells on a die about 131 um
+square), it has 6.12 ns of setup slack at the slow corner,
 0.112 ns of hold slack at the fast corner, and no routing or antenna
 violation.
 
@@ -143,6 +143,26 @@ own.
 
 The plot is made by `scripts/plot_bands.py` from the same run, whose bands
 bench steps at 10 ps and reads every band about 0.1% lower than at 5 ps.
+
+## Crossings
+
+The sign-off corners reach 105 C only at 1.62 V, and the top of the range
+is lowest at 1.98 V and 105 C. `signoff/clock_source_hot.toml` therefore
+holds the two tuning rows at tt and ff, 1.98 V and 105 C, on the same
+extracted core, in every sign-off. In the run named under Results code 0 at
+vtune VDD reads 4.740 GHz at tt and 4.734 GHz at ff there, and code 15 at
+vtune 0 reads 3.724 and 3.814 GHz.
+
+`make crossings` runs the short benches once, outside CI, at every other
+crossing of tt, ss and ff with the supply and temperature ranges, and at
+crossings where the passives go against the transistors. In its run with
+the 2.65 nH coil code 0 at vtune VDD read 4.734 GHz at worst (ff, 1.98 V,
+105 C) and code 15 at vtune 0 read 3.939 GHz at worst (ss with low
+passives, 1.62 V, -20 C). With ff transistors and high passives at 1.98 V
+and 105 C the top reads 4.693 GHz (`signoff sim`, tuning bench alone), which
+misses the specification's 4.7 GHz. That miss and a disabled current of
+17.2 uA at ff, 1.98 V and 105 C stand open in `signoff/pending`. The design
+notes ("Crossings") give the figures of every crossing.
 
 ## Drawn core
 
@@ -172,8 +192,11 @@ the layout.
 | clock_buffer | 14266 | none; signal path, release logic and passives in four pairs of rows around routing channels | clk2x swing alone into 50 fF, at least 1.0 V | 0.006 | 0.00004 | 0.001 | 0.010 |
 
 The cell rows come from `signoff run` on each cell's configuration in the
-clean-clone CI run of commit 909ca4d, on the extracted layout with its
-wiring resistance. The clock buffer's row is open.
+clean-clone CI run of commit 6d38a66, on the extracted layout with its
+wiring resistance. The CML buffer's row comes from `signoff run` of its
+configuration at commit 0ebf608, which drives it through 183 ohm a side, the
+tank's parallel resistance with the 2.65 nH coil, and gave the same figures
+to three digits. The clock buffer's row is open.
 Its drawing passes DRC and LVS, but the drawn wiring adds 8 to 34 fF to each
 node of the signal path against the 2 to 5 fF that the schematic was sized
 for, the front no longer switches at ss_cold, and the clock is never
@@ -235,7 +258,9 @@ Tank wiring section of Clock source architecture allows.
 
 Extraction adds about 121 fF between the tank nodes and 98 fF from each to
 the tail in the core, and about 207 fF to each tank node in the bank. The
-tank coil is therefore 2.7 nH, not the 3.0 nH of the first circuit.
+tank coil is therefore 2.65 nH, not the 3.0 nH of the first circuit. The
+top of the range is lowest at 1.98 V and 105 C, where 2.65 nH keeps code 0
+at vtune VDD above 4.7 GHz (see Crossings).
 
 ## Tools
 
@@ -307,16 +332,15 @@ configuration at once, and `make ci` runs the tests beside it. The restart
 rows run each code as a run of its own, and the model bench runs its load
 and linear decks side by side.
 
-One `.ci/run` in a clean clone of commit ec003ea, with an empty HOME, on 8
-cores of a 2.0 GHz Xeon, took 80.2 minutes of wall time (4812 s) and 578
-CPU-minutes (34458 s user and 229 s system). The clock source's spec check
-took 4095 s of it and its three planted faults 640 s; the six drawn cells'
-configurations ended within 10 minutes of the start, and the 423 tests (415 s
-on 8 workers) ran beside the sign-off. The run of commit 71cac38 took 81.7
-minutes and 565 CPU-minutes. This is within the 120 minutes that CI
-allows, but not within the aim of 30 minutes and 180 CPU-minutes: on this
-machine the clock source's simulations alone cost about 500 CPU-minutes. The
-suppression bench's forty mismatch runs are the largest share, about 40% of
+One `.ci/run` in a clean clone of commit 6d38a66, with an empty HOME, on 8
+cores of a 2.0 GHz Xeon, took 74.8 minutes of wall time (4491 s) and 551
+CPU-minutes (32858 s user and 205 s system). The clock source's spec check
+took 3874 s of it and its three planted faults 533 s; the six drawn cells'
+configurations ended within 8 minutes of the start and the hot tuning rows
+within 16, and the 423 tests (558 s on 8 workers) ran beside the sign-off. This is
+within the 120 minutes that CI allows, but not within the aim of 30 minutes
+and 180 CPU-minutes: on this machine the clock source's simulations alone
+cost about 500 CPU-minutes. The suppression bench's forty mismatch runs are the largest share, about 40% of
 them (design notes, "Sign-off cost, bench by bench").
 
 ## Model
@@ -364,7 +388,7 @@ after done.
 
 | Cases | Counts played | Outcome |
 | --- | --- | --- |
-| corner_tt, corner_ss_cold, corner_ss_hot, corner_ff_cold | the model's band table at vtune VDD/2 at each corner | bands 6, 6, 4 and 7 |
+| corner_tt, corner_ss_cold, corner_ss_hot, corner_ff_cold | the model's band table at vtune VDD/2 at each corner | bands 5, 5, 4 and 6 |
 | even_steps, uneven_steps, reversed_step, all_above, all_below | band steps of other shapes from `tests/cases/band_cal/` | bands 6, 5, 9, 15 and 0 |
 | final_353_350, final_353_352, final_354_351, final_353_351 | even_steps with codes 5 and 6 (c and c + 1) at the two counts named | bands 5, 6, 6 and 5 |
 | level_175, level_176 | every code at 175 or at 176 | error, then band 0 without error |
@@ -409,6 +433,11 @@ envelope drifts more than 1% over its window.
 | model | command bench, once a corner: the whole circuit at codes 0, 5, 7 and 15 (vtune VDD/2) with each hold's envelope and frequency drift, then side by side the nonlinear loads driven with the recorded tank waveform and .ac of the bank and .noise of the core at the running bias, then band_cal in Icarus against the model's table |
 | calbench | command bench, no corners: band_cal's self-checking bench (21 cases) and its reset test in Icarus |
 | calflow | command bench, no corners: band_cal through the stock sky130hd flow at the slow and fast corners with a 5% derate, then its slack and violations |
+
+A second configuration of kind models, `signoff/clock_source_hot.toml`,
+runs the tuning bench at tt and ff with a 1.98 V supply at 105 C and holds
+the specification's two tuning rows there. Both configurations take the
+clock source's netlists from `signoff/include/clock_source_netlists.toml`.
 
 The project adds rows of its own to the specification's. Every transistor
 keeps each terminal pair within 1.98 V in the tuning and swing runs. The
