@@ -2058,13 +2058,16 @@ The runts of the 2.70 nH row come from the clean-clone run of 71cac38. The
 other runs are l26_*, l262_*, l264_*, l265_* and l266_* of the startup,
 restart and tuning benches. With 2.65 nH the restart runs at tt and ff_cold
 found no runt.
+
 2.60 and 2.62 nH were left out because their startup runs cut first pulses
-at corners that had none, tt among them. 2.65 nH was kept. It leaves the
-startup runs as they were, and each runt row's figure at 1, but its restart
-runs cut the first pulse at ss_hot after every re-enable at code 0 and after
-the 30 ns disable at code 15, where 2.7 nH cut none at ss_hot in the run of
-71cac38 and one in that of 909ca4d. Every coil under 2.7 nH cut first pulses
-in the restart runs at ss_hot, so the faster clock there makes the cut more
+at corners that had none, tt among them. 2.64 nH cut first pulses in the
+restart runs at tt, and 2.66 nH in the startup run at ss_cold. 2.65 nH was
+kept. It leaves the startup runs as they were, and each runt row's figure at
+1, but its restart runs cut the first pulse at ss_hot after every re-enable
+at code 0 and after the 30 ns disable at code 15, where 2.7 nH cut none at
+ss_hot in the run of 71cac38 and one in that of 909ca4d. Each of the three
+coils under 2.7 nH whose restart runs were made (2.64, 2.65 and 2.66 nH) cut
+first pulses at ss_hot, so the faster clock there makes the cut more
 frequent. Its cure is the retiming of the release, which stays open
 (restart_runts in ``signoff/pending``). The release and stop sweeps drive
 the clock buffer at 4.98 GHz, which stays above code 0 at ss_cold with the
