@@ -63,9 +63,9 @@ clock tree.
 
 Every figure below comes from the sign-off run of `.ci/run` in a clean clone
 of commit 6d38a66 with an empty HOME (`signoff run` on each configuration in
-`signoff/`), each at the corner of its column, with the 2.65 nH tank coil. In the whole-circuit rows five drawn cells
-(vco_core, cap_bank, doubler_core, doubler_bias and cml_buffer) are
-simulated from their extracted layouts, with merged fingers, Magic's
+`signoff/`), each at the corner of its column, with the 2.65 nH tank coil.
+In the whole-circuit rows five drawn cells (vco_core, cap_bank,
+doubler_core, doubler_bias and cml_buffer) are simulated from their extracted layouts, with merged fingers, Magic's
 capacitance and the tank wiring resistance computed from the drawing. That
 is the extracted core that the specification names for the tuning and
 rejection rows. The clock buffer and the other blocks are simulated from
