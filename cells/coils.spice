@@ -5,7 +5,9 @@
 * tank coil, 2.65 nH differential, Q 10 at 2.2 GHz: R = 2 pi 2.2G 2.65n / 10
 * The top of the range is lowest hot at the high supply. 2.65 nH keeps code 0
 * at vtune VDD above 4.7 GHz at every crossing of the supply and temperature
-* ranges, and code 15 at vtune 0 well under 4.1 GHz.
+* ranges with the passives at their process's corner, and code 15 at vtune 0
+* well under 4.1 GHz. With ff transistors and high passives, 1.98 V and 105 C,
+* code 0 reads 4.693 GHz.
 .subckt tank_coil a b
 ltank a mid 2.65n
 rtank mid b 3.663

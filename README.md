@@ -260,7 +260,8 @@ Extraction adds about 121 fF between the tank nodes and 98 fF from each to
 the tail in the core, and about 207 fF to each tank node in the bank. The
 tank coil is therefore 2.65 nH, not the 3.0 nH of the first circuit. The
 top of the range is lowest at 1.98 V and 105 C, where 2.65 nH keeps code 0
-at vtune VDD above 4.7 GHz (see Crossings).
+at vtune VDD above 4.7 GHz with the passives at their process's corner, but
+not with ff transistors and high passives (see Crossings).
 
 ## Tools
 
