@@ -61,11 +61,14 @@ Clock source
      - 1.62 V to 1.98 V
    * - en
      - input
-     - enable, 1.8 V CMOS. Low stops every current but the reference's and
-       holds clk2x low.
+     - enable, 1.8 V CMOS. Low stops every current but the reference's.
+       clk2x stops some nanoseconds after en falls, and it can stop high
+       (see Using the clock source), so a clock tree must not take en
+       falling for clk2x low.
    * - iref
      - input
-     - 100 uA reference current, sunk from this pin
+     - 100 uA reference current, sunk from this pin, with at most 0.5 pF
+       on the pin
    * - vtune
      - input
      - fine tuning voltage, 0 V to VDD, from the PLL loop filter. VDD is the
@@ -140,6 +143,10 @@ Operating conditions
      - 
      - 100
      - 
+   * - Capacitance on iref (pF)
+     - 
+     - 
+     - 0.5
    * - vtune (V)
      - 0
      - VDD/2
@@ -154,9 +161,11 @@ Operating conditions
      - 
 
 The process corners are the kit's tt, ss and ff, with high resistance and
-capacitance at ss and low at ff. Every figure below was simulated through
+capacitance at ss and low at ff. Every figure below that names no capacitor
+on iref was simulated through
 0.5 nH and 0.2 ohm of supply lead, with en and the band pins driven through
-200 ohm and vtune through 1 kohm.
+200 ohm, vtune through 1 kohm, and iref sunk by an ideal 100 uA source with
+no capacitance on the pin.
 
 Using the clock source
 ----------------------
@@ -169,14 +178,40 @@ within the start-up time given below. At ss and tt the first pulse after
 release can be short (see the runt row below), so your clock tree must not
 act on clk2x until the start-up time has passed.
 
+When en rises, only the iref current pulls the tail bias down from VDD, so
+capacitance on iref delays the moment when the core has gain, and more than
+0.5 pF can delay start-up past its limit. The start-up bench at ss_cold
+(``signoff sim signoff/clock_source.toml startup --corner ss_cold`` with a
+capacitor added from iref to vss, extracted core, code 15 the worse) read
+31.2 ns to 90% of the amplitude and 41.1 ns to the first clk2x cycle with
+0.5 pF, and 40.6 ns and 50.2 ns with 1 pF, where the first cycle misses its
+50 ns limit and one clk2x runt appears.
+
+When en falls, clk2x stops some nanoseconds later, where its last cycle
+leaves it, high or low. In the restart bench at ss_cold and code 0 (``signoff sim signoff/clock_source.toml restart
+--corner ss_cold --at code=0``, extracted core) clk2x made its last edge up
+to 11.2 ns after en fell. After one fall it stopped high 1.4 ns later, was
+still high when en rose 5 ns after the fall, and stayed high for 14.6 ns
+into that enable. Gate the clock tree on a signal of your own, not on en.
+
 Hold vtune at VDD/2 and run band_cal once after enable. It tries each code
 from the MSB down, waits for the VCO to settle, counts clk_div over 256
 cycles of clk_ref, and keeps the bit when the VCO is still above 4.4 GHz.
 The codes c and c + 1 found this way are counted again and the nearer one is
-kept. Then close the PLL on vtune. At every corner the chosen band lies
-within 0.4 of a band step of 4.4 GHz at vtune VDD/2, and each band's vtune
-range spans more than two band steps, so the PLL reaches 4.4 GHz within the
-chosen band.
+kept. Then close the PLL on vtune. At the four corners of the Results
+table the chosen band lies within 0.66 of a band step of 4.4 GHz at vtune
+VDD/2 (ss_hot; model), and each band's vtune range spans more than two band
+steps, so the PLL reaches 4.4 GHz within the chosen band at the temperature
+at which band_cal ran.
+
+A band does not stay valid while the die temperature moves: its vtune range
+does not cover its drift from -20 C to 105 C together with the search's
+error. In the model's tables at ss and 1.62 V (``tests/cases/model/``, from
+the model bench's ``signoff sim`` at ss_cold and ss_hot), band 5, which
+band_cal chooses at -20 C, reaches only 4.371 GHz at vtune VDD at 105 C, and
+band 3, which it chooses at 105 C, still gives 4.424 GHz at vtune 0 at
+-20 C, so the PLL cannot reach 4.4 GHz in either case. Run band_cal again
+once the die temperature has moved.
 
 If error rises, the VCO has stopped or the divider is not running. Check en
 and iref before you start band_cal again.

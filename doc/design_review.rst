@@ -8,7 +8,8 @@ test that covers it. Findings R1 to R15 come from the first review, S1 to S3
 from the second, T1 to T9 from the review of the first circuit and of the
 plan for the drawn core, U1 to U10 from the review of the drawn core, the
 model and band_cal, V1 to V5 from the review of the revised plan, and W1
-from a run at the crossings of the supply and temperature ranges. A
+from a run at the crossings of the supply and temperature ranges, and X1
+from a reading of the datasheet. A
 finding marked open has no fix in the design yet, and nothing covers it.
 
 .. list-table::
@@ -402,3 +403,9 @@ finding marked open has no fix in the design yet, and nothing covers it.
      - tank coil 2.65 nH instead of 2.7 nH
      - tuning rows of signoff/clock_source_hot.toml at tt_hot_high and
        ff_hot_high
+   * - X1
+     - The datasheet bounded no capacitance on iref, kept a band across
+       temperature, took en falling for clk2x low, and gave 0.4 band steps.
+     - minor
+     - datasheet and README narrowed
+     - start-up runs with 0.5 and 1 pF on iref, restart run, model tables

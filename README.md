@@ -51,7 +51,7 @@ clock tree.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| en | input | enable, 1.8 V CMOS; low stops every current but the reference's (at most 10 uA more at every corner) and holds clk2x low |
+| en | input | enable, 1.8 V CMOS; low stops every current but the reference's (at most 10 uA more at every corner); clk2x stops some nanoseconds after en falls and can stop high, so a clock tree must not take en falling for clk2x low |
 | iref | input | 100 uA reference current, sunk from this pin |
 | vtune | input | fine tuning voltage, 0 V to VDD, from the PLL loop filter; VDD is the high-frequency end |
 | band0 to band3 | input | band code, 1.8 V CMOS, band0 the LSB; code 0 is the highest band |
