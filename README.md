@@ -333,16 +333,17 @@ configuration at once, and `make ci` runs the tests beside it. The restart
 rows run each code as a run of its own, and the model bench runs its load
 and linear decks side by side.
 
-One `.ci/run` in a clean clone of commit 6d38a66, with an empty HOME, on 8
-cores of a 2.0 GHz Xeon, took 74.8 minutes of wall time (4491 s) and 551
-CPU-minutes (32858 s user and 205 s system). The clock source's spec check
-took 3874 s of it and its three planted faults 533 s; the six drawn cells'
-configurations ended within 8 minutes of the start and the hot tuning rows
-within 16, and the 423 tests (558 s on 8 workers) ran beside the sign-off. This is
-within the 120 minutes that CI allows, but not within the aim of 30 minutes
-and 180 CPU-minutes: on this machine the clock source's simulations alone
-cost about 500 CPU-minutes. The suppression bench's forty mismatch runs are the largest share, about 40% of
-them (design notes, "Sign-off cost, bench by bench").
+One `.ci/run` in a clean clone of commit d01e6cb, with an empty HOME, on 8
+cores of an AMD EPYC, took 24.3 minutes of wall time (1457 s) and 174
+CPU-minutes (10297 s user and 121 s system). The clock source's spec check
+took 1216 s of it and its three planted faults 195 s, and the 423 tests
+(147 s on 8 workers) ran beside the sign-off. The same command on commit 6d38a66,
+on 8 cores of a 2.0 GHz Xeon took 74.8 minutes and 551 CPU-minutes (32858 s
+user and 205 s system), so the cost depends on the machine: on the Xeon it
+is within the 120 minutes that CI allows but not within the aim of 30
+minutes and 180 CPU-minutes, and on the EPYC it is within both. The
+suppression bench's forty mismatch runs are the largest share, about 40% of
+the clock source's simulation time on the Xeon (design notes, "Sign-off cost, bench by bench").
 
 ## Model
 
